@@ -1,0 +1,1 @@
+"""zapthermo: resistorless temperature-sensor channel for SKY130."""
