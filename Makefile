@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 
 all: setup gmid cosim
 
-include rtl/rtl.mk
+-include rtl/rtl.mk
 
 # Python environment
 setup: $(STAMP)
