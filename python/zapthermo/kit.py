@@ -80,7 +80,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file", re.M)
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|Message: .*fail", re.M)
 
 
 def environment(folder):
@@ -118,3 +118,22 @@ def values(log):
     for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log):
         found[name.lower()] = float(number)
     return found
+
+
+LEAF_CELLS = ["zapthermo_core", "zapthermo_ramp", "zapthermo_mux", "zapthermo_comparator"]
+
+
+def assemble(deck_path, at, temp=None, vdd=None, params=None, seed=None):
+    """A bench deck made runnable outside sign-off: models, kit cells and leaf cells ahead of it.
+
+    Later .param lines win in ngspice, so the extra parameters go after the deck's own.
+    """
+    deck_path = Path(deck_path).resolve()
+    text = deck_path.read_text().replace("$ROOT", str(ROOT))
+    text = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)",
+                  lambda match: match[1] + str((deck_path.parent / match[2]).resolve()), text)
+    title, _, body = text.partition("\n")
+    cells = "\n".join(f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in LEAF_CELLS)
+    extra = "\n".join(f".param {name}={value}" for name, value in (params or {}).items())
+    body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
+    return "\n".join([title, header(at, temp, vdd, seed, cells=True), cells, body, extra, ".end"]) + "\n"

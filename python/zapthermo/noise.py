@@ -1,0 +1,200 @@
+"""Fine-mode noise estimate from .noise, referred to temperature."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+BOLTZMANN = 1.380649e-23
+BLOCKS = ("xcore", "xmux", "xcomparator", "xramp")
+READINGS = ("gnd", "vn1", "vp3")
+
+# Slow drift of the reference current moves Vn1 and Vp3 but not the ground
+# reading, so core noise is integrated down to the inverse of the observation
+# time. Only comparator, mux and ramp noise is cancelled by the D0 subtraction,
+# and only above the inverse of one conversion.
+OBSERVATION_S = 10.0
+CONVERSION_S = 170e-6
+UPPER_HZ = 1e9
+
+
+def read_raw(path):
+    """Real vectors of an ngspice ASCII raw file, by name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        first = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ngspice ASCII raw file") from error
+    numbers = " ".join(lines[first:]).split()
+    if len(numbers) != points * (count + 1):
+        raise ValueError(f"{path}: {len(numbers)} values, expected {points * (count + 1)}")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def band(frequency, density, low, high=UPPER_HZ):
+    """Integral of a density from low to high, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise ValueError("a noise spectrum needs rising frequencies and non-negative densities")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise ValueError(f"band {low:g} Hz to {high:g} Hz is outside the spectrum")
+    grid = np.log(frequency)
+    edges = np.log([low, high])
+    inside = (grid > edges[0]) & (grid < edges[1])
+    points = np.concatenate([[edges[0]], grid[inside], [edges[1]]])
+    values = np.interp(points, grid, density * frequency)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def ramp_weight(frequency, duration):
+    """|H(f)|^2 of integrating a current for one ramp of given duration, per farad squared."""
+    frequency = np.asarray(frequency, dtype=float)
+    product = frequency * duration
+    # Above 1/duration the sine squared is replaced by its mean of 1/2 because
+    # a log grid can't follow its ripple.
+    inner = duration**2 * np.sinc(product) ** 2
+    outer = 1 / (2 * math.pi**2 * np.maximum(frequency, 1e-30) ** 2)
+    return np.where(product < 1, inner, outer)
+
+
+def block_of(name):
+    """Block that a per-device noise vector belongs to; bench parts are their own group."""
+    for part in re.split(r"[.:]", name.lower()):
+        if part in BLOCKS:
+            return part[1:]
+    return "bench"
+
+
+def contributions(vectors):
+    """Per-device output noise densities summed by block, with the frequency axis."""
+    if "frequency" not in vectors:
+        raise ValueError("noise raw file has no frequency vector")
+    groups = {}
+    for name, density in vectors.items():
+        # Device totals only; the kit adds sub-vectors such as .1overf and .id.
+        if not name.startswith("onoise.") and not name.startswith("onoise_"):
+            continue
+        if name == "onoise_spectrum":
+            continue
+        device = name.split(".", 1)[1] if name.startswith("onoise.") else name.split("_", 1)[1]
+        if name.startswith("onoise.") and re.search(r"\.msky130_fd_pr__\w+\.\w+$", name):
+            continue
+        if name.startswith("onoise_") and re.search(r"_(1overf|thermal|shot)$", name):
+            continue
+        block = block_of(device)
+        groups[block] = groups.get(block, 0) + density
+    if not groups:
+        raise ValueError("noise raw file has no per-device contributions")
+    return vectors["frequency"], groups
+
+
+def reading_variance(vectors, gain):
+    """Input-referred variance of one reading by block: core from the observation time, the rest from one conversion."""
+    frequency, groups = contributions(vectors)
+    variance = {}
+    for block, density in groups.items():
+        low = 1 / OBSERVATION_S if block == "core" else 1 / CONVERSION_S
+        variance[block] = band(frequency, density, low) / gain**2
+    return variance
+
+
+def ramp_variance(vectors, capacitance, duration):
+    """Variance of the ramp voltage at the crossing from the leg current noise, plus reset kT/C."""
+    frequency = vectors["frequency"]
+    density = vectors["onoise_spectrum"]
+    weighted = density * ramp_weight(frequency, duration)
+    return band(frequency, weighted, 1 / CONVERSION_S, frequency[-1]) / capacitance**2
+
+
+def temperature_noise(readings, vn1, vp3, slope):
+    """Temperature noise by block, in C rms.
+
+    readings maps each reading (gnd, vn1, vp3) to input-referred variances by block.
+    Core noise rides on Vn1 and Vp3 only; every other block adds independent noise
+    to all three readings, and the ground reading enters both differences.
+    """
+    theta = vn1 / vp3
+    if slope == 0 or vn1 <= 0 or vp3 <= 0:
+        raise ValueError("Vn1, Vp3 and dTheta/dT must be non-zero")
+    blocks = set().union(*(set(readings[name]) for name in READINGS))
+    shares = {}
+    for block in sorted(blocks):
+        ground, high, low = (readings[name].get(block, 0.0) for name in READINGS)
+        if block == "core":
+            relative = high / vn1**2 + low / vp3**2
+        else:
+            relative = high / vn1**2 + low / vp3**2 + ground * (1 / vn1 - 1 / vp3) ** 2
+        shares[block] = theta * math.sqrt(relative) / abs(slope)
+    total = math.sqrt(sum(value**2 for value in shares.values()))
+    return total, shares
+
+
+def summarise(folder, log_name):
+    """Figures of one noise bench run from its log and the raw files its deck wrote."""
+    folder = Path(folder)
+    found = kit.values((folder / log_name).read_text())
+    needed = ["vn1", "vp3", "theta_slope", "gain_gnd", "gain_vn1", "gain_vp3", "ramp_capacitance_pf",
+              "ramp_current_na", "offset_mv"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise ValueError(f"noise bench printed no {', '.join(missing)}")
+    capacitance = found["ramp_capacitance_pf"] * 1e-12
+    current = found["ramp_current_na"] * 1e-9
+    temperature = float(found.get("temperature_k", 300.15))
+    ramp = read_raw(folder / "noise_ramp.raw")
+    readings = {}
+    for name, level in zip(READINGS, (0.0, found["vn1"], found["vp3"])):
+        vectors = read_raw(folder / f"noise_{name}.raw")
+        variance = reading_variance(vectors, found[f"gain_{name}"])
+        duration = capacitance * (level + found["offset_mv"] * 1e-3) / current
+        variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, duration)
+        variance["ramp"] += BOLTZMANN * temperature / capacitance
+        readings[name] = variance
+    total, shares = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"])
+    return total, shares
+
+
+def report(total, shares):
+    lines = ["note: fine-mode noise is an estimate from .noise, quantization excluded"]
+    for block, value in sorted(shares.items()):
+        lines.append(f"{block}_c = {value:.5f}")
+    lines.append(f"temperature_rms_c = {total:.5f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", nargs="?", default="run", choices=["run", "post"])
+    parser.add_argument("--mode", default="fine", choices=["fine"])
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    if args.command == "post":
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise SystemExit("SIGNOFF_DIR is not set")
+        log_name = "run.log"
+    else:
+        at = kit.corner(args.corner)
+        folder = kit.ROOT / "build" / "noise" / at.name
+        deck = kit.assemble(kit.ROOT / "benches" / "noise_fine.sp", at)
+        kit.run(deck, folder, "noise_fine")
+        log_name = "noise_fine.log"
+    total, shares = summarise(folder, log_name)
+    print(report(total, shares))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
