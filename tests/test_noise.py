@@ -110,4 +110,4 @@ def test_read_raw_garbled(tmp_path):
 def test_summary_needs_every_figure(tmp_path):
     (tmp_path / "run.log").write_text("vn1 = 0.45\nvp3 = 0.3\n")
     with pytest.raises(ValueError, match="printed no"):
-        noise.summarise(tmp_path, "run.log")
+        noise.summarise(tmp_path, "run.log", 27.0)

@@ -141,33 +141,45 @@ def temperature_noise(readings, vn1, vp3, slope):
     return total, shares
 
 
-def summarise(folder, log_name):
+def low_frequency_gain(vectors):
+    """Gain from the input source to the output at the lowest frequency of a .noise run."""
+    output, referred = vectors["onoise_spectrum"][0], vectors["inoise_spectrum"][0]
+    if not output > 0 or not referred > 0:
+        raise ValueError("noise run has no input-referred spectrum to take its gain from")
+    return math.sqrt(output / referred)
+
+
+def summarise(folder, log_name, temperature):
     """Figures of one noise bench run from its log and the raw files its deck wrote."""
     folder = Path(folder)
     found = kit.values((folder / log_name).read_text())
-    needed = ["vn1", "vp3", "theta_slope", "gain_gnd", "gain_vn1", "gain_vp3", "ramp_capacitance_pf",
-              "ramp_current_na", "offset_mv"]
+    needed = ["vn1", "vp3", "theta_slope", "ramp_current_na", "ramp_early", "ramp_late", "trip_gnd"]
     missing = [name for name in needed if name not in found]
     if missing:
         raise ValueError(f"noise bench printed no {', '.join(missing)}")
-    capacitance = found["ramp_capacitance_pf"] * 1e-12
+    if found["vn1"] < 0.2 or found["vp3"] < 0.15:
+        raise ValueError(f"reference not in its working state (Vn1 {found['vn1']:.3f} V, Vp3 {found['vp3']:.3f} V)")
     current = found["ramp_current_na"] * 1e-9
-    temperature = float(found.get("temperature_k", 300.15))
+    # The free ramp is read at 4 us and 10 us.
+    capacitance = current * 6e-6 / (found["ramp_late"] - found["ramp_early"])
+    if not 1e-12 < capacitance < 1e-10:
+        raise ValueError(f"ramp capacitance of {capacitance * 1e12:.3g} pF is not plausible")
     ramp = read_raw(folder / "noise_ramp.raw")
     readings = {}
     for name, level in zip(READINGS, (0.0, found["vn1"], found["vp3"])):
         vectors = read_raw(folder / f"noise_{name}.raw")
-        variance = reading_variance(vectors, found[f"gain_{name}"])
-        duration = capacitance * (level + found["offset_mv"] * 1e-3) / current
+        variance = reading_variance(vectors, low_frequency_gain(vectors))
+        duration = capacitance * (level + found["trip_gnd"]) / current
         variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, duration)
-        variance["ramp"] += BOLTZMANN * temperature / capacitance
+        variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance
         readings[name] = variance
     total, shares = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"])
-    return total, shares
+    return total, shares, capacitance
 
 
-def report(total, shares):
-    lines = ["note: fine-mode noise is an estimate from .noise, quantization excluded"]
+def report(total, shares, capacitance):
+    lines = ["note: fine-mode noise is an estimate from .noise, quantization excluded",
+             f"ramp_capacitance_pf = {capacitance * 1e12:.3f}"]
     for block, value in sorted(shares.items()):
         lines.append(f"{block}_c = {value:.5f}")
     lines.append(f"temperature_rms_c = {total:.5f}")
@@ -185,14 +197,15 @@ def main(argv=None):
         if not folder:
             raise SystemExit("SIGNOFF_DIR is not set")
         log_name = "run.log"
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     else:
         at = kit.corner(args.corner)
         folder = kit.ROOT / "build" / "noise" / at.name
         deck = kit.assemble(kit.ROOT / "benches" / "noise_fine.sp", at)
         kit.run(deck, folder, "noise_fine")
         log_name = "noise_fine.log"
-    total, shares = summarise(folder, log_name)
-    print(report(total, shares))
+        temperature = at.temp
+    print(report(*summarise(folder, log_name, temperature)))
     return 0
 
 

@@ -1,0 +1,98 @@
+* zapthermo fine-mode noise estimate from .noise, referred to temperature
+.param hold=0.3
+.csparam vdd={vdd}
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+
+* blocks in fine mode with the ramp released
+xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
+xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator
+xcmp_load cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__buf_1
+
+* The ramp leg runs into a held node, so .noise sees its current noise in
+* hsense; a second ramp cell charges its capacitor to give C from the slope.
+xramp vdd 0 vbp vbpc fast_pin fine_pin hold_reset ramp_leg zapthermo_ramp
+vsense ramp_leg ramp_hold 0
+vhold ramp_hold 0 {hold}
+hsense leg_current 0 vsense 1
+xramp_free vdd 0 vbp vbpc fast_pin fine_pin free_reset ramp_free zapthermo_ramp
+
+* comparator ramp input at its trip point
+vtrip ramp_src 0 0.3
+rtrip ramp_src ramp 1
+
+* control pins through their source impedance
+vfast fast_src 0 0
+rfast fast_src fast_pin 1k
+vfine fine_src 0 {vdd}
+rfine fine_src fine_pin 1k
+vhold_reset hold_reset_src 0 0
+rhold_reset hold_reset_src hold_reset 1k
+vfree_reset free_reset_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rfree_reset free_reset_src free_reset 1k
+vsel_gnd sel_gnd_src 0 0
+rsel_gnd sel_gnd_src sel_gnd 1k
+vsel_vn1 sel_vn1_src 0 0
+rsel_vn1 sel_vn1_src sel_vn1 1k
+vsel_vp3 sel_vp3_src 0 0
+rsel_vp3 sel_vp3_src sel_vp3 1k
+
+.control
+set sqrnoise
+set filetype=ascii
+
+* operating point and reference check
+op
+let vn1 = v(vn1)
+let vp3 = v(vp3)
+let ramp_current_na = abs(i(vsense)) * 1e9
+print vn1 vp3 ramp_current_na
+
+* sensitivity of theta to temperature, same deck
+let temp_low = $temp - 0.5
+let temp_high = $temp + 0.5
+dc temp $&temp_low $&temp_high 1
+let theta_cold = v(vn1)[0] / v(vp3)[0]
+let theta_hot = v(vn1)[1] / v(vp3)[1]
+let theta_slope = (theta_hot - theta_cold) / 1
+print theta_slope
+
+* ramp capacitance from the free ramp's slope
+tran 10n 12u
+meas tran ramp_early find v(ramp_free) at=4u
+meas tran ramp_late find v(ramp_free) at=10u
+
+* ramp leg current noise
+noise v(leg_current) vhold dec 10 0.1 1e9 1
+setplot noise1
+write noise_ramp.raw
+setplot noise2
+let leg_noise_pa = sqrt(onoise_total) * 1e12
+print leg_noise_pa
+
+* each reading with the comparator held at its trip point
+foreach reading gnd vn1 vp3
+  alter vsel_gnd dc = 0
+  alter vsel_vn1 dc = 0
+  alter vsel_vp3 dc = 0
+  alter vsel_$reading dc = $&vdd
+  dc vtrip 0 0.75 2m
+  let half = vdd / 2
+  meas dc coarse_$reading when v(xcomparator.stage) = $&half cross=1
+  let low = coarse_$reading - 4m
+  let high = coarse_$reading + 4m
+  dc vtrip $&low $&high 20u
+  meas dc trip_$reading when v(xcomparator.stage) = $&half cross=1
+  print trip_$reading
+  let trip_now = trip_$reading
+  alter vtrip dc = $&trip_now
+  noise v(xcomparator.stage) vtrip dec 10 0.1 1e9 1
+  setplot noise1
+  write noise_$reading.raw
+end
+.endc
+
+.end
