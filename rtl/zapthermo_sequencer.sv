@@ -1,13 +1,14 @@
 // Conversion sequencer for the single-ramp converter.
 //
-// A start in idle runs three phases (ground, vn1, vp3). Each phase leaves one
-// cycle with no input selected, then holds the ramp in reset for 64 cycles with
-// its input selected, then releases the ramp and counts clock cycles until the
-// synchronized comparator goes high or the count reaches its limit (511 fast,
-// 4095 fine), which sets overflow. With edge 0 the clk edge that releases
-// ramp_reset, a cmp rising within the cycle after edge N gives the code N + 2
-// (one cycle in the synchronizer, one in the compare), and a cmp that is
-// already high at the edge before the release gives 0.
+// A start level seen at a clk edge in idle runs three phases (ground, vn1,
+// vp3), each of which leaves one cycle with no input selected, holds the ramp
+// in reset for 64 cycles with its input selected, then releases the ramp and
+// counts cycles until the synchronized cmp is high. The count stops at its
+// limit (511 fast, 4095 fine) and sets overflow, so a code equal to the limit
+// is always an overflow. With edge 0 the clk edge that releases ramp_reset, a
+// cmp rising within the cycle after edge N gives the code N + 2 (one cycle in
+// the synchronizer, one in the compare), and a cmp already high at edge -1
+// gives 0.
 
 module zapthermo_sequencer (
     input  logic        clk,
@@ -145,7 +146,10 @@ module zapthermo_sequencer (
                             done      <= 1'b1;
                         end else begin
                             state <= GAP;
-                            phase <= (phase == PHASE_GND) ? PHASE_VN1 : PHASE_VP3;
+                            if (phase == PHASE_GND)
+                                phase <= PHASE_VN1;
+                            else
+                                phase <= PHASE_VP3;
                         end
                     end
                 end

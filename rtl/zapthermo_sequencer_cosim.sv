@@ -1,9 +1,9 @@
 // Single-vector wrapper of zapthermo_sequencer for ngspice d_cosim.
 //
-// The d_cosim bracket lists take the most significant bit first, so the
-// instance line is:
-//   aseq [clk cmp_lsb...] ... see below
+// d_cosim maps the bracket lists most significant bit first, so a deck uses
 //   aseq [in4 in3 in2 in1 in0] [out44 out43 ... out1 out0] null seq
+// which is [cmp mode_fine start rst_n clk] on the input side and dp[11]
+// first, sel_gnd last on the output side.
 
 module zapthermo_sequencer_cosim (
     input  logic [4:0]  in,

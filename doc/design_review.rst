@@ -1,0 +1,123 @@
+zapthermo design review
+=======================
+
+The plan was reviewed before design work by reviewers who had no part in it and
+were given only the requirements and the plan. They worked concrete cases
+through it by hand and reported only faults they could show. The table keeps
+each fault, its severity, the fix that went into the design, and the test or
+run that covers it with its state in this version. A second review added N1.
+
+State words: *met* means the named run gives a figure inside its limit at the
+corners it was run at; *open* means the run exists and misses or has not been
+run at every corner, and the row is on the pending list; *not built* means the
+part that covers it comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R1
+     - Supply swept 1.62 V to 1.98 V at tt. The ratio-8 device's drain follows
+       vdd in a low-voltage cascode mirror, so the current moves by about 0.9 %
+       and the reading by about 0.6 C.
+     - serious
+     - NMOS cascodes on the mirror-input and cascode-bias branches, gates on
+       the strong-inversion gate line. Current change at most 0.2 %.
+     - ``supply`` bench (temperature shift and current change). STATE_R1
+   * - R2
+     - Fast conversion at ss started from idle. Switching a leg on steps vbp and
+       vbpc, which also bias Vn1 and Vp3, so the three readings are taken at
+       different bias points.
+     - serious
+     - Both ramp legs always on and steered at their drains; 64 reset cycles
+       per phase.
+     - ``restart`` bench: start as reset is released and right after a mode
+       change, against a settled conversion. STATE_R2
+   * - R3
+     - Fast mode at tt has Dp - D0 of about 110, so one count is about 1.5 C.
+       Fine mode gives about 0.19 C per reading, and both trim points carry it.
+     - serious
+     - The trim row judges fine-mode codes quantized as the sequencer gives
+       them; quantization is budgeted at 0.4 C; the fast-mode error is
+       reported beside it.
+     - Trim bench and its unit test. Not built (the model and trim come later).
+   * - R4
+     - D0 phase at tt and ff 85 C. A plain NMOS mirror load puts the lvt input
+       pair in triode at 0 V input, so D0 has another offset and delay.
+     - serious
+     - Input pair saturated from 0 V to 0.60 V at every corner; offset
+       difference between ground and the other readings under 0.5 mV.
+     - ``comparator`` bench (offset at 0 V and 0.5 V, their difference, pair
+       margin at 0 V). STATE_R4
+   * - R5
+     - ss at -20 C with Vp3 at 0.22 V. The comparator share rises to 0.078 C
+       and the total to 0.10 C to 0.11 C.
+     - serious
+     - Budget set at ss -20 C; Vp3 at least 0.25 V at -20 C; comparator at
+       most 60 uV rms per decision.
+     - ``noise_fine`` bench, with each block's share. STATE_R5
+   * - R6
+     - ss, 1.62 V, -20 C. With nfet_01v8 the divider gate needs 1.05 V to
+       1.22 V, leaving 0.10 V of headroom, or Vp3 drops to 0.20 V.
+     - serious
+     - Oguey gate device, triode device and divider in nfet_01v8_lvt, alpha at
+       least 0.8.
+     - ``make sweep CORNER=ss`` headroom table. STATE_R6
+   * - R7
+     - Dp - D0 of 92 to 113 counts. Opposite flips of Dp and D0 already cost
+       1.8 % to 2.2 % against the 2 % model row.
+     - serious
+     - Vp3 floor of 0.25 V keeps Dp - D0 at 100 counts or more; the model
+       places crossings on the same clock grid, synchronizer included.
+     - Model bench and its quantizer test. Not built (the model comes later).
+   * - R8
+     - A full fine conversion is about 124 us of transient, 20 to 30 minutes on
+       one thread.
+     - serious
+     - The current row uses a short fine-mode window; the full fine conversion
+       is a make target whose result is recorded.
+     - CI time printed by ``.ci/run``; ``make convert MODE=fine`` recorded in
+       the datasheet. STATE_R8
+   * - R9
+     - The current figure would leave out the sequencer (13 uA against about
+       33 uA for the channel).
+     - moderate
+     - The figure is the whole channel with the sequencer's synthesised
+       netlist in kit cells at 20 MHz.
+     - ``current_fine`` bench. Open: the bench prints the channel's own
+       current only, and the row stays pending until the netlist is in it.
+   * - R10
+     - ss -20 C. A slowest node of 4 us inside a loop gain of 0.55 settles with
+       about 9 us, so the current is 11 % off 20 us after the ramp.
+     - moderate
+     - Slowest node at most 2.3 us at ss; mirror gate line at most 2.5 pF.
+     - ``startup`` bench at every corner, -20 C and 85 C. STATE_R10
+   * - R11
+     - ss -20 C with the ramp 21 % slower: 2,940 counts and 105 cycles of
+       select and reset, 152 us against 150 us.
+     - moderate
+     - Fine conversion budget of 170 us; bench and model time-outs sized to it.
+     - ``make convert MODE=fine CORNER=ss``. STATE_R11
+   * - R12
+     - A ratio-8 pair of 4 x 4 um units has sigma(dVth) of about 0.9 mV, which
+       adds a constant to Vp3 that the trim can't absorb (about 0.3 C).
+     - moderate
+     - 0.3 C mismatch line in the trim budget; every pair and divider unit at
+       least 50 um2 and its own instance.
+     - Trim row with ten mismatch samples. Not built (the trim comes later);
+       the unit sizes are in the core netlist now.
+   * - N1
+     - The noise estimate had no lower frequency limit. Slow noise of the
+       reference current moves Vn1 and Vp3 but not the ground reading, so the
+       D0 subtraction does not cancel it; taking 6 kHz as the lower limit
+       would report 0.08 C where the true figure is about 0.12 C.
+     - serious
+     - Core noise is integrated from 0.1 Hz (an observation time of 10 s);
+       only comparator, mux and ramp noise get the D0 subtraction, from the
+       inverse of one conversion (170 us).
+     - ``noise_fine`` bench and the unit test of its band limits. STATE_N1

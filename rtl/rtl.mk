@@ -1,0 +1,67 @@
+# Sequencer RTL: cosim library, Icarus benches, synthesis
+
+.PHONY: cosim rtl-test rtl-synth
+
+RTL_SOURCES := rtl/zapthermo_sequencer.sv
+COSIM_SOURCES := $(RTL_SOURCES) rtl/zapthermo_sequencer_cosim.sv
+COSIM_LIB := $(BUILD)/cosim/zapthermo_sequencer_cosim.so
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Cosim library
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first argument ending in .v and stops
+# with a zero exit status on errors, so the wrapper is linked in under a .v
+# name and the recipe checks for the library itself. The work folder is made
+# fresh because vlnggen refuses to run next to an old inputs.h.
+#
+# The stock shim tests output bits with (1 << i), an int shift that returns
+# wrong values for bits 31 and up of the 45-bit output (dn[11:10] and dp).
+# vlnggen looks for its shim in ./src first, so we place a copy there with
+# the shifts widened to 64 bits.
+$(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
+	rm -rf $(BUILD)/cosim/work
+	mkdir -p $(BUILD)/cosim/work
+	cp -r $(NGSPICE_SCRIPTS)/src $(BUILD)/cosim/work/src
+	sed -i 's/(1 << /(1ULL << /g' $(BUILD)/cosim/work/src/verilator_shim.cpp
+	grep -q 'topp->name & (1ULL << i)' $(BUILD)/cosim/work/src/verilator_shim.cpp
+	printf 'set num_threads=1\n' > $(BUILD)/cosim/work/.spiceinit
+	ln -s $(abspath rtl/zapthermo_sequencer_cosim.sv) $(BUILD)/cosim/work/zapthermo_sequencer_cosim.v
+	cd $(BUILD)/cosim/work && SPICE_USERINIT_DIR=$$PWD ngspice -- vlnggen -Wall \
+	  --top-module zapthermo_sequencer_cosim \
+	  zapthermo_sequencer_cosim.v $(abspath $(RTL_SOURCES)) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	grep -q 'I.././src' $(BUILD)/cosim/work/vlnggen.log \
+	  || { cat $(BUILD)/cosim/work/vlnggen.log; echo "vlnggen did not take the shim in src"; exit 1; }
+	test -f $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so \
+	  || { cat $(BUILD)/cosim/work/vlnggen.log; exit 1; }
+	cp $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so $@
+
+# Icarus benches
+rtl-test:
+	mkdir -p $(BUILD)/rtl
+	scripts/sequencer_bench.sh > $(BUILD)/rtl/bench.txt
+	cat $(BUILD)/rtl/bench.txt
+	grep -qx 'failures = 0' $(BUILD)/rtl/bench.txt
+	grep -qx 'unknown_outputs = 0' $(BUILD)/rtl/bench.txt
+
+# Synthesis
+rtl-synth: $(BUILD)/rtl/zapthermo_sequencer.synth.v
+	grep -E '^ +[0-9]+ +cells$$' $(BUILD)/rtl/synth.log
+
+# The lpflow isolation cells are kept out because they belong to power-gated
+# domains, which this block does not have.
+SYNTH_SCRIPT := read_slang $(RTL_SOURCES); \
+  synth -top zapthermo_sequencer; \
+  dfflibmap -liberty $(SKY130_HD_LIB); \
+  abc -liberty $(SKY130_HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; \
+  opt_clean; \
+  stat -liberty $(SKY130_HD_LIB); \
+  write_verilog -noattr $(BUILD)/rtl/zapthermo_sequencer.synth.v.tmp
+
+$(BUILD)/rtl/zapthermo_sequencer.synth.v: $(RTL_SOURCES) rtl/rtl.mk
+	mkdir -p $(BUILD)/rtl
+	test -f $(SKY130_HD_LIB)
+	yosys -q -l $(BUILD)/rtl/synth.log -p '$(SYNTH_SCRIPT)'
+	mv $@.tmp $@

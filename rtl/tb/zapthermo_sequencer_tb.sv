@@ -1,0 +1,592 @@
+// Self-checking testbench of zapthermo_sequencer with its own cycle model
+`timescale 1ns / 1ps
+
+module zapthermo_sequencer_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam int SETTLE = 64;
+    localparam int LIMIT_FAST = 511;
+    localparam int LIMIT_FINE = 4095;
+    localparam int CONVERSION_CYCLES = 20000;
+    localparam int MESSAGES_PER_CASE = 8;
+
+    // Comparator events in a phase
+    localparam int NEVER = 1 << 20;
+    localparam int NO_GLITCH = -1000;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    logic mode_fine = 1'b0;
+    logic cmp = 1'b0;
+
+    logic        sel_gnd;
+    logic        sel_vn1;
+    logic        sel_vp3;
+    logic        ramp_reset;
+    logic        ramp_fast;
+    logic        ramp_fine;
+    logic        busy;
+    logic        done;
+    logic        overflow;
+    logic [11:0] d0;
+    logic [11:0] dn;
+    logic [11:0] dp;
+
+    zapthermo_sequencer dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .mode_fine  (mode_fine),
+        .cmp        (cmp),
+        .sel_gnd    (sel_gnd),
+        .sel_vn1    (sel_vn1),
+        .sel_vp3    (sel_vp3),
+        .ramp_reset (ramp_reset),
+        .ramp_fast  (ramp_fast),
+        .ramp_fine  (ramp_fine),
+        .busy       (busy),
+        .done       (done),
+        .overflow   (overflow),
+        .d0         (d0),
+        .dn         (dn),
+        .dp         (dp)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Bookkeeping
+    int    failures = 0;
+    int    case_failures = 0;
+    string case_name = "";
+    int    seed = 1729;
+
+    task automatic fail(input string message);
+        failures++;
+        case_failures++;
+        if (case_failures <= MESSAGES_PER_CASE)
+            $display("  mismatch at %0t ns in %s: %s", $time, case_name, message);
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+    endtask
+
+    task automatic end_case();
+        if (case_failures == 0)
+            $display("case %s: pass", case_name);
+        else
+            $display("case %s: FAIL with %0d mismatches", case_name, case_failures);
+    endtask
+
+    // Reference model
+    logic      model_busy;
+    logic      model_done;
+    logic      model_overflow;
+    logic      model_fine;
+    int        model_phase;
+    int        model_step;
+    int        model_count;
+    logic      model_meta;
+    logic      model_sync;
+    int        model_code [3];
+
+    task automatic model_reset();
+        model_busy = 1'b0;
+        model_done = 1'b0;
+        model_overflow = 1'b0;
+        model_fine = 1'b0;
+        model_phase = 0;
+        model_step = 0;
+        model_count = 0;
+        model_meta = 1'b0;
+        model_sync = 1'b0;
+        for (int phase = 0; phase < 3; phase++)
+            model_code[phase] = 0;
+    endtask
+
+    task automatic model_finish_phase(input int code, input bit overflowed);
+        model_code[model_phase] = code;
+        if (overflowed)
+            model_overflow = 1'b1;
+        if (model_phase == 2) begin
+            model_busy = 1'b0;
+            model_done = 1'b1;
+        end else begin
+            model_phase++;
+            model_step = 0;
+        end
+    endtask
+
+    // Step 0 is the cycle with no select, steps 1 to 64 hold the ramp in
+    // reset with the select high, and step 65 is the ramp.
+    task automatic model_clock();
+        logic seen;
+        int   limit;
+
+        seen = model_sync;
+        model_sync = model_meta;
+        model_meta = cmp;
+
+        if (!model_busy) begin
+            if (start) begin
+                model_busy = 1'b1;
+                model_done = 1'b0;
+                model_overflow = 1'b0;
+                model_fine = mode_fine;
+                model_phase = 0;
+                model_step = 0;
+            end
+        end else if (model_step <= SETTLE) begin
+            model_step++;
+            model_count = 0;
+        end else begin
+            limit = model_fine ? LIMIT_FINE : LIMIT_FAST;
+            if (seen)
+                model_finish_phase(model_count, 1'b0);
+            else if (model_count + 1 == limit)
+                model_finish_phase(limit, 1'b1);
+            else
+                model_count++;
+        end
+    endtask
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            model_reset();
+        else
+            model_clock();
+    end
+
+    // Output check against the model
+    task automatic check_outputs();
+        logic selected;
+        logic ramping;
+
+        selected = model_busy && model_step >= 1;
+        ramping = model_busy && model_step > SETTLE;
+        if (sel_gnd !== (selected && model_phase == 0))
+            fail($sformatf("sel_gnd %b", sel_gnd));
+        if (sel_vn1 !== (selected && model_phase == 1))
+            fail($sformatf("sel_vn1 %b", sel_vn1));
+        if (sel_vp3 !== (selected && model_phase == 2))
+            fail($sformatf("sel_vp3 %b", sel_vp3));
+        if (ramp_reset !== !ramping)
+            fail($sformatf("ramp_reset %b", ramp_reset));
+        if (ramp_fast !== (model_busy && !model_fine))
+            fail($sformatf("ramp_fast %b", ramp_fast));
+        if (ramp_fine !== (model_busy && model_fine))
+            fail($sformatf("ramp_fine %b", ramp_fine));
+        if (busy !== model_busy)
+            fail($sformatf("busy %b", busy));
+        if (done !== model_done)
+            fail($sformatf("done %b", done));
+        if (overflow !== model_overflow)
+            fail($sformatf("overflow %b", overflow));
+        if (d0 !== model_code[0])
+            fail($sformatf("d0 %0d, model %0d", d0, model_code[0]));
+        if (dn !== model_code[1])
+            fail($sformatf("dn %0d, model %0d", dn, model_code[1]));
+        if (dp !== model_code[2])
+            fail($sformatf("dp %0d, model %0d", dp, model_code[2]));
+    endtask
+
+    always @(negedge clk) check_outputs();
+
+    // Select monitors
+    logic [2:0] selects;
+    logic [2:0] previous_selects = 3'b000;
+
+    assign selects = {sel_vp3, sel_vn1, sel_gnd};
+
+    always @(selects) begin
+        if ($countones(selects) > 1)
+            fail($sformatf("selects %b high together", selects));
+    end
+
+    always @(negedge clk) begin
+        if (previous_selects != 3'b000 && selects != 3'b000 && selects != previous_selects)
+            fail($sformatf("select change %b to %b without a gap", previous_selects, selects));
+        if (selects != previous_selects && ramp_reset !== 1'b1)
+            fail("select change with the ramp released");
+        previous_selects = selects;
+    end
+
+    // Comparator model
+    // A crossing N raises cmp within the clock cycle after the N-th edge
+    // following the release edge. A glitch G is a 2 ns pulse centred on the
+    // G-th edge after release, or a 3 ns pulse inside the cycle after that
+    // edge when the glitch is meant to fall between samples.
+    int   crossing [3];
+    int   glitch [3];
+    logic glitch_sampled [3];
+    int   generation = 0;
+
+    task automatic wait_edges(input int count, input int phase, input int owner,
+                              output bit aborted);
+        int edge_index;
+
+        aborted = 1'b0;
+        edge_index = 0;
+        while (edge_index < count && !aborted) begin
+            @(posedge clk);
+            edge_index++;
+            if (owner != generation || selects[phase] !== 1'b1)
+                aborted = 1'b1;
+        end
+    endtask
+
+    // Icarus 12 has no return in tasks, so an aborted phase clears live.
+    task automatic comparator_phase(input int phase);
+        int  owner;
+        int  waited;
+        int  target;
+        int  delay;
+        bit  aborted;
+        bit  live;
+
+        owner = generation;
+        waited = 0;
+        live = 1'b1;
+
+        // The select rises at the edge 64 edges ahead of the release.
+        if (glitch[phase] != NO_GLITCH && glitch[phase] < crossing[phase] + 1) begin
+            target = SETTLE + glitch[phase] - (glitch_sampled[phase] ? 1 : 0);
+            wait_edges(target, phase, owner, aborted);
+            live = !aborted;
+            waited = target;
+            if (live && glitch_sampled[phase]) begin
+                #(PERIOD - 1.0);
+                cmp = 1'b1;
+                #2.0;
+                cmp = 1'b0;
+            end else if (live) begin
+                #20.0;
+                cmp = 1'b1;
+                #3.0;
+                cmp = 1'b0;
+            end
+            if (owner != generation || selects[phase] !== 1'b1)
+                live = 1'b0;
+        end
+
+        if (live && crossing[phase] < NEVER) begin
+            target = SETTLE + crossing[phase];
+            wait_edges(target - waited - (waited > 0 && glitch_sampled[phase] ? 1 : 0),
+                       phase, owner, aborted);
+            if (!aborted) begin
+                delay = 2 + {$random(seed)} % 46;
+                #(delay);
+                if (owner == generation && selects[phase] === 1'b1)
+                    cmp = 1'b1;
+            end
+        end
+    endtask
+
+    always @(posedge sel_gnd) comparator_phase(0);
+    always @(posedge sel_vn1) comparator_phase(1);
+    always @(posedge sel_vp3) comparator_phase(2);
+
+    always @(posedge ramp_reset) cmp <= #1 1'b0;
+
+    always @(negedge rst_n) begin
+        generation++;
+        cmp = 1'b0;
+    end
+
+    // Expected codes from the comparator plan
+    function automatic int expected_code(input int phase, input int limit);
+        int first_sample;
+        int code;
+
+        first_sample = crossing[phase] >= NEVER ? NEVER : crossing[phase] + 1;
+        if (glitch[phase] != NO_GLITCH && glitch_sampled[phase] && glitch[phase] < first_sample)
+            first_sample = glitch[phase];
+        code = first_sample + 1;
+        if (code < 0)
+            code = 0;
+        return code >= limit ? limit : code;
+    endfunction
+
+    task automatic plan(input int phase, input int cross_at, input int glitch_at = NO_GLITCH,
+                        input bit glitch_hits = 1'b0);
+        crossing[phase] = cross_at;
+        glitch[phase] = glitch_at;
+        glitch_sampled[phase] = glitch_hits;
+    endtask
+
+    task automatic pulse_start();
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    task automatic wait_done();
+        int cycles;
+
+        cycles = 0;
+        while (!(done === 1'b1 && busy === 1'b0) && cycles < CONVERSION_CYCLES) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (cycles >= CONVERSION_CYCLES)
+            fail("conversion did not finish");
+    endtask
+
+    task automatic check_codes(input bit fine);
+        int limit;
+        int expected [3];
+        logic expected_overflow;
+
+        limit = fine ? LIMIT_FINE : LIMIT_FAST;
+        expected_overflow = 1'b0;
+        for (int phase = 0; phase < 3; phase++) begin
+            expected[phase] = expected_code(phase, limit);
+            if (expected[phase] == limit)
+                expected_overflow = 1'b1;
+        end
+        if (d0 !== expected[0])
+            fail($sformatf("d0 %0d, planned %0d", d0, expected[0]));
+        if (dn !== expected[1])
+            fail($sformatf("dn %0d, planned %0d", dn, expected[1]));
+        if (dp !== expected[2])
+            fail($sformatf("dp %0d, planned %0d", dp, expected[2]));
+        if (overflow !== expected_overflow)
+            fail($sformatf("overflow %b, planned %b", overflow, expected_overflow));
+    endtask
+
+    task automatic convert(input bit fine);
+        @(negedge clk);
+        mode_fine = fine;
+        pulse_start();
+        wait_done();
+        check_codes(fine);
+        repeat (3) @(negedge clk);
+    endtask
+
+    task automatic check_safe_state();
+        if (ramp_reset !== 1'b1)
+            fail("ramp_reset low in reset");
+        if (selects !== 3'b000)
+            fail($sformatf("selects %b in reset", selects));
+        if (ramp_fast !== 1'b0 || ramp_fine !== 1'b0)
+            fail("ramp leg on in reset");
+        if (busy !== 1'b0)
+            fail("busy in reset");
+    endtask
+
+    // Asserts rst_n 13 ns after a clock edge inside the given phase.
+    task automatic reset_in_phase(input int phase, input bit in_ramp, input int cycles_in);
+        int waited;
+
+        waited = 0;
+        while (!(selects[phase] === 1'b1 && ramp_reset === !in_ramp) && waited < CONVERSION_CYCLES) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (waited >= CONVERSION_CYCLES)
+            fail($sformatf("phase %0d never reached", phase));
+        repeat (cycles_in) @(posedge clk);
+        #13;
+        rst_n = 1'b0;
+        #1;
+        check_safe_state();
+        repeat (3) @(negedge clk);
+        check_safe_state();
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        check_safe_state();
+    endtask
+
+    initial begin
+        model_reset();
+        for (int phase = 0; phase < 3; phase++)
+            plan(phase, 10);
+
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+
+        begin_case("fast_conversion");
+        plan(0, 3);
+        plan(1, 120);
+        plan(2, 300);
+        convert(1'b0);
+        end_case();
+
+        begin_case("fine_conversion");
+        plan(0, 12);
+        plan(1, 1500);
+        plan(2, 3100);
+        convert(1'b1);
+        end_case();
+
+        begin_case("fast_largest_code");
+        plan(0, 0);
+        plan(1, LIMIT_FAST - 3);
+        plan(2, 7);
+        convert(1'b0);
+        if (dn !== LIMIT_FAST - 1 || overflow !== 1'b0)
+            fail("code 510 not read without overflow");
+        end_case();
+
+        begin_case("fast_overflow_vn1");
+        plan(0, 5);
+        plan(1, NEVER);
+        plan(2, 40);
+        convert(1'b0);
+        if (dn !== LIMIT_FAST || overflow !== 1'b1)
+            fail("fast overflow not flagged");
+        end_case();
+
+        begin_case("fine_overflow_gnd");
+        plan(0, NEVER);
+        plan(1, 700);
+        plan(2, 2000);
+        convert(1'b1);
+        if (d0 !== LIMIT_FINE || overflow !== 1'b1)
+            fail("fine overflow not flagged");
+        end_case();
+
+        begin_case("fine_overflow_vp3_late_crossing");
+        plan(0, 20);
+        plan(1, 30);
+        plan(2, LIMIT_FINE + 50);
+        convert(1'b1);
+        end_case();
+
+        begin_case("overflow_cleared_by_start");
+        plan(0, 8);
+        plan(1, 9);
+        plan(2, 10);
+        convert(1'b1);
+        if (overflow !== 1'b0)
+            fail("overflow kept from the previous conversion");
+        end_case();
+
+        begin_case("start_while_busy");
+        plan(0, 50);
+        plan(1, 80);
+        plan(2, 90);
+        @(negedge clk);
+        mode_fine = 1'b0;
+        pulse_start();
+        repeat (20) @(negedge clk);
+        pulse_start();
+        repeat (100) @(negedge clk);
+        start = 1'b1;
+        repeat (60) @(negedge clk);
+        start = 1'b0;
+        wait_done();
+        check_codes(1'b0);
+        end_case();
+
+        begin_case("mode_change_between_conversions");
+        plan(0, 4);
+        plan(1, 200);
+        plan(2, 450);
+        convert(1'b0);
+        plan(1, 900);
+        plan(2, 1800);
+        convert(1'b1);
+        plan(1, 100);
+        plan(2, 220);
+        convert(1'b0);
+        end_case();
+
+        begin_case("mode_change_during_conversion");
+        plan(0, 6);
+        plan(1, 150);
+        plan(2, NEVER);
+        @(negedge clk);
+        mode_fine = 1'b0;
+        pulse_start();
+        repeat (30) @(negedge clk);
+        mode_fine = 1'b1;
+        repeat (150) @(negedge clk);
+        mode_fine = 1'b0;
+        repeat (100) @(negedge clk);
+        mode_fine = 1'b1;
+        wait_done();
+        check_codes(1'b0);
+        if (dp !== LIMIT_FAST)
+            fail("limit followed mode_fine during the conversion");
+        repeat (3) @(negedge clk);
+        end_case();
+
+        begin_case("cmp_high_at_release");
+        plan(0, -SETTLE);
+        plan(1, -1);
+        plan(2, -2);
+        convert(1'b0);
+        if (d0 !== 0 || dn !== 1 || dp !== 0)
+            fail($sformatf("codes %0d %0d %0d, expected 0 1 0", d0, dn, dp));
+        end_case();
+
+        begin_case("cmp_glitch");
+        plan(0, 100, 30, 1'b1);
+        plan(1, 100, 30, 1'b0);
+        plan(2, 200, 0, 1'b1);
+        convert(1'b1);
+        end_case();
+
+        for (int phase = 0; phase < 3; phase++) begin
+            begin_case($sformatf("reset_in_ramp_phase%0d", phase));
+            plan(0, 40);
+            plan(1, 60);
+            plan(2, 80);
+            @(negedge clk);
+            mode_fine = phase[0];
+            pulse_start();
+            reset_in_phase(phase, 1'b1, 15);
+            end_case();
+        end
+
+        begin_case("reset_in_settle_phase1");
+        plan(0, 40);
+        plan(1, 60);
+        plan(2, 80);
+        @(negedge clk);
+        mode_fine = 1'b1;
+        pulse_start();
+        reset_in_phase(1, 1'b0, 20);
+        end_case();
+
+        begin_case("start_right_after_reset");
+        plan(0, 25);
+        plan(1, 250);
+        plan(2, 260);
+        @(negedge clk);
+        rst_n = 1'b0;
+        mode_fine = 1'b0;
+        start = 1'b1;
+        @(negedge clk);
+        rst_n = 1'b1;
+        @(posedge clk);
+        #1;
+        if (busy !== 1'b1)
+            fail("start at the first edge after reset not taken");
+        @(negedge clk);
+        start = 1'b0;
+        wait_done();
+        check_codes(1'b0);
+        end_case();
+
+        begin_case("codes_kept_after_done");
+        plan(0, 11);
+        plan(1, 22);
+        plan(2, 33);
+        convert(1'b0);
+        repeat (200) @(negedge clk);
+        check_codes(1'b0);
+        if (done !== 1'b1)
+            fail("done dropped without a start");
+        end_case();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

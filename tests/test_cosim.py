@@ -1,0 +1,153 @@
+"""Bit order and codes of the sequencer cosim library under ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "build" / "cosim" / "zapthermo_sequencer_cosim.so"
+
+PERIOD = 50e-9
+VDD = 1.8
+SETTLE = 64
+START_EDGE = 4
+
+# (mode_fine, crossing code of each phase, None for no crossing)
+CONVERSIONS = [
+    (1, [165, 860, 3130]),
+    (0, [3, 40, None]),
+]
+LIMITS = {0: 511, 1: 4095}
+
+OUTPUT_BITS = 45
+FIELDS = {
+    "sel_gnd": (0, 1), "sel_vn1": (1, 1), "sel_vp3": (2, 1),
+    "ramp_reset": (3, 1), "ramp_fast": (4, 1), "ramp_fine": (5, 1),
+    "busy": (6, 1), "done": (7, 1), "overflow": (8, 1),
+    "d0": (9, 12), "dn": (21, 12), "dp": (33, 12),
+}
+
+
+def edge_time(edge):
+    return edge * PERIOD + 0.5e-9
+
+
+def mid_cycle(edge):
+    return edge_time(edge) + PERIOD / 2
+
+
+def pwl(points):
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"PWL({text})"
+
+
+def plan():
+    """Stimulus edges and the expected outputs at a few check times."""
+    start_points = [(0.0, 0.0)]
+    mode_points = [(0.0, 0.0)]
+    cmp_points = [(0.0, 0.0)]
+    checks = []
+    codes = {"d0": 0, "dn": 0, "dp": 0}
+    start = START_EDGE
+
+    for mode, crossings in CONVERSIONS:
+        limit = LIMITS[mode]
+        mode_points += [(edge_time(start - 2), mode_points[-1][1]),
+                        (edge_time(start - 2) + 1e-9, mode * VDD)]
+        start_points += [(edge_time(start) - 30e-9, 0.0), (edge_time(start) - 29e-9, VDD),
+                         (edge_time(start) + 10e-9, VDD), (edge_time(start) + 11e-9, 0.0)]
+        phase_start = start
+        overflow = 0
+        for phase, (name, crossing) in enumerate(zip(["d0", "dn", "dp"], crossings)):
+            release = phase_start + 1 + SETTLE
+            expected = dict(codes)
+            checks.append((mid_cycle(release - 10), dict(
+                expected, sel_gnd=int(phase == 0), sel_vn1=int(phase == 1),
+                sel_vp3=int(phase == 2), ramp_reset=1, ramp_fast=1 - mode,
+                ramp_fine=mode, busy=1, done=0, overflow=overflow)))
+
+            # A rise within the cycle after edge release + N reads N + 2.
+            if crossing is None or crossing >= limit:
+                code = limit
+                overflow = 1
+                stop = release + limit
+            else:
+                code = crossing
+                stop = release + crossing + 1
+                rise = edge_time(release + crossing - 2) + 20e-9
+                cmp_points += [(rise, 0.0), (rise + 1e-9, VDD),
+                               (edge_time(stop) + 20e-9, VDD),
+                               (edge_time(stop) + 21e-9, 0.0)]
+            codes[name] = code
+            phase_start = stop
+
+        checks.append((mid_cycle(phase_start + 3), dict(
+            codes, sel_gnd=0, sel_vn1=0, sel_vp3=0, ramp_reset=1, ramp_fast=0,
+            ramp_fine=0, busy=0, done=1, overflow=overflow)))
+        start = phase_start + 10
+
+    return start_points, mode_points, cmp_points, checks
+
+
+def deck(start_points, mode_points, cmp_points, checks):
+    outputs = " ".join(f"q{bit}" for bit in reversed(range(OUTPUT_BITS)))
+    analog = " ".join(f"v{bit}" for bit in reversed(range(OUTPUT_BITS)))
+    lines = [
+        "* zapthermo sequencer cosim wrapper",
+        f"vclk clk 0 PULSE(0 {VDD} 0 1n 1n 24n 50n)",
+        f"vrst rst 0 PWL(0 0 120n 0 121n {VDD})",
+        f"vstart start 0 {pwl(start_points)}",
+        f"vmode mode 0 {pwl(mode_points)}",
+        f"vcmp cmp 0 {pwl(cmp_points)}",
+        "aadc [cmp mode start rst clk] [dcmp dmode dstart drst dclk] adc",
+        "aseq [dcmp dmode dstart drst dclk] [" + outputs + "] null seq",
+        "adac [" + outputs + "] [" + analog + "] dac",
+        ".model adc adc_bridge(in_low=0.7 in_high=1.1 rise_delay=100p fall_delay=100p)",
+        f".model dac dac_bridge(out_low=0 out_high={VDD} out_undef=0.9"
+        " input_load=1f t_rise=100p t_fall=100p)",
+        f'.model seq d_cosim simulation="{LIBRARY}"',
+    ]
+    for index, (time, _) in enumerate(checks):
+        for bit in range(OUTPUT_BITS):
+            lines.append(f".meas tran c{index}b{bit} find v(v{bit}) at={time:.6e}")
+    end = checks[-1][0] + 2 * PERIOD
+    lines += [f".tran 10n {end:.6e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def decode(bits, field):
+    low, width = FIELDS[field]
+    return sum(bits[low + offset] << offset for offset in range(width))
+
+
+def test_cosim_bit_order(tmp_path):
+    build = subprocess.run(["make", "--no-print-directory", "cosim"], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert LIBRARY.is_file()
+
+    start_points, mode_points, cmp_points, checks = plan()
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "cosim.sp").write_text(deck(start_points, mode_points, cmp_points, checks))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    run = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, env=environment,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (tmp_path / "cosim.log").write_text(log)
+    assert run.returncode == 0, log
+
+    values = {name: float(value) for name, value in
+              re.findall(r"^(c\d+b\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+    assert len(values) == len(checks) * OUTPUT_BITS, log
+
+    mismatches = []
+    for index, (time, expected) in enumerate(checks):
+        voltages = [values[f"c{index}b{bit}"] for bit in range(OUTPUT_BITS)]
+        assert all(v < 0.2 * VDD or v > 0.8 * VDD for v in voltages), (time, voltages)
+        bits = [int(v > VDD / 2) for v in voltages]
+        for field, value in expected.items():
+            got = decode(bits, field)
+            if got != value:
+                mismatches.append(f"t={time * 1e6:.3f} us {field}: got {got}, expected {value}")
+    assert not mismatches, "\n".join(mismatches)
