@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise layout test signoff clean
+.PHONY: all setup gmid sweep convert trim noise layout sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -45,8 +45,14 @@ convert: $(STAMP) cosim
 noise: $(STAMP)
 	$(PY) -m zapthermo.noise --mode $(MODE) --corner $(CORNER)
 
+sequencer-flow:
+	scripts/sequencer_flow.sh
+
 trim:
-	@echo "make trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
+	@echo "make sequencer-flow:
+	scripts/sequencer_flow.sh
+
+trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
 	@exit 1
 
 layout:

@@ -81,15 +81,15 @@ foreach reading gnd vn1 vp3
   alter vsel_$reading dc = $&vdd
   dc vtrip 0 0.75 2m
   let half = vdd / 2
-  meas dc coarse_$reading when v(xcomparator.stage) = $&half cross=1
+  meas dc coarse_$reading when v(xcomparator.second) = $&half cross=1
   let low = coarse_$reading - 4m
   let high = coarse_$reading + 4m
   dc vtrip $&low $&high 20u
-  meas dc trip_$reading when v(xcomparator.stage) = $&half cross=1
+  meas dc trip_$reading when v(xcomparator.second) = $&half cross=1
   print trip_$reading
   let trip_now = trip_$reading
   alter vtrip dc = $&trip_now
-  noise v(xcomparator.stage) vtrip dec 10 0.1 1e9 1
+  noise v(xcomparator.second) vtrip dec 10 0.1 1e9 1
   setplot noise1
   write noise_$reading.raw
 end

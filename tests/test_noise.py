@@ -111,3 +111,11 @@ def test_summary_needs_every_figure(tmp_path):
     (tmp_path / "run.log").write_text("vn1 = 0.45\nvp3 = 0.3\n")
     with pytest.raises(ValueError, match="printed no"):
         noise.summarise(tmp_path, "run.log", 27.0)
+
+
+def test_gain_from_the_lowest_frequency():
+    vectors = {"onoise_spectrum": np.array([4e-10, 1e-12]), "inoise_spectrum": np.array([1e-12, 1e-12])}
+    assert noise.low_frequency_gain(vectors) == pytest.approx(20.0)
+    vectors["inoise_spectrum"] = np.array([0.0, 1e-12])
+    with pytest.raises(ValueError):
+        noise.low_frequency_gain(vectors)
