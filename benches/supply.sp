@@ -21,15 +21,12 @@ rsel_gnd sel_gnd vdd 1k
 rsel_vn1 sel_vn1 0 1k
 rsel_vp3 sel_vp3 0 1k
 
-* Reads the simulator's temperature so the slope runs can step it by 1 K; it drives nothing.
-btemperature temperature 0 v=temper
-
-.save i(vprobe) v(vn1) v(vp3) v(temperature)
+.save i(vprobe) v(vn1) v(vp3)
 
 .control
 * supply sweep, each level read over the last 5 us of its hold
 tran 50n 240u
-let corner_temperature = v(temperature)[0]
+let corner_temperature = $temp
 print corner_temperature
 meas tran vn1_162 avg v(vn1) from=75u to=80u
 meas tran vp3_162 avg v(vp3) from=75u to=80u
