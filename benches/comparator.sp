@@ -1,0 +1,72 @@
+* zapthermo comparator: trip offset at 0 V and 0.5 V input, pair margin at ground
+
+* supply ramp through the source impedance
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.5
+csupply vdd 0 10p
+
+* core as the bias source, comparator on its own supply probe
+xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+vprobe ibias ibias_load 0
+vprobe_supply vdd vdd_comparator 0
+xdut vdd_comparator 0 ibias_load ramp vin cmp zapthermo_comparator
+xload cmp 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
+
+* ramp at 5 mV/us, close to the fine-mode slope, through the ramp capacitor's source impedance
+* Phase one reads the ground input from 45 us, phase two the 0.5 V input from 72 us.
+vramp ramp_source 0 pwl(0 0 45u 0 65u 0.1 66u 0.1 67u 0 68u 0.44 72u 0.44 96u 0.56)
+rramp ramp_source ramp 1k
+
+* input through a sensor-node impedance, stepped while the ramp is low
+vinput vin_source 0 pwl(0 0 66u 0 66.1u 0.5)
+rinput vin_source vin 30k
+
+.save v(ramp) v(vin) v(cmp) i(vprobe) i(vprobe_supply) v(xdut.tail) v(xdut.fold_vin) v(xdut.fold_ramp)
++ @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+.control
+tran 10n 96u
+
+* bias in its working state before any figure
+meas tran bias_current avg i(vprobe) from=35u to=44u
+meas tran comparator_current avg i(vprobe_supply) from=35u to=44u
+let bias_current_ua = bias_current * 1e6
+let comparator_current_ua = comparator_current * 1e6
+print bias_current_ua comparator_current_ua
+if (bias_current_ua lt 0.7) | (bias_current_ua gt 1.4)
+  echo "bias current out of its working range, no figure is printed"
+  quit 1
+end
+
+* pair margin at ground, both halves, while ramp and input sit at 0 V
+meas tran tail_0v avg v(xdut.tail) from=40u to=44u
+meas tran fold_vin_0v avg v(xdut.fold_vin) from=40u to=44u
+meas tran fold_ramp_0v avg v(xdut.fold_ramp) from=40u to=44u
+meas tran vdsat_vin_0v avg @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
+meas tran vdsat_ramp_0v avg @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
+let margin_vin = tail_0v - fold_vin_0v - abs(vdsat_vin_0v)
+let margin_ramp = tail_0v - fold_ramp_0v - abs(vdsat_ramp_0v)
+let pair_margin_0v_mv = 1000 * min(margin_vin, margin_ramp)
+print pair_margin_0v_mv
+
+* output low at each ramp release
+meas tran cmp_release_0v find v(cmp) at=44.9u
+meas tran cmp_release_500mv find v(cmp) at=71.9u
+let cmp_release_high = (cmp_release_0v gt 0.9) + (cmp_release_500mv gt 0.9)
+print cmp_release_high
+
+* trip offsets
+meas tran trip_0v when v(cmp)=0.9 rise=1 from=45u to=66u
+meas tran trip_500mv when v(cmp)=0.9 rise=1 from=72u to=96u
+meas tran ramp_trip_0v find v(ramp) at=trip_0v
+meas tran vin_trip_0v find v(vin) at=trip_0v
+meas tran ramp_trip_500mv find v(ramp) at=trip_500mv
+meas tran vin_trip_500mv find v(vin) at=trip_500mv
+let offset_0v_mv = 1000 * (ramp_trip_0v - vin_trip_0v)
+let offset_500mv_mv = 1000 * (ramp_trip_500mv - vin_trip_500mv)
+* The limit is on the size of the difference, so its magnitude is printed.
+let offset_difference_mv = abs(offset_500mv_mv - offset_0v_mv)
+print offset_0v_mv offset_500mv_mv offset_difference_mv
+.endc
+
+.end

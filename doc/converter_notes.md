@@ -1,0 +1,100 @@
+# Converter notes
+
+The converter is a single ramp read by a two-stage comparator through a three-way mux. Each cell is a
+hand-written subcircuit in circuit/, drives its own switch gates through sky130_fd_sc_hd cells, and takes
+its bias from the core (vbp and vbpc for the ramp, ibias for the comparator).
+
+| Cell | Ports |
+|---|---|
+| zapthermo_ramp | vdd vss vbp vbpc fast fine reset ramp |
+| zapthermo_mux | vdd vss vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin |
+| zapthermo_comparator | vdd vss ibias ramp vin cmp |
+
+## Ramp
+
+The fast leg is a copy of the core's mirror unit (pfet_01v8_lvt W 8 L 4 with a W 8 L 2 cascode), so it gives
+the core's 1 uA. The fine leg is one eighth of that unit's W/L (W 4 L 16 with a W 4 L 8 cascode). Both legs
+always conduct. An nfet_01v8_lvt switch steers each leg onto the ramp when its pin is high, and an nfet_01v8
+switch dumps it to vss when the pin is low, so vbp and vbpc carry the same load in every mode and phase.
+The ramp capacitor is ten cap_mim_m3_1 of 30 um x 30 um (about 18 pF at nominal). An nfet_01v8 W 2 L 0.15
+holds the ramp at vss during reset.
+
+The steering switches onto the ramp are lvt devices, because a standard nfet_01v8 with its gate at 1.62 V
+is close to cut-off with its source at 0.75 V at ss. They are drawn at L 0.5 to keep the off leg's leakage
+small against the 125 nA fine current at ff.
+
+## Mux
+
+Three minimum-size nfet_01v8 switches (W 0.42 L 0.15), each behind a buf_1, connect vss, vn1 or vp3 to vin.
+The sequencer gives break-before-make. The comparator's input gate (about 0.5 pF) is the only load. When
+vn1 is selected after the ground reading, charge sharing pulls the sensor node down by about 0.2 V, and it
+recovers through the diode's own impedance within about 130 ns, far inside the 64 reset cycles.
+
+## Comparator
+
+The first stage is a folded cascode. The pfet_01v8_lvt pair (units of W 2 L 8, four on vin and five on ramp)
+sits under a 1 uA pfet_01v8 tail. Its drains fold into nfet_01v8 sinks of 1 uA each, whose nfet_01v8
+cascodes feed a pfet_01v8_lvt mirror. The second stage is a pfet_01v8_lvt common-source stage with a 1 uA
+nfet_01v8 sink, and a buf_1 gives cmp. The 1 uA from the core ends in the comparator's own nfet_01v8 diode,
+which sets the sinks, the second-stage sink and (through one more branch and a pfet_01v8 diode) the tail.
+
+The designed offset comes from the five-to-four ratio of the pair, so cmp rises once the ramp is about
+20 mV (static, tt) above vin. The folding nodes sit near 0.15 V, which keeps the pair saturated at ff and
+85 C with both inputs at ground, where the pair's source is only about 0.4 V above vss. The pair's wells
+are on its common source. The mirror load and the sinks are long devices in strong inversion, because
+their mismatch is referred to the input through their gm.
+
+The comparator delay at the fine-mode slope is about 3 us, so the trip seen in a conversion is some 15 mV
+above the static one. It is the same in the three readings and cancels with D0.
+
+## Results
+
+Comparator figures are from `signoff sim signoff/zapthermo.toml comparator --corner CORNER` on the
+schematic, with the real core as the bias source. The ramp ran at 5 mV/us. The random offset is from a
+scratch deck with an ideal 1 uA bias, twelve mismatch seeds at tt (DC trip).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bias current from the core (uA) | 0.959 | 1.022 | 0.931 |
+| Comparator supply current, bias excluded (uA) | 2.81 | 2.96 | 2.76 |
+| Trip offset, 0 V input (mV) | 36.56 | 33.05 | 39.79 |
+| Trip offset, 0.5 V input (mV) | 36.51 | 33.06 | 39.09 |
+| Offset difference (mV) | 0.053 | 0.003 | 0.702 |
+| Pair margin at 0 V input (mV) | 286 | 482 | 67 |
+| Static trip offset, DC (mV) | 21.3 | 18.3 | 23.5 |
+| Random offset sigma, 12 seeds (mV) | 1.83 | not run | not run |
+
+The offset difference misses the 0.5 mV row at ff. The static part of it at ff is 0.42 mV. It grows
+with the designed offset (an equal pair gives 0.1 mV), so we read it as the pair's subthreshold slope moving
+with its drain-source voltage. Raising the pair margin at ff to 105 mV, a longer tail and a wider or longer
+pair were each simulated in DC, and none reduced the static part by more than 0.03 mV. The comparator noise per decision has not been
+estimated yet.
+
+Ramp figures are from benches/ramp.sp, which is not a sign-off bench. It was run in ngspice with the kit's
+corner models, the core as bias and the comparator on the ramp (vin at 0.3 V), through the sequence reset,
+fast ramp, reset with a switch to fine mode, fine ramp.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fast ramp, counts for 0.7 V at 20 MHz | 268 | 282 | 245 |
+| Fine ramp, counts for 0.7 V at 20 MHz | 2169 | 2292 | 1985 |
+| Pedestal at release (mV) | 2.80 | 2.75 | 3.00 |
+| Deviation at 0.75 V from the line through 0.1 V and 0.4 V (mV) | -1.48 | -1.23 | -1.49 |
+| Step on vbp when fast and fine toggle (mV) | 0.022 | 0.075 | 0.030 |
+| Step on vbpc when fast and fine toggle (mV) | 0.020 | 0.262 | 0.026 |
+
+With an ideal 1 uA bias and no comparator on the ramp (a scratch deck), the deviation at 0.75 V is under 0.1 mV at every corner,
+so most of the figure above is the comparator's input capacitance changing once the ramp passes vin. That
+happens after the trip and does not enter the code.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV) | First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V | Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV) |
+| Offset difference of 3.4 mV at tt | A variant with the pair's wells on vdd, tried for its larger margin at ground, changes the slope factor and with it the ratio offset over the input range | Wells back on the pair's source (0.05 mV at tt) |
+| Designed offset of 60 mV instead of 20 mV | A seven-to-four ratio was sized from the weak-inversion formula, but the pair is in moderate inversion | Ratio of five to four on wider units (static 21 mV at tt) |
+| Random offset sigma of 5.9 mV | The W 2 L 4 lvt mirror load at moderate inversion dominated, followed by the sinks | Load at L 16, NMOS units at W 6 L 16, pair units at W 2 L 8 (1.8 mV) |
+| Fine leg gave 1456 counts instead of about 2048 | The W 1 L 4 leg carries 40 % more than one eighth of the W 8 unit because of the narrow-width effect | Fine leg at W 4 L 16 with a W 4 L 8 cascode (ratio 8.1) |
+| Bench failed with "ambiguous output redirect" | ngspice reads `>` and `<` in a .control `if` as redirection | Comparisons written with `gt` and `lt` |
+| Offset difference not judged | A signed difference meets a lone maximum by its sign | The bench prints the magnitude |
