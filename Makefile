@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 MODE ?= fast
-TEMP ?= 27
+TEMP ?=
 
 BUILD := build
 VENV := $(BUILD)/venv
@@ -40,7 +40,7 @@ sweep: $(STAMP)
 	$(PY) -m zapthermo.sweep --corner $(CORNER)
 
 convert: $(STAMP) cosim
-	$(PY) -m zapthermo.convert --mode $(MODE) --temp $(TEMP) --corner $(CORNER)
+	$(PY) -m zapthermo.convert --mode $(MODE) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 noise: $(STAMP)
 	$(PY) -m zapthermo.noise --mode $(MODE) --corner $(CORNER)
@@ -49,10 +49,7 @@ sequencer-flow:
 	scripts/sequencer_flow.sh
 
 trim:
-	@echo "make sequencer-flow:
-	scripts/sequencer_flow.sh
-
-trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
+	@echo "make trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
 	@exit 1
 
 layout:
