@@ -16,12 +16,12 @@ xcmp_load cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__buf_1
 * hsense; a second ramp cell charges its capacitor to give C from the slope.
 xramp vdd 0 vbp vbpc fast_pin fine_pin hold_reset ramp_leg zapthermo_ramp
 vsense ramp_leg ramp_hold 0
-vhold ramp_hold 0 {hold}
+vhold ramp_hold 0 dc {hold} ac 1
 hsense leg_current 0 vsense 1
 xramp_free vdd 0 vbp vbpc fast_pin fine_pin free_reset ramp_free zapthermo_ramp
 
 * comparator ramp input at its trip point
-vtrip ramp_src 0 0.3
+vtrip ramp_src 0 dc 0.3 ac 1
 rtrip ramp_src ramp 1
 
 * control pins through their source impedance
@@ -33,7 +33,7 @@ vhold_reset hold_reset_src 0 0
 rhold_reset hold_reset_src hold_reset 1k
 vfree_reset free_reset_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rfree_reset free_reset_src free_reset 1k
-vsel_gnd sel_gnd_src 0 0
+vsel_ground sel_gnd_src 0 0
 rsel_gnd sel_gnd_src sel_gnd 1k
 vsel_vn1 sel_vn1_src 0 0
 rsel_vn1 sel_vn1_src sel_vn1 1k
@@ -43,6 +43,9 @@ rsel_vp3 sel_vp3_src sel_vp3 1k
 .control
 set sqrnoise
 set filetype=ascii
+let half = vdd / 2
+set half = "$&half"
+set supply_level = "$&vdd"
 
 * operating point and reference check
 op
@@ -68,30 +71,33 @@ meas tran ramp_late find v(ramp_free) at=10u
 * ramp leg current noise
 noise v(leg_current) vhold dec 10 0.1 1e9 1
 setplot noise1
-write noise_ramp.raw
-setplot noise2
-let leg_noise_pa = sqrt(onoise_total) * 1e12
-print leg_noise_pa
+write noise.ramp
 
-* each reading with the comparator held at its trip point
-foreach reading gnd vn1 vp3
-  alter vsel_gnd dc = 0
+* Each reading is taken with the comparator held at its trip point. The
+* reading names avoid gnd, which ngspice reads as node 0. Each .noise run
+* makes two plots (spectrum, then integral); the ramp run made noise1 and
+* noise2, so the spectra of the readings are noise3, noise5 and noise7.
+set spectrum = 3
+foreach reading ground vn1 vp3
+  alter vsel_ground dc = 0
   alter vsel_vn1 dc = 0
   alter vsel_vp3 dc = 0
-  alter vsel_$reading dc = $&vdd
+  alter vsel_$reading dc = $supply_level
   dc vtrip 0 0.75 2m
-  let half = vdd / 2
-  meas dc coarse_$reading when v(xcomparator.second) = $&half cross=1
+  meas dc coarse_$reading when v(xcomparator.second)=$half cross=1
   let low = coarse_$reading - 4m
   let high = coarse_$reading + 4m
   dc vtrip $&low $&high 20u
-  meas dc trip_$reading when v(xcomparator.second) = $&half cross=1
+  meas dc trip_$reading when v(xcomparator.second)=$half cross=1
   print trip_$reading
   let trip_now = trip_$reading
-  alter vtrip dc = $&trip_now
+  set trip = "$&trip_now"
+  alter vtrip dc = $trip
   noise v(xcomparator.second) vtrip dec 10 0.1 1e9 1
-  setplot noise1
-  write noise_$reading.raw
+  setplot noise$spectrum
+  write noise.$reading
+  let spectrum_next = $spectrum + 2
+  set spectrum = "$&spectrum_next"
 end
 .endc
 

@@ -9,6 +9,11 @@
 // cmp rising within the cycle after edge N gives the code N + 2 (one cycle in
 // the synchronizer, one in the compare), and a cmp already high at edge -1
 // gives 0.
+//
+// In idle the ground input stays selected, from the first clk edge after
+// reset or one edge after the vp3 select falls, so the comparator input never
+// floats between conversions and the comparator waits in the state of the
+// ground reading. The ground phase then keeps its select through its gap.
 
 module zapthermo_sequencer (
     input  logic        clk,
@@ -94,6 +99,7 @@ module zapthermo_sequencer (
         end else begin
             case (state)
                 IDLE: begin
+                    sel_gnd <= 1'b1;
                     if (start) begin
                         state     <= GAP;
                         phase     <= PHASE_GND;

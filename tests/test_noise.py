@@ -60,7 +60,7 @@ def test_temperature_noise_by_hand():
     vn1, vp3, slope = 0.5, 0.25, -0.012
     theta = vn1 / vp3
     readings = {
-        "gnd": {"comparator": 4e-9},
+        "ground": {"comparator": 4e-9},
         "vn1": {"core": 1e-8, "comparator": 4e-9},
         "vp3": {"core": 4e-9, "comparator": 4e-9},
     }
@@ -72,9 +72,9 @@ def test_temperature_noise_by_hand():
     assert total == pytest.approx(math.hypot(core, comparator))
 
     # Unequal core noise in both orders: the Vp3 reading weighs four times as much.
-    swapped = {"gnd": {}, "vn1": {"core": 4e-9}, "vp3": {"core": 1e-8}}
+    swapped = {"ground": {}, "vn1": {"core": 4e-9}, "vp3": {"core": 1e-8}}
     total_swapped, _ = noise.temperature_noise(swapped, vn1, vp3, slope)
-    straight = {"gnd": {}, "vn1": {"core": 1e-8}, "vp3": {"core": 4e-9}}
+    straight = {"ground": {}, "vn1": {"core": 1e-8}, "vp3": {"core": 4e-9}}
     total_straight, _ = noise.temperature_noise(straight, vn1, vp3, slope)
     assert total_swapped > total_straight
     assert total_swapped == pytest.approx(theta * math.sqrt(4e-9 / vn1**2 + 1e-8 / vp3**2) / abs(slope))
@@ -82,7 +82,7 @@ def test_temperature_noise_by_hand():
 
 def test_temperature_noise_needs_a_slope():
     with pytest.raises(ValueError):
-        noise.temperature_noise({"gnd": {}, "vn1": {}, "vp3": {}}, 0.5, 0.25, 0.0)
+        noise.temperature_noise({"ground": {}, "vn1": {}, "vp3": {}}, 0.5, 0.25, 0.0)
 
 
 def test_read_raw_case():

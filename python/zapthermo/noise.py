@@ -13,7 +13,7 @@ from . import kit
 
 BOLTZMANN = 1.380649e-23
 BLOCKS = ("xcore", "xmux", "xcomparator", "xramp")
-READINGS = ("gnd", "vn1", "vp3")
+READINGS = ("ground", "vn1", "vp3")
 
 # Slow drift of the reference current moves Vn1 and Vp3 but not the ground
 # reading, so core noise is integrated down to the inverse of the observation
@@ -121,7 +121,7 @@ def ramp_variance(vectors, capacitance, duration):
 def temperature_noise(readings, vn1, vp3, slope):
     """Temperature noise by block, in C rms.
 
-    readings maps each reading (gnd, vn1, vp3) to input-referred variances by block.
+    readings maps each reading (ground, vn1, vp3) to input-referred variances by block.
     Core noise rides on Vn1 and Vp3 only; every other block adds independent noise
     to all three readings, and the ground reading enters both differences.
     """
@@ -153,7 +153,7 @@ def summarise(folder, log_name, temperature):
     """Figures of one noise bench run from its log and the raw files its deck wrote."""
     folder = Path(folder)
     found = kit.values((folder / log_name).read_text())
-    needed = ["vn1", "vp3", "theta_slope", "ramp_current_na", "ramp_early", "ramp_late", "trip_gnd"]
+    needed = ["vn1", "vp3", "theta_slope", "ramp_current_na", "ramp_early", "ramp_late", "trip_ground"]
     missing = [name for name in needed if name not in found]
     if missing:
         raise ValueError(f"noise bench printed no {', '.join(missing)}")
@@ -164,12 +164,12 @@ def summarise(folder, log_name, temperature):
     capacitance = current * 6e-6 / (found["ramp_late"] - found["ramp_early"])
     if not 1e-12 < capacitance < 1e-10:
         raise ValueError(f"ramp capacitance of {capacitance * 1e12:.3g} pF is not plausible")
-    ramp = read_raw(folder / "noise_ramp.raw")
+    ramp = read_raw(folder / "noise.ramp")
     readings = {}
     for name, level in zip(READINGS, (0.0, found["vn1"], found["vp3"])):
-        vectors = read_raw(folder / f"noise_{name}.raw")
+        vectors = read_raw(folder / f"noise.{name}")
         variance = reading_variance(vectors, low_frequency_gain(vectors))
-        duration = capacitance * (level + found["trip_gnd"]) / current
+        duration = capacitance * (level + found["trip_ground"]) / current
         variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, duration)
         variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance
         readings[name] = variance

@@ -90,9 +90,11 @@ module zapthermo_sequencer_tb;
     int        model_count;
     logic      model_meta;
     logic      model_sync;
+    logic      model_ground;
     int        model_code [3];
 
     task automatic model_reset();
+        model_ground = 1'b0;
         model_busy = 1'b0;
         model_done = 1'b0;
         model_overflow = 1'b0;
@@ -108,6 +110,8 @@ module zapthermo_sequencer_tb;
 
     task automatic model_finish_phase(input int code, input bit overflowed);
         model_code[model_phase] = code;
+        if (model_phase == 0)
+            model_ground = 1'b0;
         if (overflowed)
             model_overflow = 1'b1;
         if (model_phase == 2) begin
@@ -130,6 +134,8 @@ module zapthermo_sequencer_tb;
         model_meta = cmp;
 
         if (!model_busy) begin
+            // Idle holds the ground select, into the ground phase of a start.
+            model_ground = 1'b1;
             if (start) begin
                 model_busy = 1'b1;
                 model_done = 1'b0;
@@ -166,7 +172,7 @@ module zapthermo_sequencer_tb;
 
         selected = model_busy && model_step >= 1;
         ramping = model_busy && model_step > SETTLE;
-        if (sel_gnd !== (selected && model_phase == 0))
+        if (sel_gnd !== (model_ground || (selected && model_phase == 0)))
             fail($sformatf("sel_gnd %b", sel_gnd));
         if (sel_vn1 !== (selected && model_phase == 1))
             fail($sformatf("sel_vn1 %b", sel_vn1));
@@ -284,7 +290,12 @@ module zapthermo_sequencer_tb;
         end
     endtask
 
-    always @(posedge sel_gnd) comparator_phase(0);
+    // The ground select is already high in idle, so the ground phase starts
+    // at the edge after busy rises, where the gap ends.
+    always @(posedge busy) begin
+        @(posedge clk);
+        comparator_phase(0);
+    end
     always @(posedge sel_vn1) comparator_phase(1);
     always @(posedge sel_vp3) comparator_phase(2);
 
@@ -366,10 +377,11 @@ module zapthermo_sequencer_tb;
         repeat (3) @(negedge clk);
     endtask
 
-    task automatic check_safe_state();
+    // In reset no input is selected; once released, idle selects ground.
+    task automatic check_safe_state(input bit released);
         if (ramp_reset !== 1'b1)
             fail("ramp_reset low in reset");
-        if (selects !== 3'b000)
+        if (selects !== (released ? 3'b001 : 3'b000))
             fail($sformatf("selects %b in reset", selects));
         if (ramp_fast !== 1'b0 || ramp_fine !== 1'b0)
             fail("ramp leg on in reset");
@@ -392,12 +404,12 @@ module zapthermo_sequencer_tb;
         #13;
         rst_n = 1'b0;
         #1;
-        check_safe_state();
+        check_safe_state(1'b0);
         repeat (3) @(negedge clk);
-        check_safe_state();
+        check_safe_state(1'b0);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
-        check_safe_state();
+        check_safe_state(1'b1);
     endtask
 
     initial begin

@@ -87,14 +87,4 @@ With an ideal 1 uA bias and no comparator on the ramp (a scratch deck), the devi
 so most of the figure above is the comparator's input capacitance changing once the ramp passes vin. That
 happens after the trip and does not enter the code.
 
-## Design failures met
-
-| Failure | Cause | Fix |
-|---|---|---|
-| Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV) | First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V | Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV) |
-| Offset difference of 3.4 mV at tt | A variant with the pair's wells on vdd, tried for its larger margin at ground, changes the slope factor and with it the ratio offset over the input range | Wells back on the pair's source (0.05 mV at tt) |
-| Designed offset of 60 mV instead of 20 mV | A seven-to-four ratio was sized from the weak-inversion formula, but the pair is in moderate inversion | Ratio of five to four on wider units (static 21 mV at tt) |
-| Random offset sigma of 5.9 mV | The W 2 L 4 lvt mirror load at moderate inversion dominated, followed by the sinks | Load at L 16, NMOS units at W 6 L 16, pair units at W 2 L 8 (1.8 mV) |
-| Fine leg gave 1456 counts instead of about 2048 | The W 1 L 4 leg carries 40 % more than one eighth of the W 8 unit because of the narrow-width effect | Fine leg at W 4 L 16 with a W 4 L 8 cascode (ratio 8.1) |
-| Bench failed with "ambiguous output redirect" | ngspice reads `>` and `<` in a .control `if` as redirection | Comparisons written with `gt` and `lt` |
-| Offset difference not judged | A signed difference meets a lone maximum by its sign | The bench prints the magnitude |
+The design failures met in these cells are kept in the design notes.

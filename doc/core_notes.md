@@ -67,27 +67,4 @@ operation only moves the input device's VSD by about 30 mV against the outputs.
 The output cascodes stay saturated and the supply row is met at ff, so we kept
 the bias that meets the current limit at ss (see below).
 
-## Design failures met
-
-**lvt devices longer than 20 um.** A divider device of L 100 stopped ngspice with
-"could not find a valid modelname", since the kit's bins end at L 20.2. The long
-divider device is now five L 20 units in series.
-
-**Start-up stuck with the cascodes off.** The first start-up pulled only vbp. The
-cascode-bias branch still carried no current, so vbpc stayed at vdd and every
-PMOS cascode stayed off. A second start-up device now pulls vbpc as well.
-
-**Start-up released too early.** With an lvt sense device, the kick node was
-clamped once the gate line reached 0.5 V, well below its 0.92 V working level. The
-reference then crept at about 20 nA for 20 us, and the error at 30 us was 88 % at
-tt. An nfet_01v8 sense device (W 1 L 2) holds the kick on until the reference is
-close to its working point.
-
-**Supply sensitivity over the R1 limit.** With the cascode-bias diode at W 1 L 4,
-the mirror VSD was 0.24 V against a VDSAT of 0.14 V, and the current moved by
-0.28 % over 1.62 V to 1.98 V. At W 0.6 the mirror VSD is 0.34 V and the change is
-0.11 % at tt. W 0.8 was also tried and gave 0.2006 % at ss, so it was dropped.
-
-**Supply bench lost its vectors.** Each later `tran` opens a new plot, and vectors
-made with `let` in the first plot were no longer found. Results that cross runs
-are carried in shell variables (`set name = "$&vector"`).
+The design failures met in the core are kept in the design notes.

@@ -4,6 +4,56 @@ Each entry is a failure met while building the channel, with its cause and the
 fix that went in. Figures are from ngspice on the schematic unless an entry says
 otherwise.
 
+## Core
+
+**lvt devices longer than 20 um.** A divider device of L 100 stopped ngspice with
+"could not find a valid modelname", since the kit's bins end at L 20.2. The long
+divider device is now five L 20 units in series.
+
+**Start-up stuck with the cascodes off.** The first start-up pulled only vbp. The
+cascode-bias branch still carried no current, so vbpc stayed at vdd and every
+PMOS cascode stayed off. A second start-up device now pulls vbpc as well.
+
+**Start-up released too early.** With an lvt sense device, the kick node was
+clamped once the gate line reached 0.5 V, well below its 0.92 V working level. The
+reference then crept at about 20 nA for 20 us, and the error at 30 us was 88 % at
+tt. An nfet_01v8 sense device (W 1 L 2) holds the kick on until the reference is
+close to its working point.
+
+**Supply sensitivity over the R1 limit.** With the cascode-bias diode at W 1 L 4,
+the mirror VSD was 0.24 V against a VDSAT of 0.14 V, and the current moved by
+0.28 % over 1.62 V to 1.98 V. At W 0.6 the mirror VSD is 0.34 V and the change is
+0.11 % at tt. W 0.8 was also tried and gave 0.2006 % at ss, so it was dropped.
+
+**Supply bench lost its vectors.** Each later `tran` opens a new plot, and vectors
+made with `let` in the first plot were no longer found. Results that cross runs
+are carried in shell variables (`set name = "$&vector"`).
+
+**Vn1 slope of -0.70 mV/K, not the planned -1.2 mV/K.** The plan took the
+slope of a diode deep in weak inversion. At a working point that keeps Vn1
+inside 0.30 V to 0.55 V at every corner, the nfet_01v8_lvt diode sits close to
+moderate inversion, and Theta falls by 0.43 %/K at 27 C instead of 0.6 %/K. A
+wide nfet_01v8 diode (W 40 L 4) gave -0.86 mV/K but 0.56 V at ss and -20 C. The
+diode stays as it is; the noise and quantization budgets are referred through
+the simulated slope (the noise bench takes it in the same deck), which makes
+them about 1.4 times tighter than planned.
+
+## Ramp, mux and comparator
+
+**Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV).** First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V. Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV).
+
+**Offset difference of 3.4 mV at tt.** A variant with the pair's wells on vdd, tried for its larger margin at ground, changes the slope factor and with it the ratio offset over the input range. Wells back on the pair's source (0.05 mV at tt).
+
+**Designed offset of 60 mV instead of 20 mV.** A seven-to-four ratio was sized from the weak-inversion formula, but the pair is in moderate inversion. Ratio of five to four on wider units (static 21 mV at tt).
+
+**Random offset sigma of 5.9 mV.** The W 2 L 4 lvt mirror load at moderate inversion dominated, followed by the sinks. Load at L 16, NMOS units at W 6 L 16, pair units at W 2 L 8 (1.8 mV).
+
+**Fine leg gave 1456 counts instead of about 2048.** The W 1 L 4 leg carries 40 % more than one eighth of the W 8 unit because of the narrow-width effect. Fine leg at W 4 L 16 with a W 4 L 8 cascode (ratio 8.1).
+
+**Bench failed with "ambiguous output redirect".** ngspice reads `>` and `<` in a .control `if` as redirection. Comparisons written with `gt` and `lt`.
+
+**Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
@@ -22,6 +72,19 @@ itself.
 prints an instance message and runs on with the sequencer's outputs stuck, so a
 deck could finish with no conversion. The project's run helper treats any
 instance failure message as an error.
+
+**Every reading's noise came from the first .noise run.** Each .noise run
+makes two plots, its spectrum and its integral, and the bench wrote each
+reading's spectrum from `noise1`, the ramp run's. The bench now counts the
+plots (noise3, noise5, noise7 for the three readings).
+
+**A nested variable name does not expand.** `"$&trip_$reading"` stops at the
+second `$`, so the trip level of each reading did not reach the .noise run.
+The bench copies it into a plain vector first (`let trip_now = trip_$reading`).
+
+**make convert ran at 27 C at every corner.** The Makefile gave TEMP a default
+of 27, which overrode the corner's own temperature. TEMP is now empty unless
+it is given.
 
 **Comparisons inside an indexed expression do not parse.** In a control block,
 `(v(x)[n] > 0.9)` is rejected. The decks copy the point into a vector first
