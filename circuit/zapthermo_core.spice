@@ -27,11 +27,17 @@ xpair_7 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=
 xpair_8 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * triode device, about 70 mV across it
-xtriode triode gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
+* W 4.6 L 40, as two L 20 units in series with a common gate (the kit bins end at L 20). This is the
+* W/L of a W 2.3 L 20 device at four times its area: the gate and triode devices gave 60 % of the core's
+* flicker noise at Vp3, which the D0 subtraction does not remove.
+xtriode_1 triode gate_line triode_low vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=20 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xtriode_2 triode_low gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=20 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 * gate device, saturated
 * gm/ID 4, L 20, below the table's gm/ID 5 row (nfet_01v8_lvt tt table)
-xgate gate_line gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=20 nf=1 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+* W 1.54 L 40 as two L 20 units in series: the W/L of W 0.77 L 20 at four times its area, for flicker noise.
+xgate_1 gate_line gate_line gate_low vss sky130_fd_pr__nfet_01v8_lvt w=1.54 l=20 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+xgate_2 gate_low gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=1.54 l=20 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 
 * NMOS cascodes on the gate line
 * gm/ID 17, L 4 (nfet_01v8_lvt tt table)

@@ -54,6 +54,21 @@ them about 1.4 times tighter than planned.
 
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
+## Sequencer
+
+**A conversion after the first read D0 as 0.** The restart bench gave theta
+6.9 % off for every conversion after the first (tt, `signoff sim ... restart`).
+Between conversions no input was selected, so the comparator input floated,
+and when the vp3 side of the input pair turned off its channel charge pulled
+vin to -87 mV. The comparator then sat with cmp high. Once the ground reading
+selected vin again, the only overdrive was the designed offset of 20 mV, and
+the comparator took about 5 us to return low, longer than the 3.2 us of reset,
+so cmp was already high when the ramp was released. The sequencer now selects
+ground in idle (one clk edge after the vp3 select falls, so break-before-make
+holds), the comparator waits in the state of the ground reading, and the
+ground phase keeps its select through its gap. The sequencer bench's model
+follows the same rule.
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
