@@ -82,8 +82,9 @@ def plan():
             codes[name] = code
             phase_start = stop
 
+        # Idle selects ground from one edge after the vp3 select falls.
         checks.append((mid_cycle(phase_start + 3), dict(
-            codes, sel_gnd=0, sel_vn1=0, sel_vp3=0, ramp_reset=1, ramp_fast=0,
+            codes, sel_gnd=1, sel_vn1=0, sel_vp3=0, ramp_reset=1, ramp_fast=0,
             ramp_fine=0, busy=0, done=1, overflow=overflow)))
         start = phase_start + 10
 
