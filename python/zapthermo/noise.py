@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from . import kit
 
@@ -55,7 +56,7 @@ def band(frequency, density, low, high=UPPER_HZ):
     inside = (grid > edges[0]) & (grid < edges[1])
     points = np.concatenate([[edges[0]], grid[inside], [edges[1]]])
     values = np.interp(points, grid, density * frequency)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+    return float(trapezoid(values, points))
 
 
 def ramp_weight(frequency, duration):

@@ -35,7 +35,47 @@ Theta = (a + b x) / x with x = T / 300 K.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from ngspice on the schematic (no block is drawn yet),
+from `signoff sim signoff/zapthermo.toml BENCH --corner CORNER` on this version
+unless the run column says otherwise. `signoff run` repeats them all in CI.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.06 % | 0.40 % | 0.41 % | convert_fast |
+| noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
+| supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
+| startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
+| supply_current_fine: whole channel with the sequencer | 40 uA | pending | | | current_fine prints 10.7 uA for the analog channel alone |
+| restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | not run | not run | restart |
+| comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.003 mV | 0.64 mV, pending | comparator (ss from the version before the core change) |
+| comparator_pair_margin (own row) | 50 mV min | 286 mV | 482 mV | 67 mV | comparator (tt and ss from the version before the core change) |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
+| sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.581 ns, 0.109 ns | | | sequencer_flow (OpenROAD) |
+| sequencer_route | 0 | 0 | | | sequencer_flow |
+| trim_error, model_agreement | 2 C, 2 % | not built | | | |
+
+The fast conversions read these codes (D0, Dn, Dp) and took these times from
+start to done:
+
+| Corner | D0 | Dn | Dp | Theta | Vn1/Vp3 | Time |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 34 | 195 | 150 | 1.3879 | 1.3888 | 28.9 us |
+| ss, 1.62 V, -20 C | 32 | 219 | 141 | 1.7156 | 1.7225 | 29.6 us |
+| ff, 1.98 V, 85 C | 35 | 163 | 156 | 1.0579 | 1.0622 | 27.7 us |
+
+A full fine-mode conversion takes too long for CI, so it is a make target.
+FINE_RESULTS
+
+The noise figure is an estimate from .noise, referred to temperature through
+dTheta/dT taken in the same deck, with quantization excluded. Core noise is
+integrated from 0.1 Hz (an observation time of 10 s), because the ground
+reading does not cancel slow drift of the reference current. Comparator, mux
+and ramp noise is integrated from 1/170 us, the fine conversion time, because
+the D0 subtraction removes what is slower. At tt the shares are 0.057 C from
+the core, 0.066 C from the ramp (mostly core noise reaching the ramp legs
+through vbp), 0.009 C from the comparator and 0.0003 C from the mux. The core
+and ramp shares are added as if independent, which overstates the total
+because the same reference current drives both.
 
 ## Getting started
 
@@ -59,7 +99,11 @@ CI entry point and calls `make test`.
 | `make noise MODE=fine` | the fine-mode .noise estimate referred to temperature, with each block's share |
 | `make gmid` | gm/ID tables of the four device types at tt, ss and ff (`build/gmid/summary.txt`) |
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
+| `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
 | `make trim`, `make layout` | not built yet; both exit with an error |
+
+The Makefile builds its own Python environment in `build/venv` with numpy,
+scipy and pytest. gdstk joins them with the layout, which is not built yet.
 
 `CORNER` is tt, ss or ff, as in the sign-off corners (tt 1.8 V 27 C, ss 1.62 V
 -20 C, ff 1.98 V 85 C). `TEMP` overrides the corner's temperature.

@@ -31,19 +31,22 @@ start-up seeds and the core supply current were run with simple stand-in loads.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference current (ibias copy), uA | 0.959 | 1.022 | 0.931 |
-| Vn1 at -20 C / 85 C, V | 0.462 / 0.388 | 0.483 / 0.409 | 0.441 / 0.367 |
-| Vp3 at -20 C / 85 C, V | 0.267 / 0.354 | 0.276 / 0.365 | 0.258 / 0.345 |
-| dVn1/dT, mV/K | -0.70 | -0.70 | -0.70 |
-| dTheta/dT, 1/K | -0.0060 | -0.0060 | -0.0061 |
-| Supply shift as temperature, C | 0.11 | 0.13 | 0.10 |
+| Reference current (ibias copy) at the corner, 1.8 V, uA | 0.979 | 1.061 | 0.936 |
+| Vn1 at -20 C / 85 C, 1.8 V, V | 0.464 / 0.387 | 0.484 / 0.408 | 0.444 / 0.368 |
+| Vp3 at -20 C / 85 C, 1.8 V, V | 0.275 / 0.352 | 0.281 / 0.359 | 0.269 / 0.346 |
+| dVn1/dT, fit over -20 C to 85 C, mV/K | -0.73 | -0.73 | -0.73 |
+| dTheta/dT, fit over -20 C to 85 C, 1/K | -0.0056 | -0.0056 | -0.0056 |
+| Supply shift as temperature, C | 0.12 | 0.14 | 0.11 |
 | Reference current change over supply, % | 0.11 | 0.13 | 0.10 |
-| Start-up error at 30 us, -20 C and 85 C, % | below 0.01 | below 0.01 | below 0.01 |
-| Least stack spare at 1.62 V, V (Vp3 replica) | 0.35 | 0.38 | 0.30 |
-| Core supply current with ibias, uA | 6.7 | 7.1 | 6.6 |
-| Loop 63 % time after a 20 nA step into vbp, us | 0.83 | 0.70 | 0.96 |
+| Start-up error at 30 us, -20 C and 85 C, % | STARTUP_TT | below 0.003 | STARTUP_FF |
+| Least stack spare at 1.62 V, V (Vp3 replica) | 0.34 | 0.37 | 0.29 |
+| Core supply current with ibias, uA (*) | 6.7 | 7.1 | 6.6 |
+| Loop 63 % time after a 20 nA step into vbp, us (*) | 0.83 | 0.70 | 0.96 |
 
-The start-up bench was also run at ff with 1.62 V and at ss with 1.98 V, at both
+(*) Run before the gate and triode devices were enlarged to four times their
+area (design notes); these two rows have not been run again since.
+
+The start-up bench was also run, before that change, at ff with 1.62 V and at ss with 1.98 V, at both
 temperature ends (`--at vdd=...`), and with stand-in loads at ss, -20 C and 1.62 V
 with five mismatch seeds. Every case settled to within 0.01 %, and the mismatch
 samples gave 0.90 uA to 1.09 uA.
@@ -54,7 +57,7 @@ start-up bench.
 
 ## Open points
 
-Vn1 falls by 0.70 mV/K, not the 1.2 mV/K of the budget. A steeper slope needs Vn1
+Vn1 falls by 0.73 mV/K, not the 1.2 mV/K of the budget. A steeper slope needs Vn1
 deeper in weak inversion, about 0.15 V lower, which takes ff at 85 C below 0.30 V.
 A wide nfet_01v8 diode (W 40 L 4) was also simulated. It gave -0.86 mV/K but
 0.56 V at ss and -20 C, above the 0.55 V range. Theta still falls by 0.43 %/K at

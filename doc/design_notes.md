@@ -29,7 +29,7 @@ the mirror VSD was 0.24 V against a VDSAT of 0.14 V, and the current moved by
 made with `let` in the first plot were no longer found. Results that cross runs
 are carried in shell variables (`set name = "$&vector"`).
 
-**Vn1 slope of -0.70 mV/K, not the planned -1.2 mV/K.** The plan took the
+**Vn1 slope of -0.70 mV/K (now -0.73 mV/K), not the planned -1.2 mV/K.** The plan took the
 slope of a diode deep in weak inversion. At a working point that keeps Vn1
 inside 0.30 V to 0.55 V at every corner, the nfet_01v8_lvt diode sits close to
 moderate inversion, and Theta falls by 0.43 %/K at 27 C instead of 0.6 %/K. A
@@ -37,6 +37,14 @@ wide nfet_01v8 diode (W 40 L 4) gave -0.86 mV/K but 0.56 V at ss and -20 C. The
 diode stays as it is; the noise and quantization budgets are referred through
 the simulated slope (the noise bench takes it in the same deck), which makes
 them about 1.4 times tighter than planned.
+
+**Fine-mode noise over its limit at ff.** Once core noise was integrated from
+0.1 Hz, the noise bench gave 0.100 C at ff against the 0.1 C row (0.096 C at
+tt, 0.095 C at ss). 96 % of the core's noise at Vn1 and Vp3 lay below 6 kHz,
+and the gate device (W 0.77 L 20) and the triode device (W 2.3 L 20) gave 60 %
+of it as flicker noise. Both are now two L 20 units in series at twice the
+width, the same W/L at four times the area, and the bench gives 0.087 C at tt
+and 0.090 C at ff. The reference current moved from 0.959 uA to 0.979 uA at tt.
 
 ## Ramp, mux and comparator
 
