@@ -57,11 +57,11 @@ layout:
 	@exit 1
 
 # Tests and sign-off
-test: $(STAMP) gmid cosim
+test: $(STAMP) gmid cosim rtl-spice
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-signoff: $(STAMP) gmid cosim
+signoff: $(STAMP) gmid cosim rtl-spice
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

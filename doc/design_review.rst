@@ -53,14 +53,15 @@ part that covers it comes later.
      - Input pair saturated from 0 V to 0.60 V at every corner; offset
        difference between ground and the other readings under 0.5 mV.
      - ``comparator`` bench (offset at 0 V and 0.5 V, their difference, pair
-       margin at 0 V). Open: the difference is 0.05 mV at tt and 0.003 mV at ss but 0.70 mV at ff, on the pending list with that figure. The pair margin is met at every corner (286 mV tt, 482 mV ss, 67 mV ff). Schematic, ``signoff sim ... comparator`` at each corner.
+       margin at 0 V). Open: the difference is 0.05 mV at tt and 0.004 mV at ss but 0.64 mV at ff, on the pending list with that figure. The pair margin is met at every corner (286 mV tt, 481 mV ss, 67 mV ff). Schematic, ``signoff sim ... comparator`` at each corner.
    * - R5
      - ss at -20 C with Vp3 at 0.22 V. The comparator share rises to 0.078 C
        and the total to 0.10 C to 0.11 C.
      - serious
      - Budget set at ss -20 C; Vp3 at least 0.25 V at -20 C; comparator at
        most 60 uV rms per decision.
-     - ``noise_fine`` bench, with each block's share. STATE_R5_FILL
+     - ``noise_fine`` bench, with each block's share. Met at every corner: 0.087 C at tt, 0.088 C at ss,
+       0.090 C at ff (schematic estimate, ``signoff sim ... noise_fine``).
    * - R6
      - ss, 1.62 V, -20 C. With nfet_01v8 the divider gate needs 1.05 V to
        1.22 V, leaving 0.10 V of headroom, or Vp3 drops to 0.20 V.
@@ -82,7 +83,10 @@ part that covers it comes later.
      - The current row uses a short fine-mode window; the full fine conversion
        is a make target whose result is recorded.
      - CI time printed by ``.ci/run``; ``make convert MODE=fine`` recorded in
-       the datasheet. STATE_R8_FILL
+       the datasheet. Done: ``make convert MODE=fine`` took about 4 minutes
+       on one thread at tt (140.0 us of conversion, theta 0.076 % from
+       Vn1/Vp3, schematic) and is recorded in the README; CI runs only the
+       short current window.
    * - R9
      - The current figure would leave out the sequencer (13 uA against about
        33 uA for the channel).
@@ -96,13 +100,15 @@ part that covers it comes later.
        about 9 us, so the current is 11 % off 20 us after the ramp.
      - moderate
      - Slowest node at most 2.3 us at ss; mirror gate line at most 2.5 pF.
-     - ``startup`` bench at every corner, -20 C and 85 C. Met: error under 0.003 % 20 us after the ramp at ss, -20 C and 85 C (schematic, ``signoff sim ... startup --corner ss``); tt and ff were below 0.01 % before the gate and triode devices were enlarged, and are run again by ``signoff run``.
+     - ``startup`` bench at every corner, -20 C and 85 C. Met: error under 0.003 % 20 us after the ramp at ss, -20 C and 85 C (schematic, ``signoff sim ... startup --corner ss``); at tt the error is at most 0.0017 % and at ff at most 0.0012 % (same bench).
    * - R11
      - ss -20 C with the ramp 21 % slower: 2,940 counts and 105 cycles of
        select and reset, 152 us against 150 us.
      - moderate
      - Fine conversion budget of 170 us; bench and model time-outs sized to it.
-     - ``make convert MODE=fine CORNER=ss``. STATE_R11_FILL
+     - ``make convert MODE=fine CORNER=ss``. Met: 147.7 us from start to done at ss, 1.62 V, -20 C,
+       against the 170 us budget (schematic, ``make convert MODE=fine
+       CORNER=ss``).
    * - R12
      - A ratio-8 pair of 4 x 4 um units has sigma(dVth) of about 0.9 mV, which
        adds a constant to Vp3 that the trim can't absorb (about 0.3 C).

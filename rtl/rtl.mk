@@ -1,6 +1,6 @@
 # Sequencer RTL: cosim library, Icarus benches, synthesis
 
-.PHONY: cosim rtl-test rtl-synth
+.PHONY: cosim rtl-test rtl-synth rtl-spice
 
 RTL_SOURCES := rtl/zapthermo_sequencer.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/zapthermo_sequencer_cosim.sv
@@ -64,4 +64,21 @@ $(BUILD)/rtl/zapthermo_sequencer.synth.v: $(RTL_SOURCES) rtl/rtl.mk
 	mkdir -p $(BUILD)/rtl
 	test -f $(SKY130_HD_LIB)
 	yosys -q -l $(BUILD)/rtl/synth.log -p '$(SYNTH_SCRIPT)'
+	mv $@.tmp $@
+
+# Gate-level netlist for the channel benches
+# The synthesised netlist is flattened to one bit per net with no assigns, so
+# the converter only maps named pins onto the kit's subcircuit port order.
+rtl-spice: $(BUILD)/rtl/zapthermo_sequencer.spice
+
+FLAT_SCRIPT := read_liberty -lib $(SKY130_HD_LIB); \
+  read_verilog $(BUILD)/rtl/zapthermo_sequencer.synth.v; \
+  hierarchy -top zapthermo_sequencer; \
+  splitnets -ports -format _; \
+  opt_clean -purge; \
+  write_verilog -noattr -noexpr $(BUILD)/rtl/zapthermo_sequencer.flat.v
+
+$(BUILD)/rtl/zapthermo_sequencer.spice: $(BUILD)/rtl/zapthermo_sequencer.synth.v python/zapthermo/gate_netlist.py | $(STAMP)
+	yosys -q -p '$(FLAT_SCRIPT)'
+	$(PY) -m zapthermo.gate_netlist $(BUILD)/rtl/zapthermo_sequencer.flat.v $@.tmp
 	mv $@.tmp $@

@@ -38,7 +38,7 @@ start-up seeds and the core supply current were run with simple stand-in loads.
 | dTheta/dT, fit over -20 C to 85 C, 1/K | -0.0056 | -0.0056 | -0.0056 |
 | Supply shift as temperature, C | 0.12 | 0.14 | 0.11 |
 | Reference current change over supply, % | 0.11 | 0.13 | 0.10 |
-| Start-up error at 30 us, -20 C and 85 C, % | STARTUP_TT | below 0.003 | STARTUP_FF |
+| Start-up error at 30 us, -20 C and 85 C, % | below 0.002 | below 0.003 | below 0.002 |
 | Least stack spare at 1.62 V, V (Vp3 replica) | 0.34 | 0.37 | 0.29 |
 | Core supply current with ibias, uA (*) | 6.7 | 7.1 | 6.6 |
 | Loop 63 % time after a 20 nA step into vbp, us (*) | 0.83 | 0.70 | 0.96 |
