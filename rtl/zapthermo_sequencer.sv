@@ -18,7 +18,7 @@
 module zapthermo_sequencer (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        start,
+    input  logic        start,      // synchronous to clk, like mode_fine
     input  logic        mode_fine,
     input  logic        cmp,
     output logic        sel_gnd,

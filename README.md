@@ -33,6 +33,17 @@ Theta = (a + b x) / x with x = T / 300 K.
    └─────────────────────────────────────────────────────────────────┘
 ```
 
+## Sequencer interface
+
+The sequencer runs on clk (20 MHz). start and mode_fine are synchronous to
+clk: they must meet the setup and hold times of the kit flops at the rising
+edge, as when a flop on the same clock drives them. A start level seen at a
+rising edge in idle begins a conversion and samples mode_fine; a start while
+busy is ignored. rst_n is asynchronous and aborts to the safe state (ramp in
+reset, every select low). cmp comes from the comparator at any time and passes
+a two-flop synchronizer. busy, done, overflow and the codes d0, dn and dp
+change only at rising edges of clk.
+
 ## Results
 
 Every figure below is from ngspice on the schematic (no block is drawn yet),
@@ -46,7 +57,7 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
 | supply_current_fine: whole channel with the sequencer | 40 uA | pending | | | current_fine prints 10.7 uA for the analog channel alone |
-| restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | not run | not run | restart |
+| restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
 | comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |
 | comparator_pair_margin (own row) | 50 mV min | 286 mV | 481 mV | 67 mV | comparator |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
