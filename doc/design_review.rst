@@ -37,7 +37,7 @@ part that covers it comes later.
      - Both ramp legs always on and steered at their drains; 64 reset cycles
        per phase.
      - ``restart`` bench: start as reset is released and right after a mode
-       change, against a settled conversion. Met at tt: both shifts 0 % (schematic, ``signoff sim ... restart --corner tt``), after the fix in the design notes (the comparator input floated between conversions). The planted fault that leaves the input floating is aimed at the restart row.
+       change, against a settled conversion. Met at tt, ss and ff: both shifts 0 % (schematic, ``signoff sim ... restart`` at each corner), after the fix in the design notes (the comparator input floated between conversions). The planted fault that leaves the input floating is aimed at the restart row.
    * - R3
      - Fast mode at tt has Dp - D0 of about 110, so one count is about 1.5 C.
        Fine mode gives about 0.19 C per reading, and both trim points carry it.
