@@ -1,29 +1,91 @@
 * zapthermo supply current in a fine-mode window: select, reset and 10 us of ramp
 .include ../circuit/zapthermo_channel.spice
-.include channel_stimulus.inc
-.model sequencer d_cosim simulation="$ROOT/build/cosim/zapthermo_sequencer_cosim.so"
-.param tstart=40u
+.include ../build/rtl/zapthermo_sequencer.spice
+* The reference has settled 20 us after the supply ramp (startup bench).
+.param tstart=30u
 
-* fine mode, one start pulse on a clock edge
-vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+302n} {vdd} {tstart+304n} 0)
+* supply ramp through the source impedance
+* The channel and the synthesised sequencer share vdd, so i(vsupply) is the
+* row's figure. The bench drivers get their own supply.
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.5
+csupply vdd 0 10p
+vdrive drive_supply 0 pwl(0 0 10u {vdd})
+rdrive drive_supply vdrive 0.5
+
+* 20 MHz clock from a 50 ohm source into a kit buffer
+* The clock starts 10 cycles before the start pulse. Before that the
+* sequencer sits in reset or idle and nothing is measured; every time step
+* of the gate-level netlist costs about 60 ms, so the clocked part is kept short.
+vclock clock_src 0 pulse(0 {vdd} {tstart-0.5u} 1n 1n 24n 50n)
+rclock clock_src clock_pad 50
+xclock clock_pad 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
+
+* reset, start and mode pins
+* start and mode_fine are synchronous to clk: a driver clocked on the falling
+* edge launches the start pulse half a period before the rising edge that
+* samples it (tstart + 50 ns), and holds it for six periods.
+vreset reset_src 0 pwl(0 0 12u 0 12.002u {vdd})
+rreset reset_src reset_pad 1k
+xreset reset_pad 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_1
+vstart start_src 0 pwl(0 0 {tstart+25n} 0 {tstart+27n} {vdd} {tstart+325n} {vdd} {tstart+327n} 0)
+rstart start_src start_pad 1k
+xstart start_pad 0 0 vdrive vdrive start_pin sky130_fd_sc_hd__buf_1
 vmode mode_src 0 {vdd}
+rmode mode_src mode_pad 1k
+xmode mode_pad 0 0 vdrive vdrive mode_pin sky130_fd_sc_hd__buf_1
 
-.save i(vsupply) v(start_pin) v(ramp_fine) v(ramp_reset) v(xchannel.vn1) v(xchannel.vp3)
+* channel and sequencer
+* A 0 V probe in the sequencer's supply splits the current between the two.
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
+vprobe_logic vdd vdd_logic 0
+xsequencer vdd_logic 0 clk rst_n start_pin mode_pin cmp sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine
++ busy done overflow d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d0_8 d0_9 d0_10 d0_11
++ dn_0 dn_1 dn_2 dn_3 dn_4 dn_5 dn_6 dn_7 dn_8 dn_9 dn_10 dn_11
++ dp_0 dp_1 dp_2 dp_3 dp_4 dp_5 dp_6 dp_7 dp_8 dp_9 dp_10 dp_11 zapthermo_sequencer
+
+.save i(vsupply) i(vprobe_logic) v(start_pin) v(ramp_fine) v(ramp_reset) v(busy) v(sel_gnd)
++ v(xchannel.vn1) v(xchannel.vp3)
+
+.option trtol=1 klu
 
 .control
-tran 2n 54u
+* The truncation error tolerance is tightened from its default of 7. With the
+* default, the kit flops' hand-over at a clock edge was solved wrongly in some
+* steps, and the ramp reset came out 44 to 74 periods after start depending on
+* the step limit; with trtol=1 steps of 2 ns, 10 ns and 50 ns agree with the
+* RTL (design notes). KLU and the default solver then agree within 0.1 % on
+* the figure, and KLU takes about 20 minutes instead of 33.
+tran 10n 43.4u 0 10n
 
-* 265 whole clock periods from the start edge: 65 of select and reset, 200 of ramp
-meas tran fine_on find v(ramp_fine) at=53u
-meas tran vn1_level find v(xchannel.vn1) at=53u
-meas tran vp3_level find v(xchannel.vp3) at=53u
-meas tran channel_current avg i(vsupply) from=40u to=53.25u
-let channel_supply_ua = -channel_current * 1e6
-print fine_on vn1_level vp3_level channel_supply_ua
+* reference up and the conversion running in fine mode
+meas tran fine_on find v(ramp_fine) at=43u
+meas tran busy_level find v(busy) at=43u
+meas tran release_at when v(ramp_reset)=0.9 fall=1 from=30u
+meas tran vn1_level find v(xchannel.vn1) at=43u
+meas tran vp3_level find v(xchannel.vp3) at=43u
+* ramp reset released 65 periods after the sampling edge, as in the RTL: one
+* period of gap and 64 of reset
+let release_us = (release_at - 30.05u) * 1e6
+print release_us
+if (fine_on lt 1.5) | (busy_level lt 1.5) | (vn1_level lt 0.3) | (vp3_level lt 0.2)
+  echo "conversion not running in fine mode with the reference up, no figure is printed"
+  quit 1
+end
+if (release_us lt 3.24) | (release_us gt 3.27)
+  echo "ramp reset not released 65 periods after start, no figure is printed"
+  quit 1
+end
 
-* The row's figure needs the sequencer as kit cells in this window, which
-* d_cosim does not give, so only the channel's own current is printed.
-echo "note: sequencer current not included; supply_ua is not printed"
+* 265 whole clock periods from the sampling edge: the ground phase's select,
+* reset and ramp (D0 is about 120 counts at tt), then the Vn1 phase's select
+* and reset and the start of its ramp. Both ramp legs run throughout.
+meas tran supply_current avg i(vsupply) from=30.05u to=43.30u
+meas tran logic_current avg i(vprobe_logic) from=30.05u to=43.30u
+let supply_ua = -supply_current * 1e6
+let sequencer_ua = logic_current * 1e6
+let channel_ua = supply_ua - sequencer_ua
+print supply_ua sequencer_ua channel_ua
 .endc
 
 .end

@@ -93,8 +93,11 @@ part that covers it comes later.
      - moderate
      - The figure is the whole channel with the sequencer's synthesised
        netlist in kit cells at 20 MHz.
-     - ``current_fine`` bench. Open: the bench prints the channel's own
-       current only, and the row stays pending until the netlist is in it.
+     - ``current_fine`` bench. Met: 24.2 uA at tt over 265 clock periods of
+       select, reset and ramp, of which the sequencer takes 13.3 uA (schematic
+       with the synthesised sequencer as kit cells, ``signoff sim ...
+       current_fine --corner tt``). The bench fails unless the ramp reset is
+       released 65 periods after start, as in the RTL.
    * - R10
      - ss -20 C. A slowest node of 4 us inside a loop gain of 0.55 settles with
        about 9 us, so the current is 11 % off 20 us after the ramp.

@@ -64,6 +64,9 @@ $(BUILD)/rtl/zapthermo_sequencer.synth.v: $(RTL_SOURCES) rtl/rtl.mk
 	mkdir -p $(BUILD)/rtl
 	test -f $(SKY130_HD_LIB)
 	yosys -q -l $(BUILD)/rtl/synth.log -p '$(SYNTH_SCRIPT)'
+	grep -q 'Executing FSM_DETECT' $(BUILD)/rtl/synth.log
+	! grep -q 'Found FSM state register' $(BUILD)/rtl/synth.log \
+	  || { echo "synthesis recoded a state register; the RTL keeps binary codes"; exit 1; }
 	mv $@.tmp $@
 
 # Gate-level netlist for the channel benches

@@ -52,8 +52,12 @@ module zapthermo_sequencer (
         PHASE_VP3 = 2'd2
     } phase_t;
 
-    state_t      state;
-    phase_t      phase;
+    // Binary codes, kept from the FSM recoding of synthesis: every code of
+    // state is a legal state, and phase code 3 leads to PHASE_VP3, so an
+    // upset register returns to the sequence. A one-hot recoding has codes
+    // with no next state and locks until rst_n (design notes).
+    (* fsm_encoding = "none" *) state_t state;
+    (* fsm_encoding = "none" *) phase_t phase;
     logic        fine;
     logic [11:0] count;
     logic        cmp_meta;

@@ -56,12 +56,12 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
-| supply_current_fine: whole channel with the sequencer | 40 uA | pending | | | current_fine prints 10.7 uA for the analog channel alone |
+| supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it) |
 | restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
 | comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |
 | comparator_pair_margin (own row) | 50 mV min | 286 mV | 481 mV | 67 mV | comparator |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
-| sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.581 ns, 0.109 ns | | | sequencer_flow (OpenROAD) |
+| sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
 | trim_error, model_agreement | 2 C, 2 % | not built | | | |
 

@@ -77,6 +77,36 @@ holds), the comparator waits in the state of the ground reading, and the
 ground phase keeps its select through its gap. The sequencer bench's model
 follows the same rule.
 
+**A start on the sampling edge split the state flops.** In the first
+gate-level current run with the clock started 10 cycles before start
+(`current_fine`, tt), the start pulse rose at the same instant as the clock
+edge that sampled it. The one-hot state flops took the next state and the
+busy flop did not, and no fine conversion followed in the window. The d_cosim
+benches never show this, because the bridge turns start into one clean event.
+Cause: start is a synchronous input that feeds several flops directly, and the
+bench drove it inside their setup window (an earlier run with 40 idle cycles
+resolved the same race the other way). Fix: start and mode_fine are stated as
+synchronous to clk (README, sequencer interface), and the gate-level bench
+launches start from the falling edge, half a period before the edge that
+samples it. That run used the default truncation tolerance, which was later
+found to solve flop hand-overs wrongly (Tooling, below), so the split may have
+been partly numerical; start is launched half a period early either way.
+
+**A one-hot state machine had no way back from an illegal state.** Synthesis
+recoded the two-bit state and phase registers one-hot (four and three flops).
+In a gate-level run that the simulator solved wrongly (Tooling, below), the
+state flops fell to all zeros after the gap; from there no flop was ever set
+again, busy stayed low and no later start was taken, although the RTL sends
+any unknown state to IDLE. The recoded machine keeps only the reachable
+codes, so the RTL's default branch is gone from the gates. Cause: an upset
+state register, from a glitch or a particle, locks the sequencer until rst_n.
+Fix: both registers keep their binary codes (an fsm_encoding attribute of
+none); every state code is legal and phase code 3 leads to PHASE_VP3, so the
+sequence recovers within a conversion. The synthesis recipe fails if a state
+register is recoded. The netlist went from 212 to 202 cells and 67 to 64
+flops; the flow's slack is 0.579 ns slow and 0.108 ns fast
+(`sequencer_flow`).
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
@@ -112,3 +142,27 @@ it is given.
 **Comparisons inside an indexed expression do not parse.** In a control block,
 `(v(x)[n] > 0.9)` is rejected. The decks copy the point into a vector first
 and compare with `gt`.
+
+**The gate-level current bench was solved wrongly with the default truncation
+tolerance.** With the synthesised sequencer in the channel bench (about 16,800
+circuit equations, some 60 ms a time step), the first runs clocked it for all
+1,080 periods of 54 us and passed the 15-minute limit. Shorter copies then
+released the ramp reset 44, 69, 72 and 74 periods after the edge that sampled
+start, depending on the step limit (2 to 25 ns), the solver and the number of
+idle periods before start, and in some of them busy fell in the gap; the RTL
+releases it after 65 periods (Icarus: one period of gap and 64 of reset). A
+copy with the sequencer alone (7 us, tt) showed the same: with the default
+trtol of 7 the trapezoidal method gave 66 periods, and Gear dropped the state
+register to all zeros after the gap with steps of 10 ns and of 2 ns, and with
+a 1 fF shunt capacitance on every node. With trtol=1, trapezoidal steps of
+2 ns, 10 ns and 50 ns and Gear steps of 10 ns all gave 65 periods, as did Gear
+with reltol of 1e-4. Cause: with the loose default tolerance a time step could
+span a flop's hand-over at a clock edge and land in the wrong state; the kit's
+cell netlists carry no junction capacitance, which likely makes the internal
+nodes fast enough for this. The bench's own guard had been set to 66 periods
+from a wrong count, so two wrong runs (25.0 and 25.5 uA) were taken as right.
+Fix: the gate-level bench runs with trtol=1 and fails unless the ramp reset is
+released 65 periods after start; the clock starts 10 periods before start,
+since nothing is measured while the sequencer idles. With trtol=1 the KLU
+solver and the default one agreed (24.21 and 24.22 uA, both 65 periods, tt),
+and KLU took 20 minutes against 33, so the bench uses KLU.
