@@ -97,7 +97,10 @@ part that covers it comes later.
        select, reset and ramp, of which the sequencer takes 13.3 uA (schematic
        with the synthesised sequencer as kit cells, ``signoff sim ...
        current_fine --corner tt``). The bench fails unless the ramp reset is
-       released 65 periods after start, as in the RTL.
+       released 65 periods after start, as in the RTL. Not in the figure: the
+       charge of the 64 flops' clock pins, which comes from the bench's clock
+       driver; by their Liberty capacitance (1.79 fF each) it is about 4.1 uA
+       at 1.8 V and 20 MHz, an estimate, which would give 28.3 uA.
    * - R10
      - ss -20 C. A slowest node of 4 us inside a loop gain of 0.55 settles with
        about 9 us, so the current is 11 % off 20 us after the ramp.

@@ -56,7 +56,7 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
-| supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it) |
+| supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it); the 64 flops' clock pins are charged by the bench's clock driver, about 4.1 uA more by their Liberty capacitance (estimate) |
 | restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
 | comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |
 | comparator_pair_margin (own row) | 50 mV min | 286 mV | 481 mV | 67 mV | comparator |
