@@ -163,6 +163,7 @@ nodes fast enough for this. The bench's own guard had been set to 66 periods
 from a wrong count, so two wrong runs (25.0 and 25.5 uA) were taken as right.
 Fix: the gate-level bench runs with trtol=1 and fails unless the ramp reset is
 released 65 periods after start; the clock starts 10 periods before start,
-since nothing is measured while the sequencer idles. With trtol=1 the KLU
-solver and the default one agreed (24.21 and 24.22 uA, both 65 periods, tt),
-and KLU took 20 minutes against 33, so the bench uses KLU.
+since nothing is measured while the sequencer idles. With trtol=1 and steps of
+at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
+65 periods at tt (24.22 uA with steps of at most 50 ns), and KLU took 20
+minutes against 38, so the bench uses KLU.
