@@ -95,11 +95,12 @@ been partly numerical; start is launched half a period early either way.
 **A one-hot state machine had no way back from an illegal state.** Synthesis
 recoded the two-bit state and phase registers one-hot (four and three flops).
 In a gate-level run that the simulator solved wrongly (Tooling, below), the
-state flops fell to all zeros after the gap; from there no flop was ever set
-again, busy stayed low and no later start was taken, although the RTL sends
-any unknown state to IDLE. The recoded machine keeps only the reachable
+state flops fell to all zeros after the gap and stayed there for the
+remaining 77 periods of the run, with busy low, although the RTL sends any
+unknown state to IDLE. The recoded machine keeps only the reachable
 codes, so the RTL's default branch is gone from the gates. Cause: an upset
-state register, from a glitch or a particle, locks the sequencer until rst_n.
+state register, from a glitch or a particle, would hold the sequencer there
+until rst_n.
 Fix: both registers keep their binary codes (an fsm_encoding attribute of
 none); every state code is legal and phase code 3 leads to PHASE_VP3, so the
 sequence recovers within a conversion. The synthesis recipe fails if a state
