@@ -1,43 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zapthermo import noise
 
+CASES = Path(__file__).parent / "cases"
 GRID = np.logspace(-1, 9, 201)
-
-# A hand-written two-device noise spectrum in ngspice's ASCII raw format,
-# written to a temporary file by the tests that read it.
-TWO_DEVICES_RAW = """\
-Title: * noise case with two devices
-Date: Wed Dec 23 20:30:00  2026
-Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
-Flags: real
-No. Variables: 4
-No. Points: 3
-Variables:
-	0	frequency	frequency grid=3
-	1	onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8	voltage^2-density
-	2	onoise.m.xcomparator.xm4.msky130_fd_pr__pfet_01v8_lvt	voltage^2-density
-	3	onoise_spectrum	voltage^2-density
-Values:
- 0	1.000000e+00
-	4.000000e-12
-	1.000000e-12
-	5.000000e-12
-
- 1	1.000000e+01
-	4.000000e-13
-	1.000000e-13
-	5.000000e-13
-
- 2	1.000000e+02
-	4.000000e-14
-	1.000000e-14
-	5.000000e-14
-
-"""
 
 
 def test_band_white_and_flicker():
@@ -115,10 +85,8 @@ def test_temperature_noise_needs_a_slope():
         noise.temperature_noise({"ground": {}, "vn1": {}, "vp3": {}}, 0.5, 0.25, 0.0)
 
 
-def test_read_raw_case(tmp_path):
-    case = tmp_path / "noise_two_devices.raw"
-    case.write_text(TWO_DEVICES_RAW)
-    vectors = noise.read_raw(case)
+def test_read_raw_case():
+    vectors = noise.read_raw(CASES / "noise_two_devices_raw.txt")
     assert list(vectors["frequency"]) == [1.0, 10.0, 100.0]
     frequency, groups = noise.contributions(vectors)
     assert groups["core"][1] == pytest.approx(4e-13)
@@ -126,7 +94,7 @@ def test_read_raw_case(tmp_path):
 
 
 def test_read_raw_garbled(tmp_path):
-    text = TWO_DEVICES_RAW
+    text = (CASES / "noise_two_devices_raw.txt").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[: text.rindex("1.000000e-14")])
     with pytest.raises(ValueError):
