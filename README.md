@@ -54,6 +54,7 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 |---|---|---|---|---|---|
 | conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.06 % | 0.40 % | 0.41 % | convert_fast |
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
+| noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.087 C, unmet | 0.088 C, unmet | 0.090 C, unmet | noise_fine; at tt the ramp gives 0.066 C and the core 0.057 C |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
 | supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it); the 64 flops' clock pins are charged by the bench's clock driver, about 4.1 uA more by their Liberty capacitance (estimate) |
@@ -63,7 +64,7 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
 | sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
-| trim_error, model_agreement | 2 C, 2 % | not built | | | |
+| trim_error, model_agreement, trim_error_stretch | 2 C, 2 %, 1 C | not built | | | |
 
 The fast conversions read these codes (D0, Dn, Dp) and took these times from
 start to done:

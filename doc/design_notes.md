@@ -105,8 +105,8 @@ Fix: both registers keep their binary codes (an fsm_encoding attribute of
 none); every state code is legal and phase code 3 leads to PHASE_VP3, so the
 sequence recovers within a conversion. The synthesis recipe fails if a state
 register is recoded. The netlist went from 212 to 202 cells and 67 to 64
-flops; the flow's slack is 0.579 ns slow and 0.108 ns fast
-(`sequencer_flow`).
+flops; the routed flow's slack is 0.579 ns slow and 0.108 ns fast
+(`sequencer_flow`, OpenROAD with the Liberty corners).
 
 ## Tooling
 
@@ -152,7 +152,7 @@ released the ramp reset 44, 69, 72 and 74 periods after the edge that sampled
 start, depending on the step limit (2 to 25 ns), the solver and the number of
 idle periods before start, and in some of them busy fell in the gap; the RTL
 releases it after 65 periods (Icarus: one period of gap and 64 of reset). A
-copy with the sequencer alone (7 us, tt) showed the same: with the default
+copy with the sequencer alone (kit cells, 7 us, tt) showed the same: with the default
 trtol of 7 the trapezoidal method gave 66 periods, and Gear dropped the state
 register to all zeros after the gap with steps of 10 ns and of 2 ns, and with
 a 1 fF shunt capacitance on every node. With trtol=1, trapezoidal steps of
@@ -166,5 +166,6 @@ Fix: the gate-level bench runs with trtol=1 and fails unless the ramp reset is
 released 65 periods after start; the clock starts 10 periods before start,
 since nothing is measured while the sequencer idles. With trtol=1 and steps of
 at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
-65 periods at tt (24.22 uA with steps of at most 50 ns), and KLU took 20
+65 periods at tt on the schematic, sequencer as kit cells (24.22 uA with
+steps of at most 50 ns), and KLU took 20
 minutes against 38, so the bench uses KLU.
