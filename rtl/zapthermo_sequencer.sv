@@ -54,8 +54,9 @@ module zapthermo_sequencer (
 
     // Binary codes, kept from the FSM recoding of synthesis: every code of
     // state is a legal state, and phase code 3 leads to PHASE_VP3, so an
-    // upset register returns to the sequence. A one-hot recoding has codes
-    // with no next state and locks until rst_n (design notes).
+    // upset register returns to the sequence. A one-hot recoding leaves
+    // codes, such as all zeros, that the gates did not leave in simulation
+    // (design notes).
     (* fsm_encoding = "none" *) state_t state;
     (* fsm_encoding = "none" *) phase_t phase;
     logic        fine;
