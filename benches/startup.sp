@@ -1,4 +1,7 @@
 * zapthermo core start-up: reference current 20 us after a 10 us supply ramp
+.include ../circuit/zapthermo_ramp.spice
+.include ../circuit/zapthermo_mux.spice
+.include ../circuit/zapthermo_comparator.spice
 
 * supply ramp through the source impedance
 vsupply supply 0 pwl(0 0 10u {vdd})
