@@ -3,41 +3,45 @@
 .subckt zapthermo_core vdd vss vn1 vp3 vbp vbpc ibias
 
 * start-up
-* The pull-up gate sits on the gate line, so it is fully on only while the
-* reference is at zero current and falls to subthreshold once it is up.
-xstart_pull vdd gate_line kick vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_sense kick gate_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The kick node is pulled up while the gate line is low and pulled down only once both the gate line and
+* the pair's gate are up. The pair's gate carries some 10 pF, so a start-up that watched the gate line
+* alone let go while the pair was still off, and the reference crept up over 50 us.
+* lvt pull-up, so the kick already works while vdd ramps through 0.5 V
+xstart_pull kick gate_line vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_sense kick gate_line sense_low vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_pair sense_low pair_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Both gate lines are pulled down, because the cascodes stay off while vbpc is at vdd.
-xstart_mirror vbp kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Standard-Vt, so their leakage into the mirror stays negligible with kick at its resting level.
+xstart_mirror vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak-inversion pair, unit side
-* gm/ID 22 at 1 uA, L 4 (nfet_01v8 tt table)
-xpair_unit pair_gate pair_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 24.5 against a peak of 26.6 at 5.4 nA/um, L 4, so an inversion coefficient of 0.09 (nfet_01v8 tt table)
+xpair_unit pair_gate pair_gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * weak-inversion pair, ratio-8 side
-* gm/ID 24 at 120 nA per unit, L 4 (nfet_01v8 tt table)
-xpair_1 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_2 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_3 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_4 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_5 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_6 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_7 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpair_8 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* eight copies of the unit at one eighth of its current, gm/ID 26 (nfet_01v8 tt table)
+xpair_1 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_2 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_3 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_4 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_5 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_6 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_7 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_8 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
-* triode device, about 70 mV across it
-* W 4.6 L 40, as two L 20 units in series with a common gate (the kit bins end at L 20). This is the
-* W/L of a W 2.3 L 20 device at four times its area: the gate and triode devices gave 60 % of the core's
-* flicker noise at Vp3, which the D0 subtraction does not remove.
-xtriode_1 triode gate_line triode_low vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=20 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xtriode_2 triode_low gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=20 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* strong-inversion unit, nfet_01v8_lvt W 2.8 L 20 (56 um2)
+* The gate, triode and divider devices are all built from this one unit, so they share one model bin and
+* one mobility law, and the Oguey ratio H = 3 and alpha = 6/7 are unit counts.
 
-* gate device, saturated
-* gm/ID 4, L 20, below the table's gm/ID 5 row (nfet_01v8_lvt tt table)
-* W 1.54 L 40 as two L 20 units in series: the W/L of W 0.77 L 20 at four times its area, for flicker noise.
-xgate_1 gate_line gate_line gate_low vss sky130_fd_pr__nfet_01v8_lvt w=1.54 l=20 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
-xgate_2 gate_low gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=1.54 l=20 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+* triode device, one unit, about 64 mV across it at 27 C
+xtriode triode gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+
+* gate device, three units in series, saturated
+* gm/ID 5 at 0.93 uA/um per L 20 unit (nfet_01v8_lvt tt table, L 20 row)
+xgate_1 gate_line gate_line gate_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xgate_2 gate_2 gate_line gate_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xgate_3 gate_3 gate_line vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * NMOS cascodes on the gate line
 * gm/ID 17, L 4 (nfet_01v8_lvt tt table)
@@ -45,8 +49,8 @@ xinput_cascode vbp gate_line input_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 n
 xbias_cascode vbpc gate_line bias_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate line
-* gm/ID 22, L 4 (nfet_01v8 tt table), a copy of the unit side
-xbias_sink bias_low pair_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* a copy of the pair's unit side, so its drain sits near the unit's
+xbias_sink bias_low pair_gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 * gm/ID 4, L 4 (pfet_01v8_lvt tt table)
 * Kept narrow to hold the mirror VSD at about 0.34 V, which the supply rejection needs.
 xbias_diode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -69,19 +73,20 @@ xmirror_ibias ibias_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=
 xcascode_ibias ibias vbpc ibias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Vn1 diode
-* gm/ID 22, L 4 (nfet_01v8_lvt tt table)
-xvn1 vn1 vn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* gm/ID 24 at 27 nA/um, L 4 (nfet_01v8_lvt tt table)
+* W 32 rather than 16 for a slope of -0.71 mV/K, which the quantization of the trim needs.
+xvn1 vn1 vn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Vp3 divider, one top unit over five bottom units (alpha 5/6)
-* The kit bins end at L 20, so the long device is five units in series,
-* which is the same device for a common gate and keeps each unit's own mismatch.
-* top unit gm/ID 8, L 20 (nfet_01v8_lvt tt table), with the units below it in triode
-xdivider_top replica_gate replica_gate vp3 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdivider_1 vp3 replica_gate divider_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdivider_2 divider_1 replica_gate divider_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdivider_3 divider_2 replica_gate divider_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdivider_4 divider_3 replica_gate divider_4 vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xdivider_5 divider_4 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=20 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* Vp3 divider, one unit on top of six in series (alpha 6/7)
+* Its top unit is saturated and the six below are in triode. Vp3/V4 is set by unit counts alone:
+* sqrt(7/3) (1 - sqrt(1/7)) / (1 - sqrt(2/3)), 5.2 in simulation.
+xdivider_top replica_gate replica_gate vp3 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_1 vp3 replica_gate divider_1 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_2 divider_1 replica_gate divider_2 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_3 divider_2 replica_gate divider_3 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_4 divider_3 replica_gate divider_4 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_5 divider_4 replica_gate divider_5 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdivider_6 divider_5 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * estimated wire load
 cwire_vbp vbp vss 30f

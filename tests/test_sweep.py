@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from zapthermo import sweep
@@ -107,3 +108,56 @@ def test_stacks_name_real_devices():
     for names in sweep.STACKS.values():
         assert set(names) <= set(found)
     assert set(sweep.SATURATED) <= set(found)
+
+
+# curvature figures
+TEMPERATURES = np.arange(-20.0, 86.0, 5.0)
+KELVIN = TEMPERATURES + 273.15
+IDEAL_V4 = 8.617333e-5 * KELVIN * np.log(8)
+
+
+def ideal_core(a=0.9, b=0.5):
+    x = KELVIN / 300
+    vp3 = 5.2 * IDEAL_V4
+    vn1 = vp3 * (a + b * x) / x
+    current = 1e-6 * x**1.5
+    return vn1, vp3, current
+
+
+def test_curvature_of_ideal_laws_is_zero():
+    vn1, vp3, current = ideal_core()
+    figures = sweep.curvature(TEMPERATURES, vn1, vp3, current, IDEAL_V4)
+    assert figures["v4_ratio_cold"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["v4_ratio_hot"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["v4_over_t_span_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vp3_over_t_span_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vp3_over_v4_span_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["current_ratio"] == pytest.approx((358.15 / 253.15) ** 1.5)
+    assert figures["residual_c"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_curvature_sees_a_pedestal_on_v4():
+    # 2 mV on V4 and Vp3 is no longer PTAT: span of V4/T and a residual
+    vn1, vp3, current = ideal_core()
+    v4 = IDEAL_V4 + 2e-3
+    figures = sweep.curvature(TEMPERATURES, vn1, 5.2 * v4, current, v4)
+    assert figures["v4_ratio_cold"] > figures["v4_ratio_hot"] > 1
+    span = (2e-3 / 253.15 - 2e-3 / 358.15) / np.mean(v4 / KELVIN) * 100
+    assert figures["v4_over_t_span_pct"] == pytest.approx(span)
+    assert figures["vp3_over_v4_span_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["residual_c"] > 0.1
+    assert figures["residual_vn1_alone_c"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_curvature_falling_current_ratio():
+    vn1, vp3, current = ideal_core()
+    figures = sweep.curvature(TEMPERATURES, vn1, vp3, current[::-1], IDEAL_V4)
+    assert figures["current_ratio"] < 1
+
+
+def test_curvature_bad_input_fails():
+    vn1, vp3, current = ideal_core()
+    with pytest.raises(ValueError):
+        sweep.curvature(TEMPERATURES[:-1], vn1, vp3, current, IDEAL_V4)
+    with pytest.raises(ValueError):
+        sweep.curvature(TEMPERATURES, vn1, -vp3, current, IDEAL_V4)

@@ -9,7 +9,7 @@ import numpy as np
 from . import kit
 
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
-LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0, 20.0]
 WIDTH = 4.0
 VDS = 0.6
 STEP = 0.005

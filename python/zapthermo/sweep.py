@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, model
 
 CORE = kit.ROOT / "circuit" / "zapthermo_core.spice"
 SUPPLIES = [1.62, 1.8, 1.98]
 TEMPERATURES = list(range(-20, 90, 5))
 WORKING_CURRENT = 0.3e-6
+BOLTZMANN_OVER_Q = 8.617333e-5
 HEADROOM_RULE = 0.15
 
 # Stacks from vdd to vss and the devices in each that must stay saturated
@@ -83,7 +84,7 @@ def temperature_deck(at, vdd, guess, table):
     lines = [f"* core over temperature at {vdd} V", kit.header(at, temp=TEMPERATURES[0], vdd=vdd),
              CORE.read_text(), BENCH, "vsupply vdd 0 {vdd}", guess, ".control",
              f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {TEMPERATURES[1] - TEMPERATURES[0]}",
-             f"wrdata {table} v(vn1) v(vp3) i(vprobe)", ".endc"]
+             f"wrdata {table} v(vn1) v(vp3) i(vprobe) v(xcore.triode)", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -132,6 +133,37 @@ def worst(table):
     return name, table[name]
 
 
+def curvature(temperatures, vn1, vp3, current, v4):
+    """Figures that show how far the core is from the Oguey and PTAT laws over a sweep."""
+    temperatures, vn1, vp3, current, v4 = (np.asarray(series, dtype=float)
+                                           for series in (temperatures, vn1, vp3, current, v4))
+    if not (len(temperatures) == len(vn1) == len(vp3) == len(current) == len(v4)) or len(temperatures) < 3:
+        raise ValueError("every series needs the same three or more points")
+    if np.any(vp3 <= 0) or np.any(v4 <= 0) or np.any(current <= 0):
+        raise ValueError("vp3, v4 and the current must be positive at every point")
+
+    def span_pct(series):
+        return float(np.ptp(series) / np.mean(series) * 100)
+
+    kelvin = temperatures + model.KELVIN
+    thermal = BOLTZMANN_OVER_Q * kelvin
+    errors = model.trim_errors(temperatures, vn1 / vp3)
+    # Vn1 over a PTAT Vp3 through the middle point: the curvature of Vn1 alone
+    middle = len(temperatures) // 2
+    ptat = vp3[middle] * kelvin / kelvin[middle]
+    return {
+        "v4_ratio_cold": float(v4[0] / (thermal[0] * np.log(8))),
+        "v4_ratio_hot": float(v4[-1] / (thermal[-1] * np.log(8))),
+        "v4_over_t_span_pct": span_pct(v4 / kelvin),
+        "current_ratio": float(current[-1] / current[0]),
+        "vp3_over_t_span_pct": span_pct(vp3 / kelvin),
+        "vp3_over_v4_span_pct": span_pct(vp3 / v4),
+        "vn1_slope_mv_per_k": float(np.polyfit(temperatures, vn1, 1)[0] * 1e3),
+        "residual_c": float(np.max(np.abs(errors))),
+        "residual_vn1_alone_c": float(np.max(np.abs(model.trim_errors(temperatures, vn1 / ptat)))),
+    }
+
+
 def theta_slope(temperatures, vn1, vp3):
     """Least-squares slope of Theta = Vn1 / Vp3 in 1/K."""
     temperatures, vn1, vp3 = (np.asarray(series, dtype=float) for series in (temperatures, vn1, vp3))
@@ -158,11 +190,11 @@ def run(corner_name, out):
         guess = nodeset(settled, names)
         table = folder / f"temperature_{vdd}.txt"
         kit.run(temperature_deck(at, vdd, guess, table.name), folder, f"temperature_{vdd}")
-        temperatures, traces = read_table(table, 3)
+        temperatures, traces = read_table(table, 4)
         if np.any(traces[:, 2] < WORKING_CURRENT):
             raise kit.SimulationError(f"a temperature point at {vdd} V fell to zero current")
-        for temperature, (vn1, vp3, current) in zip(temperatures, traces):
-            rows.append((at.name, vdd, round(float(temperature), 3), vn1, vp3, current))
+        for temperature, (vn1, vp3, current, v4) in zip(temperatures, traces):
+            rows.append((at.name, vdd, round(float(temperature), 3), vn1, vp3, current, v4))
 
     # Headroom at the corner's temperature and lowest supply
     vdd = min(SUPPLIES)
@@ -186,22 +218,35 @@ def main(argv=None):
     path = out / f"{args.corner}.csv"
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "vdd_v", "temp_c", "vn1_v", "vp3_v", "current_ua", "theta"])
-        for corner_name, vdd, temperature, vn1, vp3, current in rows:
+        writer.writerow(["corner", "vdd_v", "temp_c", "vn1_v", "vp3_v", "current_ua", "v4_mv", "theta"])
+        for corner_name, vdd, temperature, vn1, vp3, current, v4 in rows:
             writer.writerow([corner_name, vdd, temperature, f"{vn1:.6f}", f"{vp3:.6f}",
-                             f"{current * 1e6:.5f}", f"{vn1 / vp3:.6f}"])
+                             f"{current * 1e6:.5f}", f"{v4 * 1e3:.4f}", f"{vn1 / vp3:.6f}"])
 
     print(f"Core sweep, corner {args.corner} (schematic, ngspice), written to {path}")
-    print(f"{'vdd V':>6} {'temp C':>7} {'Vn1 V':>8} {'Vp3 V':>8} {'I uA':>8} {'theta':>8}")
-    for _, vdd, temperature, vn1, vp3, current in rows:
-        print(f"{vdd:6.2f} {temperature:7.1f} {vn1:8.4f} {vp3:8.4f} {current * 1e6:8.4f} {vn1 / vp3:8.4f}")
+    print(f"{'vdd V':>6} {'temp C':>7} {'Vn1 V':>8} {'Vp3 V':>8} {'I uA':>8} {'V4 mV':>7} {'theta':>8}")
+    for _, vdd, temperature, vn1, vp3, current, v4 in rows:
+        print(f"{vdd:6.2f} {temperature:7.1f} {vn1:8.4f} {vp3:8.4f} {current * 1e6:8.4f} {v4 * 1e3:7.2f} "
+              f"{vn1 / vp3:8.4f}")
 
+    # Curvature at each supply
+    trim = " C and ".join(f"{point:g}" for point in model.TRIM_TEMPERATURES_C)
     print()
+    print(f"Curvature, trimmed at {trim} C, before mismatch and quantization")
+    print(f"{'vdd V':>6} {'V4/UTln8':>15} {'V4/T':>6} {'I85/I-20':>8} {'Vp3/T':>6} {'Vp3/V4':>6} "
+          f"{'dVn1/dT':>8} {'dTheta/dT':>9} {'residual':>8} {'Vn1 alone':>9}")
+    print(f"{'':>6} {'-20 C / 85 C':>15} {'span %':>6} {'':>8} {'span %':>6} {'span %':>6} "
+          f"{'mV/K':>8} {'1/K':>9} {'C':>8} {'C':>9}")
     for vdd in SUPPLIES:
-        chosen = [row for row in rows if row[1] == vdd]
-        slope = theta_slope([row[2] for row in chosen], [row[3] for row in chosen], [row[4] for row in chosen])
-        vn1_slope = np.polyfit([row[2] for row in chosen], [row[3] for row in chosen], 1)[0]
-        print(f"vdd {vdd:.2f} V: dTheta/dT {slope:.5f} per K, dVn1/dT {vn1_slope * 1e3:.3f} mV/K")
+        chosen = np.array([row[2:] for row in rows if row[1] == vdd])
+        temperatures, vn1, vp3, current, v4 = chosen.T
+        figures = curvature(temperatures, vn1, vp3, current, v4)
+        slope = theta_slope(temperatures, vn1, vp3)
+        ratios = f"{figures['v4_ratio_cold']:.3f} / {figures['v4_ratio_hot']:.3f}"
+        print(f"{vdd:6.2f} {ratios:>15} {figures['v4_over_t_span_pct']:6.2f} {figures['current_ratio']:8.4f} "
+              f"{figures['vp3_over_t_span_pct']:6.2f} {figures['vp3_over_v4_span_pct']:6.2f} "
+              f"{figures['vn1_slope_mv_per_k']:8.3f} {slope:9.5f} {figures['residual_c']:8.3f} "
+              f"{figures['residual_vn1_alone_c']:9.3f}")
 
     print()
     print(f"Headroom at {args.corner}, {min(SUPPLIES)} V, {kit.corner(args.corner).temp:g} C")
