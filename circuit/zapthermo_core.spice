@@ -4,8 +4,8 @@
 
 * start-up
 * The kick node is pulled up while the gate line is low and pulled down only once both the gate line and
-* the pair's gate are up. The pair's gate carries some 10 pF, so a start-up that watched the gate line
-* alone let go while the pair was still off, and the reference crept up over 50 us.
+* the pair's gate are up. The pair's gate is the slowest node, and a start-up that watched the gate line
+* alone let go while the pair was still nearly off.
 * lvt pull-up, so the kick already works while vdd ramps through 0.5 V
 xstart_pull kick gate_line vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick gate_line sense_low vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,19 +16,21 @@ xstart_mirror vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0
 xstart_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak-inversion pair, unit side
-* gm/ID 24.5 against a peak of 26.6 at 5.4 nA/um, L 4, so an inversion coefficient of 0.09 (nfet_01v8 tt table)
-xpair_unit pair_gate pair_gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* gm/ID 24.3 against a peak of 26.5 at 10.3 nA/um, L 2, so an inversion coefficient of 0.09 (nfet_01v8 tt table)
+* L 2 rather than L 4 at the same W/L: the pair's gate carries a quarter of the capacitance, and the
+* reference settles in 5 us instead of 20 us after the supply ramp.
+xpair_unit pair_gate pair_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * weak-inversion pair, ratio-8 side
 * eight copies of the unit at one eighth of its current, gm/ID 26 (nfet_01v8 tt table)
-xpair_1 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_2 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_3 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_4 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_5 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_6 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_7 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpair_8 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpair_1 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_2 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_3 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_4 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_5 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_6 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_7 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpair_8 input_low pair_gate triode vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * strong-inversion unit, nfet_01v8_lvt W 2.8 L 20 (56 um2)
 * The gate, triode and divider devices are all built from this one unit, so they share one model bin and
@@ -50,7 +52,7 @@ xbias_cascode vbpc gate_line bias_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf
 
 * cascode gate line
 * a copy of the pair's unit side, so its drain sits near the unit's
-xbias_sink bias_low pair_gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xbias_sink bias_low pair_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * gm/ID 4, L 4 (pfet_01v8_lvt tt table)
 * Kept narrow to hold the mirror VSD at about 0.34 V, which the supply rejection needs.
 xbias_diode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -2,72 +2,95 @@
 
 The core is an Oguey resistorless reference, after *Architecture and Cells for
 Micropower Temperature Sensors* (Sections 3 and 4). A weak-inversion pair of
-nfet_01v8 units (one against eight, each W 16 L 4) puts about U_T ln 8 across a
-triode nfet_01v8_lvt, whose gate line is set by a saturated nfet_01v8_lvt diode.
+nfet_01v8 units (one against eight, each W 160 L 4) puts V4 across a triode
+nfet_01v8_lvt, whose gate line is set by a saturated nfet_01v8_lvt gate device.
 Low-voltage cascoded mirrors of pfet_01v8_lvt W 8 L 4 units with W 8 L 2
 cascodes copy the current into every branch. The mirror-input branch and the
 cascode-bias branch have NMOS cascodes on the gate line, so their drains no
-longer follow vdd. Vn1 comes from a diode-connected nfet_01v8_lvt (W 16 L 4) in
-weak inversion, and Vp3 from a replica divider of nfet_01v8_lvt units.
+longer follow vdd. Vn1 comes from a diode-connected nfet_01v8_lvt (W 32 L 4) in
+weak inversion, and Vp3 from a replica divider on its own mirror branch.
 
-The kit's nfet_01v8_lvt bins stop at L 20, so the divider is built from six
-units of W 2.9 L 20: one on top and five in series below it (alpha 5/6). With a
-common gate, series units act as one device of the summed length, and every
-unit still draws its own mismatch.
+## Sizing for curvature
 
-The start-up pull-up (pfet_01v8, W 0.42 L 20) has its gate on the gate line. At
-zero current it charges the kick node, which pulls both vbp and vbpc down. Once
-the gate line reaches its working level, an nfet_01v8 sense device clamps the
-kick node, and the pull-up falls to subthreshold (2 nA at tt, 51 nA at ff 85 C
-and 1.98 V).
+Curvature of Theta x against a + b x is what the two-point trim can't remove,
+so the core is sized for it first.
+
+The pair's unit side runs at 5.4 nA/um, where the nfet_01v8 table at L 4 gives
+gm/ID 24.5 against a peak of 26.6, an inversion coefficient of 0.09. The eight
+units on the other side run eight times deeper. V4 then stays at 1.19 to 1.20
+times U_T ln 8 over the range and V4/T moves by only 0.7 %. The factor of 1.2
+does not go away deeper in weak inversion. A DC run of the pair alone with ideal
+1 uA sources (tt, 27 C) gave 1.211 with both drains at the gate voltage and
+1.229 with the eight-unit drains at 0.7 V. So only about 0.02 of it is drain
+bias, and the rest is the model's own. The kit's subthreshold slope factor
+is larger than its body-effect factor, which scales V4 by a constant. A
+constant factor keeps V4 proportional to T, so it does no harm.
+
+The gate device, the triode device and the divider are all built from one
+unit, an nfet_01v8_lvt of W 2.8 L 20 (56 um2). They then share one model bin
+and one mobility law, and the ratios are unit counts. The gate device is three
+units in series and the triode device one unit, so the Oguey ratio is H = 3. The
+divider is one saturated unit on top of six in triode (alpha = 6/7). With
+square-law devices
+
+    Vp3 / V4 = sqrt(7/3) (1 - sqrt(1/7)) / (1 - sqrt(2/3))
+
+which is 5.18, and the simulated ratio is 5.24. The kit bins end at L 20, so
+series units are the only way to a longer device, and each unit keeps its own
+mismatch draw.
+
+The reference current now rises with temperature, 12 % to 13 % from -20 C to
+85 C, as the Oguey law predicts. The residual of the sweep after the stated
+trim (-5 C and 70 C), before mismatch and quantization, is 0.11 C at tt,
+0.08 C at ss and 0.29 C at ff, against 1.3 C to 1.4 C for the first cut. Most
+of what is left is Vn1's own bend. Against an exactly PTAT Vp3 it alone gives
+0.35 C, 0.32 C and 0.44 C, and the small fall of Vp3/T partly cancels it.
+
+## Start-up
+
+The pull-up (pfet_01v8_lvt, W 0.42 L 20) has its gate on the gate line. At zero
+current it raises the kick node, which pulls both vbp and vbpc down. The kick
+node is released only when two series pull-downs both conduct, one gated by the
+gate line and one by the pair's gate. The pair's gate carries about 10 pF of
+W 160 devices, and a start-up that watched only the gate line let go while the
+pair was still nearly off (design notes). Once up, the kick node rests a few
+tens of millivolts above ground, and the standard-Vt devices that it drives
+stay off.
 
 ## Results
 
 All figures are from the schematic in ngspice. The start-up and supply rows come
-from `signoff sim` on benches/startup.sp and benches/supply.sp, with the ramp, mux
-and comparator cells as loads. The voltages, slopes and headroom come from
-`make sweep`, which loads ibias with an NMOS diode. The loop time, the extra
-start-up seeds and the core supply current were run with simple stand-in loads.
+from `signoff sim` on benches/startup.sp and benches/supply.sp, with the ramp,
+mux and comparator cells as loads. The voltages, slopes, curvature and headroom
+come from `make sweep`, which loads ibias with an NMOS diode.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference current (ibias copy) at the corner, 1.8 V, uA | 0.979 | 1.061 | 0.936 |
-| Vn1 at -20 C / 85 C, 1.8 V, V | 0.464 / 0.387 | 0.484 / 0.408 | 0.444 / 0.368 |
-| Vp3 at -20 C / 85 C, 1.8 V, V | 0.275 / 0.352 | 0.281 / 0.359 | 0.269 / 0.346 |
-| dVn1/dT, fit over -20 C to 85 C, mV/K | -0.73 | -0.73 | -0.73 |
-| dTheta/dT, fit over -20 C to 85 C, 1/K | -0.0056 | -0.0056 | -0.0056 |
-| Supply shift as temperature, C | 0.12 | 0.14 | 0.11 |
-| Reference current change over supply, % | 0.11 | 0.13 | 0.10 |
-| Start-up error at 30 us, -20 C and 85 C, % | below 0.002 | below 0.003 | below 0.002 |
-| Least stack spare at 1.62 V, V (Vp3 replica) | 0.34 | 0.37 | 0.29 |
-| Core supply current with ibias, uA (*) | 6.7 | 7.1 | 6.6 |
-| Loop 63 % time after a 20 nA step into vbp, us (*) | 0.83 | 0.70 | 0.96 |
+| Reference current (ibias copy) at -20 C / 85 C, 1.8 V, uA | 0.824 / 0.925 | 0.802 / 0.899 | 0.847 / 0.958 |
+| Vn1 at -20 C / 85 C, 1.8 V, V | 0.428 / 0.353 | 0.446 / 0.371 | 0.410 / 0.336 |
+| Vp3 at -20 C / 85 C, 1.8 V, V | 0.284 / 0.403 | 0.283 / 0.402 | 0.284 / 0.405 |
+| V4 at -20 C / 85 C, 1.8 V, mV | 54.4 / 76.4 | 54.3 / 76.2 | 54.5 / 76.6 |
+| V4 / (U_T ln 8) at -20 C / 85 C | 1.199 / 1.190 | 1.196 / 1.188 | 1.201 / 1.194 |
+| Span of Vp3/T over the range, % | 0.60 | 0.53 | 0.98 |
+| Span of Vp3/V4 over the range, % | 1.13 | 1.08 | 1.40 |
+| dVn1/dT, fit over -20 C to 85 C, mV/K | -0.712 | -0.713 | -0.709 |
+| Residual after the stated trim, 1.8 V, C | 0.113 | 0.078 | 0.285 |
+| Supply shift as temperature, C | 0.102 | 0.126 | 0.130 |
+| Reference current change over supply, % | 0.12 | 0.17 | 0.09 |
+| Start-up error 20 us after the ramp, worst of -20 C and 85 C, % | 0.126 | 0.490 | 0.092 |
+| Least stack spare at 1.62 V, V (Vp3 replica) | 0.330 | 0.416 | 0.208 (85 C) |
 
-(*) Run before the gate and triode devices were enlarged to four times their
-area (design notes); these two rows have not been run again since.
-
-The start-up bench was also run, before that change, at ff with 1.62 V and at ss with 1.98 V, at both
-temperature ends (`--at vdd=...`), and with stand-in loads at ss, -20 C and 1.62 V
-with five mismatch seeds. Every case settled to within 0.01 %, and the mismatch
-samples gave 0.90 uA to 1.09 uA.
-
-`make sweep CORNER=ss` prints the full temperature table and the headroom of
-every stack, and `signoff sim signoff/zapthermo.toml startup --corner ss` runs the
-start-up bench.
+`make sweep CORNER=ss` prints the full temperature table, the curvature
+figures and the headroom of every stack, and `signoff sim
+signoff/zapthermo.toml startup --corner ss` runs the start-up bench.
 
 ## Open points
 
-Vn1 falls by 0.73 mV/K, not the 1.2 mV/K of the budget. A steeper slope needs Vn1
-deeper in weak inversion, about 0.15 V lower, which takes ff at 85 C below 0.30 V.
-A wide nfet_01v8 diode (W 40 L 4) was also simulated. It gave -0.86 mV/K but
-0.56 V at ss and -20 C, above the 0.55 V range. Theta still falls by 0.43 %/K at
-27 C, against the 0.6 %/K that the noise and quantization budgets assume.
-
-At ff and 85 C the mirror-input cascode sits 72 mV inside triode (VSD 0.08 V
-against VDSAT 0.15 V), because the pfet_01v8_lvt VSG falls to about 0.40 V there.
-This cascode sits inside the diode connection of the mirror input, so its triode
-operation only moves the input device's VSD by about 30 mV against the outputs.
-The output cascodes stay saturated and the supply row is met at ff, so we kept
-the bias that meets the current limit at ss (see below).
+The sweep's headroom check runs at 1.62 V, so at ff it is a crossing (ff, 85 C,
+1.62 V) rather than the ff corner. There the mirror-input cascode sits 76 mV
+inside triode and the Vp3 replica cascode keeps only 4 mV of margin, because
+the pfet_01v8_lvt VSG falls to about 0.40 V. The mirror-input cascode sits
+inside the diode connection of the mirror input, so its triode operation moves
+the input device's VSD by some 30 mV against the outputs.
 
 The design failures met in the core are kept in the design notes.
