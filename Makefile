@@ -3,6 +3,7 @@
 CORNER ?= tt
 MODE ?= fast
 TEMP ?=
+SEED ?=
 
 BUILD := build
 VENV := $(BUILD)/venv
@@ -48,9 +49,8 @@ noise: $(STAMP)
 sequencer-flow:
 	scripts/sequencer_flow.sh
 
-trim:
-	@echo "make trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
-	@exit 1
+trim: $(STAMP)
+	$(PY) -m zapthermo.trim --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
 layout:
 	@echo "make layout: not built yet; the core is still a schematic"
