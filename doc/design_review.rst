@@ -45,7 +45,11 @@ part that covers it comes later.
      - The trim row judges fine-mode codes quantized as the sequencer gives
        them; quantization is budgeted at 0.4 C; the fast-mode error is
        reported beside it.
-     - Trim bench and its unit test. Not built (the model and trim come later).
+     - ``trim`` bench and the model's unit tests. Met: the fine-mode error,
+       trim points quantized and worst of 16 clock phases, is 0.644 C at tt,
+       0.599 C at ss and 0.725 C at ff over ten samples; the fast-mode error
+       beside it is 2.64 C, 2.62 C and 3.22 C (model fed by schematic sweeps,
+       ``signoff sim ... trim`` at each corner).
    * - R4
      - D0 phase at tt and ff 85 C. A plain NMOS mirror load puts the lvt input
        pair in triode at 0 V input, so D0 has another offset and delay.
@@ -121,8 +125,9 @@ part that covers it comes later.
      - moderate
      - 0.3 C mismatch line in the trim budget; every pair and divider unit at
        least 50 um2 and its own instance.
-     - Trim row with ten mismatch samples. Not built (the trim comes later);
-       the unit sizes are in the core netlist now.
+     - Trim row with ten mismatch samples. Met: worst 0.725 C at ff, with the
+       error before quantization at most 0.477 C against 0.286 C without
+       mismatch (model fed by schematic sweeps, ``signoff sim ... trim``).
    * - N1
      - The noise estimate had no lower frequency limit. Slow noise of the
        reference current moves Vn1 and Vp3 but not the ground reading, so the

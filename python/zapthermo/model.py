@@ -1,4 +1,4 @@
-"""Behavioural model of the channel: the two-point trim of Theta = (a + b x) / x."""
+"""Behavioural model of the channel: codes as the sequencer counts them, and the two-point trim of Theta = (a + b x) / x."""
 
 from dataclasses import dataclass
 

@@ -19,6 +19,10 @@ AC_HZ = 100e3
 LOADS = ["zapthermo_ramp", "zapthermo_mux", "zapthermo_comparator"]
 SAME_STATE_V = 1e-4
 
+# The default reltol leaves Vn1 up to about 0.4 mV apart between two solutions
+# of one point, which is a fifth of a degree.
+OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
 # The ramp node is held at mid-scale, so the leg steered onto it is read as a
 # current in the hold source. The mux rests on ground, as between conversions.
 BENCH = """
@@ -91,7 +95,7 @@ def sweep_deck(setup, guess):
     """Ramp node capacitance, then a temperature sweep in fine mode and one in fast mode."""
     sweep_line = f"dc temp {START_C} {STOP_C} {STEP_C}"
     traces = "v(vn1) v(vp3) i(vprobe) i(vhold)"
-    lines = ["* trim: core and loads over temperature", circuit(setup), "vsupply supply 0 {vdd}", guess,
+    lines = ["* trim: core and loads over temperature", circuit(setup), "vsupply supply 0 {vdd}", guess, OPTIONS,
              ".control",
              "op", "let op_current = i(vprobe)", "print op_current",
              f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",

@@ -64,7 +64,9 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
 | sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
-| trim_error, model_agreement, trim_error_stretch | 2 C, 2 %, 1 C | not built | | | |
+| trim_error: error after two-point trim, fine mode, worst of ten samples | 2 C | 0.644 C | 0.599 C | 0.725 C | trim (model fed by schematic sweeps); fast-mode error beside it 2.64 C, 2.62 C, 3.22 C |
+| trim_error_stretch (stretch, gates nothing) | 1 C | 0.644 C | 0.599 C | 0.725 C | trim |
+| model_agreement | 2 % | not built | | | |
 
 The fast conversions read these codes (D0, Dn, Dp) and took these times from
 start to done:
@@ -120,7 +122,8 @@ CI entry point and calls `make test`.
 | `make gmid` | gm/ID tables of the four device types at tt, ss and ff (`build/gmid/summary.txt`) |
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
-| `make trim`, `make layout` | not built yet; both exit with an error |
+| `make trim CORNER=ss SEED=3` | the core swept with its loads, then the model's codes and the error after two-point trim across the range; SEED adds one mismatch sample |
+| `make layout` | not built yet; exits with an error |
 
 The Makefile builds its own Python environment in `build/venv` with numpy,
 scipy and pytest. gdstk joins them with the layout, which is not built yet.
@@ -135,7 +138,7 @@ scipy and pytest. gdstk joins them with the layout, which is not built yet.
 | `circuit/` | one hand-written SPICE subcircuit per block, and the channel top level |
 | `benches/` | plain ngspice decks, one per bench |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus benches |
-| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion and noise referral |
+| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion, noise referral and the trim model |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet notes, the design review table and the design notes |

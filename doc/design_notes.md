@@ -169,3 +169,13 @@ at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
 65 periods at tt on the schematic, sequencer as kit cells (24.22 uA with
 steps of at most 50 ns), and KLU took 20
 minutes against 38, so the bench uses KLU.
+
+## Trim
+
+**Vn1 apart by 0.12 mV between two sweeps of one point.** In mismatch sample 6
+at tt, the fine-mode and fast-mode sweeps agreed to within 1 nV except at 74 C,
+where Vn1 differed by 0.12 mV, and the trim bench stopped on its same-state
+check. ngspice's default reltol of 1e-3 lets a DC solution stop up to about
+0.4 mV from the true Vn1, which is a fifth of a degree. The sweep deck now sets
+reltol 1e-6, vntol 1 nV and abstol 1 fA. The two sweeps then agree within
+0.2 uV and the run takes as long as before.
