@@ -2,7 +2,7 @@
 
 The core is an Oguey resistorless reference, after *Architecture and Cells for
 Micropower Temperature Sensors* (Sections 3 and 4). A weak-inversion pair of
-nfet_01v8 units (one against eight, each W 160 L 4) puts V4 across a triode
+nfet_01v8 units (one against eight, each W 80 L 2) puts V4 across a triode
 nfet_01v8_lvt, whose gate line is set by a saturated nfet_01v8_lvt gate device.
 Low-voltage cascoded mirrors of pfet_01v8_lvt W 8 L 4 units with W 8 L 2
 cascodes copy the current into every branch. The mirror-input branch and the
@@ -15,14 +15,15 @@ weak inversion, and Vp3 from a replica divider on its own mirror branch.
 Curvature of Theta x against a + b x is what the two-point trim can't remove,
 so the core is sized for it first.
 
-The pair's unit side runs at 5.4 nA/um, where the nfet_01v8 table at L 4 gives
-gm/ID 24.5 against a peak of 26.6, an inversion coefficient of 0.09. The eight
+The pair's unit side runs at 10.3 nA/um, where the nfet_01v8 table at L 2 gives
+gm/ID 24.3 against a peak of 26.5, an inversion coefficient of 0.09. The eight
 units on the other side run eight times deeper. V4 then stays at 1.19 to 1.20
-times U_T ln 8 over the range and V4/T moves by only 0.7 %. The factor of 1.2
+times U_T ln 8 over the range and V4/T moves by only 0.4 %. The factor of 1.2
 does not go away deeper in weak inversion. A DC run of the pair alone with ideal
 1 uA sources (tt, 27 C) gave 1.211 with both drains at the gate voltage and
 1.229 with the eight-unit drains at 0.7 V. So only about 0.02 of it is drain
-bias, and the rest is the model's own. The kit's subthreshold slope factor
+bias, and the rest is the model's own (that run used W 160 L 4 units of the
+same W/L). The kit's subthreshold slope factor
 is larger than its body-effect factor, which scales V4 by a constant. A
 constant factor keeps V4 proportional to T, so it does no harm.
 
@@ -39,21 +40,25 @@ which is 5.18, and the simulated ratio is 5.24. The kit bins end at L 20, so
 series units are the only way to a longer device, and each unit keeps its own
 mismatch draw.
 
-The reference current now rises with temperature, 12 % to 13 % from -20 C to
+The reference current now rises with temperature, 15 % to 16 % from -20 C to
 85 C, as the Oguey law predicts. The residual of the sweep after the stated
-trim (-5 C and 70 C), before mismatch and quantization, is 0.11 C at tt,
-0.08 C at ss and 0.29 C at ff, against 1.3 C to 1.4 C for the first cut. Most
-of what is left is Vn1's own bend. Against an exactly PTAT Vp3 it alone gives
-0.35 C, 0.32 C and 0.44 C, and the small fall of Vp3/T partly cancels it.
+trim (-5 C and 70 C), before mismatch and quantization, is 0.22 C at tt,
+0.23 C at ss and 0.15 C at ff, against 1.3 C to 1.4 C for the first cut. Vn1's
+own bend, against an exactly PTAT Vp3, gives 0.31 C, 0.30 C and 0.40 C.
+
+The pair was first drawn up as W 160 L 4 units. Its gate then carried four
+times the capacitance, and the reference was still 7 % low 10 us after the
+supply ramp, so a conversion started at power-up missed the restart row (design
+notes). L 2 at the same W/L settles within 0.05 % 5 us after the ramp.
 
 ## Start-up
 
 The pull-up (pfet_01v8_lvt, W 0.42 L 20) has its gate on the gate line. At zero
 current it raises the kick node, which pulls both vbp and vbpc down. The kick
 node is released only when two series pull-downs both conduct, one gated by the
-gate line and one by the pair's gate. The pair's gate carries about 10 pF of
-W 160 devices, and a start-up that watched only the gate line let go while the
-pair was still nearly off (design notes). Once up, the kick node rests a few
+gate line and one by the pair's gate. The pair's gate is the slowest node of the
+loop, and a start-up that watched only the gate line let go while the pair was
+still nearly off (design notes). Once up, the kick node rests a few
 tens of millivolts above ground, and the standard-Vt devices that it drives
 stay off.
 
@@ -66,19 +71,19 @@ come from `make sweep`, which loads ibias with an NMOS diode.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference current (ibias copy) at -20 C / 85 C, 1.8 V, uA | 0.824 / 0.925 | 0.802 / 0.899 | 0.847 / 0.958 |
-| Vn1 at -20 C / 85 C, 1.8 V, V | 0.428 / 0.353 | 0.446 / 0.371 | 0.410 / 0.336 |
-| Vp3 at -20 C / 85 C, 1.8 V, V | 0.284 / 0.403 | 0.283 / 0.402 | 0.284 / 0.405 |
-| V4 at -20 C / 85 C, 1.8 V, mV | 54.4 / 76.4 | 54.3 / 76.2 | 54.5 / 76.6 |
-| V4 / (U_T ln 8) at -20 C / 85 C | 1.199 / 1.190 | 1.196 / 1.188 | 1.201 / 1.194 |
-| Span of Vp3/T over the range, % | 0.60 | 0.53 | 0.98 |
-| Span of Vp3/V4 over the range, % | 1.13 | 1.08 | 1.40 |
-| dVn1/dT, fit over -20 C to 85 C, mV/K | -0.712 | -0.713 | -0.709 |
-| Residual after the stated trim, 1.8 V, C | 0.113 | 0.078 | 0.285 |
-| Supply shift as temperature, C | 0.102 | 0.126 | 0.130 |
-| Reference current change over supply, % | 0.12 | 0.17 | 0.09 |
-| Start-up error 20 us after the ramp, worst of -20 C and 85 C, % | 0.126 | 0.490 | 0.092 |
-| Least stack spare at 1.62 V, V (Vp3 replica) | 0.330 | 0.416 | 0.208 (85 C) |
+| Reference current (ibias copy) at -20 C / 85 C, 1.8 V, uA | 0.815 / 0.935 | 0.793 / 0.908 | 0.838 / 0.969 |
+| Vn1 at -20 C / 85 C, 1.8 V, V | 0.428 / 0.354 | 0.446 / 0.371 | 0.410 / 0.336 |
+| Vp3 at -20 C / 85 C, 1.8 V, V | 0.282 / 0.405 | 0.282 / 0.404 | 0.283 / 0.408 |
+| V4 at -20 C / 85 C, 1.8 V, mV | 54.1 / 76.8 | 54.0 / 76.7 | 54.2 / 77.1 |
+| V4 / (U_T ln 8) at -20 C / 85 C | 1.192 / 1.197 | 1.189 / 1.194 | 1.196 / 1.202 |
+| Span of Vp3/T over the range, % | 1.51 | 1.47 | 1.88 |
+| Span of Vp3/V4 over the range, % | 1.09 | 1.04 | 1.36 |
+| dVn1/dT, fit over -20 C to 85 C, mV/K | -0.703 | -0.704 | -0.700 |
+| Residual after the stated trim, 1.8 V, C | 0.215 | 0.227 | 0.148 |
+| Supply shift as temperature, C | 0.116 | 0.145 | 0.147 |
+| Reference current change over supply, % | 0.14 | 0.20 | 0.11 |
+| Start-up error 20 us after the ramp, worst of -20 C and 85 C, % | below 0.001 | below 0.001 | below 0.001 |
+| Least stack spare at 1.62 V, V (Vp3 replica) | 0.330 | 0.420 | 0.201 (85 C) |
 
 `make sweep CORNER=ss` prints the full temperature table, the curvature
 figures and the headroom of every stack, and `signoff sim
