@@ -93,8 +93,8 @@ signoff/zapthermo.toml startup --corner ss` runs the start-up bench.
 
 The sweep's headroom check runs at 1.62 V, so at ff it is a crossing (ff, 85 C,
 1.62 V) rather than the ff corner. There the mirror-input cascode sits 76 mV
-inside triode and the Vp3 replica cascode keeps only 4 mV of margin, because
-the pfet_01v8_lvt VSG falls to about 0.40 V. The mirror-input cascode sits
+inside triode and the Vp3 replica cascode sits at its saturation edge (1 mV
+inside), because the pfet_01v8_lvt VSG falls to about 0.40 V. The mirror-input cascode sits
 inside the diode connection of the mirror input, so its triode operation moves
 the input device's VSD by some 30 mV against the outputs.
 
