@@ -46,6 +46,25 @@ of it as flicker noise. Both are now two L 20 units in series at twice the
 width, the same W/L at four times the area, and the bench gives 0.087 C at tt
 and 0.090 C at ff. The reference current moved from 0.959 uA to 0.979 uA at tt.
 
+**Start-up pull-up that never fired.** The first pull-up of the kick node was a
+pfet_01v8 (W 0.42 L 20) with its gate on the gate line. At zero current its
+threshold was above what the gate line left it, so the kick node stayed low and
+the reference sat in its zero-current state. The error 30 us after the supply
+ramp was 95 % at tt. The pull-up is now a pfet_01v8_lvt of the same size.
+
+**Start-up released while the pair was still off.** With the lvt pull-up, a
+single pull-down gated by the gate line let the kick node go as soon as that line
+came up, while the pair's gate, the slowest node of the loop, was still nearly
+off. The kick node is now released only through two series pull-downs, one gated
+by the gate line and one by the pair's gate.
+
+**Restart missed with the L 4 pair.** The ratio-8 pair was first resized to
+W 160 L 4 units for deep weak inversion. Its gate then carried four times the
+capacitance, the reference was still 7 % low 10 us after the supply ramp, and the
+restart bench at tt missed its row by 1.78 %. Units of W 80 L 2 have the same
+W/L, and so the same inversion coefficient, at a quarter of the gate area, and the
+restart bench then gave 0 % at tt.
+
 ## Ramp, mux and comparator
 
 **Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV).** First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V. Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV).
