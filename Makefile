@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise layout sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim noise gds layout layout-png sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -52,16 +52,29 @@ trim:
 	@echo "make trim: not built yet; the behavioural model and the two-point trim come after the corners and the layout"
 	@exit 1
 
-layout:
-	@echo "make layout: not built yet; the core is still a schematic"
-	@exit 1
+# Core layout
+GDS := $(BUILD)/gds/zapthermo_core.gds
+PYTHON_EXE ?= python3
+
+gds: $(STAMP)
+	$(PY) -m zapthermo.layout --out $(GDS)
+
+$(GDS): python/zapthermo/layout.py circuit/zapthermo_core.spice | $(STAMP)
+	$(PY) -m zapthermo.layout --out $@
+
+layout: gds
+	signoff extract signoff/zapthermo_core.toml zapthermo_core
+
+# The picture needs the Python that has the klayout module.
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/zapthermo_core_layout.png
 
 # Tests and sign-off
-test: $(STAMP) gmid cosim rtl-spice
+test: $(STAMP) gmid cosim rtl-spice $(GDS)
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-signoff: $(STAMP) gmid cosim rtl-spice
+signoff: $(STAMP) gmid cosim rtl-spice $(GDS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -88,8 +88,4 @@ xdivider_4 divider_3 replica_gate divider_4 vss sky130_fd_pr__nfet_01v8_lvt w=2.
 xdivider_5 divider_4 replica_gate divider_5 vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xdivider_6 divider_5 replica_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=20 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
-* estimated wire load
-cwire_vbp vbp vss 30f
-cwire_vbpc vbpc vss 30f
-
 .ends zapthermo_core
