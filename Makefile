@@ -57,10 +57,10 @@ GDS := $(BUILD)/gds/zapthermo_core.gds
 PYTHON_EXE ?= python3
 
 gds: $(STAMP)
-	$(PY) -m zapthermo.layout --out $(GDS)
+	$(PY) python/zapthermo/layout.py --out $(GDS)
 
 $(GDS): python/zapthermo/layout.py circuit/zapthermo_core.spice | $(STAMP)
-	$(PY) -m zapthermo.layout --out $@
+	$(PY) python/zapthermo/layout.py --out $@
 
 layout: gds
 	signoff extract signoff/zapthermo_core.toml zapthermo_core

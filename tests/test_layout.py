@@ -1,0 +1,97 @@
+from pathlib import Path
+
+import pytest
+
+from zapthermo import layout
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def write(tmp_path, body):
+    path = tmp_path / "core.spice"
+    path.write_text(f"* test\n.subckt small a b c\n{body}\n.ends small\n")
+    return path
+
+
+# known netlist
+def test_devices_and_nets():
+    devices = layout.read_netlist(CASES / "layout_netlist.spice", "small")
+    assert sorted(devices) == ["xdivider", "xload", "xunit"]
+    unit = devices["xunit"]
+    assert (unit.drain, unit.gate, unit.source, unit.body) == ("out", "bias", "vss", "vss")
+    assert (unit.kind, unit.lvt, unit.width, unit.length) == ("n", False, 160.0, 4.0)
+    divider = devices["xdivider"]
+    assert (divider.drain, divider.source) == ("out", "mid")
+    assert (divider.kind, divider.lvt, divider.width, divider.length) == ("n", True, 2.8, 20.0)
+
+
+def test_continuation_line():
+    load = layout.read_netlist(CASES / "layout_netlist.spice", "small")["xload"]
+    assert (load.kind, load.lvt, load.width, load.length) == ("p", True, 8.0, 2.0)
+    assert (load.drain, load.gate, load.source, load.body) == ("out", "out", "vdd", "vdd")
+
+
+def test_other_cell_only():
+    devices = layout.read_netlist(CASES / "layout_netlist.spice", "other")
+    assert list(devices) == ["xother"]
+
+
+# garbled input
+def test_garbled_width_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        layout.read_netlist(CASES / "layout_netlist_garbled.spice", "small")
+
+
+def test_missing_file_fails():
+    with pytest.raises(OSError):
+        layout.read_netlist(CASES / "layout_no_such_netlist.spice", "small")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        layout.read_netlist(CASES / "layout_netlist.spice", "nocell")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 l=4 nf=1", "no positive w"),
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 w=0 l=4", "no positive w"),
+    ("x1 a b c c nokit_nfet w=1 l=4", "unknown model"),
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=4 m=2", "repeat the instance"),
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2", "nf="),
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 w=1 l", "unreadable parameter"),
+    ("cwire a c 30f", "not a transistor"),
+    ("x1 a b c sky130_fd_pr__nfet_01v8 w=1 l=4", "not a transistor"),
+    ("x1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=4\nx1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=4", "twice"),
+])
+def test_bad_lines_fail(tmp_path, body, message):
+    with pytest.raises(ValueError, match=message):
+        layout.read_netlist(write(tmp_path, body), "small")
+
+
+def test_empty_cell_fails(tmp_path):
+    with pytest.raises(ValueError, match="no transistor"):
+        layout.read_netlist(write(tmp_path, "* nothing here"), "small")
+
+
+# the core itself
+def test_core_is_drawn_whole():
+    devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
+    assert len(devices) == 42
+    canvas = layout.draw(devices)
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    assert 1e4 < (x1 - x0) * (y1 - y0) < 1e5
+
+
+def test_core_missing_device_fails():
+    devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
+    del devices["xpair_unit"]
+    with pytest.raises(ValueError, match="xpair_unit"):
+        layout.draw(devices)
+
+
+def test_core_extra_device_fails():
+    devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
+    devices["xspare"] = devices["xvn1"]
+    with pytest.raises(ValueError, match="xspare"):
+        layout.draw(devices)
