@@ -56,6 +56,8 @@ trim:
 GDS := $(BUILD)/gds/zapthermo_core.gds
 PYTHON_EXE ?= python3
 
+# The script runs by path, because the venv's editable install points at this checkout and a patched
+# copy of the project must draw from its own script.
 gds: $(STAMP)
 	$(PY) python/zapthermo/layout.py --out $(GDS)
 
