@@ -46,7 +46,8 @@ change only at rising edges of clk.
 
 ## Results
 
-Every figure below is from ngspice on the schematic (no block is drawn yet),
+Every figure below is from ngspice on the schematic, taken before the core was
+drawn, except the start-up row, which is from the extracted core. They come
 from `signoff sim signoff/zapthermo.toml BENCH --corner CORNER` on this version
 unless the run column says otherwise. `signoff run` repeats them all in CI.
 
@@ -56,7 +57,8 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
 | noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.087 C, unmet | 0.088 C, unmet | 0.090 C, unmet | noise_fine; at tt the ramp gives 0.066 C and the core 0.057 C |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
-| startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
+| startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.18 % | 0.44 % | 0.12 % | startup, extracted core (signoff run of the core's configuration) |
+| core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 29,551 um2 | | | signoff run of the core's configuration |
 | supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it); the 64 flops' clock pins are charged by the bench's clock driver, about 4.1 uA more by their Liberty capacitance (estimate) |
 | restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
 | comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |
@@ -120,10 +122,12 @@ CI entry point and calls `make test`.
 | `make gmid` | gm/ID tables of the four device types at tt, ss and ff (`build/gmid/summary.txt`) |
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
-| `make trim`, `make layout` | not built yet; both exit with an error |
+| `make layout` | draws the core with gdstk, then extracts it in Magic and compares it with the schematic in netgen |
+| `make layout-png` | redraws the layout picture in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
+| `make trim` | not built yet; exits with an error |
 
 The Makefile builds its own Python environment in `build/venv` with numpy,
-scipy and pytest. gdstk joins them with the layout, which is not built yet.
+scipy, gdstk and pytest.
 
 `CORNER` is tt, ss or ff, as in the sign-off corners (tt 1.8 V 27 C, ss 1.62 V
 -20 C, ff 1.98 V 85 C). `TEMP` overrides the corner's temperature.
@@ -135,10 +139,10 @@ scipy and pytest. gdstk joins them with the layout, which is not built yet.
 | `circuit/` | one hand-written SPICE subcircuit per block, and the channel top level |
 | `benches/` | plain ngspice decks, one per bench |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus benches |
-| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion and noise referral |
+| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion, noise referral and the core layout |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet notes, the design review table and the design notes |
 
-Every figure in this repository is from ngspice on the schematic (no block is
-drawn yet) unless it says otherwise.
+Every figure in this repository is from ngspice on the schematic unless it says
+otherwise. The core is drawn, and its layout figures are in the core layout notes.

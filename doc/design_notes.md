@@ -169,3 +169,13 @@ at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
 65 periods at tt on the schematic, sequencer as kit cells (24.22 uA with
 steps of at most 50 ns), and KLU took 20
 minutes against 38, so the bench uses KLU.
+
+## Layout
+
+**N-diffusion too far from a P-tap.** The first drawing had taps only around
+each band, and Magic's full rules flagged 75 places in the ratio-8 pair array
+(LU.2, N-diffusion to P-tap at most 15 um). Its fingers are 20 um long and its
+rows had no tap between them. A tap rung now lies between every two rows of
+the array. Upright tap strips between the strong-inversion units went in at
+the same time, because their 21 um length and the channels above and below put
+their middles about 17 um from the nearest rung.
