@@ -166,10 +166,6 @@ class Pin:
     net: str
     box: tuple
 
-    @property
-    def x(self):
-        return (self.box[0] + self.box[2]) / 2
-
 
 def _cuts(start, end, pitch, margin):
     """Positions of contact cuts along a strip, centred, at least margin from its ends."""
@@ -210,15 +206,15 @@ def poly_contacts(frame, u0, u1, v):
 
 def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, tied):
     """Fingers of one diffusion island: columns holds the net of each source or drain column,
-    gates the net of each finger. Gate heads point to +v. Returns its pins and its outline."""
+    gates the net of each finger. Gate heads point to +v. A tied device returns its bar first."""
     if len(columns) != len(gates) + 1:
         raise ValueError("a device needs one more column than fingers")
     frame = Frame(canvas, snap(x), snap(y), turned)
-    span = len(gates) * length + len(columns) * SD
-    frame.rect("diff", 0, 0, span, width)
-    frame.rect("nsdm" if kind == "n" else "psdm", -IMPLANT, -IMPLANT, span + IMPLANT, width + IMPLANT)
+    extent = len(gates) * length + len(columns) * SD
+    frame.rect("diff", 0, 0, extent, width)
+    frame.rect("nsdm" if kind == "n" else "psdm", -IMPLANT, -IMPLANT, extent + IMPLANT, width + IMPLANT)
     if lvt:
-        frame.rect("lvtn", -LVT, -LVT, span + LVT, width + LVT)
+        frame.rect("lvtn", -LVT, -LVT, extent + LVT, width + LVT)
 
     pins = []
     strips = []
@@ -244,8 +240,8 @@ def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, 
             frame.rect("met1", strip[0], strip[3] - 0.1, strip[2], top)
         bar = (strips[0][0], heads[0][1], strips[-1][2], top)
         frame.rect("met1", *bar)
-        pins = [Pin(net, frame.box(*bar))] + [pin for pin in pins if pin.net == net][:len(columns)]
-    return pins, frame.box(0, -ENDCAP, span, width + HEAD)
+        pins = [Pin(net, frame.box(*bar))] + pins[:len(columns)]
+    return pins
 
 
 def nfet(canvas, x, y, width, length, columns, gates, lvt=False, turned=False, tied=False):
@@ -279,7 +275,7 @@ def tap_ladder(canvas, kind, x0, x1, rungs, posts=()):
                 canvas.rect("licon", left + 0.165, along, left + 0.165 + CUT, along + CUT)
             else:
                 canvas.rect("licon", along, bottom + 0.165, along + CUT, bottom + 0.165 + CUT)
-    return (x0 + TAP / 2)
+    return x0 + TAP / 2
 
 
 def tap_tie(canvas, x, y):
@@ -299,9 +295,7 @@ class Wiring:
     def track(self, net, y):
         self.tracks.setdefault((net, snap(y)), [])
 
-    def attach(self, pin, y, net=None):
-        if (net or pin.net) != pin.net:
-            raise ValueError(f"pin of {pin.net} sent to a track of {net}")
+    def attach(self, pin, y):
         key = (pin.net, snap(y))
         if key not in self.tracks:
             raise ValueError(f"no track of {pin.net} at {y}")
@@ -363,297 +357,308 @@ class Band:
 
 # Placement of this core
 
-def draw(devices):
-    canvas = Canvas(CELL)
-    wiring = Wiring(canvas)
-    used = set()
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pair_gate", "gate_line", "triode",
+          "input_low", "bias_low", "replica_gate", "kick"]
 
-    def take(name):
-        if name in used:
+PAIR = [["xpair_1", "xpair_2", "xpair_3"],
+        ["xpair_4", "xpair_unit", "xpair_5"],
+        ["xpair_6", "xpair_7", "xpair_8"]]
+PAIR_FINGERS = 8
+PAIR_DUMMY_WIDTH = 2.0
+
+STRONG_ROW = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", "xdivider_3",
+              "xgate_2", "xdivider_4", "xgate_3", "xdivider_5", "xdivider_6"]
+STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
+
+SMALL_ROW = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair", "xinput_cascode", "xbias_cascode"]
+
+# each branch's mirror and cascode is split in two halves, mirrored about the middle of the row
+BRANCHES = ["ibias", "replica", "vn1", "gate", "unit", "input"]
+
+
+def columns_of(device, fingers):
+    return [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
+
+
+class Core:
+    def __init__(self, devices):
+        self.devices = devices
+        self.used = set()
+        self.canvas = Canvas(CELL)
+        self.wiring = Wiring(self.canvas)
+        self.spine_x = {net: 0.6 + index * SPINE for index, net in enumerate(SPINES)}
+        self.ring_left = 0.6 + len(SPINES) * SPINE + 0.6
+        self.left = self.ring_left + TAP + 1.5
+        self.jumper_x = {}
+        self.nmos_rungs, self.pmos_rungs, self.posts = [], [], []
+
+    def take(self, name):
+        if name in self.used:
             raise ValueError(f"{name} is drawn twice")
-        if name not in devices:
+        if name not in self.devices:
             raise ValueError(f"{name} is not in the netlist")
-        used.add(name)
-        return devices[name]
+        self.used.add(name)
+        return self.devices[name]
 
+    @staticmethod
     def fingers(device, count):
         width = snap(device.width / count)
         if abs(width * count / device.width - 1) > 0.005:
             raise ValueError(f"{device.name}: W {device.width} does not split into {count} fingers")
         return width
 
-    spines = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pair_gate", "gate_line", "triode",
-              "input_low", "bias_low", "replica_gate", "kick"]
-    spine_x = {net: 0.6 + index * SPINE for index, net in enumerate(spines)}
-    ring_left = 0.6 + len(spines) * SPINE + 0.6
-    left = ring_left + TAP + 1.5
-    jumper_x = {}
-    nmos_rungs, pmos_rungs, posts = [], [], []
+    def attach_all(self, pins, top, heads, below):
+        """Heads go to the tracks in heads, source and drain columns to those in below."""
+        for pin in pins:
+            self.wiring.attach(pin, heads[pin.net] if pin.box[1] > top else below[pin.net])
+
+    def draw(self):
+        self.pair()
+        self.vn1()
+        self.strong_row()
+        self.small_row()
+        self.pmos_rows()
+        self.pmos_bias()
+        self.sink()
+        missing = set(self.devices) - self.used
+        if missing:
+            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.finish()
+        return self.canvas
 
     # ratio-8 pair: 3 x 3 common centroid with a ring of dummies
-    pair_units = [["xpair_1", "xpair_2", "xpair_3"],
-                  ["xpair_4", "xpair_unit", "xpair_5"],
-                  ["xpair_6", "xpair_7", "xpair_8"]]
-    pair = [[take(name) for name in row] for row in pair_units]
-    unit_fingers = 8
-    unit_length = pair[1][1].length
-    unit_width = fingers(pair[1][1], unit_fingers)
-    if any(device.length != unit_length or device.width != pair[1][1].width for row in pair for device in row):
-        raise ValueError("the ratio-8 pair units differ in size")
-    dummy_width = 2.0
-    edge = span(2, unit_length)
-    columns_x = [left, left + edge + GAP]
-    for _ in range(2):
-        columns_x.append(columns_x[-1] + span(unit_fingers, unit_length) + GAP)
-    columns_x.append(columns_x[-1] + span(unit_fingers, unit_length) + GAP)
-    pair_right = columns_x[-1] + edge
+    def pair(self):
+        rows = [[self.take(name) for name in row] for row in PAIR]
+        unit = rows[1][1]
+        if any((device.width, device.length) != (unit.width, unit.length) for row in rows for device in row):
+            raise ValueError("the ratio-8 pair units differ in size")
+        self.unit_length = unit.length
+        self.unit_width = self.fingers(unit, PAIR_FINGERS)
+        self.edge = span(2, unit.length)
+        self.columns_x = [self.left, self.left + self.edge + GAP]
+        for _ in range(3):
+            self.columns_x.append(self.columns_x[-1] + span(PAIR_FINGERS, unit.length) + GAP)
+        self.pair_right = self.columns_x[-1] + self.edge
 
-    def dummy_row(y):
-        pins = []
-        for index, x in enumerate(columns_x):
-            count = 2 if index in (0, 4) else unit_fingers
-            found, _ = nfet(canvas, x, y, dummy_width, unit_length, ["vss"] * (count + 1), ["vss"] * count, tied=True)
-            pins.append(found[0])
-        return pins
-
-    def straps(y0, nets):
-        return {net: y0 + 2.0 + 4.0 * index for index, net in enumerate(nets)}
-
-    def unit_row(y, devices_in_row, strap_y):
-        for net, track_y in strap_y.items():
-            wiring.track(net, track_y)
-        head_y = y + unit_width + 0.35 + CUT / 2
-        wiring.track("pair_gate", head_y)
-        for index, x in enumerate(columns_x):
-            if index in (0, 4):
-                found, _ = nfet(canvas, x, y, unit_width, unit_length, ["vss"] * 3, ["vss"] * 2, tied=True)
-                for strip in found[1:]:
-                    wiring.attach(strip, strap_y["vss"])
-                continue
-            device = devices_in_row[index - 1]
-            columns = [device.source if column % 2 == 0 else device.drain for column in range(unit_fingers + 1)]
-            found, _ = nfet(canvas, x, y, unit_width, unit_length, columns, [device.gate] * unit_fingers)
-            for pin in found:
-                wiring.attach(pin, head_y if pin.box[1] > y + unit_width else strap_y[pin.net])
-
-    # A tap rung lies between every two rows of the array, so no diffusion is 15 um from a tap.
-    nmos_rungs.append(0.0)
-    y = TAP + MARGIN + ENDCAP
-    bottom_dummies = dummy_row(y)
-    dummy_track = y + dummy_width + 0.35 + CUT / 2
-    wiring.track("vss", dummy_track)
-    for pin in bottom_dummies:
-        wiring.attach(pin, dummy_track)
-    y += dummy_width + HEAD
-    for row in pair:
-        nmos_rungs.append(y + ROW_SPACE)
+        # A tap rung lies between every two rows of the array, so no diffusion is 15 um from a tap.
+        self.nmos_rungs.append(0.0)
+        y = TAP + MARGIN + ENDCAP
+        self.dummy_row(y)
+        y += PAIR_DUMMY_WIDTH + HEAD
+        for row in rows:
+            self.nmos_rungs.append(y + ROW_SPACE)
+            y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
+            self.unit_row(y, row)
+            y += self.unit_width + HEAD
+        self.nmos_rungs.append(y + ROW_SPACE)
         y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
+        self.dummy_row(y)
+        self.band_top = y + PAIR_DUMMY_WIDTH + HEAD + MARGIN
+
+    def dummy_row(self, y):
+        track = y + PAIR_DUMMY_WIDTH + 0.35 + CUT / 2
+        self.wiring.track("vss", track)
+        for index, x in enumerate(self.columns_x):
+            count = 2 if index in (0, 4) else PAIR_FINGERS
+            pins = nfet(self.canvas, x, y, PAIR_DUMMY_WIDTH, self.unit_length, ["vss"] * (count + 1), ["vss"] * count,
+                        tied=True)
+            self.wiring.attach(pins[0], track)
+
+    def unit_row(self, y, row):
         nets = ["vss"] + sorted({device.source for device in row} | {device.drain for device in row} - {"vss"})
-        unit_row(y, row, straps(y, nets))
-        y += unit_width + HEAD
-    nmos_rungs.append(y + ROW_SPACE)
-    y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
-    top_dummies = dummy_row(y)
-    dummy_track = y + dummy_width + 0.35 + CUT / 2
-    wiring.track("vss", dummy_track)
-    for pin in top_dummies:
-        wiring.attach(pin, dummy_track)
-    y += dummy_width + HEAD + MARGIN
-    pair_top = y
+        straps = {net: y + 2.0 + 4.0 * index for index, net in enumerate(nets)}
+        heads = {"pair_gate": y + self.unit_width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        for index, x in enumerate(self.columns_x):
+            if index in (0, 4):
+                pins = nfet(self.canvas, x, y, self.unit_width, self.unit_length, ["vss"] * 3, ["vss"] * 2, tied=True)
+                for strip in pins[1:]:
+                    self.wiring.attach(strip, straps["vss"])
+                continue
+            device = row[index - 1]
+            pins = nfet(self.canvas, x, y, self.unit_width, self.unit_length, columns_of(device, PAIR_FINGERS),
+                        [device.gate] * PAIR_FINGERS)
+            self.attach_all(pins, y + self.unit_width, heads, straps)
 
     # Vn1 diode, next to the pair
-    vn1 = take("xvn1")
-    nmos_rungs.append(pair_top)
-    vn1_width = fingers(vn1, 4)
-    y = pair_top + TAP + MARGIN + ENDCAP
-    x = snap(left + (pair_right - left - span(4, vn1.length)) / 2)
-    strap_y = {vn1.source: y + 2.0, vn1.drain: y + vn1_width - 2.0}
-    for net, track_y in strap_y.items():
-        wiring.track(net, track_y)
-    head_y = y + vn1_width + 0.35 + CUT / 2
-    wiring.track(vn1.gate, head_y)
-    columns = [vn1.source if index % 2 == 0 else vn1.drain for index in range(5)]
-    found, _ = nfet(canvas, x, y, vn1_width, vn1.length, columns, [vn1.gate] * 4, lvt=vn1.lvt)
-    for pin in found:
-        wiring.attach(pin, head_y if pin.box[1] > y + vn1_width else strap_y[pin.net])
-    band_top = y + vn1_width + HEAD + MARGIN
+    def vn1(self):
+        diode = self.take("xvn1")
+        width = self.fingers(diode, 4)
+        self.nmos_rungs.append(self.band_top)
+        y = self.band_top + TAP + MARGIN + ENDCAP
+        x = snap(self.left + (self.pair_right - self.left - span(4, diode.length)) / 2)
+        straps = {diode.source: y + 2.0, diode.drain: y + width - 2.0}
+        heads = {diode.gate: y + width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        pins = nfet(self.canvas, x, y, width, diode.length, columns_of(diode, 4), [diode.gate] * 4, lvt=diode.lvt)
+        self.attach_all(pins, y + width, heads, straps)
+        self.band_top = y + width + HEAD + MARGIN
 
-    # gate, triode and divider units in one row
-    order = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", "xdivider_3",
-             "xgate_2", "xdivider_4", "xgate_3", "xdivider_5", "xdivider_6"]
-    strong = [take(name) for name in order]
-    unit = strong[0]
-    if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt) for device in strong):
-        raise ValueError("the gate, triode and divider units differ")
-    local = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
-    below = ["vss", "vp3"] + local
-    above = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + local
-    nmos_rungs.append(band_top)
-    band = Band(wiring, band_top, below, above, span(1, unit.length) + 0.0)
-    step = unit.width + HEAD + 2.0
-    x = left
-    for index in range(len(strong) + 2):
-        if index:
-            posts.append((x - 1.0 - ENDCAP / 2, band.rung, band.top + TAP))
-        if index in (0, len(strong) + 1):
-            found, _ = nfet(canvas, x, band.origin, unit.width, unit.length, ["vss"] * 2, ["vss"],
+    # gate, triode and divider units in one row, turned, with dummies at both ends
+    def strong_row(self):
+        row = [self.take(name) for name in STRONG_ROW]
+        unit = row[0]
+        if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt) for device in row):
+            raise ValueError("the gate, triode and divider units differ")
+        below = ["vss", "vp3"] + STRONG_LOCAL
+        above = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
+        self.nmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, below, above, span(1, unit.length))
+        x = self.left
+        for index in range(len(row) + 2):
+            if index:
+                self.posts.append((x - 1.0 - ENDCAP / 2, band.rung, band.top + TAP))
+            if index in (0, len(row) + 1):
+                pins = nfet(self.canvas, x, band.origin, unit.width, unit.length, ["vss"] * 2, ["vss"],
                             lvt=unit.lvt, turned=True, tied=True)
-            wiring.attach(found[0], band.above["vss"])
-        else:
-            device = strong[index - 1]
-            found, _ = nfet(canvas, x, band.origin, unit.width, unit.length, [device.source, device.drain],
-                            [device.gate], lvt=device.lvt, turned=True)
-            source, drain, gate = found
-            wiring.attach(source, band.below[source.net])
-            wiring.attach(drain, band.above[drain.net])
-            wiring.attach(gate, band.above[gate.net])
-        x += step
-    for index, net in enumerate(local):
-        jumper_x[net] = x + 1.0 + index * SPINE
-    band_top = band.top
+                self.wiring.attach(pins[0], band.above["vss"])
+            else:
+                device = row[index - 1]
+                source, drain, gate = nfet(self.canvas, x, band.origin, unit.width, unit.length,
+                                           [device.source, device.drain], [device.gate], lvt=device.lvt, turned=True)
+                self.wiring.attach(source, band.below[source.net])
+                self.wiring.attach(drain, band.above[drain.net])
+                self.wiring.attach(gate, band.above[gate.net])
+            x += unit.width + HEAD + 2.0
+        for index, net in enumerate(STRONG_LOCAL):
+            self.jumper_x[net] = x + 1.0 + index * SPINE
+        self.band_top = band.top
 
     # start-up and NMOS cascodes
-    names = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair", "xinput_cascode", "xbias_cascode"]
-    small = {name: take(name) for name in names}
-    below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low"]
-    above = ["gate_line", "kick", "pair_gate"]
-    nmos_rungs.append(band_top)
-    counts = {name: 2 if device.width > 4 else 1 for name, device in small.items()}
-    height = max(device.width / counts[name] for name, device in small.items()) + HEAD
-    band = Band(wiring, band_top, below, above, height)
-    x = left
-    for name in names:
-        device = small[name]
-        count = counts[name]
-        width = fingers(device, count)
-        columns = [device.source if index % 2 == 0 else device.drain for index in range(count + 1)]
-        found, _ = nfet(canvas, x, band.origin, width, device.length, columns, [device.gate] * count, lvt=device.lvt)
-        for pin in found:
-            is_head = pin.box[1] > band.origin + width
-            wiring.attach(pin, band.above[pin.net] if is_head else band.below[pin.net])
-        x += span(count, device.length) + (2.5 if name == "xstart_cascode" else 1.6)
-    band_top = band.top
-    nmos_rungs.append(band_top)
-    nmos_top = band_top + TAP
+    def small_row(self):
+        row = {name: self.take(name) for name in SMALL_ROW}
+        counts = {name: 2 if device.width > 4 else 1 for name, device in row.items()}
+        height = max(device.width / counts[name] for name, device in row.items()) + HEAD
+        below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low"]
+        above = ["gate_line", "kick", "pair_gate"]
+        self.nmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, below, above, height)
+        x = self.left
+        for name, device in row.items():
+            count = counts[name]
+            width = self.fingers(device, count)
+            pins = nfet(self.canvas, x, band.origin, width, device.length, columns_of(device, count),
+                        [device.gate] * count, lvt=device.lvt)
+            self.attach_all(pins, band.origin + width, band.above, band.below)
+            # a wider gap where the lvt devices begin, for the lvtn spacing
+            x += span(count, device.length) + (2.5 if name == "xstart_cascode" else 1.6)
+        self.band_top = band.top
+        self.nmos_rungs.append(self.band_top)
 
-    # PMOS cascodes and mirrors, each unit split into two halves in mirrored order
-    branches = ["ibias", "replica", "vn1", "gate", "unit", "input"]
-    order = branches + branches[::-1]
-    pmos_bottom = nmos_top + 3.0
-    pmos_rungs.append(pmos_bottom)
-    cascodes = {branch: take(f"xcascode_{branch}") for branch in branches}
-    mirrors = {branch: take(f"xmirror_{branch}") for branch in branches}
-    mids = [cascodes[branch].source for branch in branches]
-    outputs = [cascodes[branch].drain for branch in branches]
-    cascode_length = cascodes["input"].length
-    cascode_width = fingers(cascodes["input"], 2)
-    band = Band(wiring, pmos_bottom, outputs, ["vdd", "vbpc"] + mids, cascode_width + HEAD)
-    x = left
-    step = span(1, cascode_length) + GAP
-    for index in range(len(order) + 2):
-        if index in (0, len(order) + 1):
-            found, _ = pfet(canvas, x, band.origin, cascode_width, cascode_length, ["vdd"] * 2, ["vdd"],
-                            lvt=True, tied=True)
-            wiring.attach(found[0], band.above["vdd"])
-        else:
-            device = cascodes[order[index - 1]]
-            if fingers(device, 2) != cascode_width or device.length != cascode_length:
-                raise ValueError(f"{device.name} differs from the other cascodes")
-            found, _ = pfet(canvas, x, band.origin, cascode_width, device.length, [device.source, device.drain],
-                            [device.gate], lvt=device.lvt)
-            source, drain, gate = found
-            wiring.attach(source, band.above[source.net])
-            wiring.attach(drain, band.below[drain.net])
-            wiring.attach(gate, band.above[gate.net])
-        x += step
-    cascode_right = x
-    band_top = band.top
+    # PMOS cascode and mirror rows
+    def pmos_rows(self):
+        order = BRANCHES + BRANCHES[::-1]
+        cascodes = {branch: self.take(f"xcascode_{branch}") for branch in BRANCHES}
+        mirrors = {branch: self.take(f"xmirror_{branch}") for branch in BRANCHES}
+        mids = [cascodes[branch].source for branch in BRANCHES]
+        outputs = [cascodes[branch].drain for branch in BRANCHES]
 
-    pmos_rungs.append(band_top)
-    mirror_length = mirrors["input"].length
-    mirror_width = fingers(mirrors["input"], 2)
-    band = Band(wiring, band_top, ["vdd"] + mids, ["vdd", "vbp"], mirror_width + HEAD)
-    x = left
-    for index in range(len(order) // 2 + 2):
-        if index in (0, len(order) // 2 + 1):
-            found, _ = pfet(canvas, x, band.origin, mirror_width, mirror_length, ["vdd"] * 2, ["vdd"],
-                            lvt=True, tied=True)
-            wiring.attach(found[0], band.above["vdd"])
-            x += span(1, mirror_length) + GAP
-            continue
-        first, second = mirrors[order[2 * index - 2]], mirrors[order[2 * index - 1]]
-        for device in (first, second):
-            if fingers(device, 2) != mirror_width or device.length != mirror_length or device.source != "vdd":
-                raise ValueError(f"{device.name} differs from the other mirror units")
-        found, _ = pfet(canvas, x, band.origin, mirror_width, mirror_length,
-                        [first.drain, first.source, second.drain], [first.gate, second.gate], lvt=first.lvt)
-        for pin in found:
-            is_head = pin.box[1] > band.origin + mirror_width
-            wiring.attach(pin, band.above[pin.net] if is_head else band.below[pin.net])
-        x += span(2, mirror_length) + GAP
-    for index, net in enumerate(mids):
-        jumper_x[net] = max(x, cascode_right) + 1.0 + index * SPINE
-    band_top = band.top
+        length = cascodes["input"].length
+        width = self.fingers(cascodes["input"], 2)
+        self.pmos_rungs.append(self.band_top + TAP + 3.0)
+        band = Band(self.wiring, self.pmos_rungs[-1], outputs, ["vdd", "vbpc"] + mids, width + HEAD)
+        x = self.left
+        for index in range(len(order) + 2):
+            if index in (0, len(order) + 1):
+                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
+                self.wiring.attach(pins[0], band.above["vdd"])
+            else:
+                device = cascodes[order[index - 1]]
+                if self.fingers(device, 2) != width or device.length != length:
+                    raise ValueError(f"{device.name} differs from the other cascodes")
+                source, drain, gate = pfet(self.canvas, x, band.origin, width, length, [device.source, device.drain],
+                                           [device.gate], lvt=device.lvt)
+                self.wiring.attach(source, band.above[source.net])
+                self.wiring.attach(drain, band.below[drain.net])
+                self.wiring.attach(gate, band.above[gate.net])
+            x += span(1, length) + GAP
+        cascode_right = x
+
+        length = mirrors["input"].length
+        width = self.fingers(mirrors["input"], 2)
+        self.pmos_rungs.append(band.top)
+        band = Band(self.wiring, band.top, ["vdd"] + mids, ["vdd", "vbp"], width + HEAD)
+        x = self.left
+        pairs = len(order) // 2
+        for index in range(pairs + 2):
+            if index in (0, pairs + 1):
+                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
+                self.wiring.attach(pins[0], band.above["vdd"])
+                x += span(1, length) + GAP
+                continue
+            first, second = mirrors[order[2 * index - 2]], mirrors[order[2 * index - 1]]
+            for device in (first, second):
+                if self.fingers(device, 2) != width or device.length != length or device.source != "vdd":
+                    raise ValueError(f"{device.name} differs from the other mirror units")
+            pins = pfet(self.canvas, x, band.origin, width, length, [first.drain, first.source, second.drain],
+                        [first.gate, second.gate], lvt=first.lvt)
+            self.attach_all(pins, band.origin + width, band.above, band.below)
+            x += span(2, length) + GAP
+        for index, net in enumerate(mids):
+            self.jumper_x[net] = max(x, cascode_right) + 1.0 + index * SPINE
+        self.band_top = band.top
 
     # cascode bias diode and start-up pull-up
-    diode, pull = take("xbias_diode"), take("xstart_pull")
-    pmos_rungs.append(band_top)
-    band = Band(wiring, band_top, ["vdd", "vbpc", "kick"], ["vbpc", "gate_line"], max(diode.width, pull.width) + HEAD)
-    x = left
-    for device in (diode, pull):
-        found, _ = pfet(canvas, x, band.origin, device.width, device.length, [device.source, device.drain],
-                        [device.gate], lvt=device.lvt)
-        source, drain, gate = found
-        wiring.attach(source, band.below[source.net])
-        wiring.attach(drain, band.below[drain.net])
-        wiring.attach(gate, band.above[gate.net])
-        x += span(1, device.length) + 2.0
-    pmos_rungs.append(band.top)
+    def pmos_bias(self):
+        diode, pull = self.take("xbias_diode"), self.take("xstart_pull")
+        self.pmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, ["vdd", "vbpc", "kick"], ["vbpc", "gate_line"],
+                    max(diode.width, pull.width) + HEAD)
+        x = self.left
+        for device in (diode, pull):
+            source, drain, gate = pfet(self.canvas, x, band.origin, device.width, device.length,
+                                       [device.source, device.drain], [device.gate], lvt=device.lvt)
+            self.wiring.attach(source, band.below[source.net])
+            self.wiring.attach(drain, band.below[drain.net])
+            self.wiring.attach(gate, band.above[gate.net])
+            x += span(1, device.length) + 2.0
+        self.pmos_rungs.append(band.top)
 
-    # bias sink of the cascode gate line, below the pair
-    sink = take("xbias_sink")
-    sink_width = fingers(sink, unit_fingers)
-    sink_rung = -(TAP + MARGIN + ENDCAP + sink_width + HEAD + MARGIN)
-    nmos_rungs.insert(0, sink_rung)
-    y = sink_rung + TAP + MARGIN + ENDCAP
-    strap_y = {sink.source: y + 2.0, sink.drain: y + 6.0}
-    for net, track_y in strap_y.items():
-        wiring.track(net, track_y)
-    head_y = y + sink_width + 0.35 + CUT / 2
-    wiring.track(sink.gate, head_y)
-    x = columns_x[2] - GAP - edge
-    for offset, count in ((0, 2), (edge + GAP, unit_fingers), (edge + 2 * GAP + span(unit_fingers, unit_length), 2)):
-        if count == 2:
-            found, _ = nfet(canvas, x + offset, y, sink_width, unit_length, ["vss"] * 3, ["vss"] * 2, tied=True)
-            for strip in found[1:]:
-                wiring.attach(strip, strap_y["vss"])
-            continue
-        columns = [sink.source if index % 2 == 0 else sink.drain for index in range(count + 1)]
-        found, _ = nfet(canvas, x + offset, y, sink_width, sink.length, columns, [sink.gate] * count, lvt=sink.lvt)
-        for pin in found:
-            wiring.attach(pin, head_y if pin.box[1] > y + sink_width else strap_y[pin.net])
+    # bias sink of the cascode gate line, below the pair and under its middle column
+    def sink(self):
+        device = self.take("xbias_sink")
+        width = self.fingers(device, PAIR_FINGERS)
+        rung = -(TAP + MARGIN + ENDCAP + width + HEAD + MARGIN)
+        self.nmos_rungs.insert(0, rung)
+        y = rung + TAP + MARGIN + ENDCAP
+        straps = {device.source: y + 2.0, device.drain: y + 6.0}
+        heads = {device.gate: y + width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        x = self.columns_x[2] - GAP - self.edge
+        for count in (2, PAIR_FINGERS, 2):
+            if count == 2:
+                pins = nfet(self.canvas, x, y, width, device.length, ["vss"] * 3, ["vss"] * 2, tied=True)
+                for strip in pins[1:]:
+                    self.wiring.attach(strip, straps["vss"])
+            else:
+                pins = nfet(self.canvas, x, y, width, device.length, columns_of(device, count), [device.gate] * count,
+                            lvt=device.lvt)
+                self.attach_all(pins, y + width, heads, straps)
+            x += span(count, device.length) + GAP
 
-    missing = set(devices) - used
-    if missing:
-        raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+    # taps, well, spines and labels
+    def finish(self):
+        canvas, wiring = self.canvas, self.wiring
+        right = max(max(self.jumper_x.values()), self.pair_right) + 1.5
+        ring_x = tap_ladder(canvas, "p", self.ring_left, right, self.nmos_rungs, self.posts)
+        wiring.tie("vss", ring_x, self.nmos_rungs[0], self.nmos_rungs[-1] + TAP)
+        tap_ladder(canvas, "n", self.ring_left, right, self.pmos_rungs)
+        wiring.tie("vdd", ring_x, self.pmos_rungs[0], self.pmos_rungs[-1] + TAP)
+        canvas.rect("nwell", self.ring_left - 0.2, self.pmos_rungs[0] - 0.2, right + 0.2, self.pmos_rungs[-1] + TAP + 0.2)
 
-    # taps, wells and wiring
-    right = max(jumper_x.values()) + 1.5
-    right = max(right, pair_right + 1.5)
-    ring_x = tap_ladder(canvas, "p", ring_left, right, nmos_rungs, posts)
-    wiring.tie("vss", ring_x, nmos_rungs[0], nmos_rungs[-1] + TAP)
-    tap_ladder(canvas, "n", ring_left, right, pmos_rungs)
-    wiring.tie("vdd", ring_x, pmos_rungs[0], pmos_rungs[-1] + TAP)
-    canvas.rect("nwell", ring_left - 0.2, pmos_rungs[0] - 0.2, right + 0.2, pmos_rungs[-1] + TAP + 0.2)
+        for net, x in list(self.spine_x.items()) + list(self.jumper_x.items()):
+            low, high = wiring.join(net, x)
+            if net in PORTS:
+                canvas.label(net, x, (low + high) / 2, 0.2, 0.2)
+        wiring.draw()
+        canvas.rect("boundary", 0, self.nmos_rungs[0] - 0.5, right + 0.5, self.pmos_rungs[-1] + TAP + 0.5)
 
-    for net, x in list(spine_x.items()) + list(jumper_x.items()):
-        low, high = wiring.join(net, x)
-        if net in PORTS:
-            canvas.label(net, x, (low + high) / 2, 0.2, 0.2)
-    wiring.draw()
-    bottom, top = nmos_rungs[0] - 0.5, pmos_rungs[-1] + TAP + 0.5
-    canvas.rect("boundary", 0, bottom, right + 0.5, top)
-    return canvas
+
+def draw(devices):
+    return Core(devices).draw()
 
 
 def main():
