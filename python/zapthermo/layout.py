@@ -465,8 +465,8 @@ class Core:
             self.wiring.attach(pins[0], track)
 
     def unit_row(self, y, row):
-        nets = ["vss"] + sorted({device.source for device in row} | {device.drain for device in row} - {"vss"})
-        straps = {net: y + 2.0 + 4.0 * index for index, net in enumerate(nets)}
+        nets = ["vss"] + sorted(({device.source for device in row} | {device.drain for device in row}) - {"vss"})
+        straps = {net: y + self.unit_width * (2 * index + 1) / (2 * len(nets)) for index, net in enumerate(nets)}
         heads = {"pair_gate": y + self.unit_width + 0.35 + CUT / 2}
         for net, track in list(straps.items()) + list(heads.items()):
             self.wiring.track(net, track)
@@ -623,7 +623,7 @@ class Core:
         rung = -(TAP + MARGIN + ENDCAP + width + HEAD + MARGIN)
         self.nmos_rungs.insert(0, rung)
         y = rung + TAP + MARGIN + ENDCAP
-        straps = {device.source: y + 2.0, device.drain: y + 6.0}
+        straps = {device.source: y + width / 4, device.drain: y + 3 * width / 4}
         heads = {device.gate: y + width + 0.35 + CUT / 2}
         for net, track in list(straps.items()) + list(heads.items()):
             self.wiring.track(net, track)

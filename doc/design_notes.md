@@ -189,3 +189,16 @@ rows had no tap between them. A tap rung now lies between every two rows of
 the array. Upright tap strips between the strong-inversion units went in at
 the same time, because their 21 um length and the channels above and below put
 their middles about 17 um from the nearest rung.
+
+**Pair straps on the next row after the resize.** The first drawing of the W 80
+L 2 pair failed LVS, with triode and input_low merged into vss, and DRC found
+74 metal-2 spacing errors. The strap tracks of a unit row were placed 4 um
+apart, starting 2 um above the diffusion's lower edge, which suited the 20 um
+fingers of the W 160 L 4 units. The middle row also listed vss twice, because
+the source of xpair_unit escaped the set difference that should have removed
+it, so its vss strap went last, at 18 um. With 10 um fingers the middle row's
+last two straps (triode and vss) lay in the row above and overlapped its vss
+and input_low straps, and in the outer rows the third strap ran 0.12 um from
+the pair_gate track of the gate heads. The straps are now spread evenly over
+the finger height, so they follow the finger width, and each net is listed
+once.
