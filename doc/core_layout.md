@@ -23,7 +23,7 @@ below and above it. From bottom to top:
 
 | Band | Contents |
 |---|---|
-| Bias sink | xbias_sink, eight fingers of W 20 L 4, with a two-finger dummy at each end |
+| Bias sink | xbias_sink, eight fingers of W 10 L 2, with a two-finger dummy at each end |
 | Ratio-8 pair | 3 x 3 array of units with a ring of dummies (below) |
 | Vn1 diode | xvn1, four fingers of W 8 L 4, next to the pair |
 | Strong-inversion row | gate, triode and divider units, W 2.8 L 20 each, turned so their gates run across the row |
@@ -44,14 +44,17 @@ midpoints). The ports are labelled on their metal-3 spines.
 
 ## Matching
 
-**Ratio-8 pair.** Each of the nine units (W 160 L 4) is eight fingers of W 20
-on its own diffusion island. The unit device xpair_unit is in the middle of the
-array and the eight ratio-8 units around it, so both sides share one centroid.
-All gates run vertically. Every unit row has a two-finger dummy at each end, and
-a row of dummies (W 2, on the same finger positions) lies above and below the
-array. Dummies have gate, source and drain on vss, and LVS drops them. Straps
-of metal 2 run across each row over the diffusion (vss, triode and input_low,
-and pair_gate in the middle row).
+**Ratio-8 pair.** Each of the nine units (W 80 L 2) is eight fingers of W 10
+on its own diffusion island, 20.5 um wide and 10 um high. The unit device
+xpair_unit is in the middle of the array and the eight ratio-8 units around
+it, so both sides share one centroid. All gates run vertically. Every unit row
+has a two-finger dummy at each end, and a row of dummies (W 2, on the same
+finger positions) lies above and below the array. Dummies have gate, source
+and drain on vss, and LVS drops them. Straps of metal 2 run across each row
+over the diffusion, spread evenly over the finger height (vss, input_low and
+triode, and pair_gate as well in the middle row). The gate heads of a row meet
+on a pair_gate track above it. The bias sink, a copy of the unit, has the same
+fingers and sits under the middle column of the array.
 
 **Strong-inversion row.** The eleven units from one nfet_01v8_lvt W 2.8 L 20 unit
 have one orientation, with the source at the bottom. From left to right:
@@ -76,57 +79,83 @@ their own because their sources differ. Each row ends in a dummy on vdd.
 A ptap ladder surrounds the NMOS bands, with a rung between every two bands and
 between every two rows of the pair array, and an upright strip between every
 two strong-inversion units. Magic's full rules ask that no N-diffusion lies
-farther than 15 um from a P-tap (LU.2), which the 20 um pair fingers and the
-21 um strong-inversion units would break without those rungs and strips. The
-PMOS bands sit in one n-well with an ntap ladder of the same form. Each ladder
-is tied to its supply where a vss or vdd track crosses its left side.
+farther than 15 um from a P-tap (LU.2). The 21 um strong-inversion units would
+break that without the strips. The rungs between the pair rows were needed for
+the 20 um fingers of the first drawing, and they stay so that every pair unit
+sees a tap above and below. The PMOS bands sit in one n-well with an ntap
+ladder of the same form. Each ladder is tied to its supply where a vss or vdd
+track crosses its left side.
 
 ## Results
 
-From `signoff run signoff/zapthermo_core.toml` on this version, on the extracted
-core:
+DRC, LVS and extraction are from `signoff run -j 1
+signoff/zapthermo_core.toml --only drc,lvs,pex` on this version:
 
 | Figure | Value |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS | 42 devices and 7 ports match |
-| Area (zapthermo_core.area_um2) | 29,551 um2 (149.7 um x 197.4 um) |
-| Wiring capacitance (zapthermo_core.wiring_fF) | 1,641 fF, 595 fF of it between vdd and vss |
+| Area (zapthermo_core.area_um2) | 15,425 um2 (98.0 um x 157.4 um) |
+| Wiring capacitance (zapthermo_core.wiring_fF) | 1,156 fF, 370 fF of it between vdd and vss |
+
+The area is about half of the first drawing's 29,551 um2, because the pair units
+and the bias sink went from W 160 L 4 to W 80 L 2.
 
 | Net | Extracted wiring capacitance, fF |
 |---|---|
 | vbp | 60 |
 | vbpc | 52 |
-| pair_gate | 467 |
-| triode | 209 |
-| input_low | 194 |
+| pair_gate | 239 |
+| triode | 125 |
+| input_low | 117 |
 | gate_line | 78 |
 | replica_gate | 80 |
-| vn1 | 39 |
+| vn1 | 36 |
 | vp3 | 14 |
 
-The schematic carried 30 fF on vbp and on vbpc as estimated wire loads. They
-are gone from the schematic now, since the extraction gives them.
+The schematic no longer carries estimated wire loads on vbp and vbpc, since
+the extraction gives them.
 
-Start-up row (core_startup, limit 2 %), extracted core, with the schematic
-beside it from `signoff sim signoff/zapthermo_core.toml startup --corner CORNER
---schematic` (the schematic without its former wire loads):
+The start-up row (core_startup, limit 2 %) is from `signoff sim -j 1
+signoff/zapthermo_core.toml startup --corner CORNER`, on the extracted core,
+and the schematic column from the same command with `--schematic`. The
+ramp, mux and comparator are schematics in both.
 
 | Corner | Extracted, -20 C | Extracted, 85 C | Schematic, -20 C | Schematic, 85 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.18 % | 0.16 % | 0.10 % | 0.13 % |
-| ss, 1.62 V | 0.18 % | 0.44 % | 0.50 % | 0.37 % |
-| ff, 1.98 V | 0.12 % | 0.07 % | 0.09 % | 0.08 % |
+| tt, 1.8 V | 0 % | 0 % | 0 % | 0 % |
+| ss, 1.62 V | 0 % | 0 % | 0 % | 0 % |
+| ff, 1.98 V | 0 % | 0 % | 0 % | 0 % |
 
-The layout moves the error by 0.32 percentage points at most (ss, -20 C), in either
-direction. `signoff sim
-signoff/zapthermo.toml startup --corner tt` gave the same 0.18 % through the
-channel configuration, which now simulates the extracted core in every bench.
-The other benches of that configuration have not been run on the extracted
-core yet.
+The reference has settled long before the 30 us sample. At that point the
+current agrees with its final value to five digits at every corner, for
+example 0.81572 uA at tt and -20 C.
+
+The supply row (supply_sensitivity, limit 0.5 C) is from `signoff sim -j 1
+signoff/zapthermo.toml supply --corner CORNER`, with the core extracted and
+the other blocks as schematics, and the schematic column again with
+`--schematic`:
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt, 1.8 V, 27 C | 0.121 C | 0.116 C |
+| ss, 1.62 V, -20 C | 0.137 C | 0.145 C |
+| ff, 1.98 V, 85 C | 0.202 C | 0.147 C |
+
+The rise at ff does not come from the wiring. The layout splits every W 8
+mirror and cascode into two W 4 halves, so the extracted core simulates W 4
+devices, which fall in another model bin of pfet_01v8_lvt (W 3 um to 5 um
+against 7 um and up). Vp3 then moves by
+0.48 mV over the supply range instead of 0.37 mV, while Vn1 moves the same
+0.05 mV. A copy of the schematic with the mirrors and cascodes split into W 4
+halves gave 0.202 C at ff with no wiring at all. The row is met with margin,
+so the halves stay as drawn. They are what the silicon will have, and the
+extracted figure is the one to trust.
 
 ## Planted fault
 
 `tests/faults/pair_unit_source_on_vss.patch` puts the source columns of the
 corner unit xpair_8 on the vss strap instead of the triode strap. LVS must fail
-on it, and the faults check of the run above confirmed that it does.
+on it. `signoff run -j 1 signoff/zapthermo_core.toml --only faults` on this
+version caught it in LVS (seven nfet_01v8 in the layout against six in the
+schematic).

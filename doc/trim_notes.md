@@ -83,8 +83,9 @@ at 25 C are D0 130, Dn 1482 and Dp 1273, so Theta is 1.18285, which reads back 0
 ## Results
 
 The figures below are from `signoff sim -j 2 signoff/zapthermo.toml trim
---corner tt,ss,ff` with ten mismatch samples at each corner. The core is the
-schematic (it is not drawn yet), and the codes and errors are the model's. The
+--corner tt,ss,ff` with ten mismatch samples at each corner. The core was
+simulated as its schematic, since these runs came before it was drawn, and
+the codes and errors are the model's. The
 row allows 2.0 C and the stretch row 1.0 C, so both are met at every corner.
 
 | Corner | error_c, worst (sample) | error_c, best | curvature_c, worst | error_fast_c, worst | dp_span_min, least | dp_span_fast_min, least |
