@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise layout sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim noise gds layout layout-png sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -52,16 +52,31 @@ sequencer-flow:
 trim: $(STAMP)
 	$(PY) -m zapthermo.trim --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
-layout:
-	@echo "make layout: not built yet; the core is still a schematic"
-	@exit 1
+# Core layout
+GDS := $(BUILD)/gds/zapthermo_core.gds
+PYTHON_EXE ?= python3
+
+# The script runs by path, because the venv's editable install points at this checkout and a patched
+# copy of the project must draw from its own script.
+gds: $(STAMP)
+	$(PY) python/zapthermo/layout.py --out $(GDS)
+
+$(GDS): python/zapthermo/layout.py circuit/zapthermo_core.spice | $(STAMP)
+	$(PY) python/zapthermo/layout.py --out $@
+
+layout: gds
+	signoff extract signoff/zapthermo_core.toml zapthermo_core
+
+# The picture needs the Python that has the klayout module.
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/zapthermo_core_layout.png
 
 # Tests and sign-off
-test: $(STAMP) gmid cosim rtl-spice
+test: $(STAMP) gmid cosim rtl-spice $(GDS)
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-signoff: $(STAMP) gmid cosim rtl-spice
+signoff: $(STAMP) gmid cosim rtl-spice $(GDS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -1,0 +1,679 @@
+"""Layout of zapthermo_core, drawn with gdstk from the sizes and nets of its netlist."""
+
+import argparse
+import dataclasses
+import pathlib
+
+import gdstk
+
+CELL = "zapthermo_core"
+PORTS = ["vdd", "vss", "vn1", "vp3", "vbp", "vbpc", "ibias"]
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
+}
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("n", False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", True),
+    "sky130_fd_pr__pfet_01v8": ("p", False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
+}
+
+# device geometry, um
+SD = 0.5
+HEAD = 0.6
+ENDCAP = 0.2
+GAP = 1.2
+IMPLANT = 0.13
+LVT = 0.2
+CUT = 0.17
+
+# wiring, um
+PITCH = 0.6
+WIRE = 0.32
+SPINE = 0.8
+MARGIN = 0.6
+ROW_SPACE = 0.45
+TAP = 0.5
+
+
+# Netlist
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    kind: str
+    lvt: bool
+    width: float
+    length: float
+
+
+def read_netlist(path, cell=CELL):
+    """The transistors of one subcircuit, by instance name; anything else in it is an error."""
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, inside, found = {}, False, False
+    for number, line in enumerate(lines, 1):
+        words = line.split("*", 1)[0].split() if not line.lstrip().startswith("*") else []
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside and found:
+                raise ValueError(f"line {number}: {cell} is defined twice")
+            found |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            device = _device(words, number)
+            if device.name in devices:
+                raise ValueError(f"line {number}: {device.name} appears twice")
+            devices[device.name] = device
+    if not found:
+        raise ValueError(f"{path} has no subcircuit {cell}")
+    if not devices:
+        raise ValueError(f"{cell} in {path} holds no transistor")
+    return devices
+
+
+def _device(words, number):
+    if not words[0].lower().startswith("x") or len(words) < 8:
+        raise ValueError(f"line {number}: not a transistor instance: {' '.join(words)}")
+    name, drain, gate, source, body, model = words[:6]
+    if model not in MODELS:
+        raise ValueError(f"line {number}: unknown model {model}")
+    values = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise ValueError(f"line {number}: unreadable parameter {word}")
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"line {number}: {key} is not a number: {value}") from None
+    if "m" in values and values["m"] != 1:
+        raise ValueError(f"line {number}: m= is not drawn; repeat the instance")
+    if values.get("nf", 1) != 1:
+        raise ValueError(f"line {number}: nf= other than 1 is not drawn")
+    for key in ("w", "l"):
+        if values.get(key, 0) <= 0:
+            raise ValueError(f"line {number}: {name} has no positive {key}")
+    kind, lvt = MODELS[model]
+    return Device(name.lower(), drain, gate, source, body, kind, lvt, values["w"], values["l"])
+
+
+# Drawing
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID or y1 - y0 < GRID:
+            raise ValueError(f"empty {layer} rectangle at {x0}, {y0}")
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y, half_width, half_height):
+        self.rect("met3_pin", x - half_width, y - half_height, x + half_width, y + half_height)
+        number, datatype = LAYERS["met3_label"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+class Frame:
+    """Maps a device's own coordinates (u along its fingers, v across) onto the cell, turned or not."""
+
+    def __init__(self, canvas, x, y, turned):
+        self.canvas, self.x, self.y, self.turned = canvas, x, y, turned
+
+    def box(self, u0, v0, u1, v1):
+        if self.turned:
+            return (self.x + v0, self.y + u0, self.x + v1, self.y + u1)
+        return (self.x + u0, self.y + v0, self.x + u1, self.y + v1)
+
+    def rect(self, layer, u0, v0, u1, v1):
+        self.canvas.rect(layer, *self.box(u0, v0, u1, v1))
+
+
+@dataclasses.dataclass
+class Pin:
+    net: str
+    box: tuple
+
+
+def _cuts(start, end, pitch, margin):
+    """Positions of contact cuts along a strip, centred, at least margin from its ends."""
+    room = end - start - 2 * margin
+    count = max(1, int((room - CUT) / pitch + 1e-6) + 1)
+    first = snap(start + (end - start - (count - 1) * pitch - CUT) / 2)
+    return [first + index * pitch for index in range(count)]
+
+
+def diffusion_contacts(frame, u0, width):
+    """Licons, li, mcons and a met1 strip on one source or drain column; returns the strip."""
+    licons = _cuts(0, width, 0.34, 0.1)
+    for v in licons:
+        frame.rect("licon", u0 + 0.165, v, u0 + 0.165 + CUT, v + CUT)
+    li0, li1 = licons[0] - 0.08, licons[-1] + CUT + 0.08
+    frame.rect("li", u0 + 0.085, li0, u0 + 0.415, li1)
+    for v in _cuts(li0, li1, 0.36, 0.08):
+        frame.rect("mcon", u0 + 0.165, v, u0 + 0.165 + CUT, v + CUT)
+    strip = (u0 + 0.09, li0 + 0.02, u0 + 0.41, li1 - 0.02)
+    frame.rect("met1", *strip)
+    return strip
+
+
+def poly_contacts(frame, u0, u1, v):
+    """Licons on a gate head from u0 to u1 at v, with npc, li, mcons and met1; returns the met1 pad."""
+    licons = _cuts(u0, u1, 0.34, 0.08)
+    for u in licons:
+        frame.rect("licon", u, v, u + CUT, v + CUT)
+    frame.rect("npc", licons[0] - 0.1, v - 0.1, licons[-1] + CUT + 0.1, v + CUT + 0.1)
+    li0, li1 = licons[0] - 0.08, licons[-1] + CUT + 0.08
+    frame.rect("li", li0, v - 0.08, li1, v + CUT + 0.08)
+    for u in _cuts(li0, li1, 0.36, 0.08):
+        frame.rect("mcon", u, v, u + CUT, v + CUT)
+    pad = (li0, v - 0.075, li1, v + CUT + 0.075)
+    frame.rect("met1", *pad)
+    return pad
+
+
+def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, tied):
+    """Fingers of one diffusion island: columns holds the net of each source or drain column,
+    gates the net of each finger. Gate heads point to +v. A tied device returns its bar first."""
+    if len(columns) != len(gates) + 1:
+        raise ValueError("a device needs one more column than fingers")
+    frame = Frame(canvas, snap(x), snap(y), turned)
+    extent = len(gates) * length + len(columns) * SD
+    frame.rect("diff", 0, 0, extent, width)
+    frame.rect("nsdm" if kind == "n" else "psdm", -IMPLANT, -IMPLANT, extent + IMPLANT, width + IMPLANT)
+    if lvt:
+        frame.rect("lvtn", -LVT, -LVT, extent + LVT, width + LVT)
+
+    pins = []
+    strips = []
+    for index, net in enumerate(columns):
+        u0 = index * (SD + length)
+        strip = diffusion_contacts(frame, u0, width)
+        strips.append(strip)
+        pins.append(Pin(net, frame.box(*strip)))
+    heads = []
+    for index, net in enumerate(gates):
+        u0 = index * (SD + length) + SD
+        frame.rect("poly", u0, -ENDCAP, u0 + length, width + HEAD)
+        pad = poly_contacts(frame, u0 + 0.2, u0 + length - 0.2, width + 0.35)
+        heads.append(pad)
+        pins.append(Pin(net, frame.box(*pad)))
+
+    if tied:
+        net = columns[0]
+        if set(columns) | set(gates) != {net}:
+            raise ValueError("a tied device has one net")
+        top = heads[0][3]
+        for strip in strips:
+            frame.rect("met1", strip[0], strip[3] - 0.1, strip[2], top)
+        bar = (strips[0][0], heads[0][1], strips[-1][2], top)
+        frame.rect("met1", *bar)
+        pins = [Pin(net, frame.box(*bar))] + pins[:len(columns)]
+    return pins
+
+
+def nfet(canvas, x, y, width, length, columns, gates, lvt=False, turned=False, tied=False):
+    return _transistor(canvas, "n", lvt, x, y, width, length, columns, gates, turned, tied)
+
+
+def pfet(canvas, x, y, width, length, columns, gates, lvt=False, turned=False, tied=False):
+    return _transistor(canvas, "p", lvt, x, y, width, length, columns, gates, turned, tied)
+
+
+def span(fingers, length):
+    return fingers * length + (fingers + 1) * SD
+
+
+def tap_ladder(canvas, kind, x0, x1, rungs, posts=()):
+    """A substrate or well tap around a stack of bands, with a rung at every band edge.
+    rungs lists the lower edge of each rung from bottom to top; posts are upright strips (x, y0, y1)."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    y0, top = rungs[0], rungs[-1] + TAP
+    pieces = [(x0, y0, x0 + TAP, top), (x1 - TAP, y0, x1, top)]
+    pieces += [(x0, rung, x1, rung + TAP) for rung in rungs]
+    pieces += [(x - TAP / 2, low, x + TAP / 2, high) for x, low, high in posts]
+    for left, bottom, right, upper in pieces:
+        canvas.rect("tap", left, bottom, right, upper)
+        canvas.rect(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, upper + IMPLANT)
+        canvas.rect("li", left + 0.085, bottom + 0.085, right - 0.085, upper - 0.085)
+        vertical = upper - bottom > right - left
+        start, end = (bottom, upper) if vertical else (left, right)
+        for along in _cuts(start + 0.6, end - 0.6, 1.0, 0):
+            if vertical:
+                canvas.rect("licon", left + 0.165, along, left + 0.165 + CUT, along + CUT)
+            else:
+                canvas.rect("licon", along, bottom + 0.165, along + CUT, bottom + 0.165 + CUT)
+    return x0 + TAP / 2
+
+
+def tap_tie(canvas, x, y):
+    """mcon, met1 and via from a tap's li up to a met2 track crossing it."""
+    canvas.square("mcon", x, y, CUT)
+    canvas.square("met1", x, y, WIRE)
+    canvas.square("via", x, y, 0.15)
+
+
+class Wiring:
+    """Horizontal met2 tracks, met1 stubs from pins, and vertical met3 lines joining a net's tracks."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = {}
+
+    def track(self, net, y):
+        self.tracks.setdefault((net, snap(y)), [])
+
+    def attach(self, pin, y):
+        key = (pin.net, snap(y))
+        if key not in self.tracks:
+            raise ValueError(f"no track of {pin.net} at {y}")
+        x0, y0, x1, y1 = pin.box
+        x = snap((x0 + x1) / 2)
+        if y - WIRE / 2 < y0 or y + WIRE / 2 > y1:
+            low, high = min(y0, y - WIRE / 2), max(y1, y + WIRE / 2)
+            self.canvas.rect("met1", x - WIRE / 2, low, x + WIRE / 2, high)
+        self.canvas.square("via", x, y, 0.15)
+        self.tracks[key].append(x)
+
+    def tie(self, net, x, low, high):
+        """Connects every track of net between low and high to a tap under x."""
+        for (name, y), stops in self.tracks.items():
+            if name == net and low < y < high:
+                tap_tie(self.canvas, x, y)
+                stops.append(x)
+
+    def join(self, net, x):
+        """A met3 line at x through every track of net."""
+        ys = sorted(y for name, y in self.tracks if name == net)
+        if not ys:
+            raise ValueError(f"net {net} has no track")
+        low, high = ys[0], max(ys[-1], ys[0] + 1.0)
+        self.canvas.rect("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        for y in ys:
+            self.canvas.square("via2", x, y, 0.2)
+            self.canvas.square("met2", x, y, 0.37)
+            self.tracks[(net, y)].append(x)
+        return low, high
+
+    def draw(self):
+        for (net, y), stops in self.tracks.items():
+            if len(stops) < 2:
+                raise ValueError(f"track of {net} at {y} reaches only {len(stops)} point")
+            self.canvas.rect("met2", min(stops) - 0.2, y - WIRE / 2, max(stops) + 0.2, y + WIRE / 2)
+
+
+class Band:
+    """One row of devices with a channel of tracks below it and one above, between two tap rungs."""
+
+    def __init__(self, wiring, rung, below, above, height):
+        self.rung = rung
+        y = rung + TAP + MARGIN + WIRE / 2
+        self.below = {}
+        for net in below:
+            self.below[net] = y
+            wiring.track(net, y)
+            y += PITCH
+        self.origin = y - PITCH + WIRE / 2 + MARGIN + ENDCAP if below else y + MARGIN
+        y = self.origin + height + MARGIN + WIRE / 2
+        self.above = {}
+        for net in above:
+            self.above[net] = y
+            wiring.track(net, y)
+            y += PITCH
+        self.top = y - PITCH + WIRE / 2 + MARGIN if above else y
+
+
+# Placement of this core
+
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pair_gate", "gate_line", "triode",
+          "input_low", "bias_low", "replica_gate", "kick"]
+
+PAIR = [["xpair_1", "xpair_2", "xpair_3"],
+        ["xpair_4", "xpair_unit", "xpair_5"],
+        ["xpair_6", "xpair_7", "xpair_8"]]
+PAIR_FINGERS = 8
+PAIR_DUMMY_WIDTH = 2.0
+
+STRONG_ROW = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", "xdivider_3",
+              "xgate_2", "xdivider_4", "xgate_3", "xdivider_5", "xdivider_6"]
+STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
+
+SMALL_ROW = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair", "xinput_cascode", "xbias_cascode"]
+
+# each branch's mirror and cascode is split in two halves, mirrored about the middle of the row
+BRANCHES = ["ibias", "replica", "vn1", "gate", "unit", "input"]
+
+
+def columns_of(device, fingers):
+    return [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
+
+
+class Core:
+    def __init__(self, devices):
+        self.devices = devices
+        self.used = set()
+        self.canvas = Canvas(CELL)
+        self.wiring = Wiring(self.canvas)
+        self.spine_x = {net: 0.6 + index * SPINE for index, net in enumerate(SPINES)}
+        self.ring_left = 0.6 + len(SPINES) * SPINE + 0.6
+        self.left = self.ring_left + TAP + 1.5
+        self.jumper_x = {}
+        self.nmos_rungs, self.pmos_rungs, self.posts = [], [], []
+
+    def take(self, name):
+        if name in self.used:
+            raise ValueError(f"{name} is drawn twice")
+        if name not in self.devices:
+            raise ValueError(f"{name} is not in the netlist")
+        self.used.add(name)
+        return self.devices[name]
+
+    @staticmethod
+    def fingers(device, count):
+        width = snap(device.width / count)
+        if abs(width * count / device.width - 1) > 0.005:
+            raise ValueError(f"{device.name}: W {device.width} does not split into {count} fingers")
+        return width
+
+    def attach_all(self, pins, top, heads, below):
+        """Heads go to the tracks in heads, source and drain columns to those in below."""
+        for pin in pins:
+            self.wiring.attach(pin, heads[pin.net] if pin.box[1] > top else below[pin.net])
+
+    def draw(self):
+        self.pair()
+        self.vn1()
+        self.strong_row()
+        self.small_row()
+        self.pmos_rows()
+        self.pmos_bias()
+        self.sink()
+        missing = set(self.devices) - self.used
+        if missing:
+            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.finish()
+        return self.canvas
+
+    # ratio-8 pair: 3 x 3 common centroid with a ring of dummies
+    def pair(self):
+        rows = [[self.take(name) for name in row] for row in PAIR]
+        unit = rows[1][1]
+        if any((device.width, device.length) != (unit.width, unit.length) for row in rows for device in row):
+            raise ValueError("the ratio-8 pair units differ in size")
+        self.unit_length = unit.length
+        self.unit_width = self.fingers(unit, PAIR_FINGERS)
+        self.edge = span(2, unit.length)
+        self.columns_x = [self.left, self.left + self.edge + GAP]
+        for _ in range(3):
+            self.columns_x.append(self.columns_x[-1] + span(PAIR_FINGERS, unit.length) + GAP)
+        self.pair_right = self.columns_x[-1] + self.edge
+
+        # A tap rung lies between every two rows of the array, so no diffusion is 15 um from a tap.
+        self.nmos_rungs.append(0.0)
+        y = TAP + MARGIN + ENDCAP
+        self.dummy_row(y)
+        y += PAIR_DUMMY_WIDTH + HEAD
+        for row in rows:
+            self.nmos_rungs.append(y + ROW_SPACE)
+            y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
+            self.unit_row(y, row)
+            y += self.unit_width + HEAD
+        self.nmos_rungs.append(y + ROW_SPACE)
+        y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
+        self.dummy_row(y)
+        self.band_top = y + PAIR_DUMMY_WIDTH + HEAD + MARGIN
+
+    def dummy_row(self, y):
+        track = y + PAIR_DUMMY_WIDTH + 0.35 + CUT / 2
+        self.wiring.track("vss", track)
+        for index, x in enumerate(self.columns_x):
+            count = 2 if index in (0, 4) else PAIR_FINGERS
+            pins = nfet(self.canvas, x, y, PAIR_DUMMY_WIDTH, self.unit_length, ["vss"] * (count + 1), ["vss"] * count,
+                        tied=True)
+            self.wiring.attach(pins[0], track)
+
+    def unit_row(self, y, row):
+        nets = ["vss"] + sorted(({device.source for device in row} | {device.drain for device in row}) - {"vss"})
+        straps = {net: y + self.unit_width * (2 * index + 1) / (2 * len(nets)) for index, net in enumerate(nets)}
+        heads = {"pair_gate": y + self.unit_width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        for index, x in enumerate(self.columns_x):
+            if index in (0, 4):
+                pins = nfet(self.canvas, x, y, self.unit_width, self.unit_length, ["vss"] * 3, ["vss"] * 2, tied=True)
+                for strip in pins[1:]:
+                    self.wiring.attach(strip, straps["vss"])
+                continue
+            device = row[index - 1]
+            pins = nfet(self.canvas, x, y, self.unit_width, self.unit_length, columns_of(device, PAIR_FINGERS),
+                        [device.gate] * PAIR_FINGERS)
+            self.attach_all(pins, y + self.unit_width, heads, straps)
+
+    # Vn1 diode, next to the pair
+    def vn1(self):
+        diode = self.take("xvn1")
+        width = self.fingers(diode, 4)
+        self.nmos_rungs.append(self.band_top)
+        y = self.band_top + TAP + MARGIN + ENDCAP
+        x = snap(self.left + (self.pair_right - self.left - span(4, diode.length)) / 2)
+        straps = {diode.source: y + 2.0, diode.drain: y + width - 2.0}
+        heads = {diode.gate: y + width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        pins = nfet(self.canvas, x, y, width, diode.length, columns_of(diode, 4), [diode.gate] * 4, lvt=diode.lvt)
+        self.attach_all(pins, y + width, heads, straps)
+        self.band_top = y + width + HEAD + MARGIN
+
+    # gate, triode and divider units in one row, turned, with dummies at both ends
+    def strong_row(self):
+        row = [self.take(name) for name in STRONG_ROW]
+        unit = row[0]
+        if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt) for device in row):
+            raise ValueError("the gate, triode and divider units differ")
+        below = ["vss", "vp3"] + STRONG_LOCAL
+        above = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
+        self.nmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, below, above, span(1, unit.length))
+        x = self.left
+        for index in range(len(row) + 2):
+            if index:
+                self.posts.append((x - 1.0 - ENDCAP / 2, band.rung, band.top + TAP))
+            if index in (0, len(row) + 1):
+                pins = nfet(self.canvas, x, band.origin, unit.width, unit.length, ["vss"] * 2, ["vss"],
+                            lvt=unit.lvt, turned=True, tied=True)
+                self.wiring.attach(pins[0], band.above["vss"])
+            else:
+                device = row[index - 1]
+                source, drain, gate = nfet(self.canvas, x, band.origin, unit.width, unit.length,
+                                           [device.source, device.drain], [device.gate], lvt=device.lvt, turned=True)
+                self.wiring.attach(source, band.below[source.net])
+                self.wiring.attach(drain, band.above[drain.net])
+                self.wiring.attach(gate, band.above[gate.net])
+            x += unit.width + HEAD + 2.0
+        for index, net in enumerate(STRONG_LOCAL):
+            self.jumper_x[net] = x + 1.0 + index * SPINE
+        self.band_top = band.top
+
+    # start-up and NMOS cascodes
+    def small_row(self):
+        row = {name: self.take(name) for name in SMALL_ROW}
+        counts = {name: 2 if device.width > 4 else 1 for name, device in row.items()}
+        height = max(device.width / counts[name] for name, device in row.items()) + HEAD
+        below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low"]
+        above = ["gate_line", "kick", "pair_gate"]
+        self.nmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, below, above, height)
+        x = self.left
+        for name, device in row.items():
+            count = counts[name]
+            width = self.fingers(device, count)
+            pins = nfet(self.canvas, x, band.origin, width, device.length, columns_of(device, count),
+                        [device.gate] * count, lvt=device.lvt)
+            self.attach_all(pins, band.origin + width, band.above, band.below)
+            # a wider gap where the lvt devices begin, for the lvtn spacing
+            x += span(count, device.length) + (2.5 if name == "xstart_cascode" else 1.6)
+        self.band_top = band.top
+        self.nmos_rungs.append(self.band_top)
+
+    # PMOS cascode and mirror rows
+    def pmos_rows(self):
+        order = BRANCHES + BRANCHES[::-1]
+        cascodes = {branch: self.take(f"xcascode_{branch}") for branch in BRANCHES}
+        mirrors = {branch: self.take(f"xmirror_{branch}") for branch in BRANCHES}
+        mids = [cascodes[branch].source for branch in BRANCHES]
+        outputs = [cascodes[branch].drain for branch in BRANCHES]
+
+        length = cascodes["input"].length
+        width = self.fingers(cascodes["input"], 2)
+        self.pmos_rungs.append(self.band_top + TAP + 3.0)
+        band = Band(self.wiring, self.pmos_rungs[-1], outputs, ["vdd", "vbpc"] + mids, width + HEAD)
+        x = self.left
+        for index in range(len(order) + 2):
+            if index in (0, len(order) + 1):
+                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
+                self.wiring.attach(pins[0], band.above["vdd"])
+            else:
+                device = cascodes[order[index - 1]]
+                if self.fingers(device, 2) != width or device.length != length:
+                    raise ValueError(f"{device.name} differs from the other cascodes")
+                source, drain, gate = pfet(self.canvas, x, band.origin, width, length, [device.source, device.drain],
+                                           [device.gate], lvt=device.lvt)
+                self.wiring.attach(source, band.above[source.net])
+                self.wiring.attach(drain, band.below[drain.net])
+                self.wiring.attach(gate, band.above[gate.net])
+            x += span(1, length) + GAP
+        cascode_right = x
+
+        length = mirrors["input"].length
+        width = self.fingers(mirrors["input"], 2)
+        self.pmos_rungs.append(band.top)
+        band = Band(self.wiring, band.top, ["vdd"] + mids, ["vdd", "vbp"], width + HEAD)
+        x = self.left
+        pairs = len(order) // 2
+        for index in range(pairs + 2):
+            if index in (0, pairs + 1):
+                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
+                self.wiring.attach(pins[0], band.above["vdd"])
+                x += span(1, length) + GAP
+                continue
+            first, second = mirrors[order[2 * index - 2]], mirrors[order[2 * index - 1]]
+            for device in (first, second):
+                if self.fingers(device, 2) != width or device.length != length or device.source != "vdd":
+                    raise ValueError(f"{device.name} differs from the other mirror units")
+            pins = pfet(self.canvas, x, band.origin, width, length, [first.drain, first.source, second.drain],
+                        [first.gate, second.gate], lvt=first.lvt)
+            self.attach_all(pins, band.origin + width, band.above, band.below)
+            x += span(2, length) + GAP
+        for index, net in enumerate(mids):
+            self.jumper_x[net] = max(x, cascode_right) + 1.0 + index * SPINE
+        self.band_top = band.top
+
+    # cascode bias diode and start-up pull-up
+    def pmos_bias(self):
+        diode, pull = self.take("xbias_diode"), self.take("xstart_pull")
+        self.pmos_rungs.append(self.band_top)
+        band = Band(self.wiring, self.band_top, ["vdd", "vbpc", "kick"], ["vbpc", "gate_line"],
+                    max(diode.width, pull.width) + HEAD)
+        x = self.left
+        for device in (diode, pull):
+            source, drain, gate = pfet(self.canvas, x, band.origin, device.width, device.length,
+                                       [device.source, device.drain], [device.gate], lvt=device.lvt)
+            self.wiring.attach(source, band.below[source.net])
+            self.wiring.attach(drain, band.below[drain.net])
+            self.wiring.attach(gate, band.above[gate.net])
+            x += span(1, device.length) + 2.0
+        self.pmos_rungs.append(band.top)
+
+    # bias sink of the cascode gate line, below the pair and under its middle column
+    def sink(self):
+        device = self.take("xbias_sink")
+        width = self.fingers(device, PAIR_FINGERS)
+        rung = -(TAP + MARGIN + ENDCAP + width + HEAD + MARGIN)
+        self.nmos_rungs.insert(0, rung)
+        y = rung + TAP + MARGIN + ENDCAP
+        straps = {device.source: y + width / 4, device.drain: y + 3 * width / 4}
+        heads = {device.gate: y + width + 0.35 + CUT / 2}
+        for net, track in list(straps.items()) + list(heads.items()):
+            self.wiring.track(net, track)
+        x = self.columns_x[2] - GAP - self.edge
+        for count in (2, PAIR_FINGERS, 2):
+            if count == 2:
+                pins = nfet(self.canvas, x, y, width, device.length, ["vss"] * 3, ["vss"] * 2, tied=True)
+                for strip in pins[1:]:
+                    self.wiring.attach(strip, straps["vss"])
+            else:
+                pins = nfet(self.canvas, x, y, width, device.length, columns_of(device, count), [device.gate] * count,
+                            lvt=device.lvt)
+                self.attach_all(pins, y + width, heads, straps)
+            x += span(count, device.length) + GAP
+
+    # taps, well, spines and labels
+    def finish(self):
+        canvas, wiring = self.canvas, self.wiring
+        right = max(max(self.jumper_x.values()), self.pair_right) + 1.5
+        ring_x = tap_ladder(canvas, "p", self.ring_left, right, self.nmos_rungs, self.posts)
+        wiring.tie("vss", ring_x, self.nmos_rungs[0], self.nmos_rungs[-1] + TAP)
+        tap_ladder(canvas, "n", self.ring_left, right, self.pmos_rungs)
+        wiring.tie("vdd", ring_x, self.pmos_rungs[0], self.pmos_rungs[-1] + TAP)
+        canvas.rect("nwell", self.ring_left - 0.2, self.pmos_rungs[0] - 0.2, right + 0.2, self.pmos_rungs[-1] + TAP + 0.2)
+
+        for net, x in list(self.spine_x.items()) + list(self.jumper_x.items()):
+            low, high = wiring.join(net, x)
+            if net in PORTS:
+                canvas.label(net, x, (low + high) / 2, 0.2, 0.2)
+        wiring.draw()
+        canvas.rect("boundary", 0, self.nmos_rungs[0] - 0.5, right + 0.5, self.pmos_rungs[-1] + TAP + 0.5)
+
+
+def draw(devices):
+    return Core(devices).draw()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=f"circuit/{CELL}.spice")
+    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
+    arguments = parser.parse_args()
+    canvas = draw(read_netlist(arguments.netlist))
+    out = pathlib.Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    canvas.library.write_gds(out)
+    x0, y0 = canvas.cell.bounding_box()[0]
+    x1, y1 = canvas.cell.bounding_box()[1]
+    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -198,3 +198,26 @@ check. ngspice's default reltol of 1e-3 lets a DC solution stop up to about
 0.4 mV from the true Vn1, which is a fifth of a degree. The sweep deck now sets
 reltol 1e-6, vntol 1 nV and abstol 1 fA. The two sweeps then agree within
 0.2 uV and the run takes as long as before.
+
+## Layout
+
+**N-diffusion too far from a P-tap.** The first drawing had taps only around
+each band, and Magic's full rules flagged 75 places in the ratio-8 pair array
+(LU.2, N-diffusion to P-tap at most 15 um). Its fingers are 20 um long and its
+rows had no tap between them. A tap rung now lies between every two rows of
+the array. Upright tap strips between the strong-inversion units went in at
+the same time, because their 21 um length and the channels above and below put
+their middles about 17 um from the nearest rung.
+
+**Pair straps on the next row after the resize.** The first drawing of the W 80
+L 2 pair failed LVS, with triode and input_low merged into vss, and DRC found
+74 metal-2 spacing errors. The strap tracks of a unit row were placed 4 um
+apart, starting 2 um above the diffusion's lower edge, which suited the 20 um
+fingers of the W 160 L 4 units. The middle row also listed vss twice, because
+the source of xpair_unit escaped the set difference that should have removed
+it, so its vss strap went last, at 18 um. With 10 um fingers the middle row's
+last two straps (triode and vss) lay in the row above and overlapped its vss
+and input_low straps, and in the outer rows the third strap ran 0.12 um from
+the pair_gate track of the gate heads. The straps are now spread evenly over
+the finger height, so they follow the finger width, and each net is listed
+once.
