@@ -372,8 +372,8 @@ STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5",
 
 SMALL_ROW = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair", "xinput_cascode", "xbias_cascode"]
 
-# each branch's mirror and cascode is split in two halves, mirrored about the middle of the row
-BRANCHES = ["ibias", "replica", "vn1", "gate", "unit", "input"]
+# one finger per unit, the mirror input in the middle, the loop's outputs next to it and ibias at the end
+BRANCHES = ["replica", "gate", "input", "unit", "vn1", "ibias"]
 
 
 def columns_of(device, fingers):
@@ -549,56 +549,42 @@ class Core:
 
     # PMOS cascode and mirror rows
     def pmos_rows(self):
-        order = BRANCHES + BRANCHES[::-1]
-        cascodes = {branch: self.take(f"xcascode_{branch}") for branch in BRANCHES}
-        mirrors = {branch: self.take(f"xmirror_{branch}") for branch in BRANCHES}
-        mids = [cascodes[branch].source for branch in BRANCHES]
-        outputs = [cascodes[branch].drain for branch in BRANCHES]
+        cascodes = [self.take(f"xcascode_{branch}") for branch in BRANCHES]
+        mirrors = [self.take(f"xmirror_{branch}") for branch in BRANCHES]
+        mids = [device.source for device in cascodes]
+        outputs = [device.drain for device in cascodes]
 
-        length = cascodes["input"].length
-        width = self.fingers(cascodes["input"], 2)
         self.pmos_rungs.append(self.band_top + TAP + 3.0)
-        band = Band(self.wiring, self.pmos_rungs[-1], outputs, ["vdd", "vbpc"] + mids, width + HEAD)
+        right = self.pmos_row(cascodes, self.pmos_rungs[-1], outputs, ["vdd", "vbpc"] + mids)
+        self.pmos_rungs.append(self.band_top)
+        right = max(right, self.pmos_row(mirrors, self.band_top, ["vdd"] + mids, ["vdd", "vbp"]))
+        for index, net in enumerate(mids):
+            self.jumper_x[net] = right + 1.0 + index * SPINE
+
+    def pmos_row(self, row, rung, below, above):
+        """One single-finger island per unit, every source on the left, and a tied dummy at each end.
+        Sources go to the channel below when their net has a track there, else above."""
+        unit = row[0]
+        for device in row:
+            if (device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt):
+                raise ValueError(f"{device.name} differs from {unit.name}")
+        band = Band(self.wiring, rung, below, above, unit.width + HEAD)
         x = self.left
-        for index in range(len(order) + 2):
-            if index in (0, len(order) + 1):
-                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
+        for index in range(len(row) + 2):
+            if index in (0, len(row) + 1):
+                pins = pfet(self.canvas, x, band.origin, unit.width, unit.length, ["vdd"] * 2, ["vdd"],
+                            lvt=unit.lvt, tied=True)
                 self.wiring.attach(pins[0], band.above["vdd"])
             else:
-                device = cascodes[order[index - 1]]
-                if self.fingers(device, 2) != width or device.length != length:
-                    raise ValueError(f"{device.name} differs from the other cascodes")
-                source, drain, gate = pfet(self.canvas, x, band.origin, width, length, [device.source, device.drain],
-                                           [device.gate], lvt=device.lvt)
-                self.wiring.attach(source, band.above[source.net])
+                device = row[index - 1]
+                source, drain, gate = pfet(self.canvas, x, band.origin, unit.width, unit.length,
+                                           [device.source, device.drain], [device.gate], lvt=device.lvt)
+                self.wiring.attach(source, band.below.get(source.net, band.above.get(source.net)))
                 self.wiring.attach(drain, band.below[drain.net])
                 self.wiring.attach(gate, band.above[gate.net])
-            x += span(1, length) + GAP
-        cascode_right = x
-
-        length = mirrors["input"].length
-        width = self.fingers(mirrors["input"], 2)
-        self.pmos_rungs.append(band.top)
-        band = Band(self.wiring, band.top, ["vdd"] + mids, ["vdd", "vbp"], width + HEAD)
-        x = self.left
-        pairs = len(order) // 2
-        for index in range(pairs + 2):
-            if index in (0, pairs + 1):
-                pins = pfet(self.canvas, x, band.origin, width, length, ["vdd"] * 2, ["vdd"], lvt=True, tied=True)
-                self.wiring.attach(pins[0], band.above["vdd"])
-                x += span(1, length) + GAP
-                continue
-            first, second = mirrors[order[2 * index - 2]], mirrors[order[2 * index - 1]]
-            for device in (first, second):
-                if self.fingers(device, 2) != width or device.length != length or device.source != "vdd":
-                    raise ValueError(f"{device.name} differs from the other mirror units")
-            pins = pfet(self.canvas, x, band.origin, width, length, [first.drain, first.source, second.drain],
-                        [first.gate, second.gate], lvt=first.lvt)
-            self.attach_all(pins, band.origin + width, band.above, band.below)
-            x += span(2, length) + GAP
-        for index, net in enumerate(mids):
-            self.jumper_x[net] = max(x, cascode_right) + 1.0 + index * SPINE
+            x += span(1, unit.length) + GAP
         self.band_top = band.top
+        return x
 
     # cascode bias diode and start-up pull-up
     def pmos_bias(self):

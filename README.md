@@ -57,9 +57,9 @@ column says otherwise. `signoff run` repeats them all in CI.
 | conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.06 % | 0.40 % | 0.41 % | convert_fast |
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
 | noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.087 C, unmet | 0.088 C, unmet | 0.090 C, unmet | noise_fine; at tt the ramp gives 0.066 C and the core 0.057 C |
-| supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.20 C | supply, extracted core |
+| supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.15 C | 0.15 C | supply, extracted core |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | under 0.001 % | under 0.001 % | under 0.001 % | startup of the core's configuration, extracted core |
-| core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 15,425 um2 | | | `signoff run --only drc,lvs,pex` of the core's configuration |
+| core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 15,498 um2 | | | `signoff run --only drc,lvs,pex,faults` of the core's configuration |
 | supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it); the 64 flops' clock pins are charged by the bench's clock driver, about 4.1 uA more by their Liberty capacitance (estimate) |
 | restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
 | comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |

@@ -28,8 +28,8 @@ below and above it. From bottom to top:
 | Vn1 diode | xvn1, four fingers of W 8 L 4, next to the pair |
 | Strong-inversion row | gate, triode and divider units, W 2.8 L 20 each, turned so their gates run across the row |
 | Start-up and NMOS cascodes | the four start-up nfets and xinput_cascode, xbias_cascode |
-| PMOS cascodes | one finger of W 4 L 2 per half unit |
-| PMOS mirrors | two fingers of W 4 L 4 per island, sharing a vdd column |
+| PMOS cascodes | one finger of W 8 L 2 per unit |
+| PMOS mirrors | one finger of W 8 L 4 per unit |
 | Bias diode and pull-up | xbias_diode and xstart_pull |
 
 The start-up devices sit two bands away from the Vn1 diode, on the far side of
@@ -65,14 +65,21 @@ The divider is in series order. Its centroid is the middle of the row, the gate
 device's is a third of a unit to the right of it, and the triode device is one
 unit to the left.
 
-**PMOS mirrors and cascodes.** Each branch's mirror and cascode unit (W 8) is
-split into two halves, placed in mirrored order about the middle of its row:
+**PMOS mirrors and cascodes.** Each branch's mirror and cascode unit is one
+finger of W 8 on its own diffusion island, exactly the schematic's device, so
+the extracted core uses the same model bin of pfet_01v8_lvt as the schematic and
+the ramp's legs. Both rows have the same order, with the mirror input in the
+middle:
 
-    ibias replica vn1 gate unit input | input unit gate vn1 replica ibias
+    dummy  replica  gate  input  unit  vn1  ibias  dummy
 
-Every output therefore has the same centroid as the mirror input. The mirror
-halves share a vdd column two by two, and the cascode halves have islands of
-their own because their sources differ. Each row ends in a dummy on vdd.
+The two loop outputs (gate and unit) sit next to the input, one on each side,
+and the replica and Vn1 branches one place further out, so that a linear
+gradient moves each of these pairs by equal and opposite amounts. With six
+single-finger units the row cannot be symmetric, and ibias, which only feeds
+the comparator's bias, takes the odd place at the end. Every source is on the
+left of its finger, so all units have one orientation. Each row ends in a
+dummy of the same size with gate, source and drain on vdd.
 
 ## Taps
 
@@ -89,28 +96,31 @@ track crosses its left side.
 ## Results
 
 DRC, LVS and extraction are from `signoff run -j 1
-signoff/zapthermo_core.toml --only drc,lvs,pex` on this version:
+signoff/zapthermo_core.toml --only drc,lvs,pex,faults` on this version
+(extracted layout):
 
 | Figure | Value |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS | 42 devices and 7 ports match |
-| Area (zapthermo_core.area_um2) | 15,425 um2 (98.0 um x 157.4 um) |
-| Wiring capacitance (zapthermo_core.wiring_fF) | 1,156 fF, 370 fF of it between vdd and vss |
+| Area (zapthermo_core.area_um2) | 15,498 um2 (93.7 um x 165.4 um) |
+| Wiring capacitance (zapthermo_core.wiring_fF) | 1,141 fF, 429 fF of it between vdd and vss |
 
 The area is about half of the first drawing's 29,551 um2, because the pair units
-and the bias sink went from W 160 L 4 to W 80 L 2.
+and the bias sink went from W 160 L 4 to W 80 L 2. The single W 8 fingers make
+the two PMOS rows 8 um taller and much shorter than the W 4 halves before them,
+so the core is 8 um taller and 4.3 um narrower, and 73 um2 larger.
 
 | Net | Extracted wiring capacitance, fF |
 |---|---|
-| vbp | 60 |
-| vbpc | 52 |
-| pair_gate | 239 |
+| vbp | 47 |
+| vbpc | 42 |
+| pair_gate | 236 |
 | triode | 125 |
 | input_low | 117 |
-| gate_line | 78 |
-| replica_gate | 80 |
-| vn1 | 36 |
+| gate_line | 73 |
+| replica_gate | 72 |
+| vn1 | 32 |
 | vp3 | 14 |
 
 The schematic no longer carries estimated wire loads on vbp and vbpc, since
@@ -129,7 +139,7 @@ ramp, mux and comparator are schematics in both.
 
 The reference has settled long before the 30 us sample. At that point the
 current agrees with its final value to five digits at every corner, for
-example 0.81572 uA at tt and -20 C.
+example 0.81577 uA at tt and -20 C.
 
 The supply row (supply_sensitivity, limit 0.5 C) is from `signoff sim -j 1
 signoff/zapthermo.toml supply --corner CORNER`, with the core extracted and
@@ -138,24 +148,19 @@ the other blocks as schematics, and the schematic column again with
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt, 1.8 V, 27 C | 0.121 C | 0.116 C |
-| ss, 1.62 V, -20 C | 0.137 C | 0.145 C |
-| ff, 1.98 V, 85 C | 0.202 C | 0.147 C |
+| tt, 1.8 V, 27 C | 0.117 C | 0.116 C |
+| ss, 1.62 V, -20 C | 0.146 C | 0.145 C |
+| ff, 1.98 V, 85 C | 0.148 C | 0.147 C |
 
-The rise at ff does not come from the wiring. The layout splits every W 8
-mirror and cascode into two W 4 halves, so the extracted core simulates W 4
-devices, which fall in another model bin of pfet_01v8_lvt (W 3 um to 5 um
-against 7 um and up). Vp3 then moves by
-0.48 mV over the supply range instead of 0.37 mV, while Vn1 moves the same
-0.05 mV. A copy of the schematic with the mirrors and cascodes split into W 4
-halves gave 0.202 C at ff with no wiring at all. The row is met with margin,
-so the halves stay as drawn. They are what the silicon will have, and the
-extracted figure is the one to trust.
+The extracted core agrees with the schematic within 0.001 C at every corner. At
+ff, Vp3 moves by 0.36 mV over the supply range and Vn1 by 0.05 mV. The
+schematic columns of both tables are from earlier runs of the same commands,
+and the schematic has not changed since. The trim, fine-mode noise and
+conversion benches have not been run on this drawing.
 
 ## Planted fault
 
 `tests/faults/pair_unit_source_on_vss.patch` puts the source columns of the
 corner unit xpair_8 on the vss strap instead of the triode strap. LVS must fail
-on it. `signoff run -j 1 signoff/zapthermo_core.toml --only faults` on this
-version caught it in LVS (seven nfet_01v8 in the layout against six in the
-schematic).
+on it. The run above caught it in LVS on this version (seven nfet_01v8 in the layout
+against six in the schematic).

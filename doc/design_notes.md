@@ -221,3 +221,14 @@ and input_low straps, and in the outer rows the third strap ran 0.12 um from
 the pair_gate track of the gate heads. The straps are now spread evenly over
 the finger height, so they follow the finger width, and each net is listed
 once.
+
+**PMOS mirrors and cascodes in another model bin.** The first drawing split
+every W 8 mirror and cascode unit into two W 4 halves. W 4 falls in another
+bin of pfet_01v8_lvt (W 3 um to 5 um against 7 um and up), so on the extracted
+core vbp and vbpc were set by devices with another threshold and mobility,
+while the ramp's legs kept their drawn sizes. The trim bench on the extracted
+core gave a fine-mode Dp - D0 about 15 % above the schematic's at tt, ss and
+ff, with the fine leg current about 13 % lower, and supply_sensitivity at ff
+rose from 0.147 C to 0.202 C. Each unit is now one W 8 finger, so the extracted
+devices are W 8 L 4 and W 8 L 2 as in the schematic, and the supply bench on
+the extracted core gives 0.148 C at ff.
