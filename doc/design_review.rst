@@ -138,3 +138,83 @@ part that covers it comes later.
        only comparator, mux and ramp noise get the D0 subtraction, from the
        inverse of one conversion (170 us).
      - ``noise_fine`` bench and the unit test of its band limits. Fixed: the bench integrates core noise from 0.1 Hz and applies the D0 subtraction only to the other blocks, from 1/170 us; a unit test holds the band limits. Core flicker noise then took about 60 % of the core share, and the gate and triode devices of the core were enlarged four times in area for it (design notes).
+
+A review of the first cut of the whole channel, and of the revised plan for
+curvature, trim, model and layout, added C1 to C7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - C1
+     - First-cut core at tt. The ratio-8 pair is in moderate inversion, V4 is
+       1.31 times U_T ln 8 and V4/T falls 4.7 % over the range, the reference
+       current falls with temperature, and the residual after the best-placed
+       two-point trim is 1.3 C to 1.4 C before mismatch and quantization.
+     - serious
+     - Pair units at an inversion coefficient of 0.09 (nfet_01v8 W 80 L 2,
+       gm/ID 24.3 against a peak of 26.5); trim temperatures stated once in the
+       model (-5 C and 70 C).
+     - ``make sweep`` prints V4 against U_T ln 8, I(85 C)/I(-20 C), Vp3/T,
+       Vp3/V4 and the residual. Met: V4/(U_T ln 8) 1.19 to 1.20 with V4/T
+       within 0.4 %, current rising 15 % to 16 %, residual 0.215 C at tt,
+       0.227 C at ss, 0.148 C at ff (schematic, ``make sweep CORNER=...`` at
+       1.8 V). The trim row prints the curvature before quantization beside
+       its figure: @@C1
+   * - C2
+     - Fast conversion at tt. The comparator trips at a slightly different
+       point above vin in each reading, and the input pair kicks vin through
+       the mux. The part of that which is not linear in the input level
+       reaches Theta.
+     - moderate
+     - The comparator bench reads the offset at 0 V, 0.3 V and 0.5 V and
+       prints the part that is not linear in the input level; the model's
+       second part takes one trip point per reading.
+     - ``comparator`` bench, offset_difference_mv with offset_nonlinear_mv
+       beside it: @@C2. The model agreement row is not built yet.
+   * - C3
+     - The current figure left about 4.1 uA of flop clock-pin charge in the
+       bench's clock source.
+     - moderate
+     - The buffer that drives the flops' clock pins runs from the channel's
+       supply.
+     - ``current_fine`` bench at tt: @@C3
+   * - C4
+     - The core's noise on Vn1 and Vp3 was added in power, though most of it
+       is one reference-current noise that moves both in the same direction.
+     - moderate
+     - One .noise run whose output, vn1 minus Theta times vp3, follows the
+       change of Theta, so the core's devices are referred together.
+     - ``noise_fine`` bench: @@C4. The former figure is kept in the design
+       notes.
+   * - C5
+     - Gate, triode and divider devices in three bins of the nfet_01v8_lvt
+       model card, so the Oguey ratio drifts with temperature and Vp3/V4
+       falls over the range.
+     - serious
+     - Gate, triode and divider built from one nfet_01v8_lvt unit of W 2.8
+       L 20, with H = 3 and alpha = 6/7 set by unit counts.
+     - ``make sweep`` prints Vp3/V4 over the range. Met: its span is 1.09 %
+       at tt, 1.04 % at ss and 1.36 % at ff (schematic, 1.8 V).
+   * - C6
+     - Fine mode at ff and -20 C has the fewest counts, about 700 for
+       Dp - D0, so quantization through both trim points uses the whole
+       0.4 C line.
+     - moderate
+     - Dp - D0 at least 700 in fine mode at ff and -20 C; the trim row
+       quantizes through the sequencer's floor, trim points included, over 16
+       clock phases.
+     - ``trim`` bench at ff, smallest Dp - D0 printed beside the row: @@C6
+   * - C7
+     - Without the core's locked file every run's lock check fails, and the
+       core's start-up row stayed unjudged until the layout existed.
+     - moderate
+     - The locked file is copied and signoff/zapthermo_core.toml judges
+       core_startup from the first landing, on the schematic until the core
+       was drawn.
+     - Both configurations run in CI. core_startup: @@C7
