@@ -19,7 +19,9 @@ cosim: $(COSIM_LIB)
 # The stock shim tests output bits with (1 << i), an int shift that returns
 # wrong values for bits 31 and up of the 45-bit output (dn[11:10] and dp).
 # vlnggen looks for its shim in ./src first, so we place a copy there with
-# the shifts widened to 64 bits.
+# the shifts widened to 64 bits. The compiler's dependency file names the shim
+# source that was really built; we check that rather than the compile lines,
+# which make -s hides from vlnggen's inner make.
 $(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 	rm -rf $(BUILD)/cosim/work
 	mkdir -p $(BUILD)/cosim/work
@@ -32,7 +34,8 @@ $(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk $(NGSPICE_SCRIPTS)/src/verilator_shim.
 	  --top-module zapthermo_sequencer_cosim \
 	  zapthermo_sequencer_cosim.v $(abspath $(RTL_SOURCES)) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
-	grep -q 'I.././src' $(BUILD)/cosim/work/vlnggen.log \
+	grep -qE '^verilator_shim\.o: \.\./src/verilator_shim\.cpp( |$$)' \
+	  $(BUILD)/cosim/work/zapthermo_sequencer_cosim_obj_dir/verilator_shim.d \
 	  || { cat $(BUILD)/cosim/work/vlnggen.log; echo "vlnggen did not take the shim in src"; exit 1; }
 	test -f $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so \
 	  || { cat $(BUILD)/cosim/work/vlnggen.log; exit 1; }
