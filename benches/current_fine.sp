@@ -5,8 +5,9 @@
 .param tstart=30u
 
 * supply ramp through the source impedance
-* The channel and the synthesised sequencer share vdd, so i(vsupply) is the
-* row's figure. The bench drivers get their own supply.
+* The channel, the synthesised sequencer and its clock buffer share vdd, so
+* i(vsupply) is the row's figure, clock pin charge included. The other bench
+* drivers get their own supply.
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.5
 csupply vdd 0 10p
@@ -14,12 +15,14 @@ vdrive drive_supply 0 pwl(0 0 10u {vdd})
 rdrive drive_supply vdrive 0.5
 
 * 20 MHz clock from a 50 ohm source into a kit buffer
+* The buffer sits behind the sequencer's probe, so the charge of the flops'
+* clock pins is counted as the sequencer's.
 * The clock starts 10 cycles before the start pulse. Before that the
 * sequencer sits in reset or idle and nothing is measured; every time step
 * of the gate-level netlist costs about 60 ms, so the clocked part is kept short.
 vclock clock_src 0 pulse(0 {vdd} {tstart-0.5u} 1n 1n 24n 50n)
 rclock clock_src clock_pad 50
-xclock clock_pad 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
+xclock clock_pad 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
 
 * reset, start and mode pins
 * start and mode_fine are synchronous to clk: a driver clocked on the falling
