@@ -1,4 +1,4 @@
-* zapthermo comparator: trip offset at 0 V and 0.5 V input, pair margin at ground
+* zapthermo comparator: trip offset at 0 V, 0.3 V and 0.5 V input, pair margin at ground
 
 * supply ramp through the source impedance
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -13,19 +13,21 @@ xdut vdd_comparator 0 ibias_load ramp vin cmp zapthermo_comparator
 xload cmp 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 * ramp at 5 mV/us, close to the fine-mode slope, through the ramp capacitor's source impedance
-* Phase one reads the ground input from 45 us, phase two the 0.5 V input from 72 us.
-vramp ramp_source 0 pwl(0 0 45u 0 65u 0.1 66u 0.1 67u 0 68u 0.44 72u 0.44 96u 0.56)
+* Phase one reads the ground input from 45 us, phase two the 0.5 V input from 72 us and phase three
+* the 0.3 V input from 102 us.
+vramp ramp_source 0 pwl(0 0 45u 0 65u 0.1 66u 0.1 67u 0 68u 0.44 72u 0.44 96u 0.56 97u 0 98u 0.24
++ 102u 0.24 126u 0.36)
 rramp ramp_source ramp 1k
 
 * input through a sensor-node impedance, stepped while the ramp is low
-vinput vin_source 0 pwl(0 0 66u 0 66.1u 0.5)
+vinput vin_source 0 pwl(0 0 66u 0 66.1u 0.5 97u 0.5 97.1u 0.3)
 rinput vin_source vin 30k
 
 .save v(ramp) v(vin) v(cmp) i(vprobe) i(vprobe_supply) v(xdut.tail) v(xdut.fold_vin) v(xdut.fold_ramp)
 + @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
-tran 10n 96u
+tran 10n 126u
 
 * bias in its working state before any figure
 meas tran bias_current avg i(vprobe) from=35u to=44u
@@ -52,21 +54,40 @@ print pair_margin_0v_mv
 * output low at each ramp release
 meas tran cmp_release_0v find v(cmp) at=44.9u
 meas tran cmp_release_500mv find v(cmp) at=71.9u
-let cmp_release_high = (cmp_release_0v gt 0.9) + (cmp_release_500mv gt 0.9)
+meas tran cmp_release_300mv find v(cmp) at=101.9u
+let cmp_release_high = (cmp_release_0v gt 0.9) + (cmp_release_500mv gt 0.9) + (cmp_release_300mv gt 0.9)
 print cmp_release_high
 
 * trip offsets
 meas tran trip_0v when v(cmp)=0.9 rise=1 from=45u to=66u
 meas tran trip_500mv when v(cmp)=0.9 rise=1 from=72u to=96u
+meas tran trip_300mv when v(cmp)=0.9 rise=1 from=102u to=126u
 meas tran ramp_trip_0v find v(ramp) at=trip_0v
 meas tran vin_trip_0v find v(vin) at=trip_0v
 meas tran ramp_trip_500mv find v(ramp) at=trip_500mv
 meas tran vin_trip_500mv find v(vin) at=trip_500mv
+meas tran ramp_trip_300mv find v(ramp) at=trip_300mv
+meas tran vin_trip_300mv find v(vin) at=trip_300mv
 let offset_0v_mv = 1000 * (ramp_trip_0v - vin_trip_0v)
 let offset_500mv_mv = 1000 * (ramp_trip_500mv - vin_trip_500mv)
+let offset_300mv_mv = 1000 * (ramp_trip_300mv - vin_trip_300mv)
 * The limit is on the size of the difference, so its magnitude is printed.
 let offset_difference_mv = abs(offset_500mv_mv - offset_0v_mv)
-print offset_0v_mv offset_500mv_mv offset_difference_mv
+print offset_0v_mv offset_500mv_mv offset_300mv_mv offset_difference_mv
+
+* part of the offset change that is not linear in the input level
+* A linear dependence scales Dn and Dp alike and cancels in theta, so only the
+* 0.3 V offset's distance from the line through the two ends reaches theta.
+let offset_nonlinear_mv = offset_300mv_mv - offset_0v_mv - (vin_trip_300mv - vin_trip_0v) * (offset_500mv_mv - offset_0v_mv) / (vin_trip_500mv - vin_trip_0v)
+print offset_nonlinear_mv
+
+* least trip offset over the three readings, zero if the output is high at any release
+* A positive figure means every reading, D0 included, starts counting with the output low.
+let release_margin_mv = min(offset_0v_mv, min(offset_300mv_mv, offset_500mv_mv))
+if cmp_release_high gt 0
+  let release_margin_mv = 0
+end
+print release_margin_mv
 .endc
 
 .end

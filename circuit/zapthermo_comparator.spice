@@ -15,9 +15,10 @@ xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16
 * cascode gate line
 xcascode_source cascode_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 10, L 8 (nfet_01v8 tt table)
-* Sized against the cascodes so that the folding nodes sit near 0.15 V. The pair needs its drains that low
-* to stay saturated at ff with the input at ground.
-xcascode_diode cascode_gate cascode_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sized against the cascodes so that the folding nodes sit near 0.13 V. At ff with the input at ground the
+* pair is close to its saturation edge, and the trip offset of the ground reading moved by 0.5 mV with the
+* folding nodes at 0.16 V.
+xcascode_diode cascode_gate cascode_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail, 1 uA
 xtail_1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
