@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise layout sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim noise crossings layout sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -44,6 +44,9 @@ convert: $(STAMP) cosim
 
 noise: $(STAMP)
 	$(PY) -m zapthermo.noise --mode $(MODE) --corner $(CORNER)
+
+crossings: $(STAMP) cosim
+	$(PY) -m zapthermo.crossings
 
 sequencer-flow:
 	scripts/sequencer_flow.sh

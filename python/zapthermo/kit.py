@@ -32,11 +32,23 @@ CORNERS = {
 }
 
 
+# Crossings of the specification's ranges, run outside sign-off
+CROSSINGS = {
+    "ss_hot": Corner("ss_hot", "ss", 1.62, 85.0, "high"),
+    "ff_cold": Corner("ff_cold", "ff", 1.98, -20.0, "low"),
+    "ff_hot_low_supply": Corner("ff_hot_low_supply", "ff", 1.62, 85.0, "low"),
+    "ss_high_supply": Corner("ss_high_supply", "ss", 1.98, -20.0, "high"),
+    "ff_passives_high": Corner("ff_passives_high", "ff", 1.98, 85.0, "high"),
+    "ss_passives_low": Corner("ss_passives_low", "ss", 1.62, -20.0, "low"),
+}
+
+
 def corner(name):
     try:
-        return CORNERS[name]
+        return CORNERS[name] if name in CORNERS else CROSSINGS[name]
     except KeyError:
-        raise ValueError(f"unknown corner {name!r}; choose one of {', '.join(CORNERS)}") from None
+        known = ", ".join([*CORNERS, *CROSSINGS])
+        raise ValueError(f"unknown corner {name!r}; choose one of {known}") from None
 
 
 def _section(path, name):
