@@ -20,6 +20,11 @@ vhold ramp_hold 0 dc {hold} ac 1
 hsense leg_current 0 vsense 1
 xramp_free vdd 0 vbp vbpc fast_pin fine_pin free_reset ramp_free zapthermo_ramp
 
+* theta probe
+* v(vn1, vp3_scaled) is vn1 - theta0 vp3, which moves by Vp3 times the change
+* of theta, so core noise that moves Vn1 and Vp3 together is seen once.
+escale vp3_scaled 0 vp3 0 1
+
 * comparator ramp input at its trip point
 vtrip ramp_src 0 dc 0.3 ac 1
 rtrip ramp_src ramp 1
@@ -53,6 +58,8 @@ let vn1 = v(vn1)
 let vp3 = v(vp3)
 let ramp_current_na = abs(i(vsense)) * 1e9
 print vn1 vp3 ramp_current_na
+let theta0 = vn1 / vp3
+set theta0 = "$&theta0"
 
 * sensitivity of theta to temperature, same deck
 let temp_low = $temp - 0.5
@@ -99,6 +106,30 @@ foreach reading ground vn1 vp3
   let spectrum_next = $spectrum + 2
   set spectrum = "$&spectrum_next"
 end
+
+* core noise at vn1, at vp3 and at the theta probe, in one state
+* The three runs give the correlation of the core's noise on the two nodes.
+* The mux rests on ground as it does in idle, so neither node is loaded.
+alter vsel_ground dc = $supply_level
+alter vsel_vn1 dc = 0
+alter vsel_vp3 dc = 0
+alter escale gain = $theta0
+op
+let theta_probe_mv = (v(vn1) - v(vp3_scaled)) * 1000
+print theta_probe_mv
+if abs(theta_probe_mv) gt 1
+  echo "theta probe is not balanced at the operating point"
+  quit 1
+end
+noise v(vn1) vtrip dec 10 0.1 1e9 1
+setplot noise9
+write noise.core_vn1
+noise v(vp3) vtrip dec 10 0.1 1e9 1
+setplot noise11
+write noise.core_vp3
+noise v(vn1, vp3_scaled) vtrip dec 10 0.1 1e9 1
+setplot noise13
+write noise.theta
 .endc
 
 .end

@@ -119,3 +119,105 @@ def test_gain_from_the_lowest_frequency():
     vectors["inoise_spectrum"] = np.array([0.0, 1e-12])
     with pytest.raises(ValueError):
         noise.low_frequency_gain(vectors)
+
+
+def core_runs(transfers, theta, density=1e-14):
+    """Core runs at vn1, vp3 and the probe for devices of given (vn1, vp3) transfers."""
+    runs = [{"frequency": GRID} for _ in range(3)]
+    for index, (to_vn1, to_vp3) in enumerate(transfers):
+        name = f"onoise.m.xcore.xm{index + 1}.msky130_fd_pr__nfet_01v8"
+        for run, gain in zip(runs, (to_vn1, to_vp3, to_vn1 - theta * to_vp3)):
+            run[name] = np.full(GRID.size, density * gain**2)
+    return runs
+
+
+def test_correlation_of_shared_and_own_noise():
+    # One device moves Vn1 by 0.07 and Vp3 by 0.5 of a current change; a second
+    # moves Vn1 alone.
+    vn1, vp3 = 0.5, 0.25
+    theta = vn1 / vp3
+    shared = (0.07 * vn1, 0.5 * vp3)
+    own = (0.02, 0.0)
+    frequency, correlation = noise.core_correlation(*core_runs([shared, own], theta), theta)
+    assert frequency is GRID or np.array_equal(frequency, GRID)
+    assert correlation == pytest.approx(np.full(GRID.size, 0.035 / math.hypot(0.035, 0.02)), rel=1e-9)
+
+    # Opposite signs give a negative coefficient of the same size.
+    _, opposite = noise.core_correlation(*core_runs([(0.035, -0.125), own], theta), theta)
+    assert opposite == pytest.approx(-correlation, rel=1e-9)
+
+    # A single shared device is fully correlated.
+    _, full = noise.core_correlation(*core_runs([shared], theta), theta)
+    assert full == pytest.approx(np.ones(GRID.size))
+
+
+def test_correlation_needs_consistent_runs():
+    theta = 2.0
+    first, second, probe = core_runs([(0.035, 0.125)], theta)
+    with pytest.raises(ValueError, match="no core devices"):
+        noise.core_correlation(first, second, {"frequency": GRID, "onoise.m.xmux.xm1.msky130_fd_pr__nfet_01v8": GRID}, theta)
+    # A probe quieter than the two nodes allow
+    quiet = dict(probe)
+    quiet["onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8"] = probe["onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8"] * 1e-3
+    with pytest.raises(ValueError, match="not possible"):
+        noise.core_correlation(first, second, quiet, theta)
+    shifted = {name: values[:-1] for name, values in probe.items()}
+    with pytest.raises(ValueError, match="another frequency axis"):
+        noise.core_correlation(first, second, shifted, theta)
+    with pytest.raises(ValueError):
+        noise.core_correlation(first, second, probe, 0.0)
+
+
+def test_core_theta_variance_in_and_out_of_phase():
+    theta = 2.0
+    first = np.full(GRID.size, 4e-16)
+    second = np.full(GRID.size, 1e-16)
+    width = 1e9 - 0.1
+
+    # Readings at the same instant: the shared part cancels, and its sign matters.
+    together = noise.core_theta_variance(GRID, first, second, np.ones(GRID.size), theta, 0.0)
+    assert together == pytest.approx((2e-8 - theta * 1e-8) ** 2 * width, abs=1e-30)
+    against = noise.core_theta_variance(GRID, first, second, -np.ones(GRID.size), theta, 0.0)
+    assert against == pytest.approx((2e-8 + theta * 1e-8) ** 2 * width, rel=1e-6)
+    apart = noise.core_theta_variance(GRID, first, second, np.zeros(GRID.size), theta, 0.0)
+    assert apart == pytest.approx((4e-16 + theta**2 * 1e-16) * width, rel=1e-6)
+
+    # The Vp3 reading comes later: the shared part follows cos(2 pi f delay).
+    delay = 56e-6
+    low, high = 1e3, 1e4
+    later = noise.core_theta_variance(GRID, first, second, np.ones(GRID.size), theta, delay, low, high)
+    shared = 2 * theta * 2e-8 * 1e-8 * (math.sin(2 * math.pi * high * delay) - math.sin(2 * math.pi * low * delay))
+    expected = (4e-16 + theta**2 * 1e-16) * (high - low) - shared / (2 * math.pi * delay)
+    assert later == pytest.approx(expected, rel=1e-4)
+
+    # Far above the inverse of the delay nothing is shared.
+    far = noise.core_theta_variance(GRID, first, second, np.ones(GRID.size), theta, 1e-3, 1e6, 1e7)
+    assert far == pytest.approx((4e-16 + theta**2 * 1e-16) * 9e6, rel=1e-6)
+
+
+def test_core_theta_variance_rejects_bad_input():
+    ones = np.ones(GRID.size)
+    with pytest.raises(ValueError):
+        noise.core_theta_variance(GRID, ones, ones[:-1], ones, 2.0, 0.0)
+    with pytest.raises(ValueError):
+        noise.core_theta_variance(GRID, ones, 0 * ones, ones, 2.0, 0.0)
+    with pytest.raises(ValueError):
+        noise.core_theta_variance(GRID, ones, ones, ones, 2.0, -1e-6)
+    with pytest.raises(ValueError):
+        noise.core_theta_variance(GRID, ones, ones, ones, 2.0, 0.0, 0.01)
+
+
+def test_temperature_noise_with_the_core_referred_together():
+    vn1, vp3, slope = 0.5, 0.25, -0.012
+    readings = {
+        "ground": {"comparator": 4e-9},
+        "vn1": {"core": 1e-8, "comparator": 4e-9},
+        "vp3": {"core": 4e-9, "comparator": 4e-9},
+    }
+    core_theta = 9e-8
+    total, shares = noise.temperature_noise(readings, vn1, vp3, slope, core_theta)
+    _, independent = noise.temperature_noise(readings, vn1, vp3, slope)
+    assert shares["core"] == pytest.approx(3e-4 / vp3 / abs(slope))
+    assert independent["core"] == pytest.approx(2 * math.sqrt(1e-8 / vn1**2 + 4e-9 / vp3**2) / abs(slope))
+    assert shares["comparator"] == pytest.approx(independent["comparator"])
+    assert total == pytest.approx(math.hypot(shares["core"], shares["comparator"]))

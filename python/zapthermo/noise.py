@@ -24,6 +24,11 @@ OBSERVATION_S = 10.0
 CONVERSION_S = 170e-6
 UPPER_HZ = 1e9
 
+# Between the Vn1 and Vp3 crossings lie the synchronizer, the select gap and
+# the 64 settling cycles, then the Vp3 ramp itself.
+CLOCK_S = 50e-9
+CYCLES_BETWEEN_READINGS = 67
+
 
 def read_raw(path):
     """Real vectors of an ngspice ASCII raw file, by name."""
@@ -119,20 +124,88 @@ def ramp_variance(vectors, capacitance, duration):
     return band(frequency, weighted, 1 / CONVERSION_S, frequency[-1]) / capacitance**2
 
 
-def temperature_noise(readings, vn1, vp3, slope):
+def core_correlation(node_vn1, node_vp3, probe, theta):
+    """Correlation of the core's noise on Vn1 and Vp3 at each frequency.
+
+    The three runs are taken in one state: the core's noise at vn1, at vp3, and
+    at vn1 - theta vp3 (the probe). Their difference gives the in-phase part of
+    the cross spectrum, which is divided by the two node densities.
+    """
+    if theta <= 0:
+        raise ValueError("theta must be positive")
+    densities = []
+    frequency = None
+    for name, vectors in (("vn1", node_vn1), ("vp3", node_vp3), ("probe", probe)):
+        axis, groups = contributions(vectors)
+        if "core" not in groups:
+            raise ValueError(f"{name} run has no core devices")
+        if frequency is not None and (axis.shape != frequency.shape or not np.allclose(axis, frequency)):
+            raise ValueError(f"{name} run has another frequency axis")
+        frequency = axis
+        densities.append(np.asarray(groups["core"], dtype=float))
+    vn1, vp3, difference = densities
+    if np.any(vn1 <= 0) or np.any(vp3 <= 0):
+        raise ValueError("core noise at vn1 and vp3 must be positive at every frequency")
+    correlation = (vn1 + theta**2 * vp3 - difference) / (2 * theta * np.sqrt(vn1 * vp3))
+    # A coefficient past 1 means the runs were not taken in one state.
+    if np.any(np.abs(correlation) > 1.01):
+        raise ValueError(f"correlation of {np.max(np.abs(correlation)):.3f} between vn1 and vp3 is not possible")
+    return frequency, np.clip(correlation, -1.0, 1.0)
+
+
+def core_theta_variance(frequency, vn1, vp3, correlation, theta, delay, low=1 / OBSERVATION_S, high=UPPER_HZ):
+    """Variance of Vn1 - theta Vp3 from the core, as the two readings see it.
+
+    vn1 and vp3 are the core's input-referred densities in each reading, and
+    correlation is that of the core's noise on the two nodes. The Vp3 reading
+    is taken delay seconds after the Vn1 reading, so the shared part enters
+    through cos(2 pi f delay); the transfers are taken as in phase.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    vn1 = np.asarray(vn1, dtype=float)
+    vp3 = np.asarray(vp3, dtype=float)
+    correlation = np.asarray(correlation, dtype=float)
+    if not vn1.shape == vp3.shape == correlation.shape == frequency.shape:
+        raise ValueError("core densities and correlation need one frequency axis")
+    if np.any(vn1 <= 0) or np.any(vp3 <= 0) or delay < 0:
+        raise ValueError("core densities must be positive and the delay not negative")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise ValueError(f"band {low:g} Hz to {high:g} Hz is outside the spectrum")
+
+    # Dense log grid, so that the cosine is followed up to 100 periods of the
+    # delay; above that it is replaced by its mean of zero.
+    grid = np.linspace(math.log(low), math.log(high), int(math.log(high / low) / 1e-3) + 2)
+    points = np.exp(grid)
+    logs = np.log(frequency)
+    first = np.exp(np.interp(grid, logs, np.log(vn1)))
+    second = np.exp(np.interp(grid, logs, np.log(vp3)))
+    shared = np.interp(grid, logs, correlation) * np.sqrt(first * second)
+    phase = np.where(points * delay < 100, np.cos(2 * math.pi * points * delay), 0.0)
+    density = first + theta**2 * second - 2 * theta * shared * phase
+    return float(trapezoid(density * points, grid))
+
+
+def temperature_noise(readings, vn1, vp3, slope, core_theta=None):
     """Temperature noise by block, in C rms.
 
     readings maps each reading (ground, vn1, vp3) to input-referred variances by block.
-    Core noise rides on Vn1 and Vp3 only; every other block adds independent noise
-    to all three readings, and the ground reading enters both differences.
+    Every block but the core adds independent noise to all three readings, and the
+    ground reading enters both differences. core_theta is the core's variance of
+    Vn1 - theta Vp3 with its noise on the two nodes referred together; without it
+    the two are added as if independent, which is kept for comparison.
     """
     theta = vn1 / vp3
     if slope == 0 or vn1 <= 0 or vp3 <= 0:
         raise ValueError("Vn1, Vp3 and dTheta/dT must be non-zero")
     blocks = set().union(*(set(readings[name]) for name in READINGS))
+    if core_theta is not None:
+        blocks.add("core")
     shares = {}
     for block in sorted(blocks):
         ground, high, low = (readings[name].get(block, 0.0) for name in READINGS)
+        if block == "core" and core_theta is not None:
+            shares[block] = math.sqrt(core_theta) / vp3 / abs(slope)
+            continue
         if block == "core":
             relative = high / vn1**2 + low / vp3**2
         else:
@@ -167,22 +240,54 @@ def summarise(folder, log_name, temperature):
         raise ValueError(f"ramp capacitance of {capacitance * 1e12:.3g} pF is not plausible")
     ramp = read_raw(folder / "noise.ramp")
     readings = {}
+    core = {}
+    durations = {}
     for name, level in zip(READINGS, (0.0, found["vn1"], found["vp3"])):
         vectors = read_raw(folder / f"noise.{name}")
-        variance = reading_variance(vectors, low_frequency_gain(vectors))
-        duration = capacitance * (level + found["trip_ground"]) / current
-        variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, duration)
+        gain = low_frequency_gain(vectors)
+        variance = reading_variance(vectors, gain)
+        frequency, groups = contributions(vectors)
+        if "core" in groups:
+            core[name] = (frequency, groups["core"] / gain**2)
+        durations[name] = capacitance * (level + found["trip_ground"]) / current
+        variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, durations[name])
         variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance
         readings[name] = variance
-    total, shares = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"])
-    return total, shares, capacitance
+
+    # core noise on Vn1 and Vp3 referred together
+    theta = found["vn1"] / found["vp3"]
+    frequency, correlation = core_correlation(read_raw(folder / "noise.core_vn1"),
+                                              read_raw(folder / "noise.core_vp3"),
+                                              read_raw(folder / "noise.theta"), theta)
+    if "vn1" not in core or "vp3" not in core:
+        raise ValueError("the Vn1 and Vp3 readings carry no core noise")
+    for name in ("vn1", "vp3"):
+        axis = core[name][0]
+        if axis.shape != frequency.shape or not np.allclose(axis, frequency):
+            raise ValueError(f"the {name} reading and the core runs have other frequency axes")
+    delay = durations["vp3"] + CYCLES_BETWEEN_READINGS * CLOCK_S
+    core_theta = core_theta_variance(frequency, core["vn1"][1], core["vp3"][1], correlation, theta, delay)
+
+    total, shares = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"], core_theta)
+    _, independent = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"])
+    # The former core figure, with its noise on Vn1 and Vp3 taken as independent,
+    # is printed beside the others.
+    figures = {
+        "core_independent_c": independent["core"],
+        "core_correlation_10hz": float(np.interp(math.log(10.0), np.log(frequency), correlation)),
+        "core_correlation_10khz": float(np.interp(math.log(1e4), np.log(frequency), correlation)),
+        "readings_apart_us": delay * 1e6,
+    }
+    return total, shares, capacitance, figures
 
 
-def report(total, shares, capacitance):
+def report(total, shares, capacitance, figures):
     lines = ["note: fine-mode noise is an estimate from .noise, quantization excluded",
              f"ramp_capacitance_pf = {capacitance * 1e12:.3f}"]
     for block, value in sorted(shares.items()):
         lines.append(f"{block}_c = {value:.5f}")
+    for name, value in figures.items():
+        lines.append(f"{name} = {value:.5f}")
     lines.append(f"temperature_rms_c = {total:.5f}")
     return "\n".join(lines)
 
