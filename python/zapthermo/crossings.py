@@ -42,7 +42,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossing", action="append", choices=sorted(kit.CROSSINGS))
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     folder = kit.ROOT / "build" / "crossings"
     cases = [(crossing, bench) for crossing in args.crossing or kit.CROSSINGS for bench in args.bench or BENCHES]
