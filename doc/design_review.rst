@@ -57,15 +57,16 @@ part that covers it comes later.
      - Input pair saturated from 0 V to 0.60 V at every corner; offset
        difference between ground and the other readings under 0.5 mV.
      - ``comparator`` bench (offset at 0 V and 0.5 V, their difference, pair
-       margin at 0 V). Open: the difference is 0.05 mV at tt and 0.004 mV at ss but 0.64 mV at ff, on the pending list with that figure. The pair margin is met at every corner (286 mV tt, 481 mV ss, 67 mV ff). Schematic, ``signoff sim ... comparator`` at each corner.
+       margin at 0 V). Met: the difference is 0.06 mV at tt, 0.06 mV at ss and 0.35 mV at ff, after the folding nodes were lowered to about 0.13 V (the fourth attempt; 0.64 mV at ff before, design notes). The part of the offset that is not linear in the input level is printed beside it (-0.02 mV, 0.02 mV, -0.09 mV). The pair margin is met at every corner (338 mV tt, 532 mV ss, 121 mV ff). Schematic, ``signoff sim ... comparator`` at each corner.
    * - R5
      - ss at -20 C with Vp3 at 0.22 V. The comparator share rises to 0.078 C
        and the total to 0.10 C to 0.11 C.
      - serious
      - Budget set at ss -20 C; Vp3 at least 0.25 V at -20 C; comparator at
        most 60 uV rms per decision.
-     - ``noise_fine`` bench, with each block's share. Met at every corner: 0.087 C at tt, 0.088 C at ss,
-       0.090 C at ff (schematic estimate, ``signoff sim ... noise_fine``).
+     - ``noise_fine`` bench, with each block's share. Met at every corner: 0.063 C at tt, 0.059 C at ss,
+       0.068 C at ff, with the core's noise on Vn1 and Vp3 referred together (0.068 C, 0.063 C and 0.074 C
+       with the two taken as independent; schematic estimate, ``signoff sim ... noise_fine``).
    * - R6
      - ss, 1.62 V, -20 C. With nfet_01v8 the divider gate needs 1.05 V to
        1.22 V, leaving 0.10 V of headroom, or Vp3 drops to 0.20 V.
@@ -97,14 +98,15 @@ part that covers it comes later.
      - moderate
      - The figure is the whole channel with the sequencer's synthesised
        netlist in kit cells at 20 MHz.
-     - ``current_fine`` bench. Met: 24.2 uA at tt over 265 clock periods of
-       select, reset and ramp, of which the sequencer takes 13.3 uA (schematic
-       with the synthesised sequencer as kit cells, ``signoff sim ...
-       current_fine --corner tt``). The bench fails unless the ramp reset is
-       released 65 periods after start, as in the RTL. Not in the figure: the
-       charge of the 64 flops' clock pins, which comes from the bench's clock
-       driver; by their Liberty capacitance (1.79 fF each) it is about 4.1 uA
-       at 1.8 V and 20 MHz, an estimate, which would give 28.3 uA.
+     - ``current_fine`` bench. Met: 26.3 uA at tt over 265 clock periods of
+       select, reset and ramp, of which the sequencer and its clock take 16.6
+       uA (schematic with the synthesised sequencer as kit cells, ``signoff sim
+       ... current_fine --corner tt``). The buffer that drives the flops' clock
+       pins is on the channel's supply, so their charge is in the figure. An
+       earlier run with the bench driving the clock gave the sequencer 13.3
+       uA, so the clock takes about 3.3 uA (4.1 uA by the Liberty
+       capacitance). The bench fails unless the ramp reset is released 65
+       periods after start, as in the RTL.
    * - R10
      - ss -20 C. A slowest node of 4 us inside a loop gain of 0.55 settles with
        about 9 us, so the current is 11 % off 20 us after the ramp.

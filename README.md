@@ -53,14 +53,15 @@ unless the run column says otherwise. `signoff run` repeats them all in CI.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.06 % | 0.40 % | 0.41 % | convert_fast |
-| noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.087 C | 0.088 C | 0.090 C | noise_fine |
-| noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.087 C, unmet | 0.088 C, unmet | 0.090 C, unmet | noise_fine; at tt the ramp gives 0.066 C and the core 0.057 C |
+| noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.063 C | 0.059 C | 0.068 C | noise_fine, core noise on Vn1 and Vp3 referred together |
+| noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.063 C, unmet | 0.059 C, unmet | 0.068 C, unmet | noise_fine; at tt the ramp gives 0.045 C and the core 0.042 C |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.14 C | 0.11 C | supply |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | 0.002 % | 0.003 % | 0.001 % | startup |
-| supply_current_fine: whole channel with the sequencer | 40 uA | 24.2 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz (13.3 uA of it); the 64 flops' clock pins are charged by the bench's clock driver, about 4.1 uA more by their Liberty capacitance (estimate) |
+| supply_current_fine: whole channel with the sequencer | 40 uA | 26.3 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz and its clock buffer on the channel's supply; the sequencer and its clock take 16.6 uA of it |
 | restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
-| comparator_offset_difference (own row) | 0.5 mV | 0.05 mV | 0.004 mV | 0.64 mV, pending | comparator |
-| comparator_pair_margin (own row) | 50 mV min | 286 mV | 481 mV | 67 mV | comparator |
+| comparator_offset_difference (own row) | 0.5 mV | 0.06 mV | 0.06 mV | 0.35 mV | comparator; the part not linear in the input level is -0.02 mV, 0.02 mV and -0.09 mV |
+| comparator_release_mismatch (own row): least trip offset, ten samples | 5 mV min | 36.3 mV | 32.4 mV | 39.8 mV | comparator; the row is judged at tt, and ss and ff were run outside CI |
+| comparator_pair_margin (own row) | 50 mV min | 338 mV | 532 mV | 121 mV | comparator |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
 | sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
@@ -86,18 +87,29 @@ sequencer in d_cosim, about 4 minutes on one thread) read:
 | tt, 1.8 V, 27 C | 122 | 1422 | 1057 | 1.39037 | 1.38931 | 0.076 % | 140.0 us |
 | ss, 1.62 V, -20 C | 114 | 1640 | 1001 | 1.72041 | 1.72311 | 0.157 % | 147.7 us |
 
-The slow corner's 147.7 us is inside the 170 us fine conversion budget.
+The slow corner's 147.7 us is inside the 170 us fine conversion budget. The
+ramp is slowest, though, with ss devices, high passives, -20 C and 1.98 V, one
+of the crossings of the specification's ranges. There a fine conversion on this
+version (`make convert MODE=fine CORNER=ss_high_supply`, schematic) read D0
+144, Dn 2016 and Dp 1328, theta 0.033 % from Vn1/Vp3, and took 184.4 us, over
+the budget. It is on the pending list. The crossing runs are recorded in the
+crossings notes.
 
 The noise figure is an estimate from .noise, referred to temperature through
 dTheta/dT taken in the same deck, with quantization excluded. Core noise is
 integrated from 0.1 Hz (an observation time of 10 s), because the ground
 reading does not cancel slow drift of the reference current. Comparator, mux
 and ramp noise is integrated from 1/170 us, the fine conversion time, because
-the D0 subtraction removes what is slower. At tt the shares are 0.057 C from
-the core, 0.066 C from the ramp (mostly core noise reaching the ramp legs
-through vbp), 0.009 C from the comparator and 0.0003 C from the mux. The core
-and ramp shares are added as if independent, which overstates the total
-because the same reference current drives both.
+the D0 subtraction removes what is slower. Most of the core's noise is noise
+of the reference current, which moves Vn1 and Vp3 the same way, so the bench
+also runs .noise on vn1, on vp3 and on vn1 - theta vp3 to find how much of it
+the two nodes share at each frequency. The shared part cancels in theta only
+below about the inverse of the 64 us between the Vn1 and Vp3 decisions. At tt
+the shares are 0.042 C from the core (0.049 C if its noise on the two nodes
+were independent), 0.045 C from the ramp (mostly core noise reaching the ramp
+legs through vbp), 0.011 C from the comparator and 0.0003 C from the mux. The
+core and ramp shares are still added as if independent, although the same
+reference current drives both.
 
 ## Getting started
 
@@ -123,6 +135,7 @@ CI entry point and calls `make test`.
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
 | `make trim CORNER=ss SEED=3` | the core swept with its loads, then the model's codes and the error after two-point trim across the range; SEED adds one mismatch sample |
+| `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside sign-off), one job at a time unless `--jobs` is given to the script |
 | `make layout` | not built yet; exits with an error |
 
 The Makefile builds its own Python environment in `build/venv` with numpy,

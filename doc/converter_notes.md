@@ -39,7 +39,7 @@ nfet_01v8 sink, and a buf_1 gives cmp. The 1 uA from the core ends in the compar
 which sets the sinks, the second-stage sink and (through one more branch and a pfet_01v8 diode) the tail.
 
 The designed offset comes from the five-to-four ratio of the pair, so cmp rises once the ramp is about
-20 mV (static, tt) above vin. The folding nodes sit near 0.15 V, which keeps the pair saturated at ff and
+20 mV (static, tt) above vin. The folding nodes sit near 0.1 V, which keeps the pair saturated at ff and
 85 C with both inputs at ground, where the pair's source is only about 0.4 V above vss. The pair's wells
 are on its common source. The mirror load and the sinks are long devices in strong inversion, because
 their mismatch is referred to the input through their gm.
@@ -50,25 +50,26 @@ above the static one. It is the same in the three readings and cancels with D0.
 ## Results
 
 Comparator figures are from `signoff sim signoff/zapthermo.toml comparator --corner CORNER` on the
-schematic, with the real core as the bias source. The ramp ran at 5 mV/us. The random offset is from a
-scratch deck with an ideal 1 uA bias, twelve mismatch seeds at tt (DC trip).
+schematic of this version, with the real core as the bias source. The ramp ran at 5 mV/us. The spread of
+the offset is over the bench's ten fixed-seed mismatch samples; only the tt samples are judged in CI.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bias current from the core (uA) | 0.959 | 1.022 | 0.931 |
-| Comparator supply current, bias excluded (uA) | 2.81 | 2.96 | 2.76 |
-| Trip offset, 0 V input (mV) | 36.56 | 33.05 | 39.79 |
-| Trip offset, 0.5 V input (mV) | 36.51 | 33.06 | 39.09 |
-| Offset difference (mV) | 0.053 | 0.003 | 0.702 |
-| Pair margin at 0 V input (mV) | 286 | 482 | 67 |
-| Static trip offset, DC (mV) | 21.3 | 18.3 | 23.5 |
-| Random offset sigma, 12 seeds (mV) | 1.83 | not run | not run |
+| Bias current from the core (uA) | 0.872 | 0.792 | 0.970 |
+| Comparator supply current, bias excluded (uA) | 2.45 | 2.19 | 2.76 |
+| Trip offset, 0 V input (mV) | 37.76 | 34.05 | 41.17 |
+| Trip offset, 0.5 V input (mV) | 37.70 | 34.11 | 40.82 |
+| Offset difference (mV) | 0.059 | 0.062 | 0.349 |
+| Part of the offset not linear in the input level, at 0.3 V (mV) | -0.024 | 0.015 | -0.088 |
+| Pair margin at 0 V input (mV) | 338 | 532 | 121 |
+| Folding node at 0 V input, vin side (mV) | 93 | 79 | 110 |
+| Trip offset at 0 V input, sigma over ten samples (mV) | 1.11 | 1.22 | 1.07 |
+| Least trip offset over ten samples and three inputs (mV) | 36.3 | 32.4 | 39.8 |
 
-The offset difference misses the 0.5 mV row at ff. The static part of it at ff is 0.42 mV. It grows
-with the designed offset (an equal pair gives 0.1 mV), so we read it as the pair's subthreshold slope moving
-with its drain-source voltage. Raising the pair margin at ff to 105 mV, a longer tail and a wider or longer
-pair were each simulated in DC, and none reduced the static part by more than 0.03 mV. The comparator noise per decision has not been
-estimated yet.
+The offset difference met the 0.5 mV row at ff only once the folding nodes were lowered (0.64 mV before,
+design notes). A scratch deck of the earlier version, with an ideal 1 uA bias and twelve seeds, gave a
+static trip offset of 21.3 mV at tt (18.3 mV ss, 23.5 mV ff) and a DC random sigma of 1.83 mV at tt; these
+were not run again. The comparator's noise enters the fine-mode noise estimate, where it gives 0.011 C at tt.
 
 Ramp figures are from benches/ramp.sp, which is not a sign-off bench. It was run in ngspice with the kit's
 corner models, the core as bias and the comparator on the ramp (vin at 0.3 V), through the sequence reset,

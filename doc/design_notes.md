@@ -46,6 +46,34 @@ of it as flicker noise. Both are now two L 20 units in series at twice the
 width, the same W/L at four times the area, and the bench gives 0.087 C at tt
 and 0.090 C at ff. The reference current moved from 0.959 uA to 0.979 uA at tt.
 
+**Core noise through a bare theta probe read 0.139 C.** The core's noise on
+Vn1 and on Vp3 had been added in power, although most of it is noise of the
+reference current, which moves both nodes the same way. A first probe ran
+.noise on vn1 - theta vp3 and gave 0.139 C for the core at tt, where the two
+nodes taken as independent gave 0.049 C. Cause: the probe sat on the core's
+nodes, so it counted their noise up to 1 GHz (about 210 uV above 1 MHz), which
+the comparator filters out, and it took the two readings as simultaneous,
+while in fine mode the Vp3 decision comes about 64 us after the Vn1 one. Fix:
+the bench runs .noise on vn1, on vp3 and on the probe in one state, which
+gives the correlation of the core's noise on the two nodes at each frequency
+(0.95 at 10 Hz, 0.93 at 10 kHz and 0.26 at 1 MHz at tt). The noise script
+applies it to the core's noise as each reading sees it through the comparator,
+and the shared part enters through cos(2 pi f 64 us). We take the two
+transfers as in phase. With an in-phase correlation of 0.95 at low frequency,
+the part out of phase can be at most 0.31.
+
+| Figure (core noise from 0.1 Hz) | tt | ss | ff |
+|---|---|---|---|
+| Vn1 and Vp3 taken as independent (former figure) | 0.049 C | 0.049 C | 0.049 C |
+| Referred together, readings about 64 us apart | 0.042 C | 0.043 C | 0.040 C |
+| Total with the core taken as independent | 0.068 C | 0.063 C | 0.074 C |
+| Total with the core referred together | 0.063 C | 0.059 C | 0.068 C |
+
+All figures are from `signoff sim ... noise_fine` at each corner on the
+schematic (estimate from .noise). Taken as simultaneous, the two readings
+would give 0.038 C for the core at tt. Before its resize for curvature, the
+core gave 0.057 C at tt as independent.
+
 ## Ramp, mux and comparator
 
 **Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV).** First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V. Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV).
@@ -59,6 +87,41 @@ and 0.090 C at ff. The reference current moved from 0.959 uA to 0.979 uA at tt.
 **Fine leg gave 1456 counts instead of about 2048.** The W 1 L 4 leg carries 40 % more than one eighth of the W 8 unit because of the narrow-width effect. Fine leg at W 4 L 16 with a W 4 L 8 cascode (ratio 8.1).
 
 **Bench failed with "ambiguous output redirect".** ngspice reads `>` and `<` in a .control `if` as redirection. Comparisons written with `gt` and `lt`.
+
+**Offset difference of 0.64 mV at ff.** The trip offset of the ground reading
+sat 0.64 mV from that of the 0.5 V reading at ff, against the 0.5 mV row, with
+a static part of 0.42 mV. Three sizings, each simulated in DC, moved the static
+part by under 0.03 mV: the pair margin at ff raised to 105 mV, a longer tail,
+and a wider or longer pair. The fourth attempt lowered the folding nodes from
+about 0.15 V to 0.13 V with a W 2 cascode-gate diode, which raised the pair
+margin at ff from 67 mV to 121 mV. The difference is now 0.35 mV at ff, 0.06 mV
+at tt and 0.06 mV at ss (`signoff sim ... comparator`, schematic), and a scratch
+run with the core from before its resize gave 0.36 mV at ff, so the folding
+nodes made the change. Why they did where the earlier margin of 105 mV did not
+has not been worked out.
+
+**Comparator bench refused two mismatch samples at ss.** The resized core
+carries less current (0.87 uA at tt, 0.79 uA at ss), and in samples 6 and 10
+at ss it gave 0.70 uA and 0.63 uA. That is under the bench's 0.7 uA check that
+the reference is up, so those runs printed no figure. The check now refuses
+only a current under 0.4 uA, which a reference that has not started stays
+well below. Both samples then ran, and the least release margin at ss over
+ten samples is 32.4 mV.
+
+**Fine conversion of 184 us at ss with 1.98 V.** At the crossing of ss
+devices, -20 C, 1.98 V and high passives, `make convert MODE=fine
+CORNER=ss_high_supply` took 184.4 us from start to done (D0 144, Dn 2016, Dp
+1328, theta 0.033 % from Vn1/Vp3, schematic), over the fine conversion budget
+of 170 us. The ss corner itself (1.62 V) has the same temperature and passives
+and was not run again in fine mode. Cause: the resized core gives Vn1 0.446 V
+and Vp3 0.282 V at -20 C, so Dn - D0 and Dp - D0 are larger than the first
+cut's, and the high MIM corner makes the ramp about 26 % slower than the low
+one (fast counts for 0.7 V of 363 here against 287 with low passives). The
+conversion still completes with no overflow, and no row of the specification
+holds its time. It is not mended in this version and stands on the pending
+list. A fine leg about 10 % stronger would bring it back under 170 us, but it
+moves the ramp ratio of 8.1 and the ramp's noise share, so it needs the ramp,
+noise and trim runs again.
 
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
