@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise gds layout layout-png sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim noise crossings gds layout layout-png sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -45,6 +45,9 @@ convert: $(STAMP) cosim
 
 noise: $(STAMP)
 	$(PY) -m zapthermo.noise --mode $(MODE) --corner $(CORNER)
+
+crossings: $(STAMP) cosim
+	$(PY) -m zapthermo.crossings
 
 sequencer-flow:
 	scripts/sequencer_flow.sh
