@@ -9,9 +9,10 @@ xfast_cascode fast_leg vbpc fast_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=
 
 * fine leg, one eighth of the unit's W/L
 * gm/ID 11, L 16, read from the L 8 row at twice the density (pfet_01v8_lvt tt table)
-* W 4 rather than W 1 at L 4, because the narrow device gave a ratio of 5.7 instead of 8.
-xfine_mirror fine_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 4.5 rather than W 1 at L 4, because the narrow device gave a ratio of 5.7 instead of 8. The leg is
+* an eighth stronger than one eighth of the unit, so a fine conversion at ss and -20 C stays within 170 us.
+xfine_mirror fine_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * steering gates
 xfast_on fast vss vss vdd vdd fast_gate sky130_fd_sc_hd__buf_1

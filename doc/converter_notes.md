@@ -13,7 +13,7 @@ its bias from the core (vbp and vbpc for the ramp, ibias for the comparator).
 ## Ramp
 
 The fast leg is a copy of the core's mirror unit (pfet_01v8_lvt W 8 L 4 with a W 8 L 2 cascode), so it gives
-the core's 1 uA. The fine leg is one eighth of that unit's W/L (W 4 L 16 with a W 4 L 8 cascode). Both legs
+the core's 1 uA. The fine leg is close to one eighth of that unit's W/L (W 4.5 L 16 with a W 4.5 L 8 cascode), an eighth stronger than an exact eighth so that a fine conversion at ss stays within 170 us. Both legs
 always conduct. An nfet_01v8_lvt switch steers each leg onto the ramp when its pin is high, and an nfet_01v8
 switch dumps it to vss when the pin is low, so vbp and vbpc carry the same load in every mode and phase.
 The ramp capacitor is ten cap_mim_m3_1 of 30 um x 30 um (about 18 pF at nominal). An nfet_01v8 W 2 L 0.15

@@ -65,14 +65,29 @@ Vn1. A full fine conversion was run there with
     make convert MODE=fine CORNER=ss_high_supply
 
 and read D0 144, Dn 2016 and Dp 1328 (theta 1.58108 against Vn1/Vp3 of 1.58161, 0.033 %), with no
-overflow, in 184.4 us from start to done. That is over the 170 us budget of a fine conversion, so the
-case is on the pending list with its figure. The cause is in the design notes.
+overflow, in 184.4 us from start to done. That is over the 170 us budget of a fine conversion. The ss
+corner itself gave the same codes, and the fine leg was made an eighth stronger (design notes). After
+that change `make convert MODE=fine CORNER=ss` reads D0 133, Dn 1813 and Dp 1196 in 167.1 us. The
+crossing was not run again after the change, and the other figures on this page are from before it.
 
-## Not run
+## Core
 
-The core's shortest benches, start-up and supply sensitivity, were not run at the crossings in this
-version, and are on the pending list. The start-up row already covers both temperature ends at every
-corner, and the supply bench sweeps 1.62 V to 1.98 V itself, so of the crossings above only the
-pairings of passives and devices, and start-up at the other end of the supply range, are new to the core.
-The core has no resistor or capacitor of the kit. The mux has no bench of its own and is exercised by the
-fast conversion.
+The core's shortest benches, start-up and supply sensitivity, were run at the same crossings with
+
+    build/venv/bin/python -m zapthermo.crossings --jobs 1 --bench startup --bench supply
+
+on this version (schematic core, with the ramp, mux and comparator as loads). Both rows hold at every
+crossing. The supply bench sweeps 1.62 V to 1.98 V itself, so only the device corner and the temperature
+of a crossing matter to it, and the core has no resistor or capacitor of the kit.
+
+| Crossing | Start-up error 20 us after the ramp (%) | Reference current (uA) | Supply shift (C) | Current change over supply (%) |
+|---|---|---|---|---|
+| ss_hot | 0.0002 | 0.907 | 0.178 | 0.104 |
+| ff_cold | 0 | 0.839 | 0.136 | 0.197 |
+| ff_hot_low_supply | 0 | 0.969 | 0.147 | 0.106 |
+| ss_high_supply | 0 | 0.793 | 0.145 | 0.200 |
+| ff_passives_high | 0 | 0.970 | 0.147 | 0.106 |
+| ss_passives_low | 0 | 0.792 | 0.145 | 0.200 |
+| Limit | 2 max | | 0.5 max | |
+
+The mux has no bench of its own and is exercised by the fast conversion.

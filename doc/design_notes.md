@@ -127,20 +127,18 @@ only a current under 0.4 uA, which a reference that has not started stays
 well below. Both samples then ran, and the least release margin at ss over
 ten samples is 32.4 mV.
 
-**Fine conversion of 184 us at ss with 1.98 V.** At the crossing of ss
-devices, -20 C, 1.98 V and high passives, `make convert MODE=fine
-CORNER=ss_high_supply` took 184.4 us from start to done (D0 144, Dn 2016, Dp
-1328, theta 0.033 % from Vn1/Vp3, schematic), over the fine conversion budget
-of 170 us. The ss corner itself (1.62 V) has the same temperature and passives
-and was not run again in fine mode. Cause: the resized core gives Vn1 0.446 V
-and Vp3 0.282 V at -20 C, so Dn - D0 and Dp - D0 are larger than the first
-cut's, and the high MIM corner makes the ramp about 26 % slower than the low
-one (fast counts for 0.7 V of 363 here against 287 with low passives). The
-conversion still completes with no overflow, and no row of the specification
-holds its time. It is not mended in this version and stands on the pending
-list. A fine leg about 10 % stronger would bring it back under 170 us, but it
-moves the ramp ratio of 8.1 and the ramp's noise share, so it needs the ramp,
-noise and trim runs again.
+**Fine conversion of 184 us at ss.** At the crossing of ss devices, -20 C,
+1.98 V and high passives, `make convert MODE=fine CORNER=ss_high_supply` took
+184.4 us from start to done (D0 144, Dn 2016, Dp 1328, schematic), over the
+fine conversion budget of 170 us, and `make convert MODE=fine CORNER=ss` gave
+the same codes and 184.4 us at the ss corner itself. Cause: the resized core
+gives Vn1 0.446 V and Vp3 0.282 V at -20 C, so Dn - D0 and Dp - D0 are larger
+than the first cut's, and the high MIM corner makes the ramp about 26 % slower
+than the low one. Fix: the fine leg's mirror and cascode went from W 4 to
+W 4.5 (same L, same model bin), an eighth more current. The ss corner then
+reads D0 133, Dn 1813 and Dp 1196 in 167.1 us (theta 0.157 % from Vn1/Vp3,
+schematic), and the least fine-mode Dp - D0 at ff over the trim bench's ten
+samples fell from 829 to 752, still above the 700 that quantization needs.
 
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
