@@ -73,7 +73,7 @@ part that covers it comes later.
      - serious
      - Oguey gate device, triode device and divider in nfet_01v8_lvt, alpha at
        least 0.8.
-     - ``make sweep CORNER=ss`` headroom table. Met: Vp3 is 0.281 V at ss, -20 C and 1.62 V, and the least spare of any stack is 0.37 V (schematic, ``make sweep CORNER=ss``).
+     - ``make sweep CORNER=ss`` headroom table. Met: Vp3 is 0.282 V at ss, -20 C and 1.62 V, and the least spare of any stack is 0.42 V, in the Vp3 replica (schematic, ``make sweep CORNER=ss``).
    * - R7
      - Dp - D0 of 92 to 113 counts. Opposite flips of Dp and D0 already cost
        1.8 % to 2.2 % against the 2 % model row.
@@ -118,9 +118,12 @@ part that covers it comes later.
        select and reset, 152 us against 150 us.
      - moderate
      - Fine conversion budget of 170 us; bench and model time-outs sized to it.
-     - ``make convert MODE=fine CORNER=ss``. Met: 147.7 us from start to done at ss, 1.62 V, -20 C,
-       against the 170 us budget (schematic, ``make convert MODE=fine
-       CORNER=ss``).
+     - ``make convert MODE=fine CORNER=ss``. Met: 167.1 us from start to done at ss, 1.62 V, -20 C,
+       against the 170 us budget, after the fine leg was made an eighth
+       stronger for the resized core (schematic, ``make convert MODE=fine
+       CORNER=ss``; design notes). The crossing with ss devices, high
+       passives and 1.98 V took 184.4 us before that change and was not run
+       again (crossings notes).
    * - R12
      - A ratio-8 pair of 4 x 4 um units has sigma(dVth) of about 0.9 mV, which
        adds a constant to Vp3 that the trim can't absorb (about 0.3 C).
@@ -167,7 +170,10 @@ curvature, trim, model and layout, added C1 to C7.
        within 0.4 %, current rising 15 % to 16 %, residual 0.215 C at tt,
        0.227 C at ss, 0.148 C at ff (schematic, ``make sweep CORNER=...`` at
        1.8 V). The trim row prints the curvature before quantization beside
-       its figure: @@C1
+       its figure. Met: worst fine-mode error over ten samples 0.764 C at
+       tt, 0.749 C at ss and 0.673 C at ff (last full ``signoff run``, core extracted, other blocks schematic); the curvature before
+       quantization is at most 0.56 C, 0.61 C and 0.46 C (``signoff sim ...
+       trim``, extracted core).
    * - C2
      - Fast conversion at tt. The comparator trips at a slightly different
        point above vin in each reading, and the input pair kicks vin through
@@ -178,21 +184,24 @@ curvature, trim, model and layout, added C1 to C7.
        prints the part that is not linear in the input level; the model's
        second part takes one trip point per reading.
      - ``comparator`` bench, offset_difference_mv with offset_nonlinear_mv
-       beside it: @@C2. The model agreement row is not built yet.
+       beside it. Met: 0.06 mV at tt, 0.06 mV at ss and 0.35 mV at ff, of
+       which -0.02 mV, 0.02 mV and -0.09 mV is not linear in the input level
+       (schematic, ``signoff sim ... comparator`` at each corner). The model
+       agreement row is not built yet.
    * - C3
      - The current figure left about 4.1 uA of flop clock-pin charge in the
        bench's clock source.
      - moderate
      - The buffer that drives the flops' clock pins runs from the channel's
        supply.
-     - ``current_fine`` bench at tt: @@C3
+     - ``current_fine`` bench at tt. Met: 26.4 uA with the clock buffer on the channel's supply (last full ``signoff run``, core extracted, other blocks schematic).
    * - C4
      - The core's noise on Vn1 and Vp3 was added in power, though most of it
        is one reference-current noise that moves both in the same direction.
      - moderate
      - One .noise run whose output, vn1 minus Theta times vp3, follows the
        change of Theta, so the core's devices are referred together.
-     - ``noise_fine`` bench: @@C4. The former figure is kept in the design
+     - ``noise_fine`` bench. Met: 0.067 C at tt, 0.062 C at ss and 0.072 C at ff (last full ``signoff run``, core extracted, other blocks schematic). The former figure is kept in the design
        notes.
    * - C5
      - Gate, triode and divider devices in three bins of the nfet_01v8_lvt
@@ -211,7 +220,7 @@ curvature, trim, model and layout, added C1 to C7.
      - Dp - D0 at least 700 in fine mode at ff and -20 C; the trim row
        quantizes through the sequencer's floor, trim points included, over 16
        clock phases.
-     - ``trim`` bench at ff, smallest Dp - D0 printed beside the row: @@C6
+     - ``trim`` bench at ff, smallest Dp - D0 printed beside the row. Met: the least fine-mode Dp - D0 at ff over ten samples is 752 (``signoff sim ... trim --corner ff``, extracted core).
    * - C7
      - Without the core's locked file every run's lock check fails, and the
        core's start-up row stayed unjudged until the layout existed.
@@ -219,4 +228,7 @@ curvature, trim, model and layout, added C1 to C7.
      - The locked file is copied and signoff/zapthermo_core.toml judges
        core_startup from the first landing, on the schematic until the core
        was drawn.
-     - Both configurations run in CI. core_startup: @@C7
+     - Both configurations run in CI. Met: core_startup is judged on the
+       extracted core and gives an error below 0.001 % at tt, ss and ff,
+       -20 C and 85 C (``signoff sim signoff/zapthermo_core.toml startup``
+       at each corner), and DRC and LVS of the core pass.
