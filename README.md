@@ -46,30 +46,31 @@ change only at rising edges of clk.
 
 ## Results
 
-Every figure below is from ngspice on the schematic, taken before the core was
-drawn, except the supply and start-up rows, which are from the extracted core
-with the other blocks as schematics. They come from `signoff sim
-signoff/zapthermo.toml BENCH --corner CORNER` on this version unless the run
-column says otherwise. `signoff run` repeats them all in CI.
+The rows below come from the last full `signoff run signoff/zapthermo.toml` on
+this version, in which every bench simulates the extracted core with the ramp,
+mux and comparator as schematics, unless the run column says otherwise. That
+run ended in SIGNOFF FAIL: the fast conversion and restart benches gave no
+value on the extracted core, and those rows and their two planted faults are
+on the pending list until the cause is found.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.06 % | 0.40 % | 0.41 % | convert_fast |
-| noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.063 C | 0.059 C | 0.068 C | noise_fine, core noise on Vn1 and Vp3 referred together |
-| noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.063 C, unmet | 0.059 C, unmet | 0.068 C, unmet | noise_fine; at tt the ramp gives 0.045 C and the core 0.042 C |
+| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | no value, open | no value, open | | convert_fast; on the extracted core the last full signoff run timed out at tt after 15 minutes (pending); on the schematic core before drawing it gave 0.06 %, 0.40 % and 0.41 % |
+| noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.067 C | 0.062 C | 0.072 C | noise_fine, extracted core, core noise on Vn1 and Vp3 referred together |
+| noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.067 C, unmet | 0.062 C, unmet | 0.072 C, unmet | noise_fine, extracted core |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.15 C | 0.15 C | supply, extracted core |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | under 0.001 % | under 0.001 % | under 0.001 % | startup of the core's configuration, extracted core |
 | core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 15,498 um2 | | | `signoff run --only drc,lvs,pex,faults` of the core's configuration |
-| supply_current_fine: whole channel with the sequencer | 40 uA | 26.3 uA | | | current_fine, with the synthesised sequencer as kit cells at 20 MHz and its clock buffer on the channel's supply; the sequencer and its clock take 16.6 uA of it |
-| restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart |
+| supply_current_fine: whole channel with the sequencer | 40 uA | 26.4 uA | | | current_fine, extracted core, synthesised sequencer as kit cells at 20 MHz with its clock buffer on the channel's supply |
+| restart_power_up, restart_mode_change (own rows) | 1 % | no value, open | no value, open | no value, open | restart; on the extracted core the second conversion never ended in the last full signoff run (pending); 0 % at every corner on the schematic core before drawing |
 | comparator_offset_difference (own row) | 0.5 mV | 0.06 mV | 0.06 mV | 0.35 mV | comparator; the part not linear in the input level is -0.02 mV, 0.02 mV and -0.09 mV |
 | comparator_release_mismatch (own row): least trip offset, ten samples | 5 mV min | 36.3 mV | 32.4 mV | 39.8 mV | comparator; the row is judged at tt, and ss and ff were run outside CI |
 | comparator_pair_margin (own row) | 50 mV min | 338 mV | 532 mV | 121 mV | comparator |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
 | sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
-| trim_error: error after two-point trim, fine mode, worst of ten samples | 2 C | 0.644 C | 0.599 C | 0.725 C | trim (model fed by schematic sweeps); fast-mode error beside it 2.64 C, 2.62 C, 3.22 C |
-| trim_error_stretch (stretch, gates nothing) | 1 C | 0.644 C | 0.599 C | 0.725 C | trim |
+| trim_error: error after two-point trim, fine mode, worst of ten samples | 2 C | 0.764 C (sample 8) | 0.749 C (sample 8) | 0.673 C (sample 8) | trim, model fed by sweeps of the extracted core |
+| trim_error_stretch (stretch, gates nothing) | 1 C | 0.764 C | 0.749 C | 0.673 C | trim, extracted core |
 | model_agreement | 2 % | not built | | | |
 
 The fast conversions read these codes (D0, Dn, Dp) and took these times from
