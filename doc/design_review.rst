@@ -37,7 +37,7 @@ part that covers it comes later.
      - Both ramp legs always on and steered at their drains; 64 reset cycles
        per phase.
      - ``restart`` bench: start as reset is released and right after a mode
-       change, against a settled conversion. Met at tt, ss and ff: both shifts 0 % (schematic, ``signoff sim ... restart`` at each corner), after the fix in the design notes (the comparator input floated between conversions). The planted fault that leaves the input floating is aimed at the restart row.
+       change, against a settled conversion. Open: on the schematic core before drawing both shifts were 0 % at tt, ss and ff (``signoff sim ... restart``), after the fix in the design notes (the comparator input floated between conversions); on the extracted core the last full ``signoff run`` got no value at any corner, because the second conversion never ended, and the rows are on the pending list. The planted fault that leaves the input floating is aimed at the restart row.
    * - R3
      - Fast mode at tt has Dp - D0 of about 110, so one count is about 1.5 C.
        Fine mode gives about 0.19 C per reading, and both trim points carry it.
@@ -46,10 +46,8 @@ part that covers it comes later.
        them; quantization is budgeted at 0.4 C; the fast-mode error is
        reported beside it.
      - ``trim`` bench and the model's unit tests. Met: the fine-mode error,
-       trim points quantized and worst of 16 clock phases, is 0.644 C at tt,
-       0.599 C at ss and 0.725 C at ff over ten samples; the fast-mode error
-       beside it is 2.64 C, 2.62 C and 3.22 C (model fed by schematic sweeps,
-       ``signoff sim ... trim`` at each corner).
+       trim points quantized and worst of 16 clock phases, is 0.764 C at tt,
+       0.749 C at ss and 0.673 C at ff over ten samples (model fed by sweeps of the extracted core, last full ``signoff run``).
    * - R4
      - D0 phase at tt and ff 85 C. A plain NMOS mirror load puts the lvt input
        pair in triode at 0 V input, so D0 has another offset and delay.
@@ -130,9 +128,8 @@ part that covers it comes later.
      - moderate
      - 0.3 C mismatch line in the trim budget; every pair and divider unit at
        least 50 um2 and its own instance.
-     - Trim row with ten mismatch samples. Met: worst 0.725 C at ff, with the
-       error before quantization at most 0.477 C against 0.286 C without
-       mismatch (model fed by schematic sweeps, ``signoff sim ... trim``).
+     - Trim row with ten mismatch samples. Met: worst 0.764 C at tt, with the
+       error before quantization at most 0.61 C over the three corners (model fed by sweeps of the extracted core, last full ``signoff run``).
    * - N1
      - The noise estimate had no lower frequency limit. Slow noise of the
        reference current moves Vn1 and Vp3 but not the ground reading, so the

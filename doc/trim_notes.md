@@ -82,33 +82,28 @@ at 25 C are D0 130, Dn 1482 and Dp 1273, so Theta is 1.18285, which reads back 0
 
 ## Results
 
-The figures below are from `signoff sim -j 2 signoff/zapthermo.toml trim
---corner tt,ss,ff` with ten mismatch samples at each corner. The core was
-simulated as its schematic, since these runs came before it was drawn, and
-the codes and errors are the model's. The
-row allows 2.0 C and the stretch row 1.0 C, so both are met at every corner.
+The figures below are from the trim bench with ten mismatch samples at each
+corner, on the extracted core with the ramp, mux and comparator as schematics.
+The error_c column is from the last full `signoff run signoff/zapthermo.toml`,
+and the other columns at tt and ss from `signoff sim ... trim` runs made before
+the fine leg went from W 4 to W 4.5 (that change moves only the codes, so
+curvature_c is unchanged and dp_span_min falls by about an eighth). The ff
+columns are from `signoff sim ... trim --corner ff` after the change. The row
+allows 2.0 C and the stretch row 1.0 C, so both are met at every corner.
 
-| Corner | error_c, worst (sample) | error_c, best | curvature_c, worst | error_fast_c, worst | dp_span_min, least | dp_span_fast_min, least |
-|---|---|---|---|---|---|---|
-| tt | 0.644 C (2) | 0.297 C | 0.411 C | 2.64 C | 931 | 117 |
-| ss | 0.599 C (10) | 0.268 C | 0.461 C | 2.62 C | 1072 | 134 |
-| ff | 0.725 C (2) | 0.354 C | 0.477 C | 3.22 C | 804 | 101 |
+| Corner | error_c, worst (sample) | curvature_c, worst | dp_span_min, least |
+|---|---|---|---|
+| tt | 0.764 C (8) | 0.56 C | 960 before the fine-leg change |
+| ss | 0.749 C (8) | 0.61 C | 1106 before the fine-leg change |
+| ff | 0.673 C (8) | 0.46 C | 752 |
 
-Without mismatch, `make trim` on the schematic gives these figures:
+`make trim` without mismatch has not been run on this core.
 
-| Corner | error_c | curvature_c | error_fast_c | dp_span_min | dp_span_fast_min |
-|---|---|---|---|---|---|
-| tt | 0.373 C | 0.112 C | 2.75 C | 1021 | 126 |
-| ss | 0.268 C | 0.075 C | 1.72 C | 1182 | 145 |
-| ff | 0.370 C | 0.286 C | 2.91 C | 877 | 108 |
-
-Mismatch adds most of the curvature. Vp3 at 27 C spreads from 306 mV to 360 mV
-over the ten samples, while one sample moves by at most 4 mV from corner to
-corner, so the seed sets the draw. `make trim CORNER=tt SEED=2` gives the
-same figures as sample 2 of the signoff run.
+Mismatch adds most of the curvature. Vp3 at 27 C spreads from 310 mV to 355 mV
+over the ten samples at each corner in the same runs, so the seed sets the draw.
 
 The fast-mode error is four to eight times the fine one, because Dp - D0 is only
-101 to 161 counts there. No row judges it.
+about 95 to 160 counts there. No row judges it.
 
 ## What the model leaves out
 
