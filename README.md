@@ -55,7 +55,7 @@ on the pending list until the cause is found.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | no value, open | no value, open | | convert_fast; on the extracted core the last full signoff run timed out at tt after 15 minutes (pending); on the schematic core before drawing it gave 0.06 %, 0.40 % and 0.41 % |
+| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | no value, open | 0.92 % | no value, open | convert_fast; on the extracted core the last full signoff run stopped at tt and ff, where ngspice had not finished after 15 minutes (pending); on the schematic core before drawing it gave 0.06 %, 0.40 % and 0.41 % |
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.067 C | 0.062 C | 0.072 C | noise_fine, extracted core, core noise on Vn1 and Vp3 referred together |
 | noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.067 C, unmet | 0.062 C, unmet | 0.072 C, unmet | noise_fine, extracted core |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.15 C | 0.15 C | supply, extracted core |
@@ -63,9 +63,9 @@ on the pending list until the cause is found.
 | core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 15,498 um2 | | | `signoff run --only drc,lvs,pex,faults` of the core's configuration |
 | supply_current_fine: whole channel with the sequencer | 40 uA | 26.4 uA | | | current_fine, extracted core, synthesised sequencer as kit cells at 20 MHz with its clock buffer on the channel's supply |
 | restart_power_up, restart_mode_change (own rows) | 1 % | no value, open | no value, open | no value, open | restart; on the extracted core the second conversion never ended in the last full signoff run (pending); 0 % at every corner on the schematic core before drawing |
-| comparator_offset_difference (own row) | 0.5 mV | 0.06 mV | 0.06 mV | 0.35 mV | comparator; the part not linear in the input level is -0.02 mV, 0.02 mV and -0.09 mV |
-| comparator_release_mismatch (own row): least trip offset, ten samples | 5 mV min | 36.3 mV | 32.4 mV | 39.8 mV | comparator; the row is judged at tt, and ss and ff were run outside CI |
-| comparator_pair_margin (own row) | 50 mV min | 338 mV | 532 mV | 121 mV | comparator |
+| comparator_offset_difference (own row) | 0.5 mV | 0.06 mV | 0.06 mV | 0.35 mV | comparator, schematic (the bench has no core); the part not linear in the input level is -0.02 mV, 0.02 mV and -0.09 mV |
+| comparator_release_mismatch (own row): least trip offset, ten samples | 5 mV min | 33.8 mV | 32.4 mV | 39.8 mV | comparator, schematic; tt from the last full signoff run, ss and ff from runs outside CI |
+| comparator_pair_margin (own row) | 50 mV min | 338 mV | 532 mV | 121 mV | comparator, schematic |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | sequencer (Icarus) |
 | sequencer_slack_slow, sequencer_slack_fast | 0 ns min | 0.579 ns, 0.108 ns | | | sequencer_flow (OpenROAD) |
 | sequencer_route | 0 | 0 | | | sequencer_flow |
@@ -73,7 +73,8 @@ on the pending list until the cause is found.
 | trim_error_stretch (stretch, gates nothing) | 1 C | 0.764 C | 0.749 C | 0.673 C | trim, extracted core |
 | model_agreement | 2 % | not built | | | |
 
-The fast conversions read these codes (D0, Dn, Dp) and took these times from
+On the schematic core, before its resize and drawing, the fast conversions
+read these codes (D0, Dn, Dp) and took these times from
 start to done:
 
 | Corner | D0 | Dn | Dp | Theta | Vn1/Vp3 | Time |
