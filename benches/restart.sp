@@ -4,11 +4,13 @@
 .model sequencer d_cosim simulation="$ROOT/build/cosim/zapthermo_sequencer_cosim.so"
 
 * first start as the reset is released, the second right after a mode change
-* from fine to fast, the third after everything has settled
+* from fine to fast, the third after everything has settled. A fast conversion
+* takes up to 35 us (ss, cold end), so each start comes at least 10 us after the
+* slowest done of the one before, and the mode pin moves only while idle.
 vstart start_src 0 pwl(0 0 12.1u 0 12.102u {vdd} 12.4u {vdd} 12.402u 0
-+ 45u 0 45.002u {vdd} 45.3u {vdd} 45.302u 0
-+ 80u 0 80.002u {vdd} 80.3u {vdd} 80.302u 0)
-vmode mode_src 0 pwl(0 0 40u 0 40.002u {vdd} 44.9u {vdd} 44.902u 0)
++ 60u 0 60.002u {vdd} 60.3u {vdd} 60.302u 0
++ 105u 0 105.002u {vdd} 105.3u {vdd} 105.302u 0)
+vmode mode_src 0 pwl(0 0 52u 0 52.002u {vdd} 59.9u {vdd} 59.902u 0)
 
 .save v(start_pin) v(done)
 + v(code_d0_0) v(code_d0_1) v(code_d0_2) v(code_d0_3) v(code_d0_4) v(code_d0_5)
@@ -19,7 +21,7 @@ vmode mode_src 0 pwl(0 0 40u 0 40.002u {vdd} 44.9u {vdd} 44.902u 0)
 + v(code_dp_6) v(code_dp_7) v(code_dp_8) v(code_dp_9) v(code_dp_10) v(code_dp_11)
 
 .control
-tran 2n 112u
+tran 2n 145u
 
 * codes of each conversion, read 1 us after its done edge
 meas tran first_done when v(done)=0.9 rise=1

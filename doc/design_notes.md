@@ -293,3 +293,26 @@ ff, with the fine leg current about 13 % lower, and supply_sensitivity at ff
 rose from 0.147 C to 0.202 C. Each unit is now one W 8 finger, so the extracted
 devices are W 8 L 4 and W 8 L 2 as in the schematic, and the supply bench on
 the extracted core gives 0.148 C at ff.
+
+**Restart bench started before the slowest conversion ended.** The first full
+run on the extracted core gave no restart figure at any corner. The bench
+started its second conversion at 45 us and raised the mode pin at 40 us, but a
+fast conversion at ss takes 35 us, so the first one, started at 12.1 us, was
+still counting at 47.1 us. The second start was ignored as busy, and the third
+conversion ran past the end of the transient. The same bench on the schematic
+core fails in the same way, so the layout played no part. The starts now come
+at 12.1 us, 60 us and 105 us, the mode pin moves between 52 us and 59.9 us
+while the channel is idle, and the transient runs to 145 us. At ss on the
+schematic core the three conversions end at 47.1 us, 95.0 us and 140.0 us,
+and both restart rows read 0 %.
+
+**Fast conversion over its time-out on the extracted core.** In the same run
+convert_fast at tt had not finished after its 15 minute time-out. The
+extracted core holds 194 devices (78 of them dummies) and 198 coupling
+capacitors, against 42 device lines in the schematic. The transient takes the
+same 56,160 time points and 232,700 Newton iterations either way, but each
+matrix load takes twice as long, so a run on one idle core takes 338 s against
+201 s for the schematic. Two cores shared by every bench of the run made that
+more than 15 minutes. The time-outs are now 30 minutes for convert_fast and
+40 minutes for the longer restart bench. A larger time step was tried as well
+(5 ns against 2 ns) and saved only 5 %, because the clock edges set the step.
