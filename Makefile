@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise crossings gds layout layout-png sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim trim-record noise crossings gds layout layout-png sequencer-flow test signoff clean
 
 all: setup gmid cosim
 
@@ -52,8 +52,15 @@ crossings: $(STAMP) cosim
 sequencer-flow:
 	scripts/sequencer_flow.sh
 
+# make trim runs every corner unless CORNER is given.
+TRIM_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),tt ss ff)
+
 trim: $(STAMP)
-	$(PY) -m zapthermo.trim --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+	$(PY) -m zapthermo.trim $(foreach corner,$(TRIM_CORNERS),--corner $(corner)) $(if $(SEED),--seed $(SEED))
+
+# Not run in CI: thirty-three sweeps and three sets of fine-mode block runs, about 40 minutes on one core.
+trim-record: $(STAMP)
+	$(PY) -m zapthermo.trim record $(foreach corner,$(TRIM_CORNERS),--corner $(corner)) --record doc/trim_record.txt
 
 # Core layout
 GDS := $(BUILD)/gds/zapthermo_core.gds

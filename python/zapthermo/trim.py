@@ -1,15 +1,14 @@
 """Trim error of the channel from a temperature sweep of the core with its loads."""
 
 import argparse
-import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, sweep
+from . import agreement, blocks, kit, model, sweep
 
 START_C = -20
 STOP_C = 85
@@ -18,6 +17,13 @@ HOLD_V = 0.35
 AC_HZ = 100e3
 LOADS = ["zapthermo_ramp", "zapthermo_mux", "zapthermo_comparator"]
 SAME_STATE_V = 1e-4
+
+# Each leg's output resistance comes from two more operating points at the first temperature.
+LEG_LEVELS_V = (0.1, 0.6)
+CORNERS = ("tt", "ss", "ff")
+RECORD_SEEDS = range(1, 11)
+RECORD_PARTS = 200
+RECORD_SEED = 1
 
 # The default reltol leaves Vn1 up to about 0.4 mV apart between two solutions
 # of one point, which is a fifth of a degree.
@@ -55,15 +61,11 @@ class Sweep:
     fine_current: np.ndarray
     fast_current: np.ndarray
     capacitance: float
+    fine_resistance: float = np.inf
+    fast_resistance: float = np.inf
 
 
-@dataclass
-class Setup:
-    header: str
-    netlist: str
-    vdd: float
-    root: Path
-    folder: Path
+Setup = blocks.Setup
 
 
 def start_header(header):
@@ -95,19 +97,26 @@ def sweep_deck(setup, guess):
     """Ramp node capacitance, then a temperature sweep in fine mode and one in fast mode."""
     sweep_line = f"dc temp {START_C} {STOP_C} {STEP_C}"
     traces = "v(vn1) v(vp3) i(vprobe) i(vhold)"
+    legs = []
+    for leg in ("fine", "fast"):
+        for index, level in enumerate(LEG_LEVELS_V):
+            legs += [f"alter vhold dc={level:g}", "op", f"let {leg}_leg_{index} = i(vhold)", f"print {leg}_leg_{index}"]
+        legs.append(f"alter vhold dc={HOLD_V}")
     lines = ["* trim: core and loads over temperature", circuit(setup), "vsupply supply 0 {vdd}", guess, OPTIONS,
              ".control",
+             *legs[:len(legs) // 2],
              "op", "let op_current = i(vprobe)", "print op_current",
              f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
              f"let ramp_capacitance = abs(imag(i(vhold))) / (2 * pi * {AC_HZ:g})", "print ramp_capacitance",
              sweep_line, f"wrdata fine.txt {traces}",
              f"alter vfast dc={setup.vdd:g}", "alter vfine dc=0",
+             *legs[len(legs) // 2:],
              sweep_line, f"wrdata fast.txt {traces}",
              ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(folder, capacitance):
+def read_sweep(folder, capacitance, fine_resistance=np.inf, fast_resistance=np.inf):
     """Both temperature sweeps, checked to be one working state."""
     temp_c, fine = sweep.read_table(Path(folder) / "fine.txt", 4)
     fast_temp_c, fast = sweep.read_table(Path(folder) / "fast.txt", 4)
@@ -122,7 +131,8 @@ def read_sweep(folder, capacitance):
             raise kit.SimulationError("a ramp leg gave no current into the ramp node")
     if np.any(np.abs(fine[:, :2] - fast[:, :2]) > SAME_STATE_V):
         raise kit.SimulationError("Vn1 or Vp3 moved with the ramp mode, so a sweep left the working state")
-    return Sweep(temp_c, fine[:, 0], fine[:, 1], fine[:, 2], fine[:, 3], fast[:, 3], capacitance)
+    return Sweep(temp_c, fine[:, 0], fine[:, 1], fine[:, 2], fine[:, 3], fast[:, 3], capacitance,
+                 fine_resistance, fast_resistance)
 
 
 def simulate(setup):
@@ -133,21 +143,41 @@ def simulate(setup):
 
     log = kit.run(sweep_deck(setup, sweep.nodeset(settled, names)), setup.folder, "sweep")
     found = kit.values(log)
-    for name in ("op_current", "ramp_capacitance"):
+    legs = [f"{leg}_leg_{index}" for leg in ("fine", "fast") for index in range(len(LEG_LEVELS_V))]
+    for name in ("op_current", "ramp_capacitance", *legs):
         if name not in found:
             raise kit.SimulationError(f"the sweep printed no {name}")
     if found["op_current"] < sweep.WORKING_CURRENT:
         raise kit.SimulationError("the sweep's operating point is at zero current")
-    return read_sweep(setup.folder, found["ramp_capacitance"])
+    resistances = [model.fit_leg(LEG_LEVELS_V, [found[f"{leg}_leg_{index}"] for index in range(len(LEG_LEVELS_V))],
+                                 HOLD_V)[1] for leg in ("fine", "fast")]
+    return read_sweep(setup.folder, found["ramp_capacitance"], *resistances)
 
 
-def figures(result):
+def converter(result, mode):
+    """The model's converter for the sweep: each leg over temperature and the designed comparator."""
+    current, resistance = ((result.fine_current, result.fine_resistance) if mode is model.FINE
+                           else (result.fast_current, result.fast_resistance))
+    ramp = model.Ramp(current, (result.capacitance,) * 3, resistance, HOLD_V)
+    return model.Converter(ramp, model.designed_comparator(ramp, mode), 0.0)
+
+
+def full_converter(result, blocks_converter):
+    """The fine-mode converter with the ramp and comparator from their own block runs.
+
+    The leg current follows the sweep over temperature; the output resistance,
+    the capacitance in each reading, the start level and the trip points come
+    from the block runs at the corner's temperature.
+    """
+    return replace(blocks_converter, ramp=replace(blocks_converter.ramp, current=result.fine_current))
+
+
+def figures(result, fine=None):
     """The row's figure and those printed beside it."""
-    fine_slope = model.ramp_slope(result.fine_current, result.capacitance)
-    fast_slope = model.ramp_slope(result.fast_current, result.capacitance)
-    error, phase, span = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3, fine_slope, model.FINE)
-    error_fast, _, span_fast = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3, fast_slope,
-                                                            model.FAST)
+    fine = converter(result, model.FINE) if fine is None else fine
+    error, phase, span = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3, fine, model.FINE)
+    error_fast, _, span_fast = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3,
+                                                            converter(result, model.FAST), model.FAST)
     return {
         "error_c": error,
         "curvature_c": model.curvature_error(result.temp_c, result.vn1, result.vp3),
@@ -159,10 +189,10 @@ def figures(result):
     }, phase
 
 
-def table(result, phase, every=5):
+def table(result, phase, fine=None, every=5):
     """Fine-mode conversion and error at every few degrees, at the worst grid phase."""
-    slope = model.ramp_slope(result.fine_current, result.capacitance)
-    errors, (d0, dn, dp) = model.quantized_trim_errors(result.temp_c, result.vn1, result.vp3, slope,
+    fine = converter(result, model.FINE) if fine is None else fine
+    errors, (d0, dn, dp) = model.quantized_trim_errors(result.temp_c, result.vn1, result.vp3, fine,
                                                        model.FINE, phase)
     curvature = model.trim_errors(result.temp_c, result.vn1 / result.vp3)
     theta = model.theta_from_codes(d0, dn, dp)
@@ -181,48 +211,121 @@ def report(found):
     return "\n".join(f"{name} = {value:.6g}" for name, value in found.items())
 
 
-def bench_setup():
-    """Setup from the variables that signoff gives a command bench."""
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"not run by signoff: {', '.join(missing)} not set")
-    return Setup(Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                 float(os.environ["SIGNOFF_VDD"]), Path.cwd(), Path(os.environ["SIGNOFF_DIR"]))
+def corner_run(corner_name, out):
+    """Sweep and fine-mode block runs of one corner without mismatch, and the full model's converter."""
+    setup = blocks.local_setup(corner_name, out)
+    result = simulate(setup)
+    return setup, result, full_converter(result, agreement.predict(setup, "fine").converter)
 
 
-def local_setup(corner_name, seed, out):
-    at = kit.corner(corner_name)
-    folder = Path(out) / (corner_name if seed is None else f"{corner_name}_seed{seed}")
-    return Setup(kit.header(at, seed=seed), sweep.CORE.read_text(), at.vdd, kit.ROOT, folder)
+def print_corner(corner_name, result, full):
+    found, phase = figures(result, full)
+    designed, _ = figures(result)
+    trips = ", ".join(f"{name} {trip * 1e3:.2f} mV" for name, trip in zip(model.READINGS, full.comparator.trip_v))
+    print(f"Trim at corner {corner_name}, no mismatch (schematic core, ngspice sweep and block runs, full model)")
+    print(f"trim points {model.TRIM_TEMPERATURES_C[0]:g} C and {model.TRIM_TEMPERATURES_C[1]:g} C, "
+          f"fine mode at the worst of {model.GRID_PHASES} grid phases ({phase:.4f} of a clock period)")
+    print(f"fine trip points above vin: {trips}; leg output resistance {full.ramp.resistance * 1e-9:.3g} GOhm")
+    print(table(result, phase, full))
+    print()
+    print(report(found))
+    print(f"error_c with the first part's comparator constant = {designed['error_c']:.6g}")
+    print()
+
+
+def draw_parts(samples, count, seed):
+    """Model parts drawn from a normal distribution with the samples' mean and covariance.
+
+    Each sample is a row of values over the sweep; a part is the mean plus the
+    samples' deviations weighted by independent normal draws, which has the
+    samples' covariance.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2:
+        raise ValueError("the parts need two or more simulated samples")
+    deviations = samples - samples.mean(axis=0)
+    weights = np.random.default_rng(seed).standard_normal((count, samples.shape[0]))
+    return samples.mean(axis=0) + weights @ deviations / np.sqrt(samples.shape[0] - 1)
+
+
+def record(corners, out, parts=RECORD_PARTS, seed=RECORD_SEED):
+    """Trim error of model parts drawn from ten mismatch samples, and the fine-mode error in 1 C steps."""
+    lines = ["# Generated by make trim-record (python -m zapthermo.trim record); do not edit.",
+             f"# Schematic core. Parts drawn with seed {seed} from the mismatch samples {RECORD_SEEDS[0]} to "
+             f"{RECORD_SEEDS[-1]}; fine mode, worst of {model.GRID_PHASES} grid phases.", ""]
+    for corner_name in corners:
+        _, nominal, full = corner_run(corner_name, out)
+        found, phase = figures(nominal, full)
+        errors, _ = model.quantized_trim_errors(nominal.temp_c, nominal.vn1, nominal.vp3, full, model.FINE, phase)
+
+        samples, sample_errors = [], []
+        for sample in RECORD_SEEDS:
+            result = simulate(blocks.local_setup(corner_name, out, seed=sample))
+            if not np.array_equal(result.temp_c, nominal.temp_c):
+                raise kit.SimulationError("a mismatch sample swept other temperatures")
+            samples.append(np.concatenate([result.vn1, result.vp3, result.fine_current]))
+            sample_errors.append(figures(result, full_converter(result, full))[0]["error_c"])
+
+        size = nominal.temp_c.size
+        part_errors = []
+        for values in draw_parts(samples, parts, seed):
+            vn1, vp3, current = values[:size], values[size:2 * size], values[2 * size:]
+            converter = replace(full, ramp=replace(full.ramp, current=current))
+            part_errors.append(model.worst_quantized_error(nominal.temp_c, vn1, vp3, converter, model.FINE)[0])
+        part_errors = np.array(part_errors)
+
+        lines += [f"## {corner_name}", "",
+                  f"nominal error_c = {found['error_c']:.4f} C at phase {phase:.4f}, curvature_c = "
+                  f"{found['curvature_c']:.4f} C",
+                  "simulated samples error_c: " + " ".join(f"{error:.3f}" for error in sample_errors),
+                  f"{parts} parts: mean {part_errors.mean():.3f} C, median {np.median(part_errors):.3f} C, "
+                  f"95th percentile {np.percentile(part_errors, 95):.3f} C, largest {part_errors.max():.3f} C",
+                  f"parts over 2.0 C: {int(np.sum(part_errors > 2.0))}, over 1.0 C: {int(np.sum(part_errors > 1.0))}",
+                  "", "fine-mode error without mismatch, 1 C steps (temp C, error C):"]
+        lines += [" ".join(f"{temperature:4.0f} {error:+.3f}" for temperature, error in
+                           zip(nominal.temp_c[start:start + 8], errors[start:start + 8]))
+                  for start in range(0, size, 8)]
+        lines.append("")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", nargs="?", default="run", choices=["run", "bench"])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("command", nargs="?", default="run", choices=["run", "bench", "record"])
+    parser.add_argument("--corner", action="append", help="corner to run (repeat for more); all three by default")
     parser.add_argument("--seed", type=int, help="mismatch sample; none gives the corner without mismatch")
     parser.add_argument("--out", default=str(kit.ROOT / "build" / "trim"))
+    parser.add_argument("--record", help="file that the record is written to")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
-        setup = bench_setup()
+        setup = blocks.bench_setup()
         result = simulate(setup)
         found, phase = figures(result)
         (setup.folder / "trim_table.txt").write_text(table(result, phase) + "\n")
         print(report(found))
         return 0
 
-    setup = local_setup(args.corner, args.seed, args.out)
-    result = simulate(setup)
-    found, phase = figures(result)
-    sample = "no mismatch" if args.seed is None else f"mismatch seed {args.seed}"
-    print(f"Trim at corner {args.corner}, {sample} (schematic core, ngspice sweep, model conversion)")
-    print(f"trim points {model.TRIM_TEMPERATURES_C[0]:g} C and {model.TRIM_TEMPERATURES_C[1]:g} C, "
-          f"fine mode at the worst of {model.GRID_PHASES} grid phases ({phase:.4f} of a clock period)")
-    print(table(result, phase))
-    print()
-    print(report(found))
+    corners = args.corner or list(CORNERS)
+    if args.command == "record":
+        text = record(corners, args.out)
+        print(text)
+        if args.record:
+            Path(args.record).write_text(text + "\n")
+        return 0
+
+    for corner_name in corners:
+        if args.seed is None:
+            _, result, full = corner_run(corner_name, args.out)
+            print_corner(corner_name, result, full)
+            continue
+        result = simulate(blocks.local_setup(corner_name, args.out, seed=args.seed))
+        found, phase = figures(result)
+        print(f"Trim at corner {corner_name}, mismatch seed {args.seed} (schematic core, ngspice sweep, "
+              "first part's comparator constant)")
+        print(table(result, phase))
+        print()
+        print(report(found))
     return 0
 
 
