@@ -78,7 +78,11 @@ part that covers it comes later.
      - serious
      - Vp3 floor of 0.25 V keeps Dp - D0 at 100 counts or more; the model
        places crossings on the same clock grid, synchronizer included.
-     - Model bench and its quantizer test. Not built (the model comes later).
+     - ``model`` bench and the quantizer test on a known clock phase. Met:
+       dp_error_pct 0 % at tt and ss and 0.72 % at ff; before flooring the
+       model's Dp - D0 is 0.06, 0.16 and 0.28 count from the transistors'
+       (``signoff sim ... model`` at each corner, extracted core). The 0.28
+       count at ff is over the 0.25 count that the plan leaves the model.
    * - R8
      - A full fine conversion is about 124 us of transient, 20 to 30 minutes on
        one thread.
@@ -183,8 +187,11 @@ curvature, trim, model and layout, added C1 to C7.
      - ``comparator`` bench, offset_difference_mv with offset_nonlinear_mv
        beside it. Met: 0.06 mV at tt, 0.06 mV at ss and 0.35 mV at ff, of
        which -0.02 mV, 0.02 mV and -0.09 mV is not linear in the input level
-       (schematic, ``signoff sim ... comparator`` at each corner). The model
-       agreement row is not built yet.
+       (schematic, ``signoff sim ... comparator`` at each corner). The
+       model's own comparator run, with vin through the mux from the core,
+       trips 89.90 mV, 90.01 mV and 91.57 mV above the settled vin at tt in
+       fast mode, and the model row is met at every corner (``signoff sim
+       ... model``, extracted core).
    * - C3
      - The current figure left about 4.1 uA of flop clock-pin charge in the
        bench's clock source.

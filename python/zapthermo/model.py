@@ -109,13 +109,14 @@ RELEASE_DELAY_S = 100e-12
 
 @dataclass(frozen=True)
 class Ramp:
-    """One ramp leg on the ramp node.
+    """One ramp leg on the ramp node, from the ramp bench.
 
     current is the leg current with the node held at hold_v, and may be an array
-    over temperature. capacitance holds the node's capacitance in each reading
-    (ground, Vn1, Vp3), because the comparator's input pair loads the node by a
-    different amount in each. start_v is the level at release, pedestal and
-    switch charge included.
+    over temperature; with resistance it comes from DC runs at several ramp
+    levels. capacitance holds the node's capacitance in each reading (ground,
+    Vn1, Vp3) from AC runs, because the comparator's input pair loads the node
+    by a different amount in each. start_v is the level at release, pedestal
+    and switch charge included, from the release transient.
     """
     current: object
     capacitance: tuple
@@ -126,7 +127,7 @@ class Ramp:
 
 @dataclass(frozen=True)
 class Comparator:
-    """Ramp level above the settled vin at which the comparator edge comes, one per reading."""
+    """Ramp level above the settled vin at which the comparator edge comes, one per reading (comparator bench)."""
     trip_v: tuple
 
 
@@ -181,7 +182,7 @@ def start_level(ramp, reading, time_s, level_v):
 
 
 def fit_leg(levels_v, currents_a, hold_v):
-    """Leg current at hold_v and output resistance from a straight line through I(V)."""
+    """Leg current at hold_v and output resistance from a straight line through I(V) (ramp bench, DC)."""
     levels_v = np.asarray(levels_v, dtype=float)
     currents_a = np.asarray(currents_a, dtype=float)
     if levels_v.shape != currents_a.shape or levels_v.size < 2 or np.ptp(levels_v) <= 0:

@@ -255,6 +255,7 @@ def record(corners, out, parts=RECORD_PARTS, seed=RECORD_SEED):
              f"{RECORD_SEEDS[-1]}; fine mode, worst of {model.GRID_PHASES} grid phases.", ""]
     for corner_name in corners:
         _, nominal, full = corner_run(corner_name, out)
+        print_corner(corner_name, nominal, full)
         found, phase = figures(nominal, full)
         errors, _ = model.quantized_trim_errors(nominal.temp_c, nominal.vn1, nominal.vp3, full, model.FINE, phase)
 

@@ -2,8 +2,6 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from zapthermo import blocks, model
 
 HERE = Path(__file__).parent

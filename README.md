@@ -71,7 +71,7 @@ on the pending list until the cause is found.
 | sequencer_route | 0 | 0 | | | sequencer_flow |
 | trim_error: error after two-point trim, fine mode, worst of ten samples | 2 C | 0.764 C (sample 8) | 0.749 C (sample 8) | 0.673 C (sample 8) | trim, model fed by sweeps of the extracted core |
 | trim_error_stretch (stretch, gates nothing) | 1 C | 0.764 C | 0.749 C | 0.673 C | trim, extracted core |
-| model_agreement | 2 % | not built | | | |
+| model_agreement: model Dp - D0 against a transistor fast conversion | 2 % | 0 % | 0 % | 0.72 % | model, extracted core; before flooring the model's Dp - D0 is 0.06, 0.16 and 0.28 count from the transistors' |
 
 On the schematic core, before its resize and drawing, the fast conversions
 read these codes (D0, Dn, Dp) and took these times from
@@ -130,7 +130,8 @@ CI entry point and calls `make test`.
 | `make gmid` | gm/ID tables of the four device types at tt, ss and ff (`build/gmid/summary.txt`) |
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
-| `make trim CORNER=ss SEED=3` | the core swept with its loads, then the model's codes and the error after two-point trim across the range; SEED adds one mismatch sample |
+| `make trim` | at tt, ss and ff, the core swept with its loads and the fine-mode block runs, then the full model's codes and the error after two-point trim across the range; `CORNER=ss` runs one corner, and `SEED=3` adds one mismatch sample (with the comparator as one constant) |
+| `make trim-record` | outside CI, about an hour: the trim error of 200 model parts drawn from ten mismatch samples at each corner, and the fine-mode error in 1 C steps, written to `doc/trim_record.txt` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside sign-off), one job at a time unless `--jobs` is given to the script |
 | `make layout` | draws the core with gdstk, then extracts it in Magic and compares it with the schematic in netgen |
 | `make layout-png` | redraws the layout picture in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
@@ -148,7 +149,7 @@ scipy, gdstk and pytest.
 | `circuit/` | one hand-written SPICE subcircuit per block, and the channel top level |
 | `benches/` | plain ngspice decks, one per bench |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus benches |
-| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion, noise referral, the trim model and the core layout |
+| `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion, noise referral, the behavioural model with its block runs and trim, and the core layout |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet notes, the design review table and the design notes |

@@ -260,6 +260,15 @@ check. ngspice's default reltol of 1e-3 lets a DC solution stop up to about
 reltol 1e-6, vntol 1 nV and abstol 1 fA. The two sweeps then agree within
 0.2 uV and the run takes as long as before.
 
+## Model
+
+**Start level lost with a nearly flat leg.** The model backs the ramp's start
+level out of the ramp transient by undoing 1 - exp(-t / R_out C). A unit test
+with a leg current that does not move over the swing gave a start of 35 mV
+instead of 0, because the fit's R_out was about 1e22 ohm and 1 - exp(-t / R_out C)
+rounded to nothing in double precision. The model now takes that factor from
+expm1, and the test gives 0 within 1 nV.
+
 ## Layout
 
 **N-diffusion too far from a P-tap.** The first drawing had taps only around

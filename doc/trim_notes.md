@@ -27,6 +27,7 @@ The sweep deck uses reltol 1e-6 (see the design notes).
 | Vn1, Vp3 | v(vn1), v(vp3) |
 | Reference current | the ibias output into the comparator |
 | Fine and fast leg current | the hold source on the ramp node, one sweep each |
+| Leg output resistance | the hold source at 0.1 V and 0.6 V, each leg, at -20 C |
 | Ramp capacitance | AC current of the hold source, at -20 C |
 
 A run fails if ngspice reports an error, if the reference does not start, if any
@@ -38,19 +39,25 @@ state). A figure that is not printed fails the row in signoff.
 ## Conversion
 
 Each reading is a ramp that starts at a clock edge and a comparator edge that
-the sequencer counts through its two-flop synchronizer:
+the sequencer counts through its two-flop synchronizer. The trim bench uses the
+model's own conversion functions (model notes) in fine mode, with the leg
+current of the sweep at each temperature, the leg's output resistance and the
+ramp capacitance, and with one trip level in every reading made of the
+comparator's designed offset and its delay at the ramp's slope:
 
-    slope   = I_leg / C_ramp
-    t       = (V_in + V_os) / slope + t_d + phase / f_clk
+    slope   = I_leg / C_ramp, at V_hold = 0.35 V
+    V_trip  = V_in + V_os + slope t_d
+    t       = R_out C_ramp ln((V_end) / (V_end - V_trip)) + phase / f_clk,  V_end = V_hold + I_leg R_out
     D       = min(floor(t f_clk) + 2, limit)
     Theta   = (Dn - D0) / (Dp - D0)
     Theta x = a + b x,  x = T / 300 K,  solved at the two trim points
     T_read  = 300 K a / (Theta - b)
 
-V_in is 0 V, Vn1 and Vp3 for D0, Dn and Dp. The 2 in the code is one cycle in
-the synchronizer and one in the compare, and cancels in D - D0. The trim points
-are converted exactly like the sweep, from Vn1, Vp3 and the leg current
-interpolated at the trim temperatures.
+V_in is 0 V, Vn1 and Vp3 for D0, Dn and Dp. With R_out infinite, t is
+(V_in + V_os) / slope + t_d, the straight ramp of the first version. The 2 in
+the code is one cycle in the synchronizer and one in the compare, and cancels
+in D - D0. The trim points are converted exactly like the sweep, from Vn1, Vp3
+and the leg current interpolated at the trim temperatures.
 
 | Constant | Fine | Fast |
 |---|---|---|
@@ -107,13 +114,14 @@ about 95 to 160 counts there. No row judges it.
 
 ## What the model leaves out
 
-The leg current is taken at one ramp voltage. In a run at ff without mismatch,
-each leg's current moved by under 0.04 % between the ramp held at 0.05 V and at
-0.6 V, so the ramp's own nonlinearity is small here. The ramp node
-capacitance moved by 0.2 % between the same two voltages. The model also leaves
-out noise and any comparator offset that changes with the input level. The
-second part of the model, which takes one trip point per reading from the
-comparator's own runs, is not built yet.
+The trim bench takes the comparator as one constant, because a comparator run
+for each of the thirty samples would double the bench's time. The leg's output
+resistance is in the bench; at ff without mismatch each leg's current moved by
+under 0.04 % between the ramp held at 0.05 V and at 0.6 V, so it moves the
+codes little. The ramp node capacitance moved by 0.2 % between the same two
+voltages. Noise is not modelled. `make trim` runs the full model, with each
+reading's trip point and capacitance from the block runs (model notes), and
+the record below compares the two.
 
 ## Running it
 
