@@ -33,7 +33,6 @@ START_SAMPLES = 2
 TRIP_SPAN_V = 0.16
 PWL_STEP_S = {"fast": 50e-9, "fine": 200e-9}
 
-SAME_STATE_V = 1e-4
 OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 CORE = """

@@ -104,7 +104,10 @@ allows 2.0 C and the stretch row 1.0 C, so both are met at every corner.
 | ss | 0.749 C (8) | 0.61 C | 1106 before the fine-leg change |
 | ff | 0.673 C (8) | 0.46 C | 752 |
 
-`make trim` without mismatch has not been run on this core.
+These ten-sample figures are from before the trim bench took each leg's output
+resistance into the ramp. With it, `signoff sim -j 1 signoff/zapthermo.toml
+trim --corner tt --samples 0` (extracted core, no mismatch) gives error_c
+0.483 C, curvature_c 0.220 C and dp_span_min 926.
 
 Mismatch adds most of the curvature. Vp3 at 27 C spreads from 310 mV to 355 mV
 over the ten samples at each corner in the same runs, so the seed sets the draw.
@@ -125,7 +128,49 @@ the record below compares the two.
 
 ## Running it
 
-`make trim CORNER=ss` runs one corner without mismatch, and `SEED=N` adds mismatch
-sample N. It prints a table every 5 C at the worst grid phase (temperature, Vn1,
-Vp3, reference current, the three codes, Theta, the quantized error and the error
-before quantization), then the figures. Decks and logs go to `build/trim/`.
+`make trim` runs tt, ss and ff without mismatch through the full model: the
+trim sweep, then the fine-mode ramp and comparator runs at the corner's
+temperature (model notes), so each reading has its own trip point and
+capacitance. For each corner it prints a table every 5 C at the worst grid
+phase (temperature, Vn1, Vp3, reference current, the three codes, Theta, the
+quantized error and the error before quantization), then the figures, with
+error_c from the first part's comparator constant beside them. `CORNER=ss`
+runs one corner, and `SEED=N` adds mismatch sample N, in which case the
+comparator is one constant as in the trim bench. Decks and logs go to
+`build/trim/`. Every run is on the schematic core, because the extracted
+netlist exists only inside signoff runs.
+
+## Record outside CI
+
+`make trim-record` runs the nominal corner as `make trim` does and the trim
+sweep of mismatch samples 1 to 10 at each corner. It then draws 200 model parts
+at each corner with the fixed seed 1 from the samples' statistics: a part's Vn1,
+Vp3 and fine leg current over the range are the samples' mean plus their
+deviations weighted by independent normal draws, which gives the samples'
+covariance. Every part goes through the full model of its corner (the trip
+points and capacitances of the nominal block runs) and is trimmed at the worst
+of 16 grid phases. The record also lists the nominal fine-mode error in 1 C
+steps. It is written to the trim record next to these notes.
+
+The record was made once with `make trim-record` (schematic core, about 20
+minutes on one core). No part at any corner exceeds the 2.0 C row, and five of
+the 600 exceed the 1.0 C stretch row, so the stretch is missed in the record.
+
+| Corner | Nominal error_c, full model | Same, first part's comparator constant | Ten samples, worst | 200 parts: median, 95th percentile, largest | Parts over 1.0 C |
+|---|---|---|---|---|---|
+| tt | 0.392 C | 0.450 C | 0.763 C (sample 10) | 0.432 C, 0.688 C, 1.173 C | 2 |
+| ss | 0.386 C | 0.437 C | 0.785 C (sample 10) | 0.414 C, 0.720 C, 1.251 C | 2 |
+| ff | 0.390 C | 0.384 C | 0.735 C (sample 10) | 0.492 C, 0.662 C, 1.101 C | 1 |
+
+In fine mode the comparator trips 40.9 mV, 40.9 mV and 41.1 mV above the
+settled vin for the ground, Vn1 and Vp3 readings at tt (34.8, 34.9 and
+35.0 mV at ss; 47.4, 47.0 and 46.8 mV at ff), so the three trip points differ
+by under 0.6 mV and the full model moves the nominal error by under 0.06 C.
+Without mismatch the fine-mode error in 1 C steps stays within 0.40 C at every
+corner. Its largest value falls at 35 C at tt, 36 C at ss and 19 C at ff, and
+it jumps by up to 0.28 C between neighbouring degrees, which is the
+quantization of single conversions rather than curvature.
+
+The parts are drawn from ten samples only, so their spread is that of the ten
+samples, and a part beyond the ten (sample 10 is the worst at every corner) is
+an extrapolation of a Gaussian fitted to them.
