@@ -110,7 +110,9 @@ At tt and ss the model gives the transistor codes exactly (D0 39, Dn 205,
 Dp 181 at tt and D0 41, Dn 272, Dp 188 at ss). At ff it gives D0 37, Dn 150
 and Dp 174 against the transistors' Dp of 175. The transistor Vp3 crossing
 lies 0.23 count past a clock edge there, and the model places it 0.38 count
-early, so Dp falls one count short.
+early, so Dp falls one count short. The bench's own transistor conversion
+finished at every corner on the extracted core, in 31.2 us at tt from start to
+done.
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
@@ -122,8 +124,8 @@ early, so Dp falls one count short.
 | vin moved by the cmp edge, ground / Vn1 / Vp3 (mV) | 0.05 / 0.80 / 3.11 | 0.05 / 0.81 / 2.46 | 0.05 / 0.97 / 3.68 |
 | Model ramp against the ramp transient (ns) | 6.9 | 4.4 | 13.3 |
 
-The plan leaves the model 0.25 count before flooring. The span error is
-within that at tt and ss, and 0.28 count at ff, where the Vp3 crossing is the
+The architecture's budget for the model (Budgets, other rows) is 0.25 count
+before flooring. The span error is within that at tt and ss, and 0.28 count at ff, where the Vp3 crossing is the
 largest single error. The largest gap between the model ramp and the ramp
 transient is also at ff (13 ns, about a quarter count), which points at the
 straight-line leg or the single capacitance over the swing; this has not been

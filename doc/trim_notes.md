@@ -47,7 +47,7 @@ comparator's designed offset and its delay at the ramp's slope:
 
     slope   = I_leg / C_ramp, at V_hold = 0.35 V
     V_trip  = V_in + V_os + slope t_d
-    t       = R_out C_ramp ln((V_end) / (V_end - V_trip)) + phase / f_clk,  V_end = V_hold + I_leg R_out
+    t       = R_out C_ramp ln(V_end / (V_end - V_trip)) + phase / f_clk,  V_end = V_hold + I_leg R_out
     D       = min(floor(t f_clk) + 2, limit)
     Theta   = (Dn - D0) / (Dp - D0)
     Theta x = a + b x,  x = T / 300 K,  solved at the two trim points
