@@ -58,7 +58,7 @@ TRIM_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),tt ss ff)
 trim: $(STAMP)
 	$(PY) -m zapthermo.trim $(foreach corner,$(TRIM_CORNERS),--corner $(corner)) $(if $(SEED),--seed $(SEED))
 
-# Not run in CI: thirty-three sweeps and three sets of fine-mode block runs, about 40 minutes on one core.
+# Not run in CI: thirty-three sweeps and three sets of fine-mode block runs, about 20 minutes on one core.
 trim-record: $(STAMP)
 	$(PY) -m zapthermo.trim record $(foreach corner,$(TRIM_CORNERS),--corner $(corner)) --record doc/trim_record.txt
 

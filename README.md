@@ -131,7 +131,7 @@ CI entry point and calls `make test`.
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
 | `make trim` | at tt, ss and ff, the core swept with its loads and the fine-mode block runs, then the full model's codes and the error after two-point trim across the range; `CORNER=ss` runs one corner, and `SEED=3` adds one mismatch sample (with the comparator as one constant) |
-| `make trim-record` | outside CI, about an hour: the trim error of 200 model parts drawn from ten mismatch samples at each corner, and the fine-mode error in 1 C steps, written to `doc/trim_record.txt` |
+| `make trim-record` | outside CI, about 20 minutes: the trim error of 200 model parts drawn from ten mismatch samples at each corner, and the fine-mode error in 1 C steps, written to the trim record in `doc/` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside sign-off), one job at a time unless `--jobs` is given to the script |
 | `make layout` | draws the core with gdstk, then extracts it in Magic and compares it with the schematic in netgen |
 | `make layout-png` | redraws the layout picture in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
