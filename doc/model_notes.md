@@ -69,7 +69,7 @@ settled state, the comparator run, and one transistor fast conversion with the
 sequencer in d_cosim. The block runs share nothing with the conversion. In the
 runs below the block runs took 1.4 to 2 minutes and the conversion 12 to 17
 minutes, while a full CI run shared the machine (the conversion alone takes
-about 6 minutes on an idle core), so the bench is given 60 minutes.
+about 6 minutes on an idle core), so the bench is given 90 minutes.
 
 The conversion deck measures each release of ramp_reset and each cmp edge, so
 the transistor crossing before flooring is known as well. A crossing counts
