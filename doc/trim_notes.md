@@ -106,8 +106,10 @@ allows 2.0 C and the stretch row 1.0 C, so both are met at every corner.
 
 These ten-sample figures are from before the trim bench took each leg's output
 resistance into the ramp. With it, `signoff sim -j 1 signoff/zapthermo.toml
-trim --corner tt --samples 0` (extracted core, no mismatch) gives error_c
-0.483 C, curvature_c 0.220 C and dp_span_min 926.
+trim --corner CORNER` on the extracted core gives a worst error_c over the ten
+samples of 0.764 C at tt, 0.773 C at ss and 0.673 C at ff, each in sample 8,
+and without mismatch (`--samples 0`) 0.483 C at tt, with curvature_c 0.220 C
+and dp_span_min 926.
 
 Mismatch adds most of the curvature. Vp3 at 27 C spreads from 310 mV to 355 mV
 over the ten samples at each corner in the same runs, so the seed sets the draw.
