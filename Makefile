@@ -4,17 +4,21 @@ CORNER ?= tt
 MODE ?= fast
 TEMP ?=
 SEED ?=
+CORE ?=
+VALUES ?=
+RUN ?= build/signoff/zapthermo
 
 BUILD := build
 VENV := $(BUILD)/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+PLOTS_STAMP := $(VENV)/.plots
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim noise crossings gds layout layout-png sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim noise current crossings gds layout layout-png sequencer-flow datasheet plots test signoff clean
 
 all: setup gmid cosim
 
@@ -54,6 +58,20 @@ sequencer-flow:
 
 trim: $(STAMP)
 	$(PY) -m zapthermo.trim --corner $(CORNER) $(if $(SEED),--seed $(SEED))
+
+current: $(STAMP)
+	$(PY) -m zapthermo.current --corner $(CORNER) $(if $(CORE),--core $(CORE))
+
+# Datasheet tables and plots from the sign-off runs in build/signoff
+datasheet: $(STAMP)
+	$(PY) -m zapthermo.datasheet $(VALUES)
+
+$(PLOTS_STAMP): pyproject.toml | $(STAMP)
+	$(VENV)/bin/pip install --quiet -e ".[test,plots]"
+	touch $@
+
+plots: $(PLOTS_STAMP)
+	$(PY) -m zapthermo.plots --run $(RUN)
 
 # Core layout
 GDS := $(BUILD)/gds/zapthermo_core.gds

@@ -209,7 +209,8 @@ def main(argv=None):
         setup = bench_setup()
         result = simulate(setup)
         found, phase = figures(result)
-        (setup.folder / "trim_table.txt").write_text(table(result, phase) + "\n")
+        # Every degree, so the datasheet can plot the error of each sample.
+        (setup.folder / "trim_table.txt").write_text(table(result, phase, every=1) + "\n")
         print(report(found))
         return 0
 

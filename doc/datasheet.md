@@ -1,0 +1,249 @@
+# zapthermo datasheet
+
+zapthermo is a temperature-sensor channel for SKY130 that needs no resistor. An
+Oguey current reference biases a weak-inversion diode, whose voltage Vn1 falls
+with temperature, and a strong-inversion divider on a replica branch, whose
+voltage Vp3 is proportional to absolute temperature. A single-ramp converter
+reads ground, Vn1 and Vp3 in turn and returns three codes, D0, Dn and Dp. The
+host forms
+
+    Theta = (Dn - D0) / (Dp - D0) = Vn1 / Vp3
+
+in which the comparator offset and delay, the ramp pedestal, the ramp current,
+the capacitor and the clock all cancel. The channel is meant for the on-die
+thermal monitor of an image sensor. Fine mode gives the quiet reading that
+dark-current correction needs, and fast mode is for polling.
+
+The IP is made of four analog cells, connected in `zapthermo_channel`, and a
+sequencer in SystemVerilog that is synthesised to sky130_fd_sc_hd.
+
+| Cell | Contents |
+|---|---|
+| zapthermo_core | start-up, Oguey reference (ratio-8 weak-inversion pair), cascoded PMOS mirrors, Vn1 diode, Vp3 replica divider |
+| zapthermo_ramp | fast and fine current legs, 18 pF MIM capacitor, reset switch |
+| zapthermo_mux | three NMOS switches that put vss, vn1 or vp3 on the comparator input |
+| zapthermo_comparator | folded two-stage comparator with a pfet_01v8_lvt input pair, biased by the core |
+| zapthermo_sequencer | phase sequence, two-flop synchronizer on cmp, 12-bit counter and code registers |
+
+Only the core is drawn. The other cells are schematics, simulated with estimated
+wire loads.
+
+## Pins
+
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| vdd | supply | | 1.62 V to 1.98 V, shared by the analog cells and the sequencer |
+| vss | supply | | ground |
+| clk | input | 1 | 20 MHz clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start | input | 1 | a high level at a rising clk edge in idle starts a conversion |
+| mode_fine | input | 1 | sampled with start, high for fine mode and low for fast mode |
+| busy | output | 1 | high from the edge that accepts start to the edge that raises done |
+| done | output | 1 | high from the end of a conversion until the next start is accepted |
+| overflow | output | 1 | a reading of the last conversion reached the code limit |
+| d0, dn, dp | output | 12 each | codes of the ground, Vn1 and Vp3 readings, valid while done is high |
+
+The sequencer drives the channel through seven nets that stay inside the IP.
+
+| Net | From | To | Description |
+|---|---|---|---|
+| sel_gnd, sel_vn1, sel_vp3 | sequencer | mux | input select, break-before-make |
+| ramp_reset | sequencer | ramp | holds the capacitor at vss while high |
+| ramp_fast, ramp_fine | sequencer | ramp | steer a leg onto the capacitor (both low in idle) |
+| cmp | comparator | sequencer | high once the ramp passes the selected input, asynchronous to clk |
+
+## Timing
+
+start and mode_fine are synchronous to clk. They must meet the setup and hold
+times of the kit flops at the rising edge, as they do when a flop on the same
+clock drives them. A start seen in idle begins a conversion and samples
+mode_fine, and a start while busy is ignored. rst_n is asynchronous. It
+aborts a conversion at once, puts the ramp in reset with every select low, and
+clears busy, done, overflow and the codes. busy, done, overflow and the codes
+change only at rising edges of clk. In idle the ground input stays selected,
+so the comparator input never floats between conversions.
+
+Each reading has one clock period with no input selected, then 64 periods with
+the input selected and the ramp in reset, then the ramp runs and the count goes
+on until the synchronized cmp is high. A conversion therefore takes
+
+    t_conv = (198 + D0 + Dn + Dp) / f_clk
+
+from the edge that accepts start to the edge that raises done. Each reading
+adds 66 periods to its code, because the phase ends one edge after the
+synchronized cmp has stopped the count. A reading that reaches the limit stops
+there, one edge earlier, and sets overflow, so a code equal to the limit is
+always an overflow.
+
+| Mode | Ramp leg | Code limit | Codes for 0.7 V (nominal) | Longest conversion |
+|---|---|---|---|---|
+| fast | core mirror unit, about 1 uA | 511 | about 256 | 1,728 periods (86.4 us) |
+| fine | about a seventh of the fast leg | 4,095 | about 2,048 | 12,480 periods (624 us) |
+
+For example, `make convert MODE=fine CORNER=ss` (schematic, ngspice with the
+sequencer in d_cosim, 1.62 V, -20 C) read D0 133, Dn 1813 and Dp 1196, so
+t_conv is 3,340 periods or 167.0 us. It took 167.1 us from the start pin to done
+in that run, and Theta was 1.58043 against a Vn1/Vp3 of 1.58292. In the last
+full sign-off run the fast conversion on the extracted core gave a Theta error
+of 0.92 % at ss and no value at tt and ff, where ngspice had not finished after
+15 minutes. That row is open (see the results below).
+
+The reference must be up before the first conversion. The startup row below
+holds it within 2 % of its final value 20 us after a 10 us supply ramp, so start
+should stay low until then. The restart rows, which would show that a
+conversion started right at reset release or after a mode change reads like a
+settled one, have no value on the extracted core yet.
+
+## Reading temperature
+
+With x = T / 300 K, Theta follows (a + b x) / x. Two readings Theta1 and Theta2
+at known temperatures x1 and x2 give
+
+    b = (Theta2 x2 - Theta1 x1) / (x2 - x1)
+    a = Theta1 x1 - b x1
+
+and every later reading gives T = 300 K a / (Theta - b). The trim rows use
+-5 C and 70 C as trim points, where a mostly parabolic curvature leaves about
+half the error of points at the ends of the range. The trim notes describe the
+model that turns sweeps of the core into codes.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -20 C | 27 C | 85 C |
+| Clock | | 20 MHz | |
+
+Every row is signed off at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C,
+high resistance and capacitance) and ff (1.98 V, 85 C, low resistance and
+capacitance). Mismatch rows add ten fixed-seed samples. The crossings of these
+ranges are covered in the crossings notes.
+
+## Results
+
+Each row of the sign-off configurations is listed with its limit, its least,
+typical and greatest figure, the bench that made it and signoff's status. Min
+and Max are taken over corners, samples and temperatures and say where they
+fell. Typ is the tt figure, or the median where tt has several samples or
+temperatures. The kind says what was simulated:
+
+| Kind | Meaning |
+|---|---|
+| extracted | every cell that the bench simulates comes from its layout (Magic, capacitance only) |
+| extracted core, rest schematic | the core from its layout, the ramp, mux and comparator as schematics |
+| model fed by extracted core | the behavioural model converts temperature sweeps of the extracted core with its schematic loads |
+| logic | the sequencer alone, as RTL in Icarus or as the routed netlist in OpenROAD |
+| schematic | schematics only |
+
+A row printed as not measured gave no value in that run, and signoff/pending
+says why.
+
+<!-- begin datasheet rows -->
+Generated by `make datasheet` (python/zapthermo/datasheet.py) from spec/values.csv and spec/table.md of each run named below. Edit the generator or rerun it, not this part.
+
+Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run signoff/zapthermo.toml`:
+
+| Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | trim | met |
+| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | trim | met (stretch) |
+| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | convert_fast | not measured |
+| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | convert_fast | not measured |
+| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | met |
+| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
+| supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | supply | met |
+| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 26.37 uA (tt) | 26.37 uA | 26.37 uA (tt) | extracted core, rest schematic | current_fine | met |
+| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 0 % (tt temp=-20) | extracted core, rest schematic | startup | met |
+| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | not measured | not measured | not measured | no bench | model | not measured |
+| sequencer_bench | Self-checking bench of the sequencer against its model | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
+| sequencer_reset | Outputs that are unknown after reset, in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
+| sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.579 ns (tt) | 0.579 ns | 0.579 ns (tt) | logic | sequencer_flow | met |
+| sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.108 ns (tt) | 0.108 ns | 0.108 ns (tt) | logic | sequencer_flow | met |
+| sequencer_route | Violations left after routing the sequencer | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer_flow | met |
+| restart_power_up | Theta of a conversion started as reset is released, against a settled one | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | restart | not measured |
+| restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | restart | not measured |
+| comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | comparator | met |
+| comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | comparator | met |
+| comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | comparator | met |
+
+Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
+
+| Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 1.1e-05 % (ss temp=85) | extracted | startup | met |
+
+Layout of each cell, from the report.json of the same runs:
+
+| Cell | Layout | DRC | LVS | Area | Run |
+|---|---|---|---|---|---|
+| zapthermo_core | drawn | pass: no violation | pass: 42 devices and 7 ports match | 15,498 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_ramp | not drawn |  |  |  |  |
+| zapthermo_mux | not drawn |  |  |  |  |
+| zapthermo_comparator | not drawn |  |  |  |  |
+<!-- end datasheet rows -->
+
+The noise rows are estimates from .noise, referred to temperature through
+dTheta/dT in the same deck, with quantization excluded. Core noise is
+integrated from 0.1 Hz (10 s of observation), because the ground reading does
+not cancel slow drift of the reference current. Comparator, mux and ramp noise
+is integrated from 1/170 us, since the D0 subtraction removes anything slower.
+Most of the core's noise is noise of the reference current, which moves Vn1 and
+Vp3 the same way. The bench also runs .noise on vn1 - Theta vp3 to find the
+shared part, which cancels in Theta only below about the inverse of the time
+between the Vn1 and Vp3 decisions. The core and ramp shares are still added as
+if independent, although one reference current drives both.
+
+## Supply current
+
+The supply_current_fine row is the whole channel with the synthesised
+sequencer clocked at 20 MHz, averaged over 265 whole clock periods of a
+fine-mode conversion (select, reset and the start of the Vn1 ramp). In the
+current_fine bench of the last full sign-off run (tt, extracted core) the
+26.37 uA split into 16.58 uA for the sequencer with its clock buffer and
+9.79 uA for the analog cells.
+
+## Area
+
+The core is drawn and measures 15,498 um2 (93.7 um x 165.4 um). The table in
+the results gives the figure from the core's own sign-off run. The ramp, mux and
+comparator are not drawn, and no area is claimed for them. The ramp's capacitor
+alone is ten cap_mim_m3_1 plates of 30 um x 30 um, so 9,000 um2 of plate before
+spacing, and it can sit over other circuits only where the metal below allows.
+The sequencer is placed and routed by the OpenROAD flow at 40 % core
+utilisation. In the sequencer_flow bench of the last full sign-off run its die
+was 7,502 um2, of which 3,780 um2 are cells.
+
+## Curves
+
+<!-- begin plots -->
+Generated by `make plots` (python/zapthermo/plots.py). Edit the generator or rerun it, not this part.
+
+![Vn1 and Vp3 over temperature](plots/vn1_vp3.png)
+
+Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim bench (30 mismatch samples in all, extracted core with the ramp, mux and comparator as schematic loads), full sign-off run of `signoff run signoff/zapthermo.toml`.
+
+![Error after trim over temperature](plots/trim_error.png)
+
+Error after the two-point trim in fine mode for every mismatch sample (30 in all), at each sample's worst clock phase, from the trim bench's trim_table.txt (model fed by the sweeps of the extracted core), full sign-off run of `signoff run signoff/zapthermo.toml`. The dotted lines are the stretch row's 1 C.
+
+![Noise shares by block](plots/noise_shares.png)
+
+Fine-mode noise referred to temperature by block and in total (estimate from .noise, quantization excluded, extracted core), from the noise_fine bench's summary at 3 corners, full sign-off run of `signoff run signoff/zapthermo.toml`. The total is the sum of the shares in power.
+<!-- end plots -->
+
+![zapthermo_core layout](zapthermo_core_layout.png)
+
+Layout of the extracted core, drawn by `make layout` and pictured by `make
+layout-png` (the core layout notes give the floorplan and the matching).
+
+## Regenerating this page
+
+`make datasheet` rewrites the results tables here and in the README from
+`build/signoff/NAME/spec/values.csv` and `table.md` of every configuration,
+after `make test` or `signoff run signoff/NAME.toml`. Other runs can be given as
+`make datasheet VALUES="PATH ..."`, with `NAME=PATH` where the folder does not
+name the configuration. `make plots` redraws the curves from
+`build/signoff/zapthermo` (or `RUN=FOLDER`) and rewrites their captions. A row
+that a run did not measure stays in the table as not measured, and a values
+file that does not read cleanly stops the script without touching either page.
