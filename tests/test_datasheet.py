@@ -208,3 +208,38 @@ def test_block_currents_need_every_figure():
     del found["mux_running_ua"]
     with pytest.raises(kit.SimulationError):
         current.currents(found)
+
+
+def test_captions_name_their_run(tmp_path):
+    text = plots.caption("trim_error", "full sign-off run of `signoff run signoff/zapthermo.toml`", 30)
+    assert text.startswith("![Error after trim over temperature](plots/trim_error.png)")
+    assert "(30 in all)" in text and "in the full sign-off run of `signoff run signoff/zapthermo.toml`" in text
+    run = tmp_path / "zapthermo"
+    run.mkdir()
+    assert plots.label(run, tmp_path) == "`signoff sim` run in zapthermo"
+    assert plots.label(run, tmp_path / "elsewhere") == "`signoff sim` run in a folder named zapthermo"
+    (run / "report.json").write_text("{}")
+    assert plots.label(run, tmp_path) == "full sign-off run of `signoff run signoff/zapthermo.toml`"
+
+
+def test_missing_plot_inputs_fail(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("".join(f"{begin}\n{end}\n" for begin, end in map(plots.markers, plots.PLOTS)))
+    status = plots.main(["--run", str(tmp_path / "empty"), "--out", str(tmp_path / "plots"),
+                         "--datasheet", str(sheet), "--only", "trim_error"])
+    assert status == 1
+
+
+def test_plot_inputs_from_a_run(tmp_path):
+    sample = tmp_path / "zapthermo" / "spec" / "trim" / "ss_sample_2"
+    sample.mkdir(parents=True)
+    shutil.copy(CASES / "trim_table.txt", sample / "trim_table.txt")
+    (sample.parent / "ss_sample_x").mkdir()
+    tables = plots.read_trim_tables(tmp_path / "zapthermo")
+    assert list(tables) == ["ss"] and len(tables["ss"]) == 1
+    noise = tmp_path / "zapthermo" / "spec" / "noise_fine" / "ff"
+    noise.mkdir(parents=True)
+    shutil.copy(CASES / "noise_post.log", noise / "post.log")
+    assert list(plots.read_noise(tmp_path / "zapthermo")) == ["ff"]
+    with pytest.raises(plots.PlotError):
+        plots.read_sweeps(tmp_path / "zapthermo")

@@ -16,9 +16,6 @@ TABLE_HEADER = ["temp", "C", "Vn1", "V", "Vp3", "V", "I", "uA", "D0", "Dn", "Dp"
                 "curv.", "C"]
 STRETCH_C = 1.0
 
-PLOTS_BEGIN = "<!-- begin plots -->"
-PLOTS_END = "<!-- end plots -->"
-
 
 class PlotError(ValueError):
     pass
@@ -78,10 +75,9 @@ def label(run, root):
     if (run / "report.json").is_file():
         return f"full sign-off run of `signoff run signoff/{name}.toml`"
     try:
-        where = run.relative_to(Path(root).resolve())
+        return f"`signoff sim` run in {run.relative_to(Path(root).resolve())}"
     except ValueError:
-        where = Path("build/signoff") / name
-    return f"`signoff sim -j 1 signoff/zapthermo.toml` run in {where}"
+        return f"`signoff sim` run in a folder named {name}"
 
 
 # Plots
@@ -106,58 +102,69 @@ def figure(width=7.0, height=3.2):
     return plt, plt.figure(figsize=(width, height), dpi=110)
 
 
-def plot_sensor(run, out):
-    plt, canvas = figure()
-    vn1_axes = canvas.add_subplot(1, 2, 1)
-    vp3_axes = canvas.add_subplot(1, 2, 2)
-    count = 0
+def read_sweeps(run):
+    """Temperature, Vn1 and Vp3 of every trim sweep, by corner."""
+    found = {}
     for corner in CORNERS:
-        folders = sample_folders(run, corner)
-        for index, folder in enumerate(folders):
+        for folder in sample_folders(run, corner):
             try:
                 temperatures, traces = sweep.read_table(folder / "fine.txt", 4)
             except (OSError, ValueError) as error:
                 raise PlotError(f"{folder / 'fine.txt'}: {error}") from None
-            name = f"{corner} ({len(folders)} samples)" if index == 0 else None
-            vn1_axes.plot(temperatures, traces[:, 0] * 1e3, color=COLOURS[corner], lw=0.7, label=name)
-            vp3_axes.plot(temperatures, traces[:, 1] * 1e3, color=COLOURS[corner], lw=0.7, label=name)
-            count += 1
-    if not count:
+            found.setdefault(corner, []).append((temperatures, traces[:, 0], traces[:, 1]))
+    if not found:
         raise PlotError(f"no trim sweeps (spec/trim/CORNER_sample_N/fine.txt) under {run}")
+    return found
+
+
+def read_trim_tables(run):
+    found = {}
+    for corner in CORNERS:
+        for folder in sample_folders(run, corner):
+            found.setdefault(corner, []).append(read_trim_table(folder / "trim_table.txt"))
+    if not found:
+        raise PlotError(f"no trim tables (spec/trim/CORNER_sample_N/trim_table.txt) under {run}")
+    return found
+
+
+def plot_sensor(run, out):
+    found = read_sweeps(run)
+    plt, canvas = figure()
+    vn1_axes = canvas.add_subplot(1, 2, 1)
+    vp3_axes = canvas.add_subplot(1, 2, 2)
+    for corner, sweeps in found.items():
+        for index, (temperatures, vn1, vp3) in enumerate(sweeps):
+            name = f"{corner} ({len(sweeps)} samples)" if index == 0 else None
+            vn1_axes.plot(temperatures, vn1 * 1e3, color=COLOURS[corner], lw=0.7, label=name)
+            vp3_axes.plot(temperatures, vp3 * 1e3, color=COLOURS[corner], lw=0.7, label=name)
     for axes, name in ((vn1_axes, "Vn1"), (vp3_axes, "Vp3")):
         axes.set_xlabel("temperature (C)")
         axes.set_ylabel(f"{name} (mV)")
         axes.set_title(name)
     vn1_axes.legend(frameon=False)
     save(plt, canvas, out)
-    return count
+    return sum(len(sweeps) for sweeps in found.values())
 
 
 def plot_trim(run, out):
+    found = read_trim_tables(run)
     plt, canvas = figure(height=2.8)
-    count = 0
     shared = None
-    for column, corner in enumerate(CORNERS):
-        axes = canvas.add_subplot(1, len(CORNERS), column + 1, sharey=shared)
+    for column, corner in enumerate(found):
+        axes = canvas.add_subplot(1, len(found), column + 1, sharey=shared)
         shared = shared or axes
-        for folder in sample_folders(run, corner):
-            temperatures, errors = read_trim_table(folder / "trim_table.txt")
+        for temperatures, errors in found[corner]:
             axes.plot(temperatures, errors, color=COLOURS[corner], lw=0.7, alpha=0.8)
-            count += 1
         for sign in (1, -1):
             axes.axhline(sign * STRETCH_C, color="grey", ls=":", lw=0.8)
         axes.set_title(corner)
         axes.set_xlabel("temperature (C)")
-    if not count:
-        raise PlotError(f"no trim tables (spec/trim/CORNER_sample_N/trim_table.txt) under {run}")
     shared.set_ylabel("error after trim (C)")
     save(plt, canvas, out)
-    return count
+    return sum(len(tables) for tables in found.values())
 
 
-def plot_noise(run, out):
-    plt, canvas = figure(height=2.6)
-    axes = canvas.add_subplot(1, 1, 1)
+def read_noise(run):
     found = {}
     for corner in CORNERS:
         path = Path(run) / "spec" / "noise_fine" / corner / "post.log"
@@ -165,6 +172,13 @@ def plot_noise(run, out):
             found[corner] = read_shares(path)
     if not found:
         raise PlotError(f"no noise summaries (spec/noise_fine/CORNER/post.log) under {run}")
+    return found
+
+
+def plot_noise(run, out):
+    found = read_noise(run)
+    plt, canvas = figure(height=2.6)
+    axes = canvas.add_subplot(1, 1, 1)
     width = 0.8 / len(found)
     positions = np.arange(len(SHARES) + 1)
     for index, (corner, (shares, total)) in enumerate(found.items()):
@@ -180,23 +194,32 @@ def plot_noise(run, out):
 
 # Captions
 
-def captions(labels, counts):
-    sensor, trim, noise = labels
-    return "\n\n".join([
-        f"Generated by `make plots` (python/zapthermo/plots.py). Edit the generator or rerun it, not this part.",
-        "![Vn1 and Vp3 over temperature](plots/vn1_vp3.png)",
-        f"Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim "
-        f"bench ({counts[0]} mismatch samples in all, extracted core with the ramp, mux and comparator "
-        f"as schematic loads), {sensor}.",
-        "![Error after trim over temperature](plots/trim_error.png)",
-        f"Error after the two-point trim in fine mode for every mismatch sample ({counts[1]} in all), at "
-        f"each sample's worst clock phase, from the trim bench's trim_table.txt (model fed by the sweeps "
-        f"of the extracted core), {trim}. The dotted lines are the stretch row's 1 C.",
-        "![Noise shares by block](plots/noise_shares.png)",
-        f"Fine-mode noise referred to temperature by block and in total (estimate from .noise, "
-        f"quantization excluded, extracted core), from the noise_fine bench's summary at {counts[2]} "
-        f"corners, {noise}. The total is the sum of the shares in power.",
-    ])
+def caption(name, source, count):
+    """Picture and caption of one plot, naming the run that made it."""
+    title, text = {
+        "vn1_vp3": ("Vn1 and Vp3 over temperature",
+                    f"Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of "
+                    f"the trim bench in the {source} ({count} mismatch samples in all, extracted core with the "
+                    f"ramp, mux and comparator as schematic loads)."),
+        "trim_error": ("Error after trim over temperature",
+                       f"Error after the two-point trim in fine mode for every mismatch sample ({count} in all), "
+                       f"at each sample's worst clock phase, from the trim tables of the trim bench in the "
+                       f"{source} (model fed by the sweeps of the extracted core). The dotted lines are the "
+                       f"stretch row's 1 C."),
+        "noise_shares": ("Noise shares by block",
+                         f"Fine-mode noise referred to temperature by block and in total, from the noise_fine "
+                         f"bench at {count} corners in the {source} (estimate from .noise, quantization "
+                         f"excluded, extracted core with the other cells as schematics). The total is the sum "
+                         f"of the shares in power."),
+    }[name]
+    return f"![{title}](plots/{name}.png)\n\n{text} Drawn by `make plots` (python/zapthermo/plots.py)."
+
+
+def markers(name):
+    return f"<!-- begin plot {name} -->", f"<!-- end plot {name} -->"
+
+
+PLOTS = {"vn1_vp3": (plot_sensor, "trim"), "trim_error": (plot_trim, "trim"), "noise_shares": (plot_noise, "noise")}
 
 
 def main(argv=None):
@@ -204,26 +227,32 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/zapthermo", help="run folder of signoff/zapthermo.toml")
     parser.add_argument("--trim", help="run folder of the trim bench, if not --run")
     parser.add_argument("--noise", help="run folder of the noise_fine bench, if not --run")
+    parser.add_argument("--only", help="these plots, with commas between them: " + ", ".join(PLOTS))
+    parser.add_argument("--label", help="the run as the captions name it, in place of one read from the folder")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--root", default=str(kit.ROOT))
     args = parser.parse_args(argv)
 
     root = Path(args.root)
-    trim = Path(args.trim or args.run)
-    noise = Path(args.noise or args.run)
+    sources = {"trim": Path(args.trim or args.run), "noise": Path(args.noise or args.run)}
+    chosen = args.only.split(",") if args.only else list(PLOTS)
+    unknown = [name for name in chosen if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown plot {', '.join(unknown)}")
     out = root / args.out
     out.mkdir(parents=True, exist_ok=True)
     try:
-        counts = [plot_sensor(trim, out / "vn1_vp3.png"), plot_trim(trim, out / "trim_error.png"),
-                  plot_noise(noise, out / "noise_shares.png")]
-        text = captions([label(trim, root), label(trim, root), label(noise, root)], counts)
-        datasheet.write(root / args.datasheet, PLOTS_BEGIN, PLOTS_END, text)
+        for name in chosen:
+            draw, source = PLOTS[name]
+            count = draw(sources[source], out / f"{name}.png")
+            source_label = args.label or label(sources[source], root)
+            datasheet.write(root / args.datasheet, *markers(name), caption(name, source_label, count))
+            path = out / f"{name}.png"
+            print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
     except (PlotError, datasheet.DatasheetError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    for path in sorted(out.glob("*.png")):
-        print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
     return 0
 
 
