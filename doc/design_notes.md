@@ -250,6 +250,17 @@ at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
 steps of at most 50 ns), and KLU took 20
 minutes against 38, so the bench uses KLU.
 
+**Results table called the extracted benches schematic.** In the values.csv
+and table.md of `signoff run signoff/zapthermo.toml`, every deck bench has the
+netlist "schematic" and its rows read "met on the schematic", although the run
+simulated the extracted core (its netlists folder holds zapthermo_core.spice,
+written by Magic, beside the other cells' `.schematic.spice`). The column seems to
+follow the configuration's `[library] schematic` key, not the `[[cell]]` layout key.
+The datasheet generator therefore takes the kind of each row from the run's
+netlists folder and the cells that the bench's deck instantiates, and prints
+signoff's status without the words "on the schematic". The comparator bench
+counts as extracted too, because its core bias is the extracted core.
+
 ## Trim
 
 **Vn1 apart by 0.12 mV between two sweeps of one point.** In mismatch sample 6

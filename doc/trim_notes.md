@@ -121,3 +121,5 @@ comparator's own runs, is not built yet.
 sample N. It prints a table every 5 C at the worst grid phase (temperature, Vn1,
 Vp3, reference current, the three codes, Theta, the quantized error and the error
 before quantization), then the figures. Decks and logs go to `build/trim/`.
+In sign-off the bench writes the same table at every degree to trim_table.txt
+in its run folder, and the datasheet plots the error of each sample from it.
