@@ -225,9 +225,11 @@ def test_captions_name_their_run(tmp_path):
 def test_missing_plot_inputs_fail(tmp_path):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("".join(f"{begin}\n{end}\n" for begin, end in map(plots.markers, plots.PLOTS)))
+    before = sheet.read_text()
     status = plots.main(["--run", str(tmp_path / "empty"), "--out", str(tmp_path / "plots"),
-                         "--datasheet", str(sheet), "--only", "trim_error"])
+                         "--datasheet", str(sheet)])
     assert status == 1
+    assert sheet.read_text() == before and not list((tmp_path / "plots").glob("*.png"))
 
 
 def test_plot_inputs_from_a_run(tmp_path):

@@ -127,8 +127,7 @@ def read_trim_tables(run):
     return found
 
 
-def plot_sensor(run, out):
-    found = read_sweeps(run)
+def plot_sensor(found, out):
     plt, canvas = figure()
     vn1_axes = canvas.add_subplot(1, 2, 1)
     vp3_axes = canvas.add_subplot(1, 2, 2)
@@ -146,8 +145,7 @@ def plot_sensor(run, out):
     return sum(len(sweeps) for sweeps in found.values())
 
 
-def plot_trim(run, out):
-    found = read_trim_tables(run)
+def plot_trim(found, out):
     plt, canvas = figure(height=2.8)
     shared = None
     for column, corner in enumerate(found):
@@ -175,8 +173,7 @@ def read_noise(run):
     return found
 
 
-def plot_noise(run, out):
-    found = read_noise(run)
+def plot_noise(found, out):
     plt, canvas = figure(height=2.6)
     axes = canvas.add_subplot(1, 1, 1)
     width = 0.8 / len(found)
@@ -219,7 +216,11 @@ def markers(name):
     return f"<!-- begin plot {name} -->", f"<!-- end plot {name} -->"
 
 
-PLOTS = {"vn1_vp3": (plot_sensor, "trim"), "trim_error": (plot_trim, "trim"), "noise_shares": (plot_noise, "noise")}
+PLOTS = {
+    "vn1_vp3": (read_sweeps, plot_sensor, "trim"),
+    "trim_error": (read_trim_tables, plot_trim, "trim"),
+    "noise_shares": (read_noise, plot_noise, "noise"),
+}
 
 
 def main(argv=None):
@@ -242,17 +243,23 @@ def main(argv=None):
         parser.error(f"unknown plot {', '.join(unknown)}")
     out = root / args.out
     out.mkdir(parents=True, exist_ok=True)
+    # Every input is read before anything is drawn, so a missing one leaves the page as it was.
     try:
+        found = {name: PLOTS[name][0](sources[PLOTS[name][2]]) for name in chosen}
+        text = (root / args.datasheet).read_text() if (root / args.datasheet).is_file() else ""
         for name in chosen:
-            draw, source = PLOTS[name]
-            count = draw(sources[source], out / f"{name}.png")
-            source_label = args.label or label(sources[source], root)
-            datasheet.write(root / args.datasheet, *markers(name), caption(name, source_label, count))
-            path = out / f"{name}.png"
-            print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
+            datasheet.replace_between(text, *markers(name), "", root / args.datasheet)
     except (PlotError, datasheet.DatasheetError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
+
+    for name in chosen:
+        _, draw, source = PLOTS[name]
+        count = draw(found[name], out / f"{name}.png")
+        source_label = args.label or label(sources[source], root)
+        datasheet.write(root / args.datasheet, *markers(name), caption(name, source_label, count))
+        path = out / f"{name}.png"
+        print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
     return 0
 
 
