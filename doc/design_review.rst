@@ -37,7 +37,7 @@ part that covers it comes later.
      - Both ramp legs always on and steered at their drains; 64 reset cycles
        per phase.
      - ``restart`` bench: start as reset is released and right after a mode
-       change, against a settled conversion. Open: on the schematic core before drawing both shifts were 0 % at tt, ss and ff (``signoff sim ... restart``), after the fix in the design notes (the comparator input floated between conversions); on the extracted core the last full ``signoff run`` got no value at any corner, because the second conversion never ended, and the rows are on the pending list. The planted fault that leaves the input floating is aimed at the restart row.
+       change, against a settled conversion. Met: both shifts are 0 % at tt, ss and ff on the extracted core (``signoff sim -j 1 ... restart`` at each corner), after two fixes in the design notes (the comparator input floated between conversions, and the stimulus started the second conversion before the slowest first one had ended). The planted fault that leaves the input floating is aimed at the restart row.
    * - R3
      - Fast mode at tt has Dp - D0 of about 110, so one count is about 1.5 C.
        Fine mode gives about 0.19 C per reading, and both trim points carry it.

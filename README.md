@@ -49,20 +49,23 @@ change only at rising edges of clk.
 The rows below come from the last full `signoff run signoff/zapthermo.toml` on
 this version, in which every bench simulates the extracted core with the ramp,
 mux and comparator as schematics, unless the run column says otherwise. That
-run ended in SIGNOFF FAIL: the fast conversion and restart benches gave no
-value on the extracted core, and those rows and their two planted faults are
-on the pending list until the cause is found.
+run ended in SIGNOFF FAIL, because the fast conversion and restart benches gave
+no value on the extracted core. The causes were a restart stimulus that started
+its second conversion before the first had ended at ss, and a 15 minute time-out
+that the slower extracted netlist overran (design notes). Those rows were run
+again on the extracted core with `signoff sim -j 1`, one bench and one corner at
+a time, after the fix; the run column says so.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | no value, open | 0.92 % | no value, open | convert_fast; on the extracted core the last full signoff run stopped at tt and ff, where ngspice had not finished after 15 minutes (pending); on the schematic core before drawing it gave 0.06 %, 0.40 % and 0.41 % |
+| conversion_typical, conversion: theta against Vn1/Vp3, fast mode | 3 % | 0.20 % | 0.92 % | 0.74 % | convert_fast, extracted core; tt and ff from `signoff sim -j 1` after the time-out was raised, ss from the last full signoff run |
 | noise_fine: fine-mode noise as temperature (estimate) | 0.1 C | 0.067 C | 0.062 C | 0.072 C | noise_fine, extracted core, core noise on Vn1 and Vp3 referred together |
 | noise_fine_stretch (stretch, gates nothing) | 0.05 C | 0.067 C, unmet | 0.062 C, unmet | 0.072 C, unmet | noise_fine, extracted core |
 | supply_sensitivity: reading shift over 1.62 V to 1.98 V | 0.5 C | 0.12 C | 0.15 C | 0.15 C | supply, extracted core |
 | startup: reference current 20 us after the ramp, -20 C and 85 C | 2 % | under 0.001 % | under 0.001 % | under 0.001 % | startup of the core's configuration, extracted core |
 | core layout: DRC, LVS and area (own figures) | no violation, match | no violation, 42 devices match, 15,498 um2 | | | `signoff run --only drc,lvs,pex,faults` of the core's configuration |
 | supply_current_fine: whole channel with the sequencer | 40 uA | 26.4 uA | | | current_fine, extracted core, synthesised sequencer as kit cells at 20 MHz with its clock buffer on the channel's supply |
-| restart_power_up, restart_mode_change (own rows) | 1 % | no value, open | no value, open | no value, open | restart; on the extracted core the second conversion never ended in the last full signoff run (pending); 0 % at every corner on the schematic core before drawing |
+| restart_power_up, restart_mode_change (own rows) | 1 % | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | restart, extracted core, `signoff sim -j 1` after the stimulus was spaced for the slowest conversion |
 | comparator_offset_difference (own row) | 0.5 mV | 0.06 mV | 0.06 mV | 0.35 mV | comparator, schematic (the bench has no core); the part not linear in the input level is -0.02 mV, 0.02 mV and -0.09 mV |
 | comparator_release_mismatch (own row): least trip offset, ten samples | 5 mV min | 33.8 mV | 32.4 mV | 39.8 mV | comparator, schematic; tt from the last full signoff run, ss and ff from runs outside CI |
 | comparator_pair_margin (own row) | 50 mV min | 338 mV | 532 mV | 121 mV | comparator, schematic |
