@@ -84,16 +84,18 @@ the limit is always an overflow.
 For example, `make convert MODE=fine CORNER=ss` (schematic, ngspice with the
 sequencer in d_cosim, 1.62 V, -20 C) read D0 133, Dn 1813 and Dp 1196, so
 t_conv is 3,340 periods or 167.0 us. It took 167.1 us from the start pin to done
-in that run, and Theta was 1.58043 against a Vn1/Vp3 of 1.58292. In the last
-full sign-off run the fast conversion on the extracted core gave a Theta error
-of 0.92 % at ss and no value at tt and ff, where ngspice had not finished after
-15 minutes. That row is open (see the results below).
+in that run, and Theta was 1.58043 against a Vn1/Vp3 of 1.58292. On the
+extracted core the fast conversion gave a Theta error of 0.20 % at tt and
+0.74 % at ff in `signoff sim -j 1 signoff/zapthermo.toml convert_fast` runs,
+and 0.92 % at ss in the last full sign-off run, where tt and ff had overrun
+their time-out.
 
 The reference must be up before the first conversion. The startup row below
 holds it within 2 % of its final value 20 us after a 10 us supply ramp, so start
-should stay low until then. The restart rows, which would show that a
-conversion started right at reset release or after a mode change reads like a
-settled one, have no value on the extracted core yet.
+should stay low until then. A conversion started as reset is released, or right
+after a mode change, reads like a settled one: the restart bench gave 0 % for
+both rows at every corner on the extracted core, in `signoff sim -j 1` runs
+made after the last full sign-off run.
 
 ## Reading temperature
 
