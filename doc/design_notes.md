@@ -320,10 +320,14 @@ and both restart rows read 0 %.
 **Fast conversion over its time-out on the extracted core.** In the same run
 convert_fast at tt had not finished after its 15 minute time-out. The
 extracted core holds 194 devices (78 of them dummies) and 198 coupling
-capacitors, against 42 device lines in the schematic. The transient takes the
-same 56,160 time points and 232,700 Newton iterations either way, but each
-matrix load takes twice as long, so a run on one idle core takes 338 s against
-201 s for the schematic. Two cores shared by every bench of the run made that
-more than 15 minutes. The time-outs are now 30 minutes for convert_fast and
-40 minutes for the longer restart bench. A larger time step was tried as well
-(5 ns against 2 ns) and saved only 5 %, because the clock edges set the step.
+capacitors, against 42 device lines in the schematic. A 50 us window of the
+bench takes the same 56,160 time points and 232,700 Newton iterations either
+way, but each matrix load takes twice as long (ngspice with its default
+threads, 178 s against 91 s). Sign-off runs ngspice on one thread, and in the
+next full run, which shared the machine with other jobs, convert_fast took
+29 minutes at tt and noise_fine 29 to 30 minutes at each corner, where every
+point of the comparator's trip sweeps needs gmin stepping. A larger time step
+(5 ns against 2 ns) saved only 10 %, because the clock edges set the step, and
+the KLU solver saved nothing, because the device loads dominate. The time-outs
+are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
+longer restart bench.
