@@ -327,7 +327,7 @@ threads, 178 s against 91 s). Sign-off runs ngspice on one thread, and in the
 next full run, which shared the machine with other jobs, convert_fast took
 29 minutes at tt and noise_fine 29 to 30 minutes at each corner, where every
 point of the comparator's trip sweeps needs gmin stepping. A larger time step
-(5 ns against 2 ns) saved only 10 %, because the clock edges set the step, and
-the KLU solver saved nothing, because the device loads dominate. The time-outs
+(5 ns against 2 ns) saved only 10 %, because the clock edges set the step.
+A comparison with the KLU solver was stopped before it ended. The time-outs
 are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
 longer restart bench.
