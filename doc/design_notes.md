@@ -330,4 +330,6 @@ point of the comparator's trip sweeps needs gmin stepping. A larger time step
 (5 ns against 2 ns) saved only 10 %, because the clock edges set the step.
 A comparison with the KLU solver was stopped before it ended. The time-outs
 are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
-longer restart bench.
+longer restart bench. In that run current_fine, which simulates the
+synthesised sequencer as kit cells beside the extracted core, also overran its
+40 minutes after 25.5 minutes of processor time, and it now has 90.
