@@ -130,6 +130,7 @@ part that covers it comes later.
        least 50 um2 and its own instance.
      - Trim row with ten mismatch samples. Met: worst 0.764 C at tt, with the
        error before quantization at most 0.61 C over the three corners (model fed by sweeps of the extracted core, last full ``signoff run``).
+       The planted fault that makes the corner unit xpair_8 an nfet_01v8_lvt is aimed at this row. On a patched copy it gave 7.50 C to 8.73 C at tt, 5.55 C to 7.63 C at ss and 8.01 C to 9.93 C at ff over ten samples (``signoff sim ... trim``, extracted core).
    * - N1
      - The noise estimate had no lower frequency limit. Slow noise of the
        reference current moves Vn1 and Vp3 but not the ground reading, so the
@@ -208,7 +209,12 @@ curvature, trim, model and layout, added C1 to C7.
      - Gate, triode and divider built from one nfet_01v8_lvt unit of W 2.8
        L 20, with H = 3 and alpha = 6/7 set by unit counts.
      - ``make sweep`` prints Vp3/V4 over the range. Met: its span is 1.09 %
-       at tt, 1.04 % at ss and 1.36 % at ff (schematic, 1.8 V).
+       at tt, 1.04 % at ss and 1.36 % at ff (schematic, 1.8 V). A single
+       gate, triode or divider unit moved to another bin at the same W/L gave
+       0.09 C to 0.44 C before quantization at tt, against 0.22 C unchanged,
+       and only triode devices of W 0.7 L 5 and W 0.42 L 3 gave more (0.84 C
+       and 1.64 C). These runs used the trim sweep on the schematic without
+       mismatch (trim notes, planted fault).
    * - C6
      - Fine mode at ff and -20 C has the fewest counts, about 700 for
        Dp - D0, so quantization through both trim points uses the whole

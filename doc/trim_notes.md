@@ -115,6 +115,60 @@ out noise and any comparator offset that changes with the input level. The
 second part of the model, which takes one trip point per reading from the
 comparator's own runs, is not built yet.
 
+## Planted fault
+
+`tests/faults/pair_unit_lvt.patch` makes the corner unit xpair_8 of the
+ratio-8 pair an nfet_01v8_lvt. It also lets the layout script draw each pair
+unit with the threshold type of its netlist line, so the drawing follows and
+LVS still matches. With the netlist line alone the drawing keeps an nfet_01v8
+there, LVS fails (15 nfet_01v8_lvt in the layout against 16 in the
+schematic), and the extracted core is unchanged.
+
+The lvt unit's threshold lies 107 mV below the others' at -20 C and 83 mV
+below at 85 C, so it takes 83 % of the ratio side's current at -20 C and 54 %
+at 85 C. V4 then stays near 0.10 V over the range, where the clean core's V4
+rises from 54 mV to 77 mV. The reference current falls from 2.90 uA at -20 C to
+1.65 uA at 85 C (0.82 uA to 0.94 uA without the fault), and Vp3 stays near
+0.54 V. These figures are from the schematic at tt without mismatch. On a
+patched copy, `signoff sim -j 1 signoff/zapthermo.toml trim` on the extracted
+core gave the figures below over ten samples. A clean copy gives 0.29 C to
+0.76 C for error_c at tt with the same command.
+
+| Corner | error_c | curvature_c |
+|---|---|---|
+| tt | 7.50 C to 8.73 C | 7.10 C to 7.96 C |
+| ss | 5.55 C to 7.63 C | 5.24 C to 6.81 C |
+| ff | 8.01 C to 9.93 C | 7.67 C to 8.41 C |
+
+Other slips were tried first, each as a change to the schematic core swept by
+the trim code without mismatch at tt (the same sweep and model as `make trim`).
+Unchanged, that run gives 0.22 C before quantization and 0.45 C after.
+
+| Change | curvature_c | error_c |
+|---|---|---|
+| Gate device as one W 0.93 L 20 unit, the W/L of three in series | 0.09 C | 0.36 C |
+| Triode device at W 1.4 L 10, same W/L and bin | 0.44 C | 0.60 C |
+| Triode device at W 0.7 L 5, same W/L | 0.84 C | 1.00 C |
+| Triode device at W 0.42 L 3, same W/L | 1.64 C | 1.68 C |
+| Triode device as two W 5.6 L 20 units in series, same W/L | 0.44 C | 0.66 C |
+| Top divider unit at W 0.42 L 3 | 0.43 C | 0.63 C |
+| All eleven gate, triode and divider units at W 0.42 L 3 | 0.23 C | 0.38 C |
+| Top divider unit as nfet_01v8 | 1.08 C | 1.24 C |
+| Ratio-8 pair units at W 8 L 2 | 0.48 C | 0.72 C |
+| Ratio-8 pair units at W 2 L 2 | 2.19 C | 2.60 C |
+| Triode device at W 4.2 L 20 | 1.50 C | 2.09 C |
+| xpair_8 as nfet_01v8_lvt | 7.52 C | 7.92 C |
+
+One unit in another bin at the same W/L moves the curvature by a few tenths
+of a degree, except for the small triode devices. The smallest of them also
+lowers the reference current to 0.35 uA at -20 C, and at ss its sweep stopped
+at the start-up check. Moving every unit to one other size leaves the
+curvature as it was, which is what building them from one unit is for. Pair
+units small enough to leave weak inversion (W 2 L 2) and a wider triode device
+also miss the row, but only just, and they move the whole operating point (Vp3
+of 0.47 V and 0.57 V at 27 C against 0.34 V). The threshold-type slip misses
+the row by a wide margin at every corner, so it is the one planted.
+
 ## Running it
 
 `make trim CORNER=ss` runs one corner without mismatch, and `SEED=N` adds mismatch
