@@ -4,17 +4,21 @@ CORNER ?= tt
 MODE ?= fast
 TEMP ?=
 SEED ?=
+CORE ?=
+VALUES ?=
+RUN ?= build/signoff/zapthermo
 
 BUILD := build
 VENV := $(BUILD)/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+PLOTS_STAMP := $(VENV)/.plots
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONDONTWRITEBYTECODE := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup gmid sweep convert trim trim-record noise crossings gds layout layout-png sequencer-flow test signoff clean
+.PHONY: all setup gmid sweep convert trim trim-record noise current crossings gds layout layout-png sequencer-flow datasheet plots test signoff clean
 
 all: setup gmid cosim
 
@@ -61,6 +65,20 @@ trim: $(STAMP)
 # Not run in CI: thirty-three sweeps and three sets of fine-mode block runs, about 20 minutes on one core.
 trim-record: $(STAMP)
 	$(PY) -m zapthermo.trim record $(foreach corner,$(TRIM_CORNERS),--corner $(corner)) --record doc/trim_record.txt
+
+current: $(STAMP)
+	$(PY) -m zapthermo.current --corner $(CORNER) $(if $(CORE),--core $(CORE))
+
+# Datasheet tables and plots from the sign-off runs in build/signoff
+datasheet: $(STAMP)
+	$(PY) -m zapthermo.datasheet $(VALUES)
+
+$(PLOTS_STAMP): pyproject.toml | $(STAMP)
+	$(VENV)/bin/pip install --quiet -e ".[test,plots]"
+	touch $@
+
+plots: $(PLOTS_STAMP)
+	$(PY) -m zapthermo.plots --run $(RUN)
 
 # Core layout
 GDS := $(BUILD)/gds/zapthermo_core.gds

@@ -250,6 +250,17 @@ at most 10 ns, the KLU solver and the default one gave the same 24.21 uA and
 steps of at most 50 ns), and KLU took 20
 minutes against 38, so the bench uses KLU.
 
+**Results table called the extracted benches schematic.** In the values.csv
+and table.md of `signoff run signoff/zapthermo.toml`, every deck bench has the
+netlist "schematic" and its rows read "met on the schematic", although the run
+simulated the extracted core (its netlists folder holds zapthermo_core.spice,
+written by Magic, beside the other cells' `.schematic.spice`). The column seems to
+follow the configuration's `[library] schematic` key, not the `[[cell]]` layout key.
+The datasheet generator therefore takes the kind of each row from the run's
+netlists folder and the cells that the bench's deck instantiates, and prints
+signoff's status without the words "on the schematic". The comparator bench
+counts as extracted too, because its core bias is the extracted core.
+
 ## Trim
 
 **Vn1 apart by 0.12 mV between two sweeps of one point.** In mismatch sample 6
@@ -318,10 +329,16 @@ and both restart rows read 0 %.
 **Fast conversion over its time-out on the extracted core.** In the same run
 convert_fast at tt had not finished after its 15 minute time-out. The
 extracted core holds 194 devices (78 of them dummies) and 198 coupling
-capacitors, against 42 device lines in the schematic. The transient takes the
-same 56,160 time points and 232,700 Newton iterations either way, but each
-matrix load takes twice as long, so a run on one idle core takes 338 s against
-201 s for the schematic. Two cores shared by every bench of the run made that
-more than 15 minutes. The time-outs are now 30 minutes for convert_fast and
-40 minutes for the longer restart bench. A larger time step was tried as well
-(5 ns against 2 ns) and saved only 5 %, because the clock edges set the step.
+capacitors, against 42 device lines in the schematic. A 50 us window of the
+bench takes the same 56,160 time points and 232,700 Newton iterations either
+way, but each matrix load takes twice as long (ngspice with its default
+threads, 178 s against 91 s). Sign-off runs ngspice on one thread, and in the
+next full run, which shared the machine with other jobs, convert_fast took
+29 minutes at tt and noise_fine 29 to 30 minutes at each corner, where every
+point of the comparator's trip sweeps needs gmin stepping. A larger time step
+(5 ns against 2 ns) saved only 10 %, because the clock edges set the step.
+A comparison with the KLU solver was stopped before it ended. The time-outs
+are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
+longer restart bench. In that run current_fine, which simulates the
+synthesised sequencer as kit cells beside the extracted core, also overran its
+40 minutes after 25.5 minutes of processor time, and it now has 90.
