@@ -244,19 +244,19 @@ was 7,502 um2, of which 3,780 um2 are cells.
 <!-- begin plot vn1_vp3 -->
 ![Vn1 and Vp3 over temperature](plots/vn1_vp3.png)
 
-Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim bench in the `signoff sim -j 1 signoff/zapthermo.toml trim --corner tt,ss,ff --out build/signoff/sheet_trim` run (30 mismatch samples in all, extracted core with the ramp, mux and comparator as schematic loads). Drawn by `make plots` (python/zapthermo/plots.py).
+Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim bench in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (30 mismatch samples in all, extracted core with the ramp, mux and comparator as schematic loads). Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot vn1_vp3 -->
 
 <!-- begin plot trim_error -->
 ![Error after trim over temperature](plots/trim_error.png)
 
-Error after the two-point trim in fine mode for every mismatch sample (30 in all), at each sample's worst clock phase, from the trim tables of the trim bench in the `signoff sim -j 1 signoff/zapthermo.toml trim --corner tt,ss,ff --out build/signoff/sheet_trim` run (model fed by the sweeps of the extracted core). The dotted lines are the stretch row's 1 C. Drawn by `make plots` (python/zapthermo/plots.py).
+Error after the two-point trim in fine mode for every mismatch sample (30 in all), at each sample's worst clock phase, from the trim tables of the trim bench in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (model fed by the sweeps of the extracted core). The dotted lines are the stretch row's 1 C. Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot trim_error -->
 
 <!-- begin plot noise_shares -->
 ![Noise shares by block](plots/noise_shares.png)
 
-Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the full sign-off run of `signoff run signoff/zapthermo.toml` (estimate from .noise, quantization excluded, extracted core with the other cells as schematics). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
+Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (estimate from .noise, quantization excluded, extracted core with the other cells as schematics). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot noise_shares -->
 
 ![zapthermo_core layout](zapthermo_core_layout.png)
