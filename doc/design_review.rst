@@ -47,7 +47,7 @@ part that covers it comes later.
        reported beside it.
      - ``trim`` bench and the model's unit tests. Met: the fine-mode error,
        trim points quantized and worst of 16 clock phases, is 0.764 C at tt,
-       0.749 C at ss and 0.673 C at ff over ten samples (model fed by sweeps of the extracted core, last full ``signoff run``).
+       0.773 C at ss and 0.673 C at ff over ten samples, each in sample 8 (model with each leg's output resistance, fed by sweeps of the extracted core, full ``signoff run`` on commit d7451e4).
    * - R4
      - D0 phase at tt and ff 85 C. A plain NMOS mirror load puts the lvt input
        pair in triode at 0 V input, so D0 has another offset and delay.
@@ -132,8 +132,8 @@ part that covers it comes later.
      - moderate
      - 0.3 C mismatch line in the trim budget; every pair and divider unit at
        least 50 um2 and its own instance.
-     - Trim row with ten mismatch samples. Met: worst 0.764 C at tt, with the
-       error before quantization at most 0.61 C over the three corners (model fed by sweeps of the extracted core, last full ``signoff run``).
+     - Trim row with ten mismatch samples. Met: worst 0.773 C (ss, sample 8), with the
+       error before quantization at most 0.61 C over the three corners (model fed by sweeps of the extracted core, full ``signoff run`` on commit d7451e4).
        The planted fault that makes the corner unit xpair_8 an nfet_01v8_lvt is aimed at this row. On a patched copy it gave 7.50 C to 8.73 C at tt, 5.55 C to 7.63 C at ss and 8.01 C to 9.93 C at ff over ten samples (``signoff sim ... trim``, extracted core).
    * - N1
      - The noise estimate had no lower frequency limit. Slow noise of the
@@ -230,7 +230,7 @@ curvature, trim, model and layout, added C1 to C7.
      - Dp - D0 at least 700 in fine mode at ff and -20 C; the trim row
        quantizes through the sequencer's floor, trim points included, over 16
        clock phases.
-     - ``trim`` bench at ff, smallest Dp - D0 printed beside the row. Met: the least fine-mode Dp - D0 at ff over ten samples is 752 (``signoff sim ... trim --corner ff``, extracted core).
+     - ``trim`` bench at ff, smallest Dp - D0 printed beside the row. Met: the least fine-mode Dp - D0 at ff over ten samples is 752 (full ``signoff run`` on commit d7451e4, extracted core), and the trim row there is 0.673 C worst.
    * - C7
      - Without the core's locked file every run's lock check fails, and the
        core's start-up row stayed unjudged until the layout existed.
