@@ -64,23 +64,23 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Limit | Min | Typ (tt) | Max | Kind | Status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 2 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | met |
-| trim_error_stretch (stretch) | at most 1 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | met (stretch) |
-| conversion_typical | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | not measured |
-| conversion | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | not measured |
+| trim_error | at most 2 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | met |
+| trim_error_stretch (stretch) | at most 1 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | met (stretch) |
+| conversion_typical | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.1964 % (tt) | extracted core, rest schematic | met |
+| conversion | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.9154 % (ss) | extracted core, rest schematic | met |
 | noise_fine | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | met |
 | noise_fine_stretch (stretch) | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | missed (stretch) |
 | supply_sensitivity | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | met |
 | supply_current_fine | at most 40 uA | 26.37 uA (tt) | 26.37 uA | 26.37 uA (tt) | extracted core, rest schematic | met |
 | startup | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 0 % (tt temp=-20) | extracted core, rest schematic | met |
-| model_agreement | at most 2 % | not measured | not measured | not measured | no bench | not measured |
+| model_agreement | at most 2 % | 0 % (tt) | 0 % | 0.7246 % (ff) | extracted core, rest schematic | met |
 | sequencer_bench | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | sequencer_reset | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | sequencer_slack_slow | at least 0 ns | 0.579 ns (tt) | 0.579 ns | 0.579 ns (tt) | logic | met |
 | sequencer_slack_fast | at least 0 ns | 0.108 ns (tt) | 0.108 ns | 0.108 ns (tt) | logic | met |
 | sequencer_route | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
-| restart_power_up | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | not measured |
-| restart_mode_change | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | not measured |
+| restart_power_up | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
+| restart_mode_change | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
 | comparator_offset_difference | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | met |
 | comparator_pair_margin | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | met |
 | comparator_release_mismatch | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | met |
@@ -101,16 +101,8 @@ Layout of each cell, from the report.json of the same runs:
 | zapthermo_comparator | not drawn |  |  |  |  |
 <!-- end results -->
 
-The last full sign-off run ended in SIGNOFF FAIL, because the fast conversion
-and restart benches gave no value on the extracted core. The causes were a
-restart stimulus that started its second conversion before the first had ended
-at ss, and a 15 minute time-out that the slower extracted netlist overran
-(design notes). After the fix those rows were run again on the extracted core
-with `signoff sim -j 1`, one bench and one corner at a time. convert_fast gave
-a Theta error of 0.20 % at tt and 0.74 % at ff (ss gave 0.92 % in the full run,
-a figure that its values.csv does not hold), and restart gave 0 % for both rows
-at every corner. Until a full run measures them, the tables above print these
-rows as not measured.
+The tables come from `.ci/run` on a fresh clone of commit d7451e4, in which
+both configurations ended in SIGNOFF PASS (the whole run took 5,868 s).
 
 A full fine-mode conversion takes too long for CI, so it is a make target.
 `make convert MODE=fine CORNER=ss` (schematic, ngspice with the sequencer in

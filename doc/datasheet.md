@@ -149,23 +149,23 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | trim | met |
-| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.2935 C (tt sample 1) | 0.4576 C (median of 10) | 0.7636 C (tt sample 8) | model fed by extracted core | trim | met (stretch) |
-| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | convert_fast | not measured |
-| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | not measured | not measured | not measured | extracted core, rest schematic | convert_fast | not measured |
+| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met |
+| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met (stretch) |
+| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.1964 % (tt) | extracted core, rest schematic | convert_fast | met |
+| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.9154 % (ss) | extracted core, rest schematic | convert_fast | met |
 | noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | met |
 | noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
 | supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | supply | met |
 | supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 26.37 uA (tt) | 26.37 uA | 26.37 uA (tt) | extracted core, rest schematic | current_fine | met |
 | startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 0 % (tt temp=-20) | extracted core, rest schematic | startup | met |
-| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | not measured | not measured | not measured | no bench | model | not measured |
+| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0.7246 % (ff) | extracted core, rest schematic | model | met |
 | sequencer_bench | Self-checking bench of the sequencer against its model | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_reset | Outputs that are unknown after reset, in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.579 ns (tt) | 0.579 ns | 0.579 ns (tt) | logic | sequencer_flow | met |
 | sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.108 ns (tt) | 0.108 ns | 0.108 ns (tt) | logic | sequencer_flow | met |
 | sequencer_route | Violations left after routing the sequencer | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer_flow | met |
-| restart_power_up | Theta of a conversion started as reset is released, against a settled one | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | restart | not measured |
-| restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | not measured | not measured | not measured | extracted core, rest schematic | restart | not measured |
+| restart_power_up | Theta of a conversion started as reset is released, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
+| restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
 | comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | comparator | met |
 | comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | comparator | met |
 | comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | comparator | met |
