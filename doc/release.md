@@ -40,5 +40,6 @@ recorded here.
 
 What is known to stand open from the pending list is the noise stretch row,
 which is printed and gates nothing: 0.067 C at tt, 0.062 C at ss and 0.072 C at
-ff against 0.05 C (noise_fine, extracted core, estimate, last full run before
-the time-outs were raised).
+ff against 0.05 C (noise_fine, extracted core, estimate, from `.ci/run` on
+commit d7451e4, where the ordinary run of this configuration ended in SIGNOFF
+PASS).
