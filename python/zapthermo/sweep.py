@@ -64,14 +64,19 @@ def nodes(text):
     return sorted(inner - ports)
 
 
-def settle_deck(at, vdd, names, temp=None):
-    """A transient from 0 V supply that prints every inner node at its end."""
-    lines = [f"* core settling at {vdd} V", kit.header(at, temp=temp, vdd=vdd), CORE.read_text(), BENCH,
-             "vsupply vdd 0 pwl(0 0 10u {vdd})", ".control", "tran 50n 80u", "let last = length(time) - 1"]
+def settle_control(names):
+    """Control lines of an 80 us power-up transient that print each named core node and the current at its end."""
+    lines = [".control", "tran 50n 80u", "let last = length(time) - 1"]
     for name in names:
         lines.append(f"let node_{name} = v(xcore.{name})[last]")
         lines.append(f"print node_{name}")
-    lines += ["let settled_current = i(vprobe)[last]", "print settled_current", ".endc"]
+    return lines + ["let settled_current = i(vprobe)[last]", "print settled_current", ".endc"]
+
+
+def settle_deck(at, vdd, names, temp=None):
+    """A transient from 0 V supply that prints every inner node at its end."""
+    lines = [f"* core settling at {vdd} V", kit.header(at, temp=temp, vdd=vdd), CORE.read_text(), BENCH,
+             "vsupply vdd 0 pwl(0 0 10u {vdd})", *settle_control(names)]
     return "\n".join(lines) + "\n"
 
 

@@ -85,11 +85,7 @@ def circuit(setup):
 def settle_deck(setup, names):
     """A transient from 0 V supply that prints the core's inner nodes at its end."""
     lines = ["* trim: core and loads settling", circuit(setup), "vsupply supply 0 pwl(0 0 10u {vdd})",
-             ".control", "tran 50n 80u", "let last = length(time) - 1"]
-    for name in names:
-        lines.append(f"let node_{name} = v(xcore.{name})[last]")
-        lines.append(f"print node_{name}")
-    lines += ["let settled_current = i(vprobe)[last]", "print settled_current", ".endc"]
+             *sweep.settle_control(names)]
     return "\n".join(lines) + "\n"
 
 
@@ -97,20 +93,22 @@ def sweep_deck(setup, guess):
     """Ramp node capacitance, then a temperature sweep in fine mode and one in fast mode."""
     sweep_line = f"dc temp {START_C} {STOP_C} {STEP_C}"
     traces = "v(vn1) v(vp3) i(vprobe) i(vhold)"
-    legs = []
+    legs = {}
     for leg in ("fine", "fast"):
+        legs[leg] = []
         for index, level in enumerate(LEG_LEVELS_V):
-            legs += [f"alter vhold dc={level:g}", "op", f"let {leg}_leg_{index} = i(vhold)", f"print {leg}_leg_{index}"]
-        legs.append(f"alter vhold dc={HOLD_V}")
+            legs[leg] += [f"alter vhold dc={level:g}", "op", f"let {leg}_leg_{index} = i(vhold)",
+                          f"print {leg}_leg_{index}"]
+        legs[leg].append(f"alter vhold dc={HOLD_V}")
     lines = ["* trim: core and loads over temperature", circuit(setup), "vsupply supply 0 {vdd}", guess, OPTIONS,
              ".control",
-             *legs[:len(legs) // 2],
+             *legs["fine"],
              "op", "let op_current = i(vprobe)", "print op_current",
              f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
              f"let ramp_capacitance = abs(imag(i(vhold))) / (2 * pi * {AC_HZ:g})", "print ramp_capacitance",
              sweep_line, f"wrdata fine.txt {traces}",
              f"alter vfast dc={setup.vdd:g}", "alter vfine dc=0",
-             *legs[len(legs) // 2:],
+             *legs["fast"],
              sweep_line, f"wrdata fast.txt {traces}",
              ".endc"]
     return "\n".join(lines) + "\n"
