@@ -140,6 +140,50 @@ reads D0 133, Dn 1813 and Dp 1196 in 167.1 us (theta 0.157 % from Vn1/Vp3,
 schematic), and the least fine-mode Dp - D0 at ff over the trim bench's ten
 samples fell from 829 to 752, still above the 700 that quantization needs.
 
+**Fine-mode noise over the stretch row (0.067 C at tt against 0.05 C).** The
+stretch row is printed and gates nothing. In the release check on 42268ae,
+noise_fine gave 0.0667 C at tt, 0.0621 C at ss and 0.0724 C at ff (extracted
+core, estimate from .noise). At tt the ramp gives 0.0509 C, the core 0.0417 C
+and the comparator 0.011 C. A .noise run of the ramp leg alone (the bench's
+operating point and leg-current run, schematic core, tt), weighted as the
+noise script weights a Vn1 ramp, split the leg's noise in the conversion band:
+85 % is the reference current's noise, which reaches the fine mirror through
+vbp (core input mirror 29 %, triode device 24 %, pair unit 15 %), and 14 % is
+the fine mirror's own. A fine mirror of four times the area at the same W/L
+(two W 9 L 16 in series, W 9 L 16 cascode) lowered the leg's noise only from
+80 ppm to 66 ppm of a Vn1 ramp in that run. At 6 kHz, flicker noise is 2 %
+of the fine mirror's noise density in that run and channel noise the rest, so
+more charge on the capacitor lowers it and more area barely does. Three attempts
+followed, each run as `signoff sim -j 1 signoff/zapthermo.toml noise_fine
+--corner tt` with the core extracted and a changed copy of the ramp cell:
+
+| Attempt at tt | ramp share | total |
+|---|---|---|
+| design (release check on 42268ae) | 0.0509 C | 0.0667 C |
+| 1. Gate filter on the fine mirror: 10 MOhm from vbp, five 30 x 30 um MIM units (9 pF) to vdd, corner near 1.8 kHz | 0.0269 C | 0.05005 C |
+| 2. Attempt 1 with twice the charge: 20 MIM units on the ramp (36.4 pF), fast leg W 16, fine leg and its cascode W 9 (215 nA) | 0.0208 C | 0.0472 C |
+| 3. Attempt 2 with ten MIM units (18 pF) on the filter, corner near 0.9 kHz | 0.0167 C | 0.0454 C |
+
+The filter resistor is meant as res_xhigh_po_0p35, L 1750 (10 MOhm at 2 kOhm
+per square). ngspice reads the kit's model of its body as a resistor whose
+value depends on its voltage, and the .noise output then lists the two end
+resistances but no noise of the body: in the leg-alone run of attempt 1, the
+kit resistor gave 32 ppm and an ideal 10 MOhm resistor 39 ppm. The three
+attempts were therefore run with an ideal 10 MOhm resistor, so that the
+filter's thermal noise is counted; a product version uses the kit's.
+
+Attempt 3 meets 0.05 C at tt; ss and ff were not run. It is not adopted in
+this version, for four reasons. Its filter settles with a time constant of
+180 us, so fine mode is ready only about 1.7 ms (9.2 time constants, to
+0.01 %) after power-up, and no bench covers a fine conversion that soon (the
+restart bench converts in fast mode). It adds about 18,000 um2 of MIM and a
+1.75 mm resistor beside the core's 15,498 um2. The W 9 fine leg has less
+narrow-width gain than the W 4.5 one: 215 nA against twice 119.3 nA. Scaled
+by C/I, the slowest fine conversion (167.1 us at ss, -20 C) would take about
+185 us, past the 170 us budget, and that is not simulated. Last, every other
+row would have to be run again at every corner. The stretch row stays
+pending, printed and unmet, with these figures.
+
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
 ## Sequencer
