@@ -146,10 +146,10 @@ noise_fine gave 0.0667 C at tt, 0.0621 C at ss and 0.0724 C at ff (extracted
 core, estimate from .noise). At tt the ramp gives 0.0509 C, the core 0.0417 C
 and the comparator 0.011 C. A .noise run of the ramp leg alone (the bench's
 operating point and leg-current run, schematic core, tt), weighted as the
-noise script weights a Vn1 ramp, split the leg's noise in the conversion band:
-85 % is the reference current's noise, which reaches the fine mirror through
-vbp (core input mirror 29 %, triode device 24 %, pair unit 15 %), and 14 % is
-the fine mirror's own. A fine mirror of four times the area at the same W/L
+noise script weights a Vn1 ramp, split the power of the leg's noise in the
+conversion band: 85 % is the reference current's noise, which reaches the
+fine mirror through vbp (core input mirror 29 %, triode device 24 %, pair unit
+15 %), and 14 % is the fine mirror's own. A fine mirror of four times the area at the same W/L
 (two W 9 L 16 in series, W 9 L 16 cascode) lowered the leg's noise only from
 80 ppm to 66 ppm of a Vn1 ramp in that run. At 6 kHz, flicker noise is 2 %
 of the fine mirror's noise density in that run and channel noise the rest, so
@@ -161,7 +161,7 @@ followed, each run as `signoff sim -j 1 signoff/zapthermo.toml noise_fine
 |---|---|---|
 | design (release check on 42268ae) | 0.0509 C | 0.0667 C |
 | 1. Gate filter on the fine mirror: 10 MOhm from vbp, five 30 x 30 um MIM units (9 pF) to vdd, corner near 1.8 kHz | 0.0269 C | 0.05005 C |
-| 2. Attempt 1 with twice the charge: 20 MIM units on the ramp (36.4 pF), fast leg W 16, fine leg and its cascode W 9 (215 nA) | 0.0208 C | 0.0472 C |
+| 2. Attempt 1 with twice the charge: 20 MIM units on the ramp (36.4 pF), fast mirror and cascode W 16, fine mirror and cascode W 9 (215 nA) | 0.0208 C | 0.0472 C |
 | 3. Attempt 2 with ten MIM units (18 pF) on the filter, corner near 0.9 kHz | 0.0167 C | 0.0454 C |
 
 The filter resistor is meant as res_xhigh_po_0p35, L 1750 (10 MOhm at 2 kOhm
