@@ -221,3 +221,78 @@ def test_temperature_noise_with_the_core_referred_together():
     assert independent["core"] == pytest.approx(2 * math.sqrt(1e-8 / vn1**2 + 4e-9 / vp3**2) / abs(slope))
     assert shares["comparator"] == pytest.approx(independent["comparator"])
     assert total == pytest.approx(math.hypot(shares["core"], shares["comparator"]))
+
+
+PERIOD = 140e-6
+
+
+def test_average_weight_known_points():
+    # At DC and at every multiple of 1/Tc the N readings add in phase.
+    assert noise.average_weight(np.array([0.0, 1 / PERIOD, 3 / PERIOD]), 16, PERIOD) == pytest.approx(np.ones(3))
+    # Half-way between, two readings cancel.
+    assert noise.average_weight(0.5 / PERIOD, 2, PERIOD) == pytest.approx(0.0, abs=1e-20)
+    # The first null of N = 4 is at 1/(4 Tc).
+    assert noise.average_weight(0.25 / PERIOD, 4, PERIOD) == pytest.approx(0.0, abs=1e-20)
+    assert noise.average_weight(0.125 / PERIOD, 4, PERIOD) == pytest.approx((math.sin(math.pi / 2) / (4 * math.sin(math.pi / 8))) ** 2)
+    with pytest.raises(ValueError):
+        noise.average_weight(1.0, 0, PERIOD)
+    with pytest.raises(ValueError):
+        noise.average_weight(1.0, 4, 0.0)
+
+
+@pytest.mark.parametrize("count", [4, 16, 64])
+def test_white_noise_falls_as_one_over_n(count):
+    white = np.full(GRID.size, 3e-16)
+    single = noise.band(GRID, white, 1 / PERIOD)
+    averaged = noise.averaged_band(GRID, white, 1 / PERIOD, count, PERIOD)
+    assert averaged == pytest.approx(single / count, rel=2e-3)
+
+
+def test_slow_noise_does_not_fall():
+    # A spectrum that lies far below 1/(N Tc) is common to the N readings.
+    slow = 1e-12 * (GRID / 0.1) ** -4
+    single = noise.band(GRID, slow, 0.1)
+    assert noise.averaged_band(GRID, slow, 0.1, 16, PERIOD) == pytest.approx(single, rel=1e-3)
+    assert noise.averaged_band(GRID, slow, 0.1, 64, PERIOD) == pytest.approx(single, rel=1e-3)
+
+
+def test_one_reading_is_the_plain_band():
+    flicker = 2e-12 / GRID + 1e-17
+    assert noise.averaged_band(GRID, flicker, 1 / PERIOD, 1, PERIOD) == pytest.approx(
+        noise.band(GRID, flicker, 1 / PERIOD), rel=1e-6)
+
+
+def test_averaged_band_rejects_bad_spectra():
+    with pytest.raises(ValueError):
+        noise.averaged_band(GRID, -np.ones(GRID.size), 1.0, 16, PERIOD)
+    with pytest.raises(ValueError):
+        noise.averaged_band(GRID, np.ones(GRID.size), 0.01, 16, PERIOD)
+
+
+def test_core_theta_variance_averaged():
+    theta = 2.0
+    ones = np.ones(GRID.size)
+    # White core noise, no shared part: falls as 1/N.
+    white = noise.core_theta_variance(GRID, 4e-16 * ones, 1e-16 * ones, 0 * ones, theta, 0.0, 1 / PERIOD, 1e8)
+    averaged = noise.core_theta_variance(GRID, 4e-16 * ones, 1e-16 * ones, 0 * ones, theta, 0.0, 1 / PERIOD, 1e8,
+                                         count=16, period=PERIOD)
+    assert averaged == pytest.approx(white / 16, rel=3e-3)
+    # Flicker noise far below 1/(N Tc) stays.
+    slow = 1e-12 * (GRID / 0.1) ** -4
+    single = noise.core_theta_variance(GRID, slow, slow, 0 * ones, theta, 0.0, 0.1, 1e8)
+    kept = noise.core_theta_variance(GRID, slow, slow, 0 * ones, theta, 0.0, 0.1, 1e8, count=64, period=PERIOD)
+    assert kept == pytest.approx(single, rel=2e-3)
+
+
+def test_conversion_period_and_counts():
+    # Three ramps of 10, 60 and 50 us, each with 67 cycles of 50 ns and the 3 us delay
+    period = noise.conversion_period([10e-6, 60e-6, 50e-6])
+    assert period == pytest.approx(120e-6 + 3 * (3.35e-6 + 3e-6))
+    with pytest.raises(ValueError):
+        noise.conversion_period([10e-6, 60e-6])
+    with pytest.raises(ValueError):
+        noise.conversion_period([10e-6, -60e-6, 50e-6])
+    # 1 mV rms on a ramp of 0.1 uA into 20 pF (5 mV/us) is 0.2 us, four counts.
+    assert noise.reading_counts(1e-6, 20e-12, 0.1e-6) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        noise.reading_counts(-1e-6, 20e-12, 0.1e-6)

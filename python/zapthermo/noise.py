@@ -29,6 +29,20 @@ UPPER_HZ = 1e9
 CLOCK_S = 50e-9
 CYCLES_BETWEEN_READINGS = 67
 
+# Quiet mode: N whole fine conversions back to back, the row at N = 16
+QUIET_COUNT = 16
+QUIET_COUNTS = (4, 16, 64)
+
+# The comparator's delay at the fine slope is not known to the bench, so the
+# conversion period takes the designed 3 us a reading.
+FINE_DELAY_S = 3.0e-6
+
+# The transfer of N readings is followed point by point up to this many
+# multiples of 1/Tc, with this many points in each of its ripples; above it
+# the ripple is replaced by its mean of 1/N.
+COMB_PERIODS = 64
+COMB_POINTS = 16
+
 
 def read_raw(path):
     """Real vectors of an ngspice ASCII raw file, by name."""
@@ -75,6 +89,44 @@ def ramp_weight(frequency, duration):
     return np.where(product < 1, inner, outer)
 
 
+def average_weight(frequency, count, period):
+    """|(1/N) sum_k exp(-j 2 pi f k Tc)|^2 of N readings one period Tc apart."""
+    if count < 1 or period <= 0:
+        raise ValueError("averaging needs one or more readings and a positive period")
+    angle = math.pi * np.asarray(frequency, dtype=float) * period
+    sine = np.sin(angle)
+    peak = np.abs(sine) < 1e-12
+    ratio = np.sin(count * angle) / (count * np.where(peak, 1.0, sine))
+    return np.where(peak, 1.0, ratio**2)
+
+
+def averaging_grid(low, high, count, period):
+    """Frequencies that follow the transfer of N readings: a log grid, and a linear one under its ripple."""
+    points = [np.exp(np.linspace(math.log(low), math.log(high), int(math.log(high / low) / 1e-3) + 2))]
+    top = min(high, COMB_PERIODS / period)
+    if count > 1 and top > low:
+        points.append(np.arange(low, top, 1 / (COMB_POINTS * count * period)))
+        points.append([top])
+    grid = np.unique(np.concatenate(points))
+    return grid[(grid >= low) & (grid <= high)]
+
+
+def averaged_weight(points, count, period):
+    """The transfer of N readings on a grid, its mean 1/N above COMB_PERIODS / Tc."""
+    exact = average_weight(points, count, period)
+    return np.where(points <= COMB_PERIODS / period, exact, 1.0 / count)
+
+
+def averaged_band(frequency, density, low, count, period, high=UPPER_HZ):
+    """Integral of a density times the transfer of N readings one period apart."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band(frequency, density, low, high)
+    points = averaging_grid(low, high, count, period)
+    values = np.interp(np.log(points), np.log(frequency), density * frequency) / points
+    return float(trapezoid(values * averaged_weight(points, count, period), points))
+
+
 def block_of(name):
     """Block that a per-device noise vector belongs to; bench parts are their own group."""
     for part in re.split(r"[.:]", name.lower()):
@@ -106,22 +158,31 @@ def contributions(vectors):
     return vectors["frequency"], groups
 
 
-def reading_variance(vectors, gain):
-    """Input-referred variance of one reading by block: core from the observation time, the rest from one conversion."""
+def reading_variance(vectors, gain, count=1, period=None, low=None):
+    """Input-referred variance of one reading by block: core from the observation time, the rest from one conversion.
+
+    With count and period, each block's spectrum is weighted by the transfer of
+    that many readings one period apart. low replaces both lower limits.
+    """
     frequency, groups = contributions(vectors)
     variance = {}
     for block, density in groups.items():
-        low = 1 / OBSERVATION_S if block == "core" else 1 / CONVERSION_S
-        variance[block] = band(frequency, density, low) / gain**2
+        start = low or (1 / OBSERVATION_S if block == "core" else 1 / CONVERSION_S)
+        if count == 1:
+            variance[block] = band(frequency, density, start) / gain**2
+        else:
+            variance[block] = averaged_band(frequency, density, start, count, period) / gain**2
     return variance
 
 
-def ramp_variance(vectors, capacitance, duration):
+def ramp_variance(vectors, capacitance, duration, count=1, period=None, low=1 / CONVERSION_S):
     """Variance of the ramp voltage at the crossing from the leg current noise, plus reset kT/C."""
     frequency = vectors["frequency"]
     density = vectors["onoise_spectrum"]
     weighted = density * ramp_weight(frequency, duration)
-    return band(frequency, weighted, 1 / CONVERSION_S, frequency[-1]) / capacitance**2
+    if count == 1:
+        return band(frequency, weighted, low, frequency[-1]) / capacitance**2
+    return averaged_band(frequency, weighted, low, count, period, frequency[-1]) / capacitance**2
 
 
 def core_correlation(node_vn1, node_vp3, probe, theta):
@@ -153,13 +214,15 @@ def core_correlation(node_vn1, node_vp3, probe, theta):
     return frequency, np.clip(correlation, -1.0, 1.0)
 
 
-def core_theta_variance(frequency, vn1, vp3, correlation, theta, delay, low=1 / OBSERVATION_S, high=UPPER_HZ):
+def core_theta_variance(frequency, vn1, vp3, correlation, theta, delay, low=1 / OBSERVATION_S, high=UPPER_HZ,
+                        count=1, period=None):
     """Variance of Vn1 - theta Vp3 from the core, as the two readings see it.
 
     vn1 and vp3 are the core's input-referred densities in each reading, and
     correlation is that of the core's noise on the two nodes. The Vp3 reading
     is taken delay seconds after the Vn1 reading, so the shared part enters
-    through cos(2 pi f delay); the transfers are taken as in phase.
+    through cos(2 pi f delay); the transfers are taken as in phase. With count
+    and period, the readings are averaged over that many conversions.
     """
     frequency = np.asarray(frequency, dtype=float)
     vn1 = np.asarray(vn1, dtype=float)
@@ -174,15 +237,21 @@ def core_theta_variance(frequency, vn1, vp3, correlation, theta, delay, low=1 / 
 
     # Dense log grid, so that the cosine is followed up to 100 periods of the
     # delay; above that it is replaced by its mean of zero.
-    grid = np.linspace(math.log(low), math.log(high), int(math.log(high / low) / 1e-3) + 2)
-    points = np.exp(grid)
+    if count == 1:
+        grid = np.linspace(math.log(low), math.log(high), int(math.log(high / low) / 1e-3) + 2)
+        points = np.exp(grid)
+    else:
+        points = averaging_grid(low, high, count, period)
+        grid = np.log(points)
     logs = np.log(frequency)
     first = np.exp(np.interp(grid, logs, np.log(vn1)))
     second = np.exp(np.interp(grid, logs, np.log(vp3)))
     shared = np.interp(grid, logs, correlation) * np.sqrt(first * second)
     phase = np.where(points * delay < 100, np.cos(2 * math.pi * points * delay), 0.0)
     density = first + theta**2 * second - 2 * theta * shared * phase
-    return float(trapezoid(density * points, grid))
+    if count == 1:
+        return float(trapezoid(density * points, grid))
+    return float(trapezoid(density * averaged_weight(points, count, period), points))
 
 
 def temperature_noise(readings, vn1, vp3, slope, core_theta=None):
@@ -239,20 +308,29 @@ def summarise(folder, log_name, temperature):
     if not 1e-12 < capacitance < 1e-10:
         raise ValueError(f"ramp capacitance of {capacitance * 1e12:.3g} pF is not plausible")
     ramp = read_raw(folder / "noise.ramp")
-    readings = {}
+    spectra = {}
     core = {}
     durations = {}
     for name, level in zip(READINGS, (0.0, found["vn1"], found["vp3"])):
         vectors = read_raw(folder / f"noise.{name}")
         gain = low_frequency_gain(vectors)
-        variance = reading_variance(vectors, gain)
+        spectra[name] = (vectors, gain)
         frequency, groups = contributions(vectors)
         if "core" in groups:
             core[name] = (frequency, groups["core"] / gain**2)
         durations[name] = capacitance * (level + found["trip_ground"]) / current
-        variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(ramp, capacitance, durations[name])
-        variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance
-        readings[name] = variance
+    period = conversion_period(durations.values())
+
+    def averaged(count=1, low=None):
+        readings = {}
+        for name in READINGS:
+            vectors, gain = spectra[name]
+            variance = reading_variance(vectors, gain, count, period, low)
+            variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(
+                ramp, capacitance, durations[name], count, period, low or 1 / CONVERSION_S)
+            variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance / count
+            readings[name] = variance
+        return readings
 
     # core noise on Vn1 and Vp3 referred together
     theta = found["vn1"] / found["vp3"]
@@ -266,10 +344,14 @@ def summarise(folder, log_name, temperature):
         if axis.shape != frequency.shape or not np.allclose(axis, frequency):
             raise ValueError(f"the {name} reading and the core runs have other frequency axes")
     delay = durations["vp3"] + CYCLES_BETWEEN_READINGS * CLOCK_S
-    core_theta = core_theta_variance(frequency, core["vn1"][1], core["vp3"][1], correlation, theta, delay)
 
-    total, shares = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"], core_theta)
-    _, independent = temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"])
+    def referred(count=1):
+        core_theta = core_theta_variance(frequency, core["vn1"][1], core["vp3"][1], correlation, theta, delay,
+                                         count=count, period=period)
+        return temperature_noise(averaged(count), found["vn1"], found["vp3"], found["theta_slope"], core_theta)
+
+    total, shares = referred()
+    _, independent = temperature_noise(averaged(), found["vn1"], found["vp3"], found["theta_slope"])
     # The former core figure, with its noise on Vn1 and Vp3 taken as independent,
     # is printed beside the others.
     figures = {
@@ -277,8 +359,38 @@ def summarise(folder, log_name, temperature):
         "core_correlation_10hz": float(np.interp(math.log(10.0), np.log(frequency), correlation)),
         "core_correlation_10khz": float(np.interp(math.log(1e4), np.log(frequency), correlation)),
         "readings_apart_us": delay * 1e6,
+        "conversion_period_us": period * 1e6,
     }
+
+    # quiet mode
+    for count in QUIET_COUNTS:
+        quiet_total, quiet_shares = referred(count)
+        if count == QUIET_COUNT:
+            figures.update({f"quiet_{block}_c": value for block, value in sorted(quiet_shares.items())})
+            figures["quiet_temperature_rms_c"] = quiet_total
+        else:
+            figures[f"quiet{count}_temperature_rms_c"] = quiet_total
+
+    # Reading-to-reading noise of each code, which is all that dithers the sums
+    changing = averaged(low=1 / period)
+    for name in READINGS:
+        figures[f"reading_noise_{name}_counts"] = reading_counts(sum(changing[name].values()), capacitance, current)
     return total, shares, capacitance, figures
+
+
+def conversion_period(durations):
+    """Tc of one fine conversion: three ramps, each with its gap, settling, synchronizer and comparator delay."""
+    durations = list(durations)
+    if len(durations) != 3 or min(durations) <= 0:
+        raise ValueError("a conversion needs three positive ramp times")
+    return sum(durations) + 3 * (CYCLES_BETWEEN_READINGS * CLOCK_S + FINE_DELAY_S)
+
+
+def reading_counts(variance, capacitance, current):
+    """A voltage variance at the crossing as rms counts of the fine ramp."""
+    if variance < 0 or capacitance <= 0 or current <= 0:
+        raise ValueError("counts need a variance, a capacitance and a current")
+    return math.sqrt(variance) * capacitance / current / CLOCK_S
 
 
 def report(total, shares, capacitance, figures):
