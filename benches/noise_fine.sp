@@ -53,9 +53,13 @@ set half = "$&half"
 set supply_level = "$&vdd"
 
 * operating point and reference check
+* The trip sweeps read the reading levels back from this plot, op1.
 op
 let vn1 = v(vn1)
 let vp3 = v(vp3)
+let level_ground = 0
+let level_vn1 = vn1
+let level_vp3 = vp3
 let ramp_current_na = abs(i(vsense)) * 1e9
 print vn1 vp3 ramp_current_na
 let theta0 = vn1 / vp3
@@ -84,16 +88,27 @@ write noise.ramp
 * reading names avoid gnd, which ngspice reads as node 0. Each .noise run
 * makes two plots (spectrum, then integral); the ramp run made noise1 and
 * noise2, so the spectra of the readings are noise3, noise5 and noise7.
+* Every point of a trip sweep needs gmin stepping, because the self-biased
+* core does not converge from the last point, so the coarse sweep covers only
+* vin - 10 mV to vin + 90 mV, on the 2 mV grid from 0 V, and the fine one
+* 2 mV either side of the coarse crossing, which the 2 mV steps place well
+* within 1 mV.
 set spectrum = 3
 foreach reading ground vn1 vp3
   alter vsel_ground dc = 0
   alter vsel_vn1 dc = 0
   alter vsel_vp3 dc = 0
   alter vsel_$reading dc = $supply_level
-  dc vtrip 0 0.75 2m
+  let level_now = op1.level_$reading
+  let coarse_low = 2m * floor((level_now - 10m) / 2m)
+  if coarse_low lt 0
+    let coarse_low = 0
+  end
+  let coarse_high = coarse_low + 100m
+  dc vtrip $&coarse_low $&coarse_high 2m
   meas dc coarse_$reading when v(xcomparator.second)=$half cross=1
-  let low = coarse_$reading - 4m
-  let high = coarse_$reading + 4m
+  let low = coarse_$reading - 2m
+  let high = coarse_$reading + 2m
   dc vtrip $&low $&high 20u
   meas dc trip_$reading when v(xcomparator.second)=$half cross=1
   print trip_$reading
