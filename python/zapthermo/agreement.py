@@ -29,9 +29,13 @@ def predict(setup, mode):
     first = blocks.ramp_model(ramp_run, [vin + guess for vin in inputs])
     comparator_run = blocks.run_comparator(setup, mode, first, inputs, ramp_run.reset_v)
 
-    ramp = blocks.ramp_model(ramp_run, [vin + trip for vin, trip in zip(inputs, comparator_run.trip_v)])
+    # Each trip is counted from vin as it settled through the mux before the
+    # release, which at ff lies 0.4 mV above the DC Vp3, so the readings start
+    # from those levels too.
+    settled = (0.0, *comparator_run.vin_v[1:])
+    ramp = blocks.ramp_model(ramp_run, [vin + trip for vin, trip in zip(settled, comparator_run.trip_v)])
     converter = model.Converter(ramp, model.Comparator(comparator_run.trip_v))
-    return Prediction(converter, ramp_run.vn1, ramp_run.vp3, ramp_run, comparator_run)
+    return Prediction(converter, settled[1], settled[2], ramp_run, comparator_run)
 
 
 def figures(prediction, transistor):
@@ -60,6 +64,8 @@ def figures(prediction, transistor):
     found.update({
         "vn1_mv": prediction.vn1 * 1e3,
         "vp3_mv": prediction.vp3 * 1e3,
+        "vn1_settling_mv": (prediction.vn1 - prediction.ramp_run.vn1) * 1e3,
+        "vp3_settling_mv": (prediction.vp3 - prediction.ramp_run.vp3) * 1e3,
         "leg_current_ua": ramp.current * 1e6,
         "leg_resistance_gohm": ramp.resistance * 1e-9,
         "ramp_start_mv": ramp.start_v * 1e3,

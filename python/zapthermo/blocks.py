@@ -34,6 +34,7 @@ TRIP_SPAN_V = 0.16
 PWL_STEP_S = {"fast": 50e-9, "fine": 200e-9}
 
 OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+TRANSIENT_OPTIONS = ".option klu"
 
 CORE = """
 rsupply supply vdd 0.5
@@ -205,7 +206,7 @@ def ramp_transient_deck(setup, mode, names):
                 pin("ramp_reset", [(release, 0)], setup.vdd, initial=1.0),
                 pin("sel_gnd", [(12.05e-6, 1)], setup.vdd), pin("sel_vn1", [], setup.vdd),
                 pin("sel_vp3", [], setup.vdd)]
-    lines = [f"* ramp bench: {mode} ramp from reset", circuit(setup), CORE, SUPPLIES,
+    lines = [f"* ramp bench: {mode} ramp from reset", circuit(setup), CORE, SUPPLIES, TRANSIENT_OPTIONS,
              "xramp vdd 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp zapthermo_ramp",
              "xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator",
              "xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1", *leg_pins,
@@ -342,6 +343,7 @@ def comparator_deck(setup, mode, ramp, inputs, reset_v):
     fast, fine = ([(edge(0), 1)], []) if mode == "fast" else ([], [(edge(0), 1)])
 
     lines = [f"* comparator bench: three {mode} readings through the mux", circuit(setup), CORE, SUPPLIES,
+             TRANSIENT_OPTIONS,
              "xramp vdd 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp_cell zapthermo_ramp",
              f"vramp_cell ramp_cell 0 {HOLD_V}",
              "xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator",
@@ -414,7 +416,7 @@ meas tran clock_edge when v(clk)=1.0 rise=1 from={start:.6e}
 
 def conversion_deck(setup, mode):
     bits = " ".join(f"v(code_{code}_{bit})" for code in ("d0", "dn", "dp") for bit in range(12))
-    lines = [f"* transistor conversion, {mode} mode", circuit(setup),
+    lines = [f"* transistor conversion, {mode} mode", circuit(setup), TRANSIENT_OPTIONS,
              CONVERSION.format(root=setup.root, start=START_S, start_edge=START_S + 2e-9,
                                start_end=START_S + 302e-9, start_fall=START_S + 304e-9,
                                mode_level="{vdd}" if mode == "fine" else 0, bits=bits,
