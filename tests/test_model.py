@@ -168,13 +168,20 @@ def test_sweep_tables_known_values():
 
 
 def test_sweep_figures_from_tables():
-    found, _ = trim.figures(trim.read_sweep(CASES / "trim_sweep", 18e-12))
+    found, _ = trim.figures(trim.read_sweep(CASES / "trim_sweep", 18e-12), "tt")
     assert found["curvature_c"] == pytest.approx(0.0, abs=1e-9)
     assert 0.15 < found["error_c"] < 0.6
     assert found["error_fast_c"] > found["error_c"]
     assert abs(found["dp_span_min"] - 0.3 * 253.15 / 300 / FINE_SLOPE * model.CLOCK_HZ) <= 1
     assert abs(found["dp_span_fast_min"] - 0.3 * 253.15 / 300 / (8 * FINE_SLOPE) * model.CLOCK_HZ) <= 1
     assert found["vp3_27c_mv"] == pytest.approx(300.15)
+    # A straight sweep: the sums halve the staircase, and the bow term alone is left beside it.
+    assert found["quiet_error_plain_c"] < 0.75 * found["error_c"]
+    assert found["quiet_error_undithered_c"] > found["quiet_error_plain_c"]
+    for name in ("quiet_error_c", "quiet4_error_c", "quiet64_error_c"):
+        assert 0.0 < found[name] < 1.0
+    with pytest.raises(ValueError):
+        trim.figures(trim.read_sweep(CASES / "trim_sweep", 18e-12), "nokit")
 
 
 @pytest.mark.parametrize("case", ["trim_sweep_garbled", "trim_sweep_short", "trim_sweep_zero_current",
@@ -193,3 +200,112 @@ def test_header_starts_cold():
         trim.start_header(".include models.spice\n")
     with pytest.raises(ValueError):
         trim.start_header(".temp 27\n.temp 85\n")
+
+
+# quiet mode
+def straight_converter(counts):
+    """A converter whose every reading crosses counts clock periods after release, synchronizer included."""
+    slope = 1.0
+    ramp = model.Ramp(current=np.asarray(slope), capacitance=(1.0, 1.0, 1.0))
+    trip = (counts - model.SYNC_CYCLES) / model.CLOCK_HZ * slope
+    return model.Converter(ramp, model.Comparator((trip, trip, trip)), 0.0)
+
+
+def test_one_quiet_conversion_is_a_conversion():
+    vn1, vp3 = ptat_pair(1.6, -0.1)
+    plain = model.conversion(vn1, vp3, FINE_SLOPE, model.FINE, 0.3)
+    sums = model.quiet_sums(vn1, vp3, FINE_SLOPE, model.FINE, 1, 0.3, dither=False)
+    for code, total in zip(plain, sums):
+        assert np.array_equal(code, total)
+
+
+def test_dither_resolves_half_a_count():
+    # Every reading crosses 100.6 counts after release: even conversions read
+    # 100, odd ones 101.
+    converter = straight_converter(100.6)
+    sums = model.quiet_sums(0.0, 0.0, converter, model.FINE, 16)
+    assert [int(total) for total in sums] == [8 * 100 + 8 * 101] * 3
+    flat = model.quiet_sums(0.0, 0.0, converter, model.FINE, 16, dither=False)
+    assert [int(total) for total in flat] == [1600] * 3
+    # At 100.4 counts the odd conversions still read 100.
+    low = model.quiet_sums(0.0, 0.0, straight_converter(100.4), model.FINE, 16)
+    assert int(low[0]) == 1600
+
+
+def test_reading_noise_dithers_only_its_own_code():
+    converter = straight_converter(100.25)
+    rng = np.random.default_rng(7)
+    sums = model.quiet_sums(0.0, 0.0, converter, model.FINE, 4000, noise=(1.0, 0.0, 0.0), dither=False, rng=rng)
+    # A floored code under noise of one count reads its crossing less half a count on average.
+    assert sums[0] / 4000 == pytest.approx(99.75, abs=0.05)
+    assert int(sums[1]) == int(sums[2]) == 400000
+    again = model.quiet_sums(0.0, 0.0, converter, model.FINE, 4000, noise=(1.0, 0.0, 0.0), dither=False,
+                             rng=np.random.default_rng(7))
+    assert int(again[0]) == int(sums[0])
+
+
+def test_quiet_sums_refuse_bad_settings():
+    converter = straight_converter(100.0)
+    with pytest.raises(ValueError):
+        model.quiet_sums(0.0, 0.0, converter, model.FINE, 0)
+    with pytest.raises(ValueError):
+        model.quiet_sums(0.0, 0.0, converter, model.FINE, 4, noise=(0.1, -0.1, 0.1), rng=np.random.default_rng(1))
+    with pytest.raises(ValueError):
+        model.quiet_sums(0.0, 0.0, converter, model.FINE, 4, noise=(0.1, 0.1, 0.1))
+
+
+def test_curved_reading_is_zero_at_the_trim_points():
+    a, b = model.fit_trim(np.array([1.2, 1.0]))
+    theta = np.array([1.2, 1.0, 1.1])
+    plain = model.temperature_c(theta, a, b)
+    curved = model.curved_temperature_c(theta, a, b, 2e-3)
+    assert curved[:2] == pytest.approx(plain[:2], abs=1e-9)
+    assert curved[2] - plain[2] == pytest.approx(2e-3 * (plain[2] - LOW) * (plain[2] - HIGH))
+
+
+@pytest.mark.parametrize("bow", [1e-4, -2e-4])
+def test_fit_curvature_takes_out_a_bow(bow):
+    vn1, vp3 = reading_pair(lambda t: bow * (t - LOW) * (t - HIGH))
+    curvature, residual = model.fit_curvature([(TEMPERATURES, vn1, vp3)])
+    assert curvature == pytest.approx(-bow, rel=0.05)
+    assert residual < 0.02 * abs(bow) * 2000
+    # Two sweeps with unequal bows, in both orders, share one c between them.
+    other = reading_pair(lambda t: 3 * bow * (t - LOW) * (t - HIGH))
+    both, _ = model.fit_curvature([(TEMPERATURES, vn1, vp3), (TEMPERATURES, *other)])
+    swapped, _ = model.fit_curvature([(TEMPERATURES, *other), (TEMPERATURES, vn1, vp3)])
+    assert both == pytest.approx(swapped, rel=1e-4)
+    assert both == pytest.approx(-2 * bow, rel=0.05)
+    with pytest.raises(ValueError):
+        model.fit_curvature([])
+
+
+def test_quiet_error_with_and_without_dither():
+    vn1, vp3 = ptat_pair(1.6, -0.1)
+    single, _, _ = model.worst_quantized_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE)
+    undithered, _ = model.worst_quiet_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, dither=False,
+                                            curvature=0.0)
+    dithered, phase = model.worst_quiet_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, curvature=0.0)
+    assert undithered == pytest.approx(single)
+    assert dithered < 0.75 * undithered
+    assert 0.0 <= phase < 1.0
+    errors, _ = model.quiet_trim_errors(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, phase, curvature=0.0)
+    for point in model.TRIM_TEMPERATURES_C:
+        assert errors[TEMPERATURES == point][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quiet_error_of_a_bowed_sweep_with_the_fixed_term():
+    bow = 1e-3
+    vn1, vp3 = reading_pair(lambda t: bow * (t - LOW) * (t - HIGH))
+    plain, _ = model.worst_quiet_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, curvature=0.0)
+    fixed, _ = model.worst_quiet_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, curvature=-bow)
+    wrong, _ = model.worst_quiet_error(TEMPERATURES, vn1, vp3, FINE_SLOPE, model.FINE, 16, curvature=bow)
+    assert plain > 1.0
+    assert fixed < 0.4
+    assert wrong > 1.5 * plain
+
+
+def test_reading_noise_by_corner():
+    for name in ("tt", "ss", "ff"):
+        assert len(model.reading_noise(name)) == 3
+    with pytest.raises(ValueError):
+        model.reading_noise("nokit")

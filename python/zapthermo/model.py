@@ -340,3 +340,120 @@ def worst_quantized_error(temp_c, vn1, vp3, converter, mode, phases=GRID_PHASES)
         least = int(np.min((dp - d0)[inside]))
         span = least if span is None else min(span, least)
     return worst[0], worst[1], span
+
+
+# Quiet mode: sums of N conversions back to back
+
+QUIET_COUNT = 16
+QUIET_COUNTS = (4, 16, 64)
+
+# In odd conversions the ramp reset is released half a clock period after the
+# edge that releases it in even ones, on the same count grid.
+DITHER_COUNTS = 0.5
+
+# Noise that changes from one conversion to the next, rms counts of a fine
+# reading (ground, Vn1, Vp3), above 1/Tc in the noise bench's own spectra:
+# reading_noise_*_counts of signoff sim noise_fine at each corner, extracted
+# core. The core's slow noise is common to the N conversions and dithers nothing.
+READING_NOISE_COUNTS = {
+    "tt": (0.0828, 0.1872, 0.2093),
+    "ss": (0.0941, 0.2109, 0.2557),
+    "ff": (0.0760, 0.1627, 0.1780),
+}
+QUIET_SEED = 1
+
+# Fixed curvature term of the host's quiet equation, the same for every part:
+# fitted by make trim to the nominal sweeps at tt, ss and ff before
+# quantization (schematic core, no mismatch), in 1/C.
+QUIET_CURVATURE = 0.0
+
+
+def reading_noise(corner_name):
+    """Reading-to-reading noise of a corner's fine readings, rms counts."""
+    try:
+        return READING_NOISE_COUNTS[corner_name]
+    except KeyError:
+        raise ValueError(f"no reading noise for corner {corner_name!r}") from None
+
+
+def quiet_sums(vn1, vp3, converter, mode, count, phase=0.0, noise=(0.0, 0.0, 0.0), dither=True, rng=None):
+    """Sums S0, Sn and Sp of count conversions, as the sequencer adds the codes.
+
+    Every conversion sees the same crossings. Odd conversions read DITHER_COUNTS
+    later when dither is set, and each code gets its own normal draw of its
+    reading's noise (rms counts) from rng.
+    """
+    converter = as_converter(converter, mode)
+    if count < 1 or len(noise) != 3 or min(noise) < 0:
+        raise ValueError("the quiet mode needs one or more conversions and a noise figure per reading")
+    if max(noise) > 0 and rng is None:
+        raise ValueError("noisy readings need a random generator")
+    late = DITHER_COUNTS * (np.arange(count) % 2) if dither else np.zeros(count)
+    sums = []
+    for time, sigma in zip(crossing_times(vn1, vp3, converter), noise):
+        time = np.asarray(time, dtype=float)
+        shifts = np.broadcast_to((phase + late).reshape((count,) + (1,) * time.ndim), (count,) + time.shape)
+        if sigma > 0:
+            shifts = shifts + sigma * rng.standard_normal((count,) + time.shape)
+        sums.append(sequencer_code(time + shifts / CLOCK_HZ, mode.limit).sum(axis=0))
+    return tuple(sums)
+
+
+def curved_temperature_c(theta, a, b, curvature, trim_c=TRIM_TEMPERATURES_C):
+    """The two-point reading with a fixed bow c (T - T1)(T - T2) added, zero at the trim points."""
+    plain = temperature_c(theta, a, b)
+    return plain + curvature * (plain - trim_c[0]) * (plain - trim_c[1])
+
+
+def fit_curvature(sweeps, trim_c=TRIM_TEMPERATURES_C):
+    """One c for every sweep: the least largest error over the range before quantization.
+
+    sweeps is a list of (temp_c, vn1, vp3), each trimmed on its own.
+    """
+    if not sweeps:
+        raise ValueError("the curvature needs one or more sweeps")
+    bows, errors = [], []
+    for temp_c, vn1, vp3 in sweeps:
+        temp_c = np.asarray(temp_c, dtype=float)
+        plain = trim_errors(temp_c, np.asarray(vn1, dtype=float) / np.asarray(vp3, dtype=float), trim_c)
+        inside = in_range(temp_c)
+        read = (temp_c + plain)[inside]
+        bows.append((read - trim_c[0]) * (read - trim_c[1]))
+        errors.append(plain[inside])
+    bows, errors = np.concatenate(bows), np.concatenate(errors)
+
+    # The largest of |e + c bow| is convex in c, so a bounded search finds its least.
+    from scipy.optimize import minimize_scalar
+    limit = 10 * np.max(np.abs(errors)) / max(np.max(np.abs(bows)), 1e-12)
+    found = minimize_scalar(lambda c: np.max(np.abs(errors + c * bows)), bounds=(-limit, limit), method="bounded",
+                            options={"xatol": 1e-9})
+    return float(found.x), float(found.fun)
+
+
+def quiet_trim_errors(temp_c, vn1, vp3, converter, mode, count, phase=0.0, noise=(0.0, 0.0, 0.0), dither=True,
+                      curvature=QUIET_CURVATURE, seed=QUIET_SEED, trim_c=TRIM_TEMPERATURES_C):
+    """Trim error of each point from the quiet sums, the trim points read the same way."""
+    converter = as_converter(converter, mode)
+    temp_c, vn1, vp3 = _check_sweep(temp_c, vn1, vp3, converter)
+    if min(trim_c) < temp_c[0] or max(trim_c) > temp_c[-1]:
+        raise ValueError("the trim temperatures lie outside the sweep")
+    rng = np.random.default_rng(seed)
+    sums = quiet_sums(vn1, vp3, converter, mode, count, phase, noise, dither, rng)
+
+    # trim points
+    at_trim = [np.interp(trim_c, temp_c, series) for series in (vn1, vp3)]
+    trim_sums = quiet_sums(*at_trim, converter_at(converter, temp_c, trim_c), mode, count, phase, noise, dither, rng)
+    a, b = fit_trim(theta_from_codes(*trim_sums), trim_c)
+
+    return curved_temperature_c(theta_from_codes(*sums), a, b, curvature, trim_c) - temp_c, sums
+
+
+def worst_quiet_error(temp_c, vn1, vp3, converter, mode, count, noise=(0.0, 0.0, 0.0), dither=True,
+                      curvature=QUIET_CURVATURE, phases=GRID_PHASES, seed=QUIET_SEED):
+    """Largest quiet-mode error over the range and the grid phases, and the phase that gives it."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    worst = (-1.0, 0.0)
+    for phase in np.arange(phases) / phases:
+        errors, _ = quiet_trim_errors(temp_c, vn1, vp3, converter, mode, count, phase, noise, dither, curvature, seed)
+        worst = max(worst, (float(np.max(np.abs(errors[in_range(temp_c)]))), float(phase)))
+    return worst

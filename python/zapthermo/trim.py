@@ -1,6 +1,7 @@
 """Trim error of the channel from a temperature sweep of the core with its loads."""
 
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass, replace
@@ -84,7 +85,7 @@ def circuit(setup):
 
 def settle_deck(setup, names):
     """A transient from 0 V supply that prints the core's inner nodes at its end."""
-    lines = ["* trim: core and loads settling", circuit(setup), "vsupply supply 0 pwl(0 0 10u {vdd})",
+    lines = ["* trim: core and loads settling", circuit(setup), "vsupply supply 0 pwl(0 0 10u {vdd})", ".option klu",
              *sweep.settle_control(names)]
     return "\n".join(lines) + "\n"
 
@@ -170,13 +171,13 @@ def full_converter(result, blocks_converter):
     return replace(blocks_converter, ramp=replace(blocks_converter.ramp, current=result.fine_current))
 
 
-def figures(result, fine=None):
+def figures(result, process, fine=None):
     """The row's figure and those printed beside it."""
     fine = converter(result, model.FINE) if fine is None else fine
     error, phase, span = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3, fine, model.FINE)
     error_fast, _, span_fast = model.worst_quantized_error(result.temp_c, result.vn1, result.vp3,
                                                             converter(result, model.FAST), model.FAST)
-    return {
+    found = {
         "error_c": error,
         "curvature_c": model.curvature_error(result.temp_c, result.vn1, result.vp3),
         "error_fast_c": error_fast,
@@ -184,7 +185,26 @@ def figures(result, fine=None):
         "dp_span_fast_min": span_fast,
         "vp3_27c_mv": float(np.interp(27.0, result.temp_c, result.vp3)) * 1e3,
         "ramp_capacitance_pf": result.capacitance * 1e12,
-    }, phase
+    }
+    found.update(quiet_figures(result, process, fine))
+    return found, phase
+
+
+def quiet_figures(result, process, fine):
+    """Quiet-mode errors: sums of N fine conversions with the dither, and the same without it or the bow."""
+    noise = model.reading_noise(process)
+
+    def worst(count, dither=True, curvature=model.QUIET_CURVATURE):
+        return model.worst_quiet_error(result.temp_c, result.vn1, result.vp3, fine, model.FINE, count, noise,
+                                       dither, curvature)[0]
+
+    return {
+        "quiet_error_c": worst(model.QUIET_COUNT),
+        "quiet_error_undithered_c": worst(model.QUIET_COUNT, dither=False),
+        "quiet_error_plain_c": worst(model.QUIET_COUNT, curvature=0.0),
+        "quiet4_error_c": worst(4),
+        "quiet64_error_c": worst(64),
+    }
 
 
 def table(result, phase, fine=None, every=5):
@@ -217,8 +237,9 @@ def corner_run(corner_name, out):
 
 
 def print_corner(corner_name, result, full):
-    found, phase = figures(result, full)
-    designed, _ = figures(result)
+    process = kit.corner(corner_name).process
+    found, phase = figures(result, process, full)
+    designed, _ = figures(result, process)
     trips = ", ".join(f"{name} {trip * 1e3:.2f} mV" for name, trip in zip(model.READINGS, full.comparator.trip_v))
     print(f"Trim at corner {corner_name}, no mismatch (schematic core, ngspice sweep and block runs, full model)")
     print(f"trim points {model.TRIM_TEMPERATURES_C[0]:g} C and {model.TRIM_TEMPERATURES_C[1]:g} C, "
@@ -228,6 +249,9 @@ def print_corner(corner_name, result, full):
     print()
     print(report(found))
     print(f"error_c with the first part's comparator constant = {designed['error_c']:.6g}")
+    print(f"quiet_error_c with the first part's comparator constant = {designed['quiet_error_c']:.6g}")
+    print(f"fine mode: one conversion {found['error_c']:.3f} C, quiet N = {model.QUIET_COUNT} "
+          f"{found['quiet_error_c']:.3f} C")
     print()
 
 
@@ -254,7 +278,8 @@ def record(corners, out, parts=RECORD_PARTS, seed=RECORD_SEED):
     for corner_name in corners:
         _, nominal, full = corner_run(corner_name, out)
         print_corner(corner_name, nominal, full)
-        found, phase = figures(nominal, full)
+        process = kit.corner(corner_name).process
+        found, phase = figures(nominal, process, full)
         errors, _ = model.quantized_trim_errors(nominal.temp_c, nominal.vn1, nominal.vp3, full, model.FINE, phase)
 
         samples, sample_errors = [], []
@@ -263,7 +288,7 @@ def record(corners, out, parts=RECORD_PARTS, seed=RECORD_SEED):
             if not np.array_equal(result.temp_c, nominal.temp_c):
                 raise kit.SimulationError("a mismatch sample swept other temperatures")
             samples.append(np.concatenate([result.vn1, result.vp3, result.fine_current]))
-            sample_errors.append(figures(result, full_converter(result, full))[0]["error_c"])
+            sample_errors.append(figures(result, process, full_converter(result, full))[0]["error_c"])
 
         size = nominal.temp_c.size
         part_errors = []
@@ -299,8 +324,11 @@ def main(argv=None):
 
     if args.command == "bench":
         setup = blocks.bench_setup()
+        process = os.environ.get("SIGNOFF_PROCESS")
+        if not process:
+            raise SystemExit("not run by signoff: SIGNOFF_PROCESS not set")
         result = simulate(setup)
-        found, phase = figures(result)
+        found, phase = figures(result, process)
         # Every degree, so the datasheet can plot the error of each sample.
         (setup.folder / "trim_table.txt").write_text(table(result, phase, every=1) + "\n")
         print(report(found))
@@ -314,19 +342,32 @@ def main(argv=None):
             Path(args.record).write_text(text + "\n")
         return 0
 
+    nominal = {}
     for corner_name in corners:
         if args.seed is None:
             _, result, full = corner_run(corner_name, args.out)
             print_corner(corner_name, result, full)
+            nominal[corner_name] = result
             continue
         result = simulate(blocks.local_setup(corner_name, args.out, seed=args.seed))
-        found, phase = figures(result)
+        found, phase = figures(result, kit.corner(corner_name).process)
         print(f"Trim at corner {corner_name}, mismatch seed {args.seed} (schematic core, ngspice sweep, "
               "first part's comparator constant)")
         print(table(result, phase))
         print()
         print(report(found))
+    if set(CORNERS) <= set(nominal):
+        print(curvature_report([nominal[name] for name in CORNERS]))
     return 0
+
+
+def curvature_report(results):
+    """The fixed bow of the quiet equation, fitted to nominal sweeps before quantization."""
+    curvature, residual = model.fit_curvature([(result.temp_c, result.vn1, result.vp3) for result in results])
+    return "\n".join([f"Quiet-mode curvature from the nominal sweeps at {', '.join(CORNERS)}, before quantization",
+                      f"quiet_curvature_fit = {curvature:.6g}",
+                      f"quiet_curvature_residual_c = {residual:.6g}",
+                      f"quiet_curvature_in_model = {model.QUIET_CURVATURE:.6g}"])
 
 
 if __name__ == "__main__":
