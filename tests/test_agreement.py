@@ -236,3 +236,25 @@ def test_parts_follow_the_samples():
     assert np.array_equal(trim.draw_parts(samples, 5, 7), trim.draw_parts(samples, 5, 7))
     with pytest.raises(ValueError):
         trim.draw_parts(samples[:1], 5, 7)
+
+
+def test_readings_start_from_the_settled_vin():
+    comparator = blocks.ComparatorRun("fast", (0.09, 0.09, 0.09), (2e-6, 0.3945, 0.3365), (0, 0, 0), (0, 0, 0))
+    assert agreement.settled_inputs(comparator) == (0.0, 0.3945, 0.3365)
+    swapped = blocks.ComparatorRun("fast", (0.09, 0.09, 0.09), (2e-6, 0.3365, 0.3945), (0, 0, 0), (0, 0, 0))
+    assert agreement.settled_inputs(swapped) == (0.0, 0.3365, 0.3945)
+    for vins in [(0.02, 0.3945, 0.3365), (0.0, 0.0, 0.3365)]:
+        with pytest.raises(ValueError):
+            agreement.settled_inputs(blocks.ComparatorRun("fast", (0.09,) * 3, vins, (0, 0, 0), (0, 0, 0)))
+
+
+def test_settling_figures():
+    transistor = blocks.read_conversion(kit.values(log("model_conversion.log")))
+    ramp = model.Ramp(0.87e-6, (18.4e-12,) * 3, 2e9, 0.35, 0.5e-3)
+    converter = model.Converter(ramp, model.Comparator((0.0899, 0.0900, 0.0916)))
+    run = blocks.read_ramp("fast", kit.values(log("model_ramp_transient.log")), log("model_ramp_node.log"))
+    comparator = blocks.ComparatorRun("fast", converter.comparator.trip_v, (0.0, 0.394, 0.336), (0, 0, 0), (0, 0, 0))
+    prediction = agreement.Prediction(converter, run.vn1 + 0.2e-3, run.vp3 + 0.5e-3, run, comparator)
+    found = agreement.figures(prediction, transistor)
+    assert found["vn1_settling_mv"] == pytest.approx(0.2, abs=1e-9)
+    assert found["vp3_settling_mv"] == pytest.approx(0.5, abs=1e-9)

@@ -309,3 +309,12 @@ def test_reading_noise_by_corner():
         assert len(model.reading_noise(name)) == 3
     with pytest.raises(ValueError):
         model.reading_noise("nokit")
+
+
+def test_curvature_report_of_straight_sweeps():
+    result = trim.read_sweep(CASES / "trim_sweep", 18e-12)
+    text = trim.curvature_report([result, result, result])
+    found = kit.values(text)
+    assert found["quiet_curvature_fit"] == pytest.approx(0.0, abs=1e-7)
+    assert found["quiet_curvature_residual_c"] == pytest.approx(0.0, abs=1e-6)
+    assert found["quiet_curvature_in_model"] == pytest.approx(model.QUIET_CURVATURE)

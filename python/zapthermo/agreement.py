@@ -29,13 +29,22 @@ def predict(setup, mode):
     first = blocks.ramp_model(ramp_run, [vin + guess for vin in inputs])
     comparator_run = blocks.run_comparator(setup, mode, first, inputs, ramp_run.reset_v)
 
-    # Each trip is counted from vin as it settled through the mux before the
-    # release, which at ff lies 0.4 mV above the DC Vp3, so the readings start
-    # from those levels too.
-    settled = (0.0, *comparator_run.vin_v[1:])
+    settled = settled_inputs(comparator_run)
     ramp = blocks.ramp_model(ramp_run, [vin + trip for vin, trip in zip(settled, comparator_run.trip_v)])
     converter = model.Converter(ramp, model.Comparator(comparator_run.trip_v))
     return Prediction(converter, settled[1], settled[2], ramp_run, comparator_run)
+
+
+def settled_inputs(comparator_run):
+    """Ground, Vn1 and Vp3 as vin settled through the mux before each release in the comparator run.
+
+    Each trip is counted from these levels, and at ff the settled Vp3 lies
+    0.5 mV above the DC one, so the readings start from them too.
+    """
+    ground, vn1, vp3 = comparator_run.vin_v
+    if abs(ground) > 5e-3 or vn1 <= 0 or vp3 <= 0:
+        raise ValueError("the comparator run's vin did not settle at ground, Vn1 and Vp3")
+    return 0.0, float(vn1), float(vp3)
 
 
 def figures(prediction, transistor):
