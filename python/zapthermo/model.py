@@ -362,10 +362,11 @@ READING_NOISE_COUNTS = {
 }
 QUIET_SEED = 1
 
-# Fixed curvature term of the host's quiet equation, the same for every part:
-# fitted by make trim to the nominal sweeps at tt, ss and ff before
-# quantization (schematic core, no mismatch), in 1/C.
-QUIET_CURVATURE = 0.0
+# Fixed curvature term of the host's quiet equation, the same for every part,
+# in 1/C: quiet_curvature_fit of make trim, the least-squares fit to the
+# nominal sweeps at tt, ss and ff before quantization (schematic core, no
+# mismatch).
+QUIET_CURVATURE = 1.2699e-4
 
 
 def reading_noise(corner_name):
@@ -406,7 +407,7 @@ def curved_temperature_c(theta, a, b, curvature, trim_c=TRIM_TEMPERATURES_C):
 
 
 def fit_curvature(sweeps, trim_c=TRIM_TEMPERATURES_C):
-    """One c for every sweep: the least largest error over the range before quantization.
+    """One c for every sweep, by least squares over the range before quantization, and the largest error left.
 
     sweeps is a list of (temp_c, vn1, vp3), each trimmed on its own.
     """
@@ -421,13 +422,10 @@ def fit_curvature(sweeps, trim_c=TRIM_TEMPERATURES_C):
         bows.append((read - trim_c[0]) * (read - trim_c[1]))
         errors.append(plain[inside])
     bows, errors = np.concatenate(bows), np.concatenate(errors)
-
-    # The largest of |e + c bow| is convex in c, so a bounded search finds its least.
-    from scipy.optimize import minimize_scalar
-    limit = 10 * np.max(np.abs(errors)) / max(np.max(np.abs(bows)), 1e-12)
-    found = minimize_scalar(lambda c: np.max(np.abs(errors + c * bows)), bounds=(-limit, limit), method="bounded",
-                            options={"xatol": 1e-9})
-    return float(found.x), float(found.fun)
+    if not np.any(bows):
+        raise ValueError("the sweeps hold no point away from the trim temperatures")
+    curvature = -float(np.dot(bows, errors) / np.dot(bows, bows))
+    return curvature, float(np.max(np.abs(errors + curvature * bows)))
 
 
 def quiet_trim_errors(temp_c, vn1, vp3, converter, mode, count, phase=0.0, noise=(0.0, 0.0, 0.0), dither=True,
