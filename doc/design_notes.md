@@ -315,6 +315,17 @@ check. ngspice's default reltol of 1e-3 lets a DC solution stop up to about
 reltol 1e-6, vntol 1 nV and abstol 1 fA. The two sweeps then agree within
 0.2 uV and the run takes as long as before.
 
+**Quiet error of 0.58 C at ss with the bow fitted for the worst corner.** The
+first fixed curvature term of the quiet equation was the c that gives the
+least largest error over the nominal sweeps of tt, ss and ff (6.268e-5 per C
+squared). Over the ten samples of the trim bench's sweeps (extracted core,
+`signoff sim -j 1 ... trim` at each corner, quiet figures worked out from the
+runs' own sweeps) it gave 0.545 C at tt and 0.576 C at ss, both in sample 8,
+against the 0.5 C row. The minimax fit is held down by ff, whose nominal bow
+(0.144 C) is the shallowest, while mismatch deepens the bow of most samples at
+tt and ss. The least-squares fit to the same three sweeps (1.2699e-4) gives
+0.455 C, 0.486 C and 0.431 C at tt, ss and ff, and is the one in the model.
+
 ## Model
 
 **Start level lost with a nearly flat leg.** The model backs the ramp's start
@@ -323,6 +334,54 @@ with a leg current that does not move over the swing gave a start of 35 mV
 instead of 0, because the fit's R_out was about 1e22 ohm and 1 - exp(-t / R_out C)
 rounded to nothing in double precision. The model now takes that factor from
 expm1, and the test gives 0 within 1 nV.
+
+**Noise bench spent its time in gmin stepping.** The noise bench took 455
+processor-seconds at tt on an idle core (`signoff sim -j 1 ... noise_fine`,
+extracted core), and 29 to 30 minutes a corner in CI beside other runs. About
+seven minutes of that went to the comparator's trip sweeps:
+2,328 DC points, every one of them solved by dynamic gmin stepping. A copy of
+the bench's control block with the schematic core showed the cause. The direct
+Newton iteration fails at every point of any DC sweep that holds the core,
+even a sweep of a source that touches nothing (vfast), with itl2 at 500 or
+2000, reltol at 1e-2 or 1e-6, rshunt, gmin at 1e-10, and with the start-up
+devices taken out. It converges at once without the core, and a single MOS
+diode converges too. The self-biased loop of the reference does not converge
+from its own last solution, which we have not traced further. The fix cuts the
+points, not the stepping: the coarse sweep now covers vin - 10 mV to vin +
+90 mV of each reading on the same 2 mV grid from 0 V, and the fine sweep 2 mV
+either side of the coarse crossing (it was 4 mV) at the same 20 uV points, so
+each crossing is interpolated between the very same points as before. The run
+takes 150 processor-seconds at tt, 137 at ss and 135 at ff, and every figure
+at tt is identical to the last digit printed (temperature_rms_c 0.06673 C
+before and after). The trim sweeps have the same stepping at every
+temperature point (about 40 s a sample). The bench's 12 us transient stays on
+the default solver, because `option sparse` after a KLU transient in one
+control block makes ngspice report "incomplete or empty netlist", and KLU
+breaks the .noise runs that follow.
+
+**Trip sweep bounds not found in the noise bench.** The first version of the
+narrowed sweeps took each reading's level from the vectors vn1 and vp3 of the
+first operating point, and ngspice reported them missing, because every
+analysis after it makes a new current plot. The deck now stores the three
+levels in the operating point's plot and reads them back as op1.level_vn1 and
+so on.
+
+**Model Dp - D0 0.28 count short at ff.** The model bench at ff gave
+137.63 counts of Dp - D0 before flooring against the transistors' 137.91, over
+the 0.25-count budget, and Dp 174 against 175. A copy of the bench's
+conversion deck that also saves the ramp and vin (ff, extracted core) split
+each crossing error into the level the ramp must reach and the ramp's shape.
+The transistor ramp tripped 0.39 mV to 0.43 mV above the model's trip in all
+three readings, which cancels. The release delay is common too. The rest came
+from the Vp3 reading alone. Its vin settles 0.38 mV above the DC Vp3 that the
+model took from the ramp node run, because the divider node has not recovered
+from the mux's select charge after 64 cycles (the comparator run shows the same,
+0.51 mV), which is 0.13 count. The model ramp also runs 5.5 ns ahead of the
+transistor ramp over the Vp3 swing and 2.2 ns behind it over the ground swing,
+which is 0.15 count and comes from the ramp node's capacitance table. The model
+now starts each reading from vin as it settled in the comparator run, against
+which its trip is counted anyway. At ff the span error fell from -0.281 count
+to -0.110 count and Dp is 175 as on transistors (dp_error_pct 0.72 % to 0 %).
 
 ## Layout
 

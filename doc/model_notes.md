@@ -98,25 +98,26 @@ in another state than the transient, or the conversion overflows.
 
 All figures are from `signoff sim -j 1 signoff/zapthermo.toml model --corner
 CORNER`, with the extracted core and the ramp, mux and comparator as
-schematics. The row allows 2 %.
+schematics, after each reading started from its settled vin (below). The row
+allows 2 %.
 
 | Corner | dp_error_pct | Dp - D0, model / transistor | Before flooring, model / transistor | Crossing error, ground / Vn1 / Vp3 (counts) |
 |---|---|---|---|---|
-| tt | 0 % | 142 / 142 | 141.98 / 142.04 | 0.002 / -0.197 / -0.060 |
-| ss | 0 % | 147 / 147 | 146.48 / 146.32 | -0.154 / 0.033 / 0.008 |
-| ff | 0.72 % | 137 / 138 | 137.63 / 137.91 | -0.099 / -0.136 / -0.380 |
+| tt | 0 % | 142 / 142 | 142.02 / 142.04 | 0.002 / -0.175 / -0.018 |
+| ss | 0 % | 147 / 147 | 146.48 / 146.32 | -0.154 / 0.034 / 0.006 |
+| ff | 0 % | 138 / 138 | 137.80 / 137.91 | -0.099 / -0.120 / -0.208 |
 
-At tt and ss the model gives the transistor codes exactly (D0 39, Dn 205,
-Dp 181 at tt and D0 41, Dn 272, Dp 188 at ss). At ff it gives D0 37, Dn 150
-and Dp 174 against the transistors' Dp of 175. The transistor Vp3 crossing
-lies 0.23 count past a clock edge there, and the model places it 0.38 count
-early, so Dp falls one count short. The bench's own transistor conversion
-finished at every corner on the extracted core, in 31.2 us at tt from start to
-done.
+The model gives the transistor codes exactly at every corner (D0 39, Dn 205,
+Dp 181 at tt, D0 41, Dn 272, Dp 188 at ss, and D0 37, Dn 150, Dp 175 at ff).
+The bench's own transistor conversion finished at every corner on the
+extracted core, in 31.2 us at tt from start to done. The bench took 290, 238
+and 275 processor-seconds at tt, ss and ff (extraction included, KLU in its
+three transients), against 343 at ff with the default solver.
 
 | Block figure | tt | ss | ff |
 |---|---|---|---|
-| Vn1, Vp3 (mV) | 394.0, 336.3 | 446.7, 281.6 | 336.4, 407.7 |
+| Vn1, Vp3, DC (mV) | 394.0, 336.3 | 446.7, 281.6 | 336.4, 407.7 |
+| Vn1, Vp3, settled at release, less DC (mV) | 0.05, 0.10 | 0.00, -0.00 | 0.05, 0.51 |
 | Fast leg current (uA), output resistance (GOhm) | 0.872, 1.74 | 0.792, 1.33 | 0.969, 1.96 |
 | Ramp node, ground / Vn1 / Vp3 reading (pF) | 18.39 / 18.34 / 18.34 | 20.59 / 20.51 / 20.53 | 16.30 / 16.27 / 16.29 |
 | Start level (mV) | 0.21 | 0.23 | 0.21 |
@@ -125,11 +126,138 @@ done.
 | Model ramp against the ramp transient (ns) | 6.9 | 4.4 | 13.3 |
 
 The architecture's budget for the model (Budgets, other rows) is 0.25 count
-before flooring. The span error is within that at tt and ss, and 0.28 count at ff, where the Vp3 crossing is the
-largest single error. The largest gap between the model ramp and the ramp
-transient is also at ff (13 ns, about a quarter count), which points at the
-straight-line leg or the single capacitance over the swing; this has not been
-traced further.
+before flooring. The span error is now within it at every corner: -0.021,
+0.160 and -0.110 count at tt, ss and ff.
+
+### The span error at ff
+
+Until the fix below, the model's Dp - D0 at ff was 137.63 counts before
+flooring against the transistors' 137.91, so -0.281 count and Dp 174 against
+175 (dp_error_pct 0.72 %). To split it, we ran a copy of the bench's
+conversion deck at ff that also saves the ramp node and vin, and compared each
+reading with the model, term by term:
+
+| Term | Ground | Vn1 | Vp3 |
+|---|---|---|---|
+| Release delay after the clock edge (ramp_reset at 0.9 V) | 1.77 ns | 1.77 ns | 1.77 ns |
+| Transistor trip above settled vin, less the model's | 0.43 mV | 0.39 mV | 0.42 mV |
+| Settled vin in the conversion, less the model's DC level | 0 | 0.03 mV | 0.38 mV |
+| Model ramp at the transistor's crossing level, ahead of the transistor ramp | -2.2 ns | -0.2 ns | 5.5 ns |
+| Crossing error before the fix, model less transistor | -0.099 | -0.136 | -0.380 count |
+
+The release delay and the 0.4 mV of extra trip are common to the three
+readings and cancel. The synchronizer is the same in both. What is left is
+the Vp3 reading's. Its vin settles 0.38 mV above the DC Vp3, because the
+divider node is still recovering from the select's charge 64 cycles after it
+was selected, and the model took Vp3 from the DC run while counting the trip
+from the settled vin. That is 0.13 count. The model ramp also runs 5.5 ns
+ahead of the transistor ramp over the Vp3 swing and 2.2 ns behind it over the
+ground swing, which is another 0.15 count. It comes from the ramp node's
+capacitance, taken at 15 DC levels with the Vp3 input selected, which changes
+by 0.21 pF between 0.1 V and 0.15 V.
+
+The fix is the first term. Each reading now starts from vin as it settled in
+the comparator run (vn1_settling_mv and vp3_settling_mv give the difference),
+which at ff is 0.51 mV above the DC Vp3. The span error at ff went from -0.281
+to -0.110 count, and the codes now match. The second term is left; the
+capacitance table would need more levels near each reading's trip to follow it.
+
+## Quiet mode
+
+In quiet mode the sequencer runs N fine conversions back to back (ground,
+Vn1, Vp3, then again) and adds each code into its own 18-bit sum. The host
+reads
+
+    Theta = (S_n - S_0) / (S_p - S_0)
+
+The model builds the sums from one conversion's crossing times t_k (the
+conversion above, fine mode), because Vn1, Vp3, the leg and the trip points
+move far less over the 2 ms of a run than one count. Conversion i of the run
+(i = 0 to N - 1) is dithered twice:
+
+    D_k,i = min(floor(t_k f_clk + phase + 0.5 (i mod 2) + n_k,i) + 2, limit)
+    S_k   = sum over i of D_k,i
+
+The 0.5 is the sequencer's own dither: in odd conversions the ramp reset is
+released half a clock period (25 ns) after the edge that releases it in even
+ones, on the same count grid, so odd conversions read about half a count more.
+It is common to the three readings of a conversion and cancels in Theta like
+any delay. n_k,i is a normal draw with the rms of reading k's
+reading-to-reading noise, drawn afresh for every code from a generator with
+the fixed seed 1. phase is the grid phase of the trim bench (trim notes).
+
+Only noise that changes from one conversion to the next dithers the codes.
+The core's flicker noise is correlated over milliseconds, so it moves all N
+readings of a run together and is left out of n. For each reading we take the
+noise bench's own spectra above 1/Tc (every block, the ramp leg weighted as in
+a single reading, and the reset kT/C), refer them to the crossing and divide
+by the fine ramp's slope. The noise bench prints them as
+reading_noise_READING_counts, and the model holds them as constants per
+process corner:
+
+| Corner | Ground | Vn1 | Vp3 | Tc |
+|---|---|---|---|---|
+| tt | 0.083 | 0.187 | 0.209 | 139.5 us |
+| ss | 0.094 | 0.211 | 0.256 | 165.1 us |
+| ff | 0.076 | 0.163 | 0.178 | 118.8 us |
+
+The figures are rms counts from `signoff sim -j 1 signoff/zapthermo.toml
+noise_fine --corner CORNER` on the extracted core (an estimate from .noise),
+each at its corner's temperature. The model uses them over the whole range.
+The ground reading's ramp is only about 40 mV long, so it sees less than half
+the noise of the others, and it is the code least smoothed by the noise.
+
+The quiet reading is trimmed like a single one, with its sums at the trim
+points, and the host adds one fixed curvature term:
+
+    T_2p = 300 K a / (Theta - b) - 273.15
+    T    = T_2p + c (T_2p - T1) (T_2p - T2)
+
+c is zero at the two trim temperatures T1 and T2, so it leaves the trim
+itself alone. It is QUIET_CURVATURE in the model, the same for every part and
+never trimmed, and `make trim` fits it to the nominal sweeps of tt, ss and ff
+before quantization (no mismatch, schematic core), as the c that gives the
+least largest error over the three. The specification's trim rows keep the
+plain two-point equation.
+
+## Noise of the quiet reading
+
+The noise bench refers each block's noise to the crossing of one reading as
+before (each reading's transfer through the comparator, the ramp leg's noise
+weighted by its integration over the ramp). Averaging N readings one
+conversion period Tc apart multiplies every spectrum by
+
+    |H_N(f)|^2 = (sin(pi f N Tc) / (N sin(pi f Tc)))^2
+
+which is 1 at DC and at every multiple of 1/Tc, and falls to 1/N on average
+above 1/(N Tc). White noise therefore falls as 1/N, and flicker noise well
+below 1/(N Tc) (about 450 Hz at N = 16) does not fall at all. The post script
+follows the ripple of H_N point by point up to 64/Tc, on a linear grid with 16
+points per ripple, and takes its mean 1/N above that. The reset kT/C of each
+reading is independent from one conversion to the next, so it falls as 1/N.
+The core's noise on Vn1 and Vp3 is referred together as before, with the same
+weight.
+
+The bench derives Tc from what it simulates: the three ramp times from the
+reset level to each reading's static trip (ramp capacitance and leg current),
+plus 67 clock cycles and the designed 3 us comparator delay per reading. It
+prints Tc as conversion_period_us, the quiet reading's noise at N = 16 as
+quiet_temperature_rms_c with each block's share beside it (quiet_core_c,
+quiet_ramp_c, quiet_comparator_c, quiet_mux_c), and N = 4 and 64 as
+quiet4_temperature_rms_c and quiet64_temperature_rms_c.
+
+| Corner | One reading | Quiet, N = 4 | N = 16 | N = 64 | Core share at N = 16 | Ramp share at N = 16 |
+|---|---|---|---|---|---|---|
+| tt | 0.0667 C | 0.0450 C | 0.0326 C | 0.0270 C | 0.0285 C | 0.0154 C |
+| ss | 0.0621 C | 0.0417 C | 0.0325 C | 0.0274 C | 0.0293 C | 0.0139 C |
+| ff | 0.0724 C | 0.0445 C | 0.0306 C | 0.0246 C | 0.0256 C | 0.0164 C |
+
+These are from the same runs as the reading noise above (extracted core,
+estimates from .noise). The quiet row (0.05 C) is met at every corner, and the
+stretch row (0.03 C) is missed by 2 % to 9 %. The core's share is what is
+left: at N = 64 the core alone is 0.026 C at tt (0.023 C to 0.026 C over the
+corners), so the stretch row needs the
+core's low-frequency noise cut, not more averaging.
 
 ## What the model leaves out
 
@@ -137,5 +265,13 @@ The ramp leg is a straight line in V, and each reading's capacitance is one
 value over its swing; at tt the model ramp stays within 7 ns of the ramp
 transient up to 0.57 V. The comparator's trip is taken at the corner's
 temperature only, so a model run over temperature (make trim) holds dV_k
-fixed while the slope and vin change. Noise is not modelled, and the
-comparator's random offset, which is common to the three readings, cancels.
+fixed while the slope and vin change. The comparator's random offset, which
+is common to the three readings, cancels.
+
+A single conversion carries no noise in the model. In quiet mode each code
+carries its reading's reading-to-reading noise as a normal draw, with the rms
+of its corner's temperature over the whole range, and the draws of two codes
+are independent; the slow noise that the N conversions share, which the noise
+row counts, is left out because it does not dither. The N conversions of a
+run see the same Vn1, Vp3 and ramp, so a drift within the run is not
+modelled.

@@ -86,6 +86,10 @@ at 25 C are D0 130, Dn 1482 and Dp 1273, so Theta is 1.18285, which reads back 0
 | dp_span_fast_min | Smallest fast-mode Dp - D0 |
 | vp3_27c_mv | Vp3 at 27 C, which shows that the mismatch samples differ |
 | ramp_capacitance_pf | Ramp node capacitance |
+| quiet_error_c | The quiet row's figure. As error_c for the quiet reading: sums of 16 fine conversions with the dither and each reading's noise, the fixed curvature term in the host's equation |
+| quiet_error_undithered_c | The same without the half-period dither |
+| quiet_error_plain_c | The same with the plain two-point equation |
+| quiet4_error_c, quiet64_error_c | quiet_error_c for sums of 4 and 64 conversions |
 
 ## Results
 
@@ -117,6 +121,72 @@ over the ten samples at each corner in the same runs, so the seed sets the draw.
 The fast-mode error is four to eight times the fine one, because Dp - D0 is only
 about 95 to 160 counts there. No row judges it.
 
+With `-j 1` on this machine the bench took 448, 390 and 354 processor-seconds
+for its ten samples at tt, ss and ff, about 39 s a sample at ss with the
+extraction, so the thirty samples of CI take about 1,200 processor-seconds.
+Each sample is a settling transient (KLU) and a sweep deck whose every DC
+point needs gmin stepping, as in the noise bench (design notes). The quiet
+figures add well under a second a sample.
+
+## Quiet mode
+
+The quiet reading is the sum of 16 fine conversions back to back, with the
+ramp released half a clock period late in odd conversions (model notes). For
+every sample and grid phase the bench forms the sums S0, Sn and Sp at each
+degree and at the two trim points, as the sequencer adds the codes, with each
+code dithered by its reading's own noise from a generator with the fixed
+seed 1. It trims a and b on the sums at -5 C and 70 C and reads the
+temperature back with one fixed curvature term:
+
+    T = T_2p + c (T_2p + 5 C) (T_2p - 70 C),   c = 1.2699e-4 per C squared
+
+c is the same for every part and is never trimmed. It is the least-squares
+fit to the nominal sweeps of tt, ss and ff before quantization (`make trim`,
+schematic core, no mismatch, which prints it as quiet_curvature_fit), and it
+leaves at most 0.242 C on those three sweeps (at ff, whose nominal bow is the
+shallowest). The specification's trim rows keep the plain two-point equation
+and their figures.
+
+Sixteen conversions do little against noise here. Their job is the
+staircase: one conversion quantizes Dn and Dp to a count, about 0.14 C and
+0.24 C at tt, and the sums with the dither and the noise of each reading
+resolve the crossing to a few hundredths of a count, so the quiet error is
+mostly the bow that is left after c. Without the dither the 0.2 count of noise
+on Dn and Dp still smooths most of it, and D0, with under 0.1 count, stays a
+staircase. The quiet row allows 0.5 C with ten samples at tt, ss and ff.
+
+### Quiet results
+
+The figures are the worst over the ten samples of `signoff sim -j 1
+signoff/zapthermo.toml trim --corner CORNER` (extracted core, ramp, mux and
+comparator as schematics, model), with the sample in brackets. The fine
+error_c of the same runs is unchanged by the quiet figures.
+
+| Corner | quiet_error_c | undithered | plain equation | N = 4 | N = 64 | error_c, one conversion | curvature_c |
+|---|---|---|---|---|---|---|---|
+| tt | 0.455 C (8) | 0.446 C (8) | 0.633 C (8) | 0.543 C (5) | 0.409 C (8) | 0.764 C (8) | 0.561 C (8) |
+| ss | 0.486 C (8) | 0.496 C (8) | 0.664 C (8) | 0.547 C (8) | 0.460 C (8) | 0.773 C (8) | 0.612 C (8) |
+| ff | 0.431 C (5) | 0.546 C (5) | 0.492 C (8) | 0.580 C (4) | 0.429 C (5) | 0.673 C (8) | 0.461 C (8) |
+
+The row is met at every corner, with little margin at ss. What is left is
+mostly the part's own bow: sample 8 at ss has 0.612 C of curvature before
+quantization, and the fixed term takes only the nominal part of it out. The
+dither matters most at ff, where the noise of a reading is smallest (0.16 to
+0.18 count on Dn and Dp). At tt the noise alone dithers about as well, and
+the undithered figure is 0.01 C lower in the worst sample. N = 4 is worse than
+16 because the trim points themselves are read with four times the noise
+variance, which tilts the line of every part. Without mismatch, `make trim`
+gives a quiet error of 0.117 C, 0.142 C and 0.272 C at tt, ss and ff
+(schematic core, full model) against 0.392 C, 0.386 C and 0.390 C for one
+conversion.
+
+Two fits of c were tried on the sweeps of these runs. The first took the c
+that gives the least largest error over the three nominal sweeps
+(6.268e-5 per C squared). It leaves 0.155 C on them, but ff's shallow nominal
+bow holds it down, and over the samples it gave 0.545 C at tt and 0.576 C at
+ss (sample 8 both), missing the row. The least-squares fit is the one in the
+model.
+
 ## What the model leaves out
 
 The trim bench takes the comparator as one constant, because a comparator run
@@ -124,7 +194,9 @@ for each of the thirty samples would double the bench's time. The leg's output
 resistance is in the bench; at ff without mismatch each leg's current moved by
 under 0.04 % between the ramp held at 0.05 V and at 0.6 V, so it moves the
 codes little. The ramp node capacitance moved by 0.2 % between the same two
-voltages. Noise is not modelled. `make trim` runs the full model, with each
+voltages. A single conversion carries no noise. The quiet figures carry each
+reading's reading-to-reading noise at the corner's temperature (model notes).
+`make trim` runs the full model, with each
 reading's trip point and capacitance from the block runs (model notes), and
 the record below compares the two.
 
@@ -190,7 +262,11 @@ temperature (model notes), so each reading has its own trip point and
 capacitance. For each corner it prints a table every 5 C at the worst grid
 phase (temperature, Vn1, Vp3, reference current, the three codes, Theta, the
 quantized error and the error before quantization), then the figures, with
-error_c from the first part's comparator constant beside them. `CORNER=ss`
+error_c and quiet_error_c from the first part's comparator constant beside
+them, and a line with the single conversion's error and the quiet one. After
+all three corners it prints quiet_curvature_fit, the least-squares c of their
+nominal sweeps, beside the c in the model. It took 129 processor-seconds.
+`CORNER=ss`
 runs one corner, and `SEED=N` adds mismatch sample N, in which case the
 comparator is one constant as in the trim bench. Decks and logs go to
 `build/trim/`. Every run is on the schematic core, because the extracted
