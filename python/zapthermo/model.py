@@ -345,7 +345,6 @@ def worst_quantized_error(temp_c, vn1, vp3, converter, mode, phases=GRID_PHASES)
 # Quiet mode: sums of N conversions back to back
 
 QUIET_COUNT = 16
-QUIET_COUNTS = (4, 16, 64)
 
 # In odd conversions the ramp reset is released half a clock period after the
 # edge that releases it in even ones, on the same count grid.

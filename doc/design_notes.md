@@ -317,13 +317,13 @@ reltol 1e-6, vntol 1 nV and abstol 1 fA. The two sweeps then agree within
 
 **Quiet error of 0.58 C at ss with the bow fitted for the worst corner.** The
 first fixed curvature term of the quiet equation was the c that gives the
-least largest error over the nominal sweeps of tt, ss and ff (6.268e-5 per C
-squared). Over the ten samples of the trim bench's sweeps (extracted core,
+least largest error over the nominal sweeps of tt, ss and ff (6.268e-5 per
+degree C). Over the ten samples of the trim bench's sweeps (extracted core,
 `signoff sim -j 1 ... trim` at each corner, quiet figures worked out from the
 runs' own sweeps) it gave 0.545 C at tt and 0.576 C at ss, both in sample 8,
 against the 0.5 C row. The minimax fit is held down by ff, whose nominal bow
 (0.144 C) is the shallowest, while mismatch deepens the bow of most samples at
-tt and ss. The least-squares fit to the same three sweeps (1.2699e-4) gives
+tt and ss. The least-squares fit to the same three sweeps (1.2699e-4 per degree C) gives
 0.455 C, 0.486 C and 0.431 C at tt, ss and ff, and is the one in the model.
 
 ## Model

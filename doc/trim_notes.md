@@ -138,7 +138,7 @@ code dithered by its reading's own noise from a generator with the fixed
 seed 1. It trims a and b on the sums at -5 C and 70 C and reads the
 temperature back with one fixed curvature term:
 
-    T = T_2p + c (T_2p + 5 C) (T_2p - 70 C),   c = 1.2699e-4 per C squared
+    T = T_2p + c (T_2p + 5 C) (T_2p - 70 C),   c = 1.2699e-4 per degree C
 
 c is the same for every part and is never trimmed. It is the least-squares
 fit to the nominal sweeps of tt, ss and ff before quantization (`make trim`,
@@ -182,7 +182,7 @@ conversion.
 
 Two fits of c were tried on the sweeps of these runs. The first took the c
 that gives the least largest error over the three nominal sweeps
-(6.268e-5 per C squared). It leaves 0.155 C on them, but ff's shallow nominal
+(6.268e-5 per degree C). It leaves 0.155 C on them, but ff's shallow nominal
 bow holds it down, and over the samples it gave 0.545 C at tt and 0.576 C at
 ss (sample 8 both), missing the row. The least-squares fit is the one in the
 model.
