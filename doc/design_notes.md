@@ -348,7 +348,8 @@ devices taken out. It converges at once without the core, and a single MOS
 diode converges too. The self-biased loop of the reference does not converge
 from its own last solution, which we have not traced further. The fix cuts the
 points, not the stepping: the coarse sweep now covers vin - 10 mV to vin +
-90 mV of each reading on the same 2 mV grid from 0 V, and the fine sweep 2 mV
+90 mV of each reading (it was 0 V to 0.75 V) on the same 2 mV grid from 0 V,
+and the fine sweep 2 mV
 either side of the coarse crossing (it was 4 mV) at the same 20 uV points, so
 each crossing is interpolated between the very same points as before. The run
 takes 150 processor-seconds at tt, 137 at ss and 135 at ff, and every figure
