@@ -1,5 +1,7 @@
 * zapthermo channel with its sequencer, supply, clock and pin drivers
 * A deck that includes this file adds start_src, mode_src and the sequencer model.
+* The average pins are held low through 1 MOhm (N = 1); a deck that averages
+* drives average0_src and average1_src with its own sources.
 
 * supply ramp through the source impedance
 * The bench drivers get their own supply, so i(vsupply) is the channel alone.
@@ -22,6 +24,12 @@ rstart start_src start_pad 1k
 xstart start_pad 0 0 vdrive vdrive start_pin sky130_fd_sc_hd__buf_1
 rmode mode_src mode_pad 1k
 xmode mode_pad 0 0 vdrive vdrive mode_pin sky130_fd_sc_hd__buf_1
+raverage0_hold average0_src 0 1meg
+raverage1_hold average1_src 0 1meg
+raverage0 average0_src average0_pad 1k
+raverage1 average1_src average1_pad 1k
+xaverage0 average0_pad 0 0 vdrive vdrive average0_pin sky130_fd_sc_hd__buf_1
+xaverage1 average1_pad 0 0 vdrive vdrive average1_pin sky130_fd_sc_hd__buf_1
 
 * channel, with a kit cell input as the load of cmp
 xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
@@ -32,9 +40,13 @@ xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
 
 ainputs [clk rst_n start_pin mode_pin cmp] [q_clk q_rst_n q_start q_mode q_cmp] to_digital
-asequencer [q_cmp q_mode q_start q_rst_n q_clk]
-+ [q_dp_11 q_dp_10 q_dp_9 q_dp_8 q_dp_7 q_dp_6 q_dp_5 q_dp_4 q_dp_3 q_dp_2 q_dp_1 q_dp_0
+aaverage [average0_pin average1_pin] [q_average0 q_average1] to_digital
+asequencer [q_average1 q_average0 q_cmp q_mode q_start q_rst_n q_clk]
++ [q_dp_17 q_dp_16 q_dp_15 q_dp_14 q_dp_13 q_dp_12
++  q_dp_11 q_dp_10 q_dp_9 q_dp_8 q_dp_7 q_dp_6 q_dp_5 q_dp_4 q_dp_3 q_dp_2 q_dp_1 q_dp_0
++  q_dn_17 q_dn_16 q_dn_15 q_dn_14 q_dn_13 q_dn_12
 +  q_dn_11 q_dn_10 q_dn_9 q_dn_8 q_dn_7 q_dn_6 q_dn_5 q_dn_4 q_dn_3 q_dn_2 q_dn_1 q_dn_0
++  q_d0_17 q_d0_16 q_d0_15 q_d0_14 q_d0_13 q_d0_12
 +  q_d0_11 q_d0_10 q_d0_9 q_d0_8 q_d0_7 q_d0_6 q_d0_5 q_d0_4 q_d0_3 q_d0_2 q_d0_1 q_d0_0
 +  q_overflow q_done q_busy q_ramp_fine q_ramp_fast q_ramp_reset q_sel_vp3 q_sel_vn1 q_sel_gnd]
 + null sequencer
@@ -63,3 +75,9 @@ acode_dn [q_dn_0 q_dn_1 q_dn_2 q_dn_3 q_dn_4 q_dn_5 q_dn_6 q_dn_7 q_dn_8 q_dn_9 
 + [code_dn_0 code_dn_1 code_dn_2 code_dn_3 code_dn_4 code_dn_5 code_dn_6 code_dn_7 code_dn_8 code_dn_9 code_dn_10 code_dn_11] to_analog
 acode_dp [q_dp_0 q_dp_1 q_dp_2 q_dp_3 q_dp_4 q_dp_5 q_dp_6 q_dp_7 q_dp_8 q_dp_9 q_dp_10 q_dp_11]
 + [code_dp_0 code_dp_1 code_dp_2 code_dp_3 code_dp_4 code_dp_5 code_dp_6 code_dp_7 code_dp_8 code_dp_9 code_dp_10 code_dp_11] to_analog
+acode_d0_high [q_d0_12 q_d0_13 q_d0_14 q_d0_15 q_d0_16 q_d0_17]
++ [code_d0_12 code_d0_13 code_d0_14 code_d0_15 code_d0_16 code_d0_17] to_analog
+acode_dn_high [q_dn_12 q_dn_13 q_dn_14 q_dn_15 q_dn_16 q_dn_17]
++ [code_dn_12 code_dn_13 code_dn_14 code_dn_15 code_dn_16 code_dn_17] to_analog
+acode_dp_high [q_dp_12 q_dp_13 q_dp_14 q_dp_15 q_dp_16 q_dp_17]
++ [code_dp_12 code_dp_13 code_dp_14 code_dp_15 code_dp_16 code_dp_17] to_analog

@@ -6,7 +6,8 @@ export PLATFORM    = sky130hd
 export SEQUENCER_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export SEQUENCER_SDC      := $(SEQUENCER_FLOW_DIR)/constraint.sdc
 
-export VERILOG_FILES      = $(SEQUENCER_FLOW_DIR)/../rtl/zapthermo_sequencer.sv
+export VERILOG_FILES      = $(SEQUENCER_FLOW_DIR)/../rtl/zapthermo_sequencer.sv \
+                            $(SEQUENCER_FLOW_DIR)/../rtl/zapthermo_clock_gate.sv
 export SDC_FILE           = $(SEQUENCER_SDC)
 export SYNTH_HDL_FRONTEND = slang
 

@@ -2,7 +2,7 @@
 
 .PHONY: cosim rtl-test rtl-synth rtl-spice
 
-RTL_SOURCES := rtl/zapthermo_sequencer.sv
+RTL_SOURCES := rtl/zapthermo_sequencer.sv rtl/zapthermo_clock_gate.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/zapthermo_sequencer_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/zapthermo_sequencer_cosim.so
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
@@ -17,7 +17,7 @@ cosim: $(COSIM_LIB)
 # fresh because vlnggen refuses to run next to an old inputs.h.
 #
 # The stock shim tests output bits with (1 << i), an int shift that returns
-# wrong values for bits 31 and up of the 45-bit output (dn[11:10] and dp).
+# wrong values for bits 31 and up of the 63-bit output (dn[3:0] and up).
 # vlnggen looks for its shim in ./src first, so we place a copy there with
 # the shifts widened to 64 bits. The compiler's dependency file names the shim
 # source that was really built; we check that rather than the compile lines,
@@ -54,8 +54,10 @@ rtl-synth: $(BUILD)/rtl/zapthermo_sequencer.synth.v
 	grep -E '^ +[0-9]+ +cells$$' $(BUILD)/rtl/synth.log
 
 # The lpflow isolation cells are kept out because they belong to power-gated
-# domains, which this block does not have.
-SYNTH_SCRIPT := read_slang $(RTL_SOURCES); \
+# domains, which this block does not have. SYNTHESIS selects the kit's clock
+# gate cell, which the Liberty read as a black box keeps through synthesis.
+SYNTH_SCRIPT := read_liberty -lib $(SKY130_HD_LIB); \
+  read_slang -D SYNTHESIS $(RTL_SOURCES); \
   synth -top zapthermo_sequencer; \
   dfflibmap -liberty $(SKY130_HD_LIB); \
   abc -liberty $(SKY130_HD_LIB) -dont_use sky130_fd_sc_hd__lpflow_*; \
@@ -70,6 +72,8 @@ $(BUILD)/rtl/zapthermo_sequencer.synth.v: $(RTL_SOURCES) rtl/rtl.mk
 	grep -q 'Executing FSM_DETECT' $(BUILD)/rtl/synth.log
 	! grep -q 'Found FSM state register' $(BUILD)/rtl/synth.log \
 	  || { echo "synthesis recoded a state register; the RTL keeps binary codes"; exit 1; }
+	grep -q 'sky130_fd_sc_hd__dlclkp_' $@.tmp \
+	  || { echo "synthesis left no clock gate cell"; exit 1; }
 	mv $@.tmp $@
 
 # Gate-level netlist for the channel benches
@@ -87,4 +91,6 @@ FLAT_SCRIPT := read_liberty -lib $(SKY130_HD_LIB); \
 $(BUILD)/rtl/zapthermo_sequencer.spice: $(BUILD)/rtl/zapthermo_sequencer.synth.v python/zapthermo/gate_netlist.py | $(STAMP)
 	yosys -q -p '$(FLAT_SCRIPT)'
 	$(PY) -m zapthermo.gate_netlist $(BUILD)/rtl/zapthermo_sequencer.flat.v $@.tmp
+	test "$$(grep -c ' sky130_fd_sc_hd__dlclkp_[0-9]*$$' $@.tmp)" -gt 0 \
+	  || { echo "the gate-level netlist has no clock gate cell"; exit 1; }
 	mv $@.tmp $@

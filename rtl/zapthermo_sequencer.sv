@@ -1,25 +1,30 @@
 // Conversion sequencer for the single-ramp converter.
 //
-// A start level seen at a clk edge in idle runs three phases (ground, vn1,
-// vp3), each of which leaves one cycle with no input selected, holds the ramp
-// in reset for 64 cycles with its input selected, then releases the ramp and
-// counts cycles until the synchronized cmp is high. The count stops at its
-// limit (511 fast, 4095 fine) and sets overflow, so a code equal to the limit
-// is always an overflow. With edge 0 the clk edge that releases ramp_reset, a
-// cmp rising within the cycle after edge N gives the code N + 2 (one cycle in
-// the synchronizer, one in the compare), and a cmp already high at edge -1
-// gives 0.
+// A start seen at a clk edge in idle runs N = 1, 4, 16 or 64 conversions back
+// to back (average), each of three phases (ground, vn1, vp3). A phase leaves
+// one cycle with no input selected, holds the ramp in reset for 64 cycles,
+// then releases it and counts until the synchronized cmp is high or the count
+// reaches its limit (511 fast, 4095 fine, which sets overflow). Each reading is
+// added into its own 18-bit sum (d0, dn, dp), which the first conversion of a
+// run loads, so N = 1 gives the plain codes.
 //
-// In idle the ground input stays selected, from the first clk edge after
-// reset or one edge after the vp3 select falls, so the comparator input never
-// floats between conversions and the comparator waits in the state of the
-// ground reading. The ground phase then keeps its select through its gap.
+// With edge 0 the clk edge that releases ramp_reset, a cmp rising within the
+// cycle after edge K gives the reading K + 2, and a cmp already high at edge
+// -1 gives 0. In the odd conversions of a run the ramp is released half a
+// period after edge 0 while the count still starts there, so those readings
+// come out about half a count higher and the sums resolve the crossing to
+// half a count.
+//
+// Only the run domain (state, count, synchronizer) is clocked on every cycle
+// of a conversion. The controls and the sums sit behind clock gates that open
+// at the few edges where they change.
 
 module zapthermo_sequencer (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        start,      // synchronous to clk, like mode_fine
+    input  logic        start,      // synchronous to clk, like mode_fine and average
     input  logic        mode_fine,
+    input  logic [1:0]  average,
     input  logic        cmp,
     output logic        sel_gnd,
     output logic        sel_vn1,
@@ -30,9 +35,9 @@ module zapthermo_sequencer (
     output logic        busy,
     output logic        done,
     output logic        overflow,
-    output logic [11:0] d0,
-    output logic [11:0] dn,
-    output logic [11:0] dp
+    output logic [17:0] d0,
+    output logic [17:0] dn,
+    output logic [17:0] dp
 );
 
     localparam logic [11:0] SETTLE_LAST = 12'd63;
@@ -54,28 +59,90 @@ module zapthermo_sequencer (
 
     // Binary codes, kept from the FSM recoding of synthesis: every code of
     // state is a legal state, and phase code 3 leads to PHASE_VP3, so an
-    // upset register returns to the sequence. A one-hot recoding leaves
-    // codes, such as all zeros, that the gates did not leave in simulation
-    // (design notes).
+    // upset register returns to the sequence (design notes).
     (* fsm_encoding = "none" *) state_t state;
     (* fsm_encoding = "none" *) phase_t phase;
-    logic        fine;
     logic [11:0] count;
     logic        cmp_meta;
     logic        cmp_sync;
 
+    logic        fine;
+    logic [1:0]  average_set;
+    logic [5:0]  conversion;
+    logic        ramp_reset_q;
+    logic        ramp_reset_half;
+
+    logic        run_clk;
+    logic        control_clk;
+    logic        sum_clk;
+
+    // Phase end
     logic [11:0] limit;
     logic [11:0] count_next;
-    logic        phase_end;
     logic        at_limit;
+    logic        phase_end;
+    logic [11:0] reading;
 
     assign limit      = fine ? LIMIT_FINE : LIMIT_FAST;
     assign count_next = count + 12'd1;
-    assign at_limit   = !cmp_sync && (count_next == limit);
+    assign at_limit   = (state == RAMP) && !cmp_sync && (count_next == limit);
     assign phase_end  = (state == RAMP) && (cmp_sync || at_limit);
+    assign reading    = at_limit ? limit : count;
+
+    // Run length
+    logic [5:0] conversion_last;
+    logic       last_conversion;
+    logic       first_conversion;
+    logic       conversion_end;
+
+    always_comb begin
+        case (average_set)
+            2'd0:    conversion_last = 6'd0;
+            2'd1:    conversion_last = 6'd3;
+            2'd2:    conversion_last = 6'd15;
+            default: conversion_last = 6'd63;
+        endcase
+    end
+
+    assign last_conversion  = (conversion == conversion_last);
+    assign first_conversion = (conversion == 6'd0);
+    assign conversion_end   = phase_end && (phase == PHASE_VP3);
+
+    // Clock gate enables
+    logic start_taken;
+    logic release_ramp;
+    logic idle_ground;
+    logic run_enable;
+    logic control_enable;
+
+    assign start_taken    = (state == IDLE) && start;
+    assign release_ramp   = (state == SETTLE) && (count == SETTLE_LAST);
+    assign idle_ground    = (state == IDLE) && !sel_gnd;
+    assign run_enable     = (state != IDLE) || start;
+    assign control_enable = start_taken || idle_ground || (state == GAP) || release_ramp || phase_end;
+
+    zapthermo_clock_gate #(.DRIVE(2)) run_gate (
+        .clk       (clk),
+        .enable    (run_enable),
+        .gated_clk (run_clk)
+    );
+
+    zapthermo_clock_gate #(.DRIVE(2)) control_gate (
+        .clk       (clk),
+        .enable    (control_enable),
+        .gated_clk (control_clk)
+    );
+
+    zapthermo_clock_gate #(.DRIVE(4)) sum_gate (
+        .clk       (clk),
+        .enable    (phase_end),
+        .gated_clk (sum_clk)
+    );
 
     // Comparator synchronizer
-    always_ff @(posedge clk or negedge rst_n) begin
+    // It stops with the run clock in idle and refills in the 65 cycles of
+    // gap and reset before the first release.
+    always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
@@ -85,102 +152,158 @@ module zapthermo_sequencer (
         end
     end
 
-    // Phase sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    // State and count
+    always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            phase      <= PHASE_GND;
-            fine       <= 1'b0;
-            count      <= '0;
-            sel_gnd    <= 1'b0;
-            sel_vn1    <= 1'b0;
-            sel_vp3    <= 1'b0;
-            ramp_reset <= 1'b1;
-            ramp_fast  <= 1'b0;
-            ramp_fine  <= 1'b0;
-            busy       <= 1'b0;
-            done       <= 1'b0;
-            overflow   <= 1'b0;
+            state <= IDLE;
+            count <= '0;
         end else begin
             case (state)
                 IDLE: begin
-                    sel_gnd <= 1'b1;
-                    if (start) begin
-                        state     <= GAP;
-                        phase     <= PHASE_GND;
-                        fine      <= mode_fine;
-                        ramp_fast <= !mode_fine;
-                        ramp_fine <= mode_fine;
-                        busy      <= 1'b1;
-                        done      <= 1'b0;
-                        overflow  <= 1'b0;
-                    end
+                    if (start)
+                        state <= GAP;
                 end
 
                 GAP: begin
-                    state   <= SETTLE;
-                    count   <= '0;
-                    sel_gnd <= (phase == PHASE_GND);
-                    sel_vn1 <= (phase == PHASE_VN1);
-                    sel_vp3 <= (phase == PHASE_VP3);
+                    state <= SETTLE;
+                    count <= '0;
                 end
 
                 SETTLE: begin
                     if (count == SETTLE_LAST) begin
-                        state      <= RAMP;
-                        count      <= '0;
-                        ramp_reset <= 1'b0;
+                        state <= RAMP;
+                        count <= '0;
                     end else begin
                         count <= count_next;
                     end
                 end
 
                 RAMP: begin
-                    if (!cmp_sync) begin
+                    if (!cmp_sync)
                         count <= count_next;
-                    end
-
-                    if (at_limit) begin
-                        overflow <= 1'b1;
-                    end
-
-                    if (phase_end) begin
-                        ramp_reset <= 1'b1;
-                        sel_gnd    <= 1'b0;
-                        sel_vn1    <= 1'b0;
-                        sel_vp3    <= 1'b0;
-                        if (phase == PHASE_VP3) begin
-                            state     <= IDLE;
-                            ramp_fast <= 1'b0;
-                            ramp_fine <= 1'b0;
-                            busy      <= 1'b0;
-                            done      <= 1'b1;
-                        end else begin
-                            state <= GAP;
-                            if (phase == PHASE_GND)
-                                phase <= PHASE_VN1;
-                            else
-                                phase <= PHASE_VP3;
-                        end
-                    end
+                    if (conversion_end && last_conversion)
+                        state <= IDLE;
+                    else if (phase_end)
+                        state <= GAP;
                 end
-
-                default: state <= IDLE;
             endcase
         end
     end
 
-    // Code registers
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Controls and status
+    always_ff @(posedge control_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase        <= PHASE_GND;
+            fine         <= 1'b0;
+            average_set  <= 2'd0;
+            conversion   <= '0;
+            sel_gnd      <= 1'b1;
+            sel_vn1      <= 1'b0;
+            sel_vp3      <= 1'b0;
+            ramp_reset_q <= 1'b1;
+            ramp_fast    <= 1'b0;
+            ramp_fine    <= 1'b0;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            overflow     <= 1'b0;
+        end else begin
+            if (idle_ground)
+                sel_gnd <= 1'b1;
+
+            if (start_taken) begin
+                phase       <= PHASE_GND;
+                fine        <= mode_fine;
+                average_set <= average;
+                conversion  <= '0;
+                ramp_fast   <= !mode_fine;
+                ramp_fine   <= mode_fine;
+                busy        <= 1'b1;
+                done        <= 1'b0;
+                overflow    <= 1'b0;
+            end
+
+            if (state == GAP) begin
+                sel_gnd <= (phase == PHASE_GND);
+                sel_vn1 <= (phase == PHASE_VN1);
+                sel_vp3 <= (phase == PHASE_VP3);
+            end
+
+            if (release_ramp)
+                ramp_reset_q <= 1'b0;
+
+            if (phase_end) begin
+                ramp_reset_q <= 1'b1;
+                sel_gnd      <= 1'b0;
+                sel_vn1      <= 1'b0;
+                sel_vp3      <= 1'b0;
+                if (at_limit)
+                    overflow <= 1'b1;
+
+                case (phase)
+                    PHASE_GND: phase <= PHASE_VN1;
+                    PHASE_VN1: phase <= PHASE_VP3;
+                    PHASE_VP3: begin
+                        phase      <= PHASE_GND;
+                        conversion <= conversion + 6'd1;
+                        if (last_conversion) begin
+                            ramp_fast <= 1'b0;
+                            ramp_fine <= 1'b0;
+                            busy      <= 1'b0;
+                            done      <= 1'b1;
+                        end
+                    end
+                    default: phase <= PHASE_VP3;
+                endcase
+            end
+        end
+    end
+
+    // Dither
+    // The half-period copy follows ramp_reset_q at the falling edge of the
+    // same gated clock. In odd conversions the OR holds the reset through the
+    // first half of the release cycle, and since the copy is still low when
+    // ramp_reset_q rises again, the assertion is never delayed. conversion
+    // changes only with ramp_reset_q high, so the output cannot glitch.
+    always_ff @(negedge control_clk or negedge rst_n) begin
+        if (!rst_n)
+            ramp_reset_half <= 1'b1;
+        else
+            ramp_reset_half <= ramp_reset_q;
+    end
+
+    assign ramp_reset = ramp_reset_q || (conversion[0] && ramp_reset_half);
+
+    // Sums
+    // Both adder inputs stay at rest between phase ends: the reading is
+    // forced to zero, and the sum side changes only with phase and
+    // conversion, so the adder does not follow the count.
+    logic [11:0] reading_operand;
+    logic [17:0] sum_selected;
+    logic [17:0] sum_operand;
+    logic [17:0] sum_next;
+
+    always_comb begin
+        case (phase)
+            PHASE_GND: sum_selected = d0;
+            PHASE_VN1: sum_selected = dn;
+            default:   sum_selected = dp;
+        endcase
+    end
+
+    assign reading_operand = phase_end ? reading : 12'd0;
+    assign sum_operand     = first_conversion ? 18'd0 : sum_selected;
+    assign sum_next        = sum_operand + {6'd0, reading_operand};
+
+    always_ff @(posedge sum_clk or negedge rst_n) begin
         if (!rst_n) begin
             d0 <= '0;
             dn <= '0;
             dp <= '0;
-        end else if (phase_end) begin
+        end else begin
             case (phase)
-                PHASE_GND: d0 <= at_limit ? limit : count;
-                PHASE_VN1: dn <= at_limit ? limit : count;
-                default:   dp <= at_limit ? limit : count;
+                PHASE_GND: d0 <= sum_next;
+                PHASE_VN1: dn <= sum_next;
+                default:   dp <= sum_next;
             endcase
         end
     end

@@ -1,13 +1,13 @@
 // Single-vector wrapper of zapthermo_sequencer for ngspice d_cosim.
 //
 // d_cosim maps the bracket lists most significant bit first, so a deck uses
-//   aseq [in4 in3 in2 in1 in0] [out44 out43 ... out1 out0] null seq
-// which is [cmp mode_fine start rst_n clk] on the input side and dp[11]
-// first, sel_gnd last on the output side.
+//   aseq [in6 in5 ... in0] [out62 out61 ... out1 out0] null seq
+// which is [average[1] average[0] cmp mode_fine start rst_n clk] on the input
+// side and dp[17] first, sel_gnd last on the output side.
 
 module zapthermo_sequencer_cosim (
-    input  logic [4:0]  in,
-    output logic [44:0] out
+    input  logic [6:0]  in,
+    output logic [62:0] out
 );
 
     zapthermo_sequencer sequencer (
@@ -16,6 +16,7 @@ module zapthermo_sequencer_cosim (
         .start      (in[2]),
         .mode_fine  (in[3]),
         .cmp        (in[4]),
+        .average    (in[6:5]),
         .sel_gnd    (out[0]),
         .sel_vn1    (out[1]),
         .sel_vp3    (out[2]),
@@ -25,9 +26,9 @@ module zapthermo_sequencer_cosim (
         .busy       (out[6]),
         .done       (out[7]),
         .overflow   (out[8]),
-        .d0         (out[20:9]),
-        .dn         (out[32:21]),
-        .dp         (out[44:33])
+        .d0         (out[26:9]),
+        .dn         (out[44:27]),
+        .dp         (out[62:45])
     );
 
 endmodule

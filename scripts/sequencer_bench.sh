@@ -13,7 +13,7 @@ cd "$root"
 run_bench() {
     local name=$1 testbench=$2 result=$3 lines
     if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" \
-            rtl/zapthermo_sequencer.sv "$testbench" > "$out/$name.compile.log" 2>&1; then
+            rtl/zapthermo_sequencer.sv rtl/zapthermo_clock_gate.sv "$testbench" > "$out/$name.compile.log" 2>&1; then
         cat "$out/$name.compile.log" >&2
         echo "$name: compile failed" >&2
         return 1

@@ -13,19 +13,21 @@ VDD = 1.8
 SETTLE = 64
 START_EDGE = 4
 
-# (mode_fine, crossing code of each phase, None for no crossing)
+# (mode_fine, average code, crossing code of each phase, None for no crossing)
+# The last run of 64 sets dp[17], the top output bit.
 CONVERSIONS = [
-    (1, [165, 860, 3130]),
-    (0, [3, 40, None]),
+    (1, 0, [165, 860, 3130]),
+    (0, 0, [3, 40, None]),
+    (1, 3, [2, 1100, 2100]),
 ]
 LIMITS = {0: 511, 1: 4095}
 
-OUTPUT_BITS = 45
+OUTPUT_BITS = 63
 FIELDS = {
     "sel_gnd": (0, 1), "sel_vn1": (1, 1), "sel_vp3": (2, 1),
     "ramp_reset": (3, 1), "ramp_fast": (4, 1), "ramp_fine": (5, 1),
     "busy": (6, 1), "done": (7, 1), "overflow": (8, 1),
-    "d0": (9, 12), "dn": (21, 12), "dp": (33, 12),
+    "d0": (9, 18), "dn": (27, 18), "dp": (45, 18),
 }
 
 
@@ -46,41 +48,45 @@ def plan():
     """Stimulus edges and the expected outputs at a few check times."""
     start_points = [(0.0, 0.0)]
     mode_points = [(0.0, 0.0)]
+    average_points = [[(0.0, 0.0)], [(0.0, 0.0)]]
     cmp_points = [(0.0, 0.0)]
     checks = []
     codes = {"d0": 0, "dn": 0, "dp": 0}
     start = START_EDGE
 
-    for mode, crossings in CONVERSIONS:
+    for mode, average, crossings in CONVERSIONS:
         limit = LIMITS[mode]
-        mode_points += [(edge_time(start - 2), mode_points[-1][1]),
-                        (edge_time(start - 2) + 1e-9, mode * VDD)]
+        change = edge_time(start - 2)
+        mode_points += [(change, mode_points[-1][1]), (change + 1e-9, mode * VDD)]
+        for bit, points in enumerate(average_points):
+            points += [(change, points[-1][1]), (change + 1e-9, (average >> bit & 1) * VDD)]
         start_points += [(edge_time(start) - 30e-9, 0.0), (edge_time(start) - 29e-9, VDD),
                          (edge_time(start) + 10e-9, VDD), (edge_time(start) + 11e-9, 0.0)]
         phase_start = start
         overflow = 0
-        for phase, (name, crossing) in enumerate(zip(["d0", "dn", "dp"], crossings)):
-            release = phase_start + 1 + SETTLE
-            expected = dict(codes)
-            checks.append((mid_cycle(release - 10), dict(
-                expected, sel_gnd=int(phase == 0), sel_vn1=int(phase == 1),
-                sel_vp3=int(phase == 2), ramp_reset=1, ramp_fast=1 - mode,
-                ramp_fine=mode, busy=1, done=0, overflow=overflow)))
+        for conversion in range(4 ** average):
+            for phase, (name, crossing) in enumerate(zip(["d0", "dn", "dp"], crossings)):
+                release = phase_start + 1 + SETTLE
+                if conversion == 0:
+                    checks.append((mid_cycle(release - 10), dict(
+                        codes, sel_gnd=int(phase == 0), sel_vn1=int(phase == 1),
+                        sel_vp3=int(phase == 2), ramp_reset=1, ramp_fast=1 - mode,
+                        ramp_fine=mode, busy=1, done=0, overflow=overflow)))
 
-            # A rise within the cycle after edge release + N reads N + 2.
-            if crossing is None or crossing >= limit:
-                code = limit
-                overflow = 1
-                stop = release + limit
-            else:
-                code = crossing
-                stop = release + crossing + 1
-                rise = edge_time(release + crossing - 2) + 20e-9
-                cmp_points += [(rise, 0.0), (rise + 1e-9, VDD),
-                               (edge_time(stop) + 20e-9, VDD),
-                               (edge_time(stop) + 21e-9, 0.0)]
-            codes[name] = code
-            phase_start = stop
+                # A rise within the cycle after edge release + N reads N + 2.
+                if crossing is None or crossing >= limit:
+                    code = limit
+                    overflow = 1
+                    stop = release + limit
+                else:
+                    code = crossing
+                    stop = release + crossing + 1
+                    rise = edge_time(release + crossing - 2) + 20e-9
+                    cmp_points += [(rise, 0.0), (rise + 1e-9, VDD),
+                                   (edge_time(stop) + 20e-9, VDD),
+                                   (edge_time(stop) + 21e-9, 0.0)]
+                codes[name] = code if conversion == 0 else codes[name] + code
+                phase_start = stop
 
         # Idle selects ground from one edge after the vp3 select falls.
         checks.append((mid_cycle(phase_start + 3), dict(
@@ -88,10 +94,10 @@ def plan():
             ramp_fine=0, busy=0, done=1, overflow=overflow)))
         start = phase_start + 10
 
-    return start_points, mode_points, cmp_points, checks
+    return start_points, mode_points, average_points, cmp_points, checks
 
 
-def deck(start_points, mode_points, cmp_points, checks):
+def deck(start_points, mode_points, average_points, cmp_points, checks):
     outputs = " ".join(f"q{bit}" for bit in reversed(range(OUTPUT_BITS)))
     analog = " ".join(f"v{bit}" for bit in reversed(range(OUTPUT_BITS)))
     lines = [
@@ -101,8 +107,11 @@ def deck(start_points, mode_points, cmp_points, checks):
         f"vstart start 0 {pwl(start_points)}",
         f"vmode mode 0 {pwl(mode_points)}",
         f"vcmp cmp 0 {pwl(cmp_points)}",
-        "aadc [cmp mode start rst clk] [dcmp dmode dstart drst dclk] adc",
-        "aseq [dcmp dmode dstart drst dclk] [" + outputs + "] null seq",
+        f"vaverage0 average0 0 {pwl(average_points[0])}",
+        f"vaverage1 average1 0 {pwl(average_points[1])}",
+        "aadc [average1 average0 cmp mode start rst clk]"
+        " [daverage1 daverage0 dcmp dmode dstart drst dclk] adc",
+        "aseq [daverage1 daverage0 dcmp dmode dstart drst dclk] [" + outputs + "] null seq",
         "adac [" + outputs + "] [" + analog + "] dac",
         ".model adc adc_bridge(in_low=0.7 in_high=1.1 rise_delay=100p fall_delay=100p)",
         f".model dac dac_bridge(out_low=0 out_high={VDD} out_undef=0.9"
@@ -113,7 +122,7 @@ def deck(start_points, mode_points, cmp_points, checks):
         for bit in range(OUTPUT_BITS):
             lines.append(f".meas tran c{index}b{bit} find v(v{bit}) at={time:.6e}")
     end = checks[-1][0] + 2 * PERIOD
-    lines += [f".tran 10n {end:.6e}", ".end", ""]
+    lines += [f".tran 25n {end:.6e}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -128,9 +137,11 @@ def test_cosim_bit_order(tmp_path):
     assert build.returncode == 0, build.stdout + build.stderr
     assert LIBRARY.is_file()
 
-    start_points, mode_points, cmp_points, checks = plan()
+    start_points, mode_points, average_points, cmp_points, checks = plan()
+    assert checks[-1][1]["dp"] >> 17 == 1
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "cosim.sp").write_text(deck(start_points, mode_points, cmp_points, checks))
+    (tmp_path / "cosim.sp").write_text(deck(start_points, mode_points, average_points,
+                                            cmp_points, checks))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
     run = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, env=environment,
                          capture_output=True, text=True)

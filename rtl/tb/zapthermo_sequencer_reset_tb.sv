@@ -4,12 +4,13 @@
 module zapthermo_sequencer_reset_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int OUTPUT_BITS = 45;
+    localparam int OUTPUT_BITS = 63;
 
     logic clk = 1'b0;
     logic rst_n;
     logic start = 1'b0;
     logic mode_fine = 1'b1;
+    logic [1:0] average = 2'd2;
     logic cmp = 1'b0;
 
     logic [OUTPUT_BITS-1:0] outputs;
@@ -20,6 +21,7 @@ module zapthermo_sequencer_reset_tb;
         .rst_n      (rst_n),
         .start      (start),
         .mode_fine  (mode_fine),
+        .average    (average),
         .cmp        (cmp),
         .sel_gnd    (outputs[0]),
         .sel_vn1    (outputs[1]),
@@ -30,9 +32,9 @@ module zapthermo_sequencer_reset_tb;
         .busy       (outputs[6]),
         .done       (outputs[7]),
         .overflow   (outputs[8]),
-        .d0         (outputs[20:9]),
-        .dn         (outputs[32:21]),
-        .dp         (outputs[44:33])
+        .d0         (outputs[26:9]),
+        .dn         (outputs[44:27]),
+        .dp         (outputs[62:45])
     );
 
     always #(PERIOD / 2) clk = ~clk;

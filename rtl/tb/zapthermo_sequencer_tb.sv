@@ -4,10 +4,12 @@
 module zapthermo_sequencer_tb;
 
     localparam real PERIOD = 50.0;
+    localparam int PERIOD_NS = 50;
     localparam int SETTLE = 64;
     localparam int LIMIT_FAST = 511;
     localparam int LIMIT_FINE = 4095;
     localparam int CONVERSION_CYCLES = 20000;
+    localparam real HALF_PERIOD = PERIOD / 2;
     localparam int MESSAGES_PER_CASE = 8;
 
     // Comparator events in a phase
@@ -18,6 +20,7 @@ module zapthermo_sequencer_tb;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic mode_fine = 1'b0;
+    logic [1:0] average = 2'd0;
     logic cmp = 1'b0;
 
     logic        sel_gnd;
@@ -29,15 +32,16 @@ module zapthermo_sequencer_tb;
     logic        busy;
     logic        done;
     logic        overflow;
-    logic [11:0] d0;
-    logic [11:0] dn;
-    logic [11:0] dp;
+    logic [17:0] d0;
+    logic [17:0] dn;
+    logic [17:0] dp;
 
     zapthermo_sequencer dut (
         .clk        (clk),
         .rst_n      (rst_n),
         .start      (start),
         .mode_fine  (mode_fine),
+        .average    (average),
         .cmp        (cmp),
         .sel_gnd    (sel_gnd),
         .sel_vn1    (sel_vn1),
@@ -91,10 +95,19 @@ module zapthermo_sequencer_tb;
     logic      model_meta;
     logic      model_sync;
     logic      model_ground;
-    int        model_code [3];
+    int        model_runs;
+    int        model_conversion;
+    int        model_sum [3];
+    event      ground_phase_begins;
+
+    function automatic int runs_of(input logic [1:0] code);
+        return 1 << (2 * code);
+    endfunction
 
     task automatic model_reset();
-        model_ground = 1'b0;
+        model_ground = 1'b1;
+        model_runs = 1;
+        model_conversion = 0;
         model_busy = 1'b0;
         model_done = 1'b0;
         model_overflow = 1'b0;
@@ -105,21 +118,26 @@ module zapthermo_sequencer_tb;
         model_meta = 1'b0;
         model_sync = 1'b0;
         for (int phase = 0; phase < 3; phase++)
-            model_code[phase] = 0;
+            model_sum[phase] = 0;
     endtask
 
+    // The first conversion of a run loads the sums, later ones add.
     task automatic model_finish_phase(input int code, input bit overflowed);
-        model_code[model_phase] = code;
+        model_sum[model_phase] = (model_conversion == 0 ? 0 : model_sum[model_phase]) + code;
         if (model_phase == 0)
             model_ground = 1'b0;
         if (overflowed)
             model_overflow = 1'b1;
-        if (model_phase == 2) begin
-            model_busy = 1'b0;
-            model_done = 1'b1;
-        end else begin
+        if (model_phase < 2) begin
             model_phase++;
             model_step = 0;
+        end else if (model_conversion + 1 < model_runs) begin
+            model_conversion++;
+            model_phase = 0;
+            model_step = 0;
+        end else begin
+            model_busy = 1'b0;
+            model_done = 1'b1;
         end
     endtask
 
@@ -141,12 +159,16 @@ module zapthermo_sequencer_tb;
                 model_done = 1'b0;
                 model_overflow = 1'b0;
                 model_fine = mode_fine;
+                model_runs = runs_of(average);
+                model_conversion = 0;
                 model_phase = 0;
                 model_step = 0;
             end
         end else if (model_step <= SETTLE) begin
             model_step++;
             model_count = 0;
+            if (model_step == 1 && model_phase == 0)
+                -> ground_phase_begins;
         end else begin
             limit = model_fine ? LIMIT_FINE : LIMIT_FAST;
             if (seen)
@@ -190,15 +212,47 @@ module zapthermo_sequencer_tb;
             fail($sformatf("done %b", done));
         if (overflow !== model_overflow)
             fail($sformatf("overflow %b", overflow));
-        if (d0 !== model_code[0])
-            fail($sformatf("d0 %0d, model %0d", d0, model_code[0]));
-        if (dn !== model_code[1])
-            fail($sformatf("dn %0d, model %0d", dn, model_code[1]));
-        if (dp !== model_code[2])
-            fail($sformatf("dp %0d, model %0d", dp, model_code[2]));
+        if (d0 !== model_sum[0])
+            fail($sformatf("d0 %0d, model %0d", d0, model_sum[0]));
+        if (dn !== model_sum[1])
+            fail($sformatf("dn %0d, model %0d", dn, model_sum[1]));
+        if (dp !== model_sum[2])
+            fail($sformatf("dp %0d, model %0d", dp, model_sum[2]));
     endtask
 
-    always @(negedge clk) check_outputs();
+    // Checked just after the falling edge, where a late ramp release of the
+    // cycle has already happened.
+    always @(negedge clk) begin
+        #1;
+        check_outputs();
+    end
+
+    // Dither monitor
+    // Every ramp release must come at the rising edge in even conversions
+    // and half a period after it in odd ones; every assertion at the edge.
+    realtime last_rise = 0;
+    int      releases_even = 0;
+    int      releases_odd = 0;
+
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(negedge ramp_reset) begin
+        realtime expected;
+
+        expected = model_conversion % 2 == 1 ? HALF_PERIOD : 0.0;
+        if ($realtime - last_rise != expected)
+            fail($sformatf("ramp released %0.1f ns after the edge in conversion %0d, expected %0.1f",
+                           $realtime - last_rise, model_conversion, expected));
+        if (model_conversion % 2 == 1)
+            releases_odd++;
+        else
+            releases_even++;
+    end
+
+    always @(posedge ramp_reset) begin
+        if (rst_n === 1'b1 && $realtime != last_rise)
+            fail($sformatf("ramp reset asserted %0.1f ns after the edge", $realtime - last_rise));
+    end
 
     // Select monitors
     logic [2:0] selects;
@@ -211,12 +265,19 @@ module zapthermo_sequencer_tb;
             fail($sformatf("selects %b high together", selects));
     end
 
+    // rst_n moves the selects straight to ground, with no clock for a gap.
+    logic reset_since_check = 1'b0;
+
+    always @(negedge rst_n) reset_since_check = 1'b1;
+
     always @(negedge clk) begin
-        if (previous_selects != 3'b000 && selects != 3'b000 && selects != previous_selects)
+        if (!reset_since_check && previous_selects != 3'b000 && selects != 3'b000
+                && selects != previous_selects)
             fail($sformatf("select change %b to %b without a gap", previous_selects, selects));
         if (selects != previous_selects && ramp_reset !== 1'b1)
             fail("select change with the ramp released");
         previous_selects = selects;
+        reset_since_check = !rst_n;
     end
 
     // Comparator model
@@ -225,9 +286,24 @@ module zapthermo_sequencer_tb;
     // G-th edge after release, or a 3 ns pulse inside the cycle after that
     // edge when the glitch is meant to fall between samples.
     int   crossing [3];
+    int   spread [3] = '{0, 0, 0};
     int   glitch [3];
     logic glitch_sampled [3];
     int   generation = 0;
+    int   overflow_conversion = -1;
+    int   overflow_phase = 0;
+
+    // A ramp delay of 0 or more replaces the plan: cmp rises that many ns
+    // after the ramp is really released, as a ramp crossing would.
+    int   ramp_delay = -1;
+
+    function automatic int crossing_of(input int phase, input int conversion);
+        if (conversion == overflow_conversion && phase == overflow_phase)
+            return NEVER;
+        if (crossing[phase] >= NEVER)
+            return NEVER;
+        return crossing[phase] + spread[phase] * (conversion % 3);
+    endfunction
 
     task automatic wait_edges(input int count, input int phase, input int owner,
                               output bit aborted);
@@ -249,15 +325,17 @@ module zapthermo_sequencer_tb;
         int  waited;
         int  target;
         int  delay;
+        int  crossing_now;
         bit  aborted;
         bit  live;
 
         owner = generation;
         waited = 0;
-        live = 1'b1;
+        live = ramp_delay < 0;
+        crossing_now = crossing_of(phase, model_conversion);
 
         // The select rises at the edge 64 edges ahead of the release.
-        if (glitch[phase] != NO_GLITCH && glitch[phase] < crossing[phase] + 1) begin
+        if (live && glitch[phase] != NO_GLITCH && glitch[phase] < crossing_now + 1) begin
             target = SETTLE + glitch[phase] - (glitch_sampled[phase] ? 1 : 0);
             wait_edges(target, phase, owner, aborted);
             live = !aborted;
@@ -277,8 +355,8 @@ module zapthermo_sequencer_tb;
                 live = 1'b0;
         end
 
-        if (live && crossing[phase] < NEVER) begin
-            target = SETTLE + crossing[phase];
+        if (live && crossing_now < NEVER) begin
+            target = SETTLE + crossing_now;
             wait_edges(target - waited - (waited > 0 && glitch_sampled[phase] ? 1 : 0),
                        phase, owner, aborted);
             if (!aborted) begin
@@ -290,16 +368,24 @@ module zapthermo_sequencer_tb;
         end
     endtask
 
-    // The ground select is already high in idle, so the ground phase starts
-    // at the edge after busy rises, where the gap ends.
-    always @(posedge busy) begin
-        @(posedge clk);
-        comparator_phase(0);
-    end
+    // The ground select is already high in idle, so the ground phase is
+    // taken from the model, at the edge where the gap ends.
+    always @(ground_phase_begins) comparator_phase(0);
     always @(posedge sel_vn1) comparator_phase(1);
     always @(posedge sel_vp3) comparator_phase(2);
 
     always @(posedge ramp_reset) cmp <= #1 1'b0;
+
+    always @(negedge ramp_reset) begin
+        int owner;
+
+        owner = generation;
+        if (ramp_delay >= 0) begin
+            #(ramp_delay);
+            if (owner == generation && ramp_reset === 1'b0)
+                cmp = 1'b1;
+        end
+    end
 
     always @(negedge rst_n) begin
         generation++;
@@ -307,11 +393,19 @@ module zapthermo_sequencer_tb;
     end
 
     // Expected codes from the comparator plan
-    function automatic int expected_code(input int phase, input int limit);
+    function automatic int expected_code(input int phase, input int conversion, input int limit);
         int first_sample;
         int code;
+        int crossing_now;
 
-        first_sample = crossing[phase] >= NEVER ? NEVER : crossing[phase] + 1;
+        // A rise within the cycle after edge K reads K + 2.
+        if (ramp_delay >= 0) begin
+            code = ((conversion % 2) * PERIOD_NS / 2 + ramp_delay) / PERIOD_NS + 2;
+            return code >= limit ? limit : code;
+        end
+
+        crossing_now = crossing_of(phase, conversion);
+        first_sample = crossing_now >= NEVER ? NEVER : crossing_now + 1;
         if (glitch[phase] != NO_GLITCH && glitch_sampled[phase] && glitch[phase] < first_sample)
             first_sample = glitch[phase];
         code = first_sample + 1;
@@ -334,29 +428,34 @@ module zapthermo_sequencer_tb;
         start = 1'b0;
     endtask
 
-    task automatic wait_done();
+    task automatic wait_done(input int runs = 1);
         int cycles;
 
         cycles = 0;
-        while (!(done === 1'b1 && busy === 1'b0) && cycles < CONVERSION_CYCLES) begin
+        while (!(done === 1'b1 && busy === 1'b0) && cycles < runs * CONVERSION_CYCLES) begin
             @(negedge clk);
             cycles++;
         end
-        if (cycles >= CONVERSION_CYCLES)
+        if (cycles >= runs * CONVERSION_CYCLES)
             fail("conversion did not finish");
     endtask
 
-    task automatic check_codes(input bit fine);
+    task automatic check_codes(input bit fine, input int runs = 1);
         int limit;
+        int code;
         int expected [3];
         logic expected_overflow;
 
         limit = fine ? LIMIT_FINE : LIMIT_FAST;
         expected_overflow = 1'b0;
         for (int phase = 0; phase < 3; phase++) begin
-            expected[phase] = expected_code(phase, limit);
-            if (expected[phase] == limit)
-                expected_overflow = 1'b1;
+            expected[phase] = 0;
+            for (int conversion = 0; conversion < runs; conversion++) begin
+                code = expected_code(phase, conversion, limit);
+                expected[phase] += code;
+                if (code == limit)
+                    expected_overflow = 1'b1;
+            end
         end
         if (d0 !== expected[0])
             fail($sformatf("d0 %0d, planned %0d", d0, expected[0]));
@@ -368,20 +467,21 @@ module zapthermo_sequencer_tb;
             fail($sformatf("overflow %b, planned %b", overflow, expected_overflow));
     endtask
 
-    task automatic convert(input bit fine);
+    task automatic convert(input bit fine, input logic [1:0] runs_code = 2'd0);
         @(negedge clk);
         mode_fine = fine;
+        average = runs_code;
         pulse_start();
-        wait_done();
-        check_codes(fine);
+        wait_done(runs_of(runs_code));
+        check_codes(fine, runs_of(runs_code));
         repeat (3) @(negedge clk);
     endtask
 
-    // In reset no input is selected; once released, idle selects ground.
-    task automatic check_safe_state(input bit released);
+    // Ground stays selected in reset and in idle.
+    task automatic check_safe_state();
         if (ramp_reset !== 1'b1)
             fail("ramp_reset low in reset");
-        if (selects !== (released ? 3'b001 : 3'b000))
+        if (selects !== 3'b001)
             fail($sformatf("selects %b in reset", selects));
         if (ramp_fast !== 1'b0 || ramp_fine !== 1'b0)
             fail("ramp leg on in reset");
@@ -404,12 +504,12 @@ module zapthermo_sequencer_tb;
         #13;
         rst_n = 1'b0;
         #1;
-        check_safe_state(1'b0);
+        check_safe_state();
         repeat (3) @(negedge clk);
-        check_safe_state(1'b0);
+        check_safe_state();
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
-        check_safe_state(1'b1);
+        check_safe_state();
     endtask
 
     initial begin
@@ -595,6 +695,155 @@ module zapthermo_sequencer_tb;
         check_codes(1'b0);
         if (done !== 1'b1)
             fail("done dropped without a start");
+        end_case();
+
+        // Quiet mode
+        begin_case("sums_fast_average_4");
+        plan(0, 30);
+        plan(1, 140);
+        plan(2, 260);
+        spread = '{1, 2, 3};
+        convert(1'b0, 2'd1);
+        end_case();
+
+        begin_case("sums_fine_average_16");
+        plan(0, 15);
+        plan(1, 210);
+        plan(2, 330);
+        spread = '{2, 1, 5};
+        convert(1'b1, 2'd2);
+        end_case();
+
+        begin_case("sums_fast_average_64");
+        plan(0, 3);
+        plan(1, 40);
+        plan(2, 70);
+        spread = '{1, 1, 2};
+        convert(1'b0, 2'd3);
+        end_case();
+
+        begin_case("sum_fine_limit_average_64");
+        spread = '{0, 0, 0};
+        plan(0, 2);
+        plan(1, NEVER);
+        plan(2, 5);
+        convert(1'b1, 2'd3);
+        if (dn !== 64 * LIMIT_FINE || overflow !== 1'b1)
+            fail($sformatf("dn %0d, expected %0d with overflow", dn, 64 * LIMIT_FINE));
+        end_case();
+
+        begin_case("overflow_in_one_of_four");
+        plan(0, 12);
+        plan(1, 100);
+        plan(2, 200);
+        overflow_conversion = 2;
+        overflow_phase = 1;
+        convert(1'b0, 2'd1);
+        if (dn !== 3 * 102 + LIMIT_FAST || overflow !== 1'b1)
+            fail($sformatf("dn %0d, overflow %b", dn, overflow));
+        overflow_conversion = -1;
+        end_case();
+
+        // A crossing 0.6 period past an edge moves to the next count when the
+        // release is late; one 0.4 period past does not.
+        begin_case("dither_half_count");
+        releases_even = 0;
+        releases_odd = 0;
+        ramp_delay = 40 * PERIOD_NS + 30;
+        convert(1'b0, 2'd1);
+        if (d0 !== 4 * 42 + 2 || dn !== 4 * 42 + 2 || dp !== 4 * 42 + 2)
+            fail($sformatf("sums %0d %0d %0d, expected 170 each", d0, dn, dp));
+        ramp_delay = 40 * PERIOD_NS + 20;
+        convert(1'b0, 2'd1);
+        if (d0 !== 4 * 42 || dn !== 4 * 42 || dp !== 4 * 42)
+            fail($sformatf("sums %0d %0d %0d, expected 168 each", d0, dn, dp));
+        if (releases_even != 12 || releases_odd != 12)
+            fail($sformatf("%0d even and %0d odd releases, expected 12 each", releases_even, releases_odd));
+        ramp_delay = -1;
+        end_case();
+
+        begin_case("no_dither_average_1");
+        releases_even = 0;
+        releases_odd = 0;
+        ramp_delay = 40 * PERIOD_NS + 30;
+        convert(1'b0);
+        if (releases_even != 3 || releases_odd != 0)
+            fail($sformatf("%0d even and %0d odd releases, expected 3 and 0", releases_even, releases_odd));
+        ramp_delay = -1;
+        end_case();
+
+        begin_case("reset_mid_run");
+        plan(0, 20);
+        plan(1, 60);
+        plan(2, 90);
+        spread = '{1, 1, 1};
+        @(negedge clk);
+        mode_fine = 1'b1;
+        average = 2'd2;
+        pulse_start();
+        while (!(model_conversion == 2 && model_phase == 1) && busy === 1'b1)
+            @(negedge clk);
+        reset_in_phase(1, 1'b1, 10);
+        if (d0 !== 0 || dn !== 0 || dp !== 0 || done !== 1'b0)
+            fail("sums or done kept through reset");
+        convert(1'b0, 2'd1);
+        end_case();
+
+        begin_case("settings_changed_while_busy");
+        plan(0, 10);
+        plan(1, 50);
+        plan(2, 80);
+        spread = '{0, 1, 0};
+        @(negedge clk);
+        mode_fine = 1'b0;
+        average = 2'd1;
+        pulse_start();
+        repeat (100) @(negedge clk);
+        mode_fine = 1'b1;
+        average = 2'd3;
+        wait_done(4);
+        check_codes(1'b0, 4);
+        if (ramp_fine !== 1'b0)
+            fail("ramp_fine followed mode_fine during the run");
+        mode_fine = 1'b1;
+        average = 2'd0;
+        repeat (3) @(negedge clk);
+        convert(1'b1, 2'd2);
+        end_case();
+
+        begin_case("start_held_high");
+        plan(0, 9);
+        plan(1, 30);
+        plan(2, 45);
+        spread = '{2, 0, 1};
+        @(negedge clk);
+        mode_fine = 1'b0;
+        average = 2'd1;
+        start = 1'b1;
+        for (int run = 0; run < 3; run++) begin
+            @(negedge clk);
+            if (busy !== 1'b1)
+                fail($sformatf("run %0d not started", run));
+            wait_done(4);
+            check_codes(1'b0, 4);
+        end
+        start = 1'b0;
+        @(negedge clk);
+        wait_done(4);
+        check_codes(1'b0, 4);
+        repeat (3) @(negedge clk);
+        end_case();
+
+        begin_case("ground_selected_in_reset");
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        check_safe_state();
+        repeat (5) @(negedge clk);
+        check_safe_state();
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        check_safe_state();
         end_case();
 
         $display("failures = %0d", failures);
