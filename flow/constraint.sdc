@@ -1,7 +1,7 @@
 # Sequencer constraints, 20 MHz on clk
 
 set period 50.0
-set inputs [get_ports {start mode_fine rst_n}]
+set inputs [get_ports {start mode_fine average[*] rst_n}]
 set outputs [all_outputs]
 
 # Clock

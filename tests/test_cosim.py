@@ -13,6 +13,12 @@ VDD = 1.8
 SETTLE = 64
 START_EDGE = 4
 
+# The clock is a digital NOR loop released at 30 ns, so its rising edges fall
+# at 55 ns, 105 ns and on. An analog clock source would force about four time
+# steps a period, and the run of 64 alone is over 200,000 periods.
+CLOCK_OFFSET = 5e-9
+CLOCK_RELEASE = 30e-9
+
 # (mode_fine, average code, crossing code of each phase, None for no crossing)
 # The last run of 64 sets dp[17], the top output bit.
 CONVERSIONS = [
@@ -32,7 +38,7 @@ FIELDS = {
 
 
 def edge_time(edge):
-    return edge * PERIOD + 0.5e-9
+    return edge * PERIOD + CLOCK_OFFSET
 
 
 def mid_cycle(edge):
@@ -102,18 +108,20 @@ def deck(start_points, mode_points, average_points, cmp_points, checks):
     analog = " ".join(f"v{bit}" for bit in reversed(range(OUTPUT_BITS)))
     lines = [
         "* zapthermo sequencer cosim wrapper",
-        f"vclk clk 0 PULSE(0 {VDD} 0 1n 1n 24n 50n)",
+        "aclock_release [drelease] release",
+        "aclock [dclk drelease] dclk clock",
         f"vrst rst 0 PWL(0 0 120n 0 121n {VDD})",
         f"vstart start 0 {pwl(start_points)}",
         f"vmode mode 0 {pwl(mode_points)}",
         f"vcmp cmp 0 {pwl(cmp_points)}",
         f"vaverage0 average0 0 {pwl(average_points[0])}",
         f"vaverage1 average1 0 {pwl(average_points[1])}",
-        "aadc [average1 average0 cmp mode start rst clk]"
-        " [daverage1 daverage0 dcmp dmode dstart drst dclk] adc",
+        "aadc [average1 average0 cmp mode start rst] [daverage1 daverage0 dcmp dmode dstart drst] adc",
         "aseq [daverage1 daverage0 dcmp dmode dstart drst dclk] [" + outputs + "] null seq",
         "adac [" + outputs + "] [" + analog + "] dac",
         ".model adc adc_bridge(in_low=0.7 in_high=1.1 rise_delay=100p fall_delay=100p)",
+        f".model clock d_nor(rise_delay={PERIOD / 2:g} fall_delay={PERIOD / 2:g})",
+        '.model release d_source(input_file="release.txt")',
         f".model dac dac_bridge(out_low=0 out_high={VDD} out_undef=0.9"
         " input_load=1f t_rise=100p t_fall=100p)",
         f'.model seq d_cosim simulation="{LIBRARY}"',
@@ -122,7 +130,7 @@ def deck(start_points, mode_points, average_points, cmp_points, checks):
         for bit in range(OUTPUT_BITS):
             lines.append(f".meas tran c{index}b{bit} find v(v{bit}) at={time:.6e}")
     end = checks[-1][0] + 2 * PERIOD
-    lines += [f".tran 25n {end:.6e}", ".end", ""]
+    lines += [f".tran 1u {end:.6e}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -140,6 +148,7 @@ def test_cosim_bit_order(tmp_path):
     start_points, mode_points, average_points, cmp_points, checks = plan()
     assert checks[-1][1]["dp"] >> 17 == 1
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "release.txt").write_text(f"0 1s\n{CLOCK_RELEASE:g} 0s\n")
     (tmp_path / "cosim.sp").write_text(deck(start_points, mode_points, average_points,
                                             cmp_points, checks))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))

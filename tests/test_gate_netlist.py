@@ -68,3 +68,14 @@ def test_empty_module_fails():
         gate_netlist.parse_netlist("module empty(a);\n  input a;\n  wire a;\nendmodule\n")
     with pytest.raises(ValueError):
         gate_netlist.parse_netlist("")
+
+
+def test_clock_gate_with_an_escaped_name():
+    library = gate_netlist.cell_ports(
+        ".subckt sky130_fd_sc_hd__dlclkp_2 CLK GATE VGND VNB VPB VPWR GCLK\n.ends\n")
+    text = ("module gate(clk, enable, gated);\n  input clk;\n  input enable;\n  output gated;\n"
+            "  sky130_fd_sc_hd__dlclkp_2 \\run_gate.drive_2.gate  (\n"
+            "    .CLK(clk),\n    .GATE(enable),\n    .GCLK(gated)\n  );\nendmodule\n")
+    name, ports, instances = gate_netlist.parse_netlist(text)
+    lines = gate_netlist.to_spice(name, ports, instances, library).splitlines()
+    assert "x_run_gate_drive_2_gate clk enable vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_2" in lines

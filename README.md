@@ -39,14 +39,18 @@ block, the area and the main curves.
 
 ## Sequencer interface
 
-The sequencer runs on clk (20 MHz). start and mode_fine are synchronous to
-clk: they must meet the setup and hold times of the kit flops at the rising
-edge, as when a flop on the same clock drives them. A start level seen at a
-rising edge in idle begins a conversion and samples mode_fine; a start while
-busy is ignored. rst_n is asynchronous and aborts to the safe state (ramp in
-reset, every select low). cmp comes from the comparator at any time and passes
-a two-flop synchronizer. busy, done, overflow and the codes d0, dn and dp
-change only at rising edges of clk.
+The sequencer runs on clk (20 MHz). start, mode_fine and average[1:0] are
+synchronous to clk: they must meet the setup and hold times of the kit flops
+at the rising edge, as when a flop on the same clock drives them. A start
+level seen at a rising edge in idle begins a run and samples mode_fine and
+average; a start while busy is ignored. A run is N = 1, 4, 16 or 64
+conversions (average 0 to 3), and d0, dn and dp are 18-bit sums of the
+readings, so N = 1 gives the plain codes in bits 11:0. rst_n is asynchronous
+and aborts to the safe state (ramp in reset, ground selected). cmp comes from
+the comparator at any time and passes a two-flop synchronizer. busy, done,
+overflow and the sums change only at rising edges of clk, and ramp_reset
+falls half a period after a rising edge in the odd conversions of a run
+(the dither of the sequencer notes).
 
 ## Results
 
