@@ -1,23 +1,11 @@
-// Conversion sequencer for the single-ramp converter.
-//
-// A start seen at a clk edge in idle runs N = 1, 4, 16 or 64 conversions back
-// to back (average), each of three phases (ground, vn1, vp3). A phase leaves
-// one cycle with no input selected, holds the ramp in reset for 64 cycles,
-// then releases it and counts until the synchronized cmp is high or the count
-// reaches its limit (511 fast, 4095 fine, which sets overflow). Each reading is
-// added into its own 18-bit sum (d0, dn, dp), which the first conversion of a
-// run loads, so N = 1 gives the plain codes.
-//
-// With edge 0 the clk edge that releases ramp_reset, a cmp rising within the
-// cycle after edge K gives the reading K + 2, and a cmp already high at edge
-// -1 gives 0. In the odd conversions of a run the ramp is released half a
-// period after edge 0 while the count still starts there, so those readings
-// come out about half a count higher and the sums resolve the crossing to
-// half a count.
-//
-// Only the run domain (state, count, synchronizer) is clocked on every cycle
-// of a conversion. The controls and the sums sit behind clock gates that open
-// at the few edges where they change.
+// Conversion sequencer for the single-ramp converter. A start in idle runs
+// N = 1, 4, 16 or 64 conversions of three readings (ground, vn1, vp3) and adds
+// each reading into its own 18-bit sum, which the first conversion loads. A
+// reading counts from the edge that releases the ramp until the synchronized
+// cmp is high (K + 2 for a rise in the cycle after edge K) or the count reaches
+// its limit, and odd conversions release the ramp half a period late. Only the
+// state, the count and the synchronizer run on every cycle of a run, and the
+// rest sits behind clock gates.
 
 module zapthermo_sequencer (
     input  logic        clk,

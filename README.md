@@ -48,9 +48,9 @@ conversions (average 0 to 3), and d0, dn and dp are 18-bit sums of the
 readings, so N = 1 gives the plain codes in bits 11:0. rst_n is asynchronous
 and aborts to the safe state (ramp in reset, ground selected). cmp comes from
 the comparator at any time and passes a two-flop synchronizer. busy, done,
-overflow and the sums change only at rising edges of clk, and ramp_reset
-falls half a period after a rising edge in the odd conversions of a run
-(the dither of the sequencer notes).
+overflow and the sums change only at rising edges of clk. ramp_reset falls
+half a period after a rising edge in the odd conversions of a run (Sequencer
+notes, Dither).
 
 ## Results
 

@@ -232,6 +232,27 @@ register is recoded. The netlist went from 212 to 202 cells and 67 to 64
 flops; the routed flow's slack is 0.579 ns slow and 0.108 ns fast
 (`sequencer_flow`, OpenROAD with the Liberty corners).
 
+**A reset jumped the mux from Vn1 straight to ground.** Once ground stayed
+selected in reset in the quiet-mode sequencer, the sequencer
+bench failed four reset cases with "select change 010 to 001 without a gap".
+Cause: rst_n is asynchronous, so it raises sel_gnd as it clears sel_vn1 or
+sel_vp3, and no clock edge is there to make the gap. Fix: none in the logic.
+The overlap lasts for the skew of the select drivers, the aborted reading is
+lost anyway, and the next ground reading has 64 reset cycles to settle. The
+bench monitor accepts a change without a gap only across a reset (sequencer
+notes, Reset).
+
+**The cosim test of the 63-bit wrapper took five and a half minutes.** To see
+dp[17], the top output bit, the test needs a run of 64 fine conversions, over
+200,000 clock periods, and with the clock from a PULSE source ngspice took
+about four time steps a period (311 s for the test, `pytest
+tests/test_cosim.py`). A d_osc clock cut it to 2 s but read d0 as 130 for 128,
+because d_osc integrates its phase at the analog time points, and with 1 us
+steps its edges wandered across the comparator edges of the stimulus. Fix: the
+clock is a digital NOR gate in a loop with 25 ns delays, released by a d_source
+at 30 ns, so its edges fall exactly at 55 ns plus whole periods and no analog
+source forces a step. The test takes 1.6 s and checks every bit.
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
