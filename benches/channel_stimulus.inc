@@ -16,7 +16,7 @@ vclock clock_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclock clock_src clock_pad 50
 xclock clock_pad 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 
-* reset, start and mode pins
+* reset, start, mode and average pins
 vreset reset_src 0 pwl(0 0 12u 0 12.002u {vdd})
 rreset reset_src reset_pad 1k
 xreset reset_pad 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_1
