@@ -51,7 +51,7 @@ run keeps it through its gap.
 For example, the fast conversion at tt in the convert_fast bench (extracted
 core, on the quiet-mode RTL) read D0 = 39, Dn = 205 and Dp = 181, which is
 623 cycles or 31.15 us, and the bench measured 31.20 us from the start pin to
-done. A fine run of 16 at tt takes about 2.2 ms.
+done.
 
 The first conversion of a run loads the sums, as the single-conversion
 sequencer wrote its code registers at each phase end, and the later ones add
@@ -122,7 +122,8 @@ The RTL instantiates the kit cell under `SYNTHESIS` and a latch with an AND
 gate otherwise, which Icarus and Verilator both run. Synthesis reads the kit
 Liberty first, so the cell is kept as a black box, and the build fails when
 the netlist or its SPICE copy holds no clock gate cell. In the OpenROAD flow
-the gates sit in the clock tree, and the gated clocks get their own subtrees.
+the gates sit in the clock tree, where the root net drives the three gates and
+each gated clock gets its own subtree.
 
 ## Reset
 
