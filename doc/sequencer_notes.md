@@ -155,6 +155,11 @@ falling edge, and checks each ramp release against the rising edge before it
 The reset test in Icarus sees every output bit, the 18-bit sums included,
 and fails on any unknown bit in and after reset.
 
+The synthesised netlist was also run once through the same bench outside the
+project's benches, in Icarus with the kit's Verilog cell models at unit delay.
+With the checks moved from 1 ns to 5 ns after their events and 5 ns allowed on
+the release times, it gave no failure.
+
 ## Results
 
 | Figure | Value | Run |
