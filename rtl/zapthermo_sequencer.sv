@@ -29,6 +29,15 @@ module zapthermo_sequencer (
 );
 
     localparam logic [11:0] SETTLE_LAST = 12'd63;
+
+    // Ground preset
+    // A ground phase selects vn1 for the first 32 cycles of its reset, then
+    // nothing for one cycle, then ground for the last 31. With vin hundreds of
+    // millivolts above the reset ramp, the comparator leaves a Vp3 trip at
+    // once, which its designed offset alone can't do in 65 cycles, so every
+    // ground reading starts from the same state.
+    localparam logic [11:0] PRESET_LAST = 12'd31;
+    localparam logic [11:0] GROUND_AT   = 12'd32;
     localparam logic [11:0] LIMIT_FAST  = 12'd511;
     localparam logic [11:0] LIMIT_FINE  = 12'd4095;
 
@@ -100,14 +109,19 @@ module zapthermo_sequencer (
     logic start_taken;
     logic release_ramp;
     logic idle_ground;
+    logic preset_end;
+    logic ground_select;
     logic run_enable;
     logic control_enable;
 
     assign start_taken    = (state == IDLE) && start;
     assign release_ramp   = (state == SETTLE) && (count == SETTLE_LAST);
     assign idle_ground    = (state == IDLE) && !sel_gnd;
+    assign preset_end     = (state == SETTLE) && (phase == PHASE_GND) && (count == PRESET_LAST);
+    assign ground_select  = (state == SETTLE) && (phase == PHASE_GND) && (count == GROUND_AT);
     assign run_enable     = (state != IDLE) || start;
-    assign control_enable = start_taken || idle_ground || (state == GAP) || release_ramp || phase_end;
+    assign control_enable = start_taken || idle_ground || (state == GAP) || preset_end || ground_select
+                            || release_ramp || phase_end;
 
     zapthermo_clock_gate #(.DRIVE(2)) run_gate (
         .clk       (clk),
@@ -208,13 +222,20 @@ module zapthermo_sequencer (
                 busy        <= 1'b1;
                 done        <= 1'b0;
                 overflow    <= 1'b0;
+                sel_gnd     <= 1'b0;
             end
 
             if (state == GAP) begin
-                sel_gnd <= (phase == PHASE_GND);
-                sel_vn1 <= (phase == PHASE_VN1);
+                sel_gnd <= 1'b0;
+                sel_vn1 <= (phase == PHASE_GND) || (phase == PHASE_VN1);
                 sel_vp3 <= (phase == PHASE_VP3);
             end
+
+            if (preset_end)
+                sel_vn1 <= 1'b0;
+
+            if (ground_select)
+                sel_gnd <= 1'b1;
 
             if (release_ramp)
                 ramp_reset_q <= 1'b0;

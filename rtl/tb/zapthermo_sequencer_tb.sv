@@ -6,6 +6,7 @@ module zapthermo_sequencer_tb;
     localparam real PERIOD = 50.0;
     localparam int PERIOD_NS = 50;
     localparam int SETTLE = 64;
+    localparam int PRESET_STEPS = 32;
     localparam int LIMIT_FAST = 511;
     localparam int LIMIT_FINE = 4095;
     localparam int CONVERSION_CYCLES = 20000;
@@ -155,6 +156,7 @@ module zapthermo_sequencer_tb;
             // Idle holds the ground select, into the ground phase of a start.
             model_ground = 1'b1;
             if (start) begin
+                model_ground = 1'b0;
                 model_busy = 1'b1;
                 model_done = 1'b0;
                 model_overflow = 1'b0;
@@ -194,9 +196,9 @@ module zapthermo_sequencer_tb;
 
         selected = model_busy && model_step >= 1;
         ramping = model_busy && model_step > SETTLE;
-        if (sel_gnd !== (model_ground || (selected && model_phase == 0)))
+        if (sel_gnd !== (model_ground || (selected && model_phase == 0 && model_step > PRESET_STEPS + 1)))
             fail($sformatf("sel_gnd %b", sel_gnd));
-        if (sel_vn1 !== (selected && model_phase == 1))
+        if (sel_vn1 !== (selected && (model_phase == 1 || (model_phase == 0 && model_step <= PRESET_STEPS))))
             fail($sformatf("sel_vn1 %b", sel_vn1));
         if (sel_vp3 !== (selected && model_phase == 2))
             fail($sformatf("sel_vp3 %b", sel_vp3));
@@ -305,6 +307,19 @@ module zapthermo_sequencer_tb;
         return crossing[phase] + spread[phase] * (conversion % 3);
     endfunction
 
+    // The ground phase starts on vn1 and passes a cycle with no select
+    // before its own select rises, which it then keeps to its end.
+    logic ground_opened = 1'b0;
+
+    always @(ground_phase_begins) ground_opened = 1'b0;
+    always @(posedge sel_gnd) ground_opened = 1'b1;
+
+    function automatic bit phase_selected(input int phase);
+        if (phase == 0)
+            return selects[0] === 1'b1 || (!ground_opened && (selects === 3'b010 || selects === 3'b000));
+        return selects[phase] === 1'b1;
+    endfunction
+
     task automatic wait_edges(input int count, input int phase, input int owner,
                               output bit aborted);
         int edge_index;
@@ -314,7 +329,7 @@ module zapthermo_sequencer_tb;
         while (edge_index < count && !aborted) begin
             @(posedge clk);
             edge_index++;
-            if (owner != generation || selects[phase] !== 1'b1)
+            if (owner != generation || !phase_selected(phase))
                 aborted = 1'b1;
         end
     endtask
@@ -351,7 +366,7 @@ module zapthermo_sequencer_tb;
                 #3.0;
                 cmp = 1'b0;
             end
-            if (owner != generation || selects[phase] !== 1'b1)
+            if (owner != generation || !phase_selected(phase))
                 live = 1'b0;
         end
 
@@ -362,16 +377,16 @@ module zapthermo_sequencer_tb;
             if (!aborted) begin
                 delay = 2 + {$random(seed)} % 46;
                 #(delay);
-                if (owner == generation && selects[phase] === 1'b1)
+                if (owner == generation && phase_selected(phase))
                     cmp = 1'b1;
             end
         end
     endtask
 
-    // The ground select is already high in idle, so the ground phase is
-    // taken from the model, at the edge where the gap ends.
+    // The ground phase opens on vn1, so it is taken from the model, at the
+    // edge where the gap ends.
     always @(ground_phase_begins) comparator_phase(0);
-    always @(posedge sel_vn1) comparator_phase(1);
+    always @(posedge sel_vn1) if (model_phase == 1) comparator_phase(1);
     always @(posedge sel_vp3) comparator_phase(2);
 
     always @(posedge ramp_reset) cmp <= #1 1'b0;
@@ -494,8 +509,13 @@ module zapthermo_sequencer_tb;
         int waited;
 
         waited = 0;
-        while (!(selects[phase] === 1'b1 && ramp_reset === !in_ramp) && waited < CONVERSION_CYCLES) begin
+        // Sampled 1 ns after the edge, when the model has taken its step too.
+        @(posedge clk);
+        #1;
+        while (!(selects[phase] === 1'b1 && ramp_reset === !in_ramp && model_phase == phase)
+               && waited < CONVERSION_CYCLES) begin
             @(posedge clk);
+            #1;
             waited++;
         end
         if (waited >= CONVERSION_CYCLES)
