@@ -26,6 +26,8 @@ rinput vin_source vin 30k
 .save v(ramp) v(vin) v(cmp) i(vprobe) i(vprobe_supply) v(xdut.tail) v(xdut.fold_vin) v(xdut.fold_ramp)
 + @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
+.option klu
+
 .control
 tran 10n 126u
 

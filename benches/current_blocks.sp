@@ -36,6 +36,8 @@ xsel_vp3 sel_vp3_pad 0 0 vdrive vdrive sel_vp3 sky130_fd_sc_hd__buf_1
 
 .save i(vprobe_core) i(vprobe_ramp) i(vprobe_mux) i(vprobe_comparator) v(ramp) v(vin) v(cmp) v(vn1)
 
+.option klu
+
 .control
 tran 20n 60u
 

@@ -23,6 +23,8 @@ rreset reset_source reset 1k
 
 .save v(ramp) v(vbp) v(vbpc)
 
+.option klu
+
 .control
 tran 5n 130u
 

@@ -25,6 +25,8 @@ rsel_vp3 sel_vp3 0 1k
 
 .save i(vprobe) v(vdd)
 
+.option klu
+
 .control
 tran 20n 200u
 meas tran current_30us find i(vprobe) at=30u

@@ -23,6 +23,8 @@ rsel_vp3 sel_vp3 0 1k
 
 .save i(vprobe) v(vn1) v(vp3)
 
+.option klu
+
 .control
 * supply sweep, each level read over the last 5 us of its hold
 tran 50n 240u
