@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 MODE ?= fast
+AVERAGE ?= 1
 TEMP ?=
 SEED ?=
 CORE ?=
@@ -45,7 +46,7 @@ sweep: $(STAMP)
 	$(PY) -m zapthermo.sweep --corner $(CORNER)
 
 convert: $(STAMP) cosim
-	$(PY) -m zapthermo.convert --mode $(MODE) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+	$(PY) -m zapthermo.convert --mode $(MODE) --average $(AVERAGE) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 noise: $(STAMP)
 	$(PY) -m zapthermo.noise --mode $(MODE) --corner $(CORNER)

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit
+from . import convert, kit
 
 BENCHES = {
     "startup": ["settling_error_pct", "reference_current_ua"],
@@ -14,7 +14,7 @@ BENCHES = {
     "ramp": ["pedestal_mv", "fast_counts", "fine_counts", "linearity_750mv_mv"],
     "convert_fast": ["d0", "dn", "dp", "theta_error_pct", "conversion_time_us"],
 }
-PARAMS = {"convert_fast": {"mode_fine": 0, "tstop": "80u"}}
+PARAMS = {"convert_fast": convert.params("fast", 1)}
 
 
 def run_one(crossing, bench, folder):
