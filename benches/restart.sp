@@ -5,12 +5,13 @@
 
 * first start as the reset is released, the second right after a mode change
 * from fine to fast, the third after everything has settled. A fast conversion
-* takes up to 35 us (ss, cold end), so each start comes at least 10 us after the
-* slowest done of the one before, and the mode pin moves only while idle.
+* takes up to 35 us (ss, cold end, done at 47.1 us), so each start comes at
+* least 1.9 us after the slowest done of the one before, and the mode pin moves
+* only while idle.
 vstart start_src 0 pwl(0 0 12.1u 0 12.102u {vdd} 12.4u {vdd} 12.402u 0
-+ 60u 0 60.002u {vdd} 60.3u {vdd} 60.302u 0
-+ 105u 0 105.002u {vdd} 105.3u {vdd} 105.302u 0)
-vmode mode_src 0 pwl(0 0 52u 0 52.002u {vdd} 59.9u {vdd} 59.902u 0)
++ 51u 0 51.002u {vdd} 51.3u {vdd} 51.302u 0
++ 88u 0 88.002u {vdd} 88.3u {vdd} 88.302u 0)
+vmode mode_src 0 pwl(0 0 49u 0 49.002u {vdd} 50.9u {vdd} 50.902u 0)
 
 .save v(start_pin) v(done)
 + v(code_d0_0) v(code_d0_1) v(code_d0_2) v(code_d0_3) v(code_d0_4) v(code_d0_5)
@@ -20,8 +21,13 @@ vmode mode_src 0 pwl(0 0 52u 0 52.002u {vdd} 59.9u {vdd} 59.902u 0)
 + v(code_dp_0) v(code_dp_1) v(code_dp_2) v(code_dp_3) v(code_dp_4) v(code_dp_5)
 + v(code_dp_6) v(code_dp_7) v(code_dp_8) v(code_dp_9) v(code_dp_10) v(code_dp_11)
 
+.option klu
+
 .control
-tran 2n 145u
+* The clock runs from power-up here, unlike the other channel benches, because
+* the first conversion starts as the reset is released. A 10 ns step limit
+* between clock edges gives the same codes as 2 ns (design notes).
+tran 2n 125u 0 10n
 
 * codes of each conversion, read 1 us after its done edge
 meas tran first_done when v(done)=0.9 rise=1
