@@ -186,6 +186,19 @@ pending, printed and unmet, with these figures.
 
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
+**KLU made the block current bench 45 times slower.** With `.option klu`,
+benches/current_blocks.sp took 118.5 s of processor time at tt instead of
+2.6 s, with 490,322 Newton iterations against 7,962 for 12,149 and 3,040 time
+points, and printed the same currents to five digits (schematic, one thread).
+Nearly all of the extra iterations come after the supply reaches vdd. The
+bench reads each block's current through a 0 V source in its supply, and the
+mux's supply carries only 15 pA. In a 20 us window, replacing the mux's probe
+alone by 1 mOhm cut the iterations from 106,983 to 25,455, and replacing all
+four cut them to 3,174, so the solver copes badly with these probes in series
+with a supply. The bench is not part of sign-off and its figures did not move,
+so it keeps KLU and its probes; a probe that carries almost no current is the
+thing to avoid in a bench that runs often.
+
 ## Sequencer
 
 **A conversion after the first read D0 as 0.** The restart bench gave theta
