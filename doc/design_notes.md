@@ -199,6 +199,22 @@ with a supply. The bench is not part of sign-off and its figures did not move,
 so it keeps KLU and its probes; a probe that carries almost no current is the
 thing to avoid in a bench that runs often.
 
+**Ground readings after a Vp3 trip read two counts low at ss.** The quiet
+bench (four fast conversions from one start, extracted core, sequencer in
+d_cosim) read D0 of 41, 39, 39 and 39 at ss, a spread of 2 counts against the
+1-count row, and 39, 39, 38 and 39 at tt. Only the first ground reading follows
+a long idle with the comparator settled low. Every later one starts 65 cycles
+after a Vp3 trip, from which the comparator recovers with only its designed
+offset as overdrive, because the ramp and vin both return to ground. The Vn1
+and Vp3 readings follow a trip too, but vin then sits 0.3 V to 0.4 V above the
+reset ramp, which pulls the comparator low at once. The single conversion of
+convert_fast at ss reads D0 41, so it sees the settled case. This is the case
+of finding B1 of the plan review, seen as an early trip rather than a high
+output at release. The fix belongs in the sequencer: drive the comparator low
+with a large overdrive before every ground reading (for example Vn1 selected
+for the first 32 cycles of the ground phase's reset), so that every ground
+reading starts from the same state. Until then the row stays pending.
+
 ## Sequencer
 
 **A conversion after the first read D0 as 0.** The restart bench gave theta
