@@ -27,7 +27,7 @@ vmode mode_src 0 pwl(0 0 49u 0 49.002u {vdd} 50.9u {vdd} 50.902u 0)
 * The clock runs from power-up here, unlike the other channel benches, because
 * the first conversion starts as the reset is released. A 10 ns step limit
 * between clock edges gives the same codes as 2 ns (design notes).
-tran 2n 125u 0 10n
+tran 2n 127u 0 10n
 
 * codes of each conversion, read 1 us after its done edge
 meas tran first_done when v(done)=0.9 rise=1
