@@ -58,8 +58,10 @@ xsequencer vdd_logic 0 clk rst_n start_pin mode_pin 0 0 cmp sel_gnd sel_vn1 sel_
 * steps, and the ramp reset came out 44 to 74 periods after start depending on
 * the step limit; with trtol=1 steps of 2 ns, 10 ns and 50 ns agree with the
 * RTL (design notes). KLU and the default solver then give the same figure,
-* and KLU takes about 20 minutes instead of 38.
-tran 10n 43.4u 0 10n
+* and KLU took about 20 minutes instead of 38. Steps of at most 50 ns gave the
+* same 65 periods and a figure within 0.01 uA of 10 ns on the sequencer before
+* clock gating, and pass the 29.5 us before the clock in 732 steps.
+tran 10n 43.4u 0 50n
 
 * reference up and the conversion running in fine mode
 meas tran fine_on find v(ramp_fine) at=43u

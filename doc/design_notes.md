@@ -436,3 +436,61 @@ are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
 longer restart bench. In that run current_fine, which simulates the
 synthesised sequencer as kit cells beside the extracted core, also overran its
 40 minutes after 25.5 minutes of processor time, and it now has 90.
+
+**Channel benches spent their time on an idle clock.** The benches with the
+d_cosim sequencer ran the 20 MHz clock from t = 0 and waited 40 us for the
+reference, and `tran 2n` limits every step to 2 ns. In 14 us windows of
+convert_fast at tt (extracted core, one thread) the default solver took
+40.6 s, KLU 45.6 s, KLU with a 10 ns step limit 27.9 s, and KLU with the clock
+held until 11.5 us 15.8 s. The clock edges still set the step once the clock
+runs, but between edges the 2 ns limit cost a third of the run. The fast
+conversion and quiet benches now start the clock at 11.5 us, half a
+microsecond before rst_n rises, because the d_cosim sequencer takes its reset
+only on clock edges. They start at 30 us, where the startup row shows the
+reference within 1.1e-5 % of its final value, and run with KLU and a 10 ns
+step limit. The restart bench keeps the clock from power-up for its first
+conversion, and its starts come 2 us to 4 us after the slowest done instead of
+10 us to 13 us.
+
+Processor time of one run, `/usr/bin/time` around `signoff sim ... -j 1`
+(make targets through the same assembly as `make current`), on this machine
+beside the other jobs of the day. The core is extracted in the sign-off
+benches and schematic in the make targets.
+
+| Bench | Corner | Before (s) | After (s) | Figures before | Figures after |
+|---|---|---|---|---|---|
+| convert_fast | tt | 290 | 191 | D0 39, Dn 205, Dp 181, 0.1964 % | D0 39, Dn 205, Dp 181, 0.1963 % |
+| convert_fast | ss | not run | 131 | 0.9154 % in the release check | D0 41, Dn 272, Dp 188, 0.9154 % |
+| restart | tt | 519 | 351 | 0 %, 0 % | 0 %, 0 % |
+| restart | ss | 399 | 266 | 0 %, 0 % | 0 %, 0 % |
+| current_fine | tt | 1,249 | 2,524 | 26.37 uA, sequencer 16.58 uA | 16.43 uA, sequencer 6.68 uA |
+| quiet_convert | tt | new | 475 | | 0.268 %, spread 1 |
+| quiet_convert | ss | new | 375 | | 1.065 %, spread 2 |
+| quiet_convert | ff | new | 502 | | 0.694 %, spread 1 |
+| startup | tt, two temperatures | 33 | 28 | 0 % and 0 % | 0 % and 1.1e-5 % |
+| supply | tt | 26 | 15 | 0.1165 C | 0.1165 C |
+| comparator | tt, eleven runs | 179 | 148 | 0.0593 mV, 337.5 mV, 33.83 mV | the same |
+| ramp (outside sign-off) | tt | 12.1 | 13.1 | 295 and 2150 counts | the same |
+| current_blocks (make current) | tt | 2.6 | 118.5 | | the same to five digits |
+
+The restart and convert_fast figures after the change come from the
+quiet-mode RTL, whose N = 1 codes equal the old ones. The restart deck alone
+on the old RTL took 353 s at tt. The planted fault of a floating input in idle
+still fails restart_power_up at tt with the closer starts (3.2 %).
+
+**The fine-mode current bench doubled its time with the clock-gated
+sequencer.** current_fine simulates the synthesised sequencer as kit cells
+beside the extracted core. With the quiet-mode, clock-gated netlist (457
+cells, 88 of them flops, against 202 before) it took 2,524 processor-seconds
+at tt, against 1,249 s for the netlist before, and read 16.43 uA with the
+sequencer at 6.68 uA (26.37 uA and 16.58 uA before). The ramp reset was
+released 65 periods after start in both. Two-microsecond windows of the
+clocked part at tt (tran stopped at 31.45 us) put the cost in the clocked
+periods: the 29.5 us before the clock take 56 s of analysis with the 50 ns
+step limit, and each clocked period about 6.9 s, 71 time points of 5.4 Newton
+iterations at 18 ms each. A 1 mOhm resistor in place of the sequencer's 0 V
+probe changed nothing (359 s against 338 s for the window), and trtol=2
+saved 19 % of the clocked part, too little to be worth the risk of the wrong
+flop hand-overs that trtol=7 gave. The window itself (10 periods before
+start, 65 of select and reset, 200 of ramp) cannot shrink without changing the
+row, so the bench stays over the 15-minute budget and is listed as pending.
