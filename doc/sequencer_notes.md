@@ -51,7 +51,7 @@ run keeps it through its gap.
 For example, the fast conversion at tt in the convert_fast bench (extracted
 core, on the quiet-mode RTL) read D0 = 39, Dn = 205 and Dp = 181, which is
 623 cycles or 31.15 us, and the bench measured 31.20 us from the start pin to
-done. A fine run of 16 at tt takes about 2.2 ms.
+done.
 
 The first conversion of a run loads the sums, as the single-conversion
 sequencer wrote its code registers at each phase end, and the later ones add
@@ -122,7 +122,8 @@ The RTL instantiates the kit cell under `SYNTHESIS` and a latch with an AND
 gate otherwise, which Icarus and Verilator both run. Synthesis reads the kit
 Liberty first, so the cell is kept as a black box, and the build fails when
 the netlist or its SPICE copy holds no clock gate cell. In the OpenROAD flow
-the gates sit in the clock tree, and the gated clocks get their own subtrees.
+the gates sit in the clock tree, where the root net drives the three gates and
+each gated clock gets its own subtree.
 
 ## Reset
 
@@ -161,3 +162,14 @@ and fails on any unknown bit in and after reset.
 | sequencer.failures | 0 | `signoff sim ... sequencer --corner tt`, RTL |
 | sequencer.unknown_outputs | 0 | same run |
 | convert_fast theta_error_pct | 0.196 % (D0 39, Dn 205, Dp 181) | `signoff sim ... convert_fast --corner tt`, extracted core, sequencer in d_cosim |
+| sequencer_flow slack_slow_ns | 0.548 | `make sequencer-flow`, OpenROAD with the gates in the clock tree, ss 100 C 1.60 V Liberty, 5 % derate |
+| sequencer_flow slack_fast_ns | 0.108 | same run, ff -40 C 1.95 V Liberty |
+| sequencer_flow violations | 0 | same run |
+| current_fine sequencer_ua | 6.73 uA (16.6 uA before the clock gating) | `signoff sim ... current_fine --corner tt`, extracted core, synthesised sequencer in kit cells with its clock buffer, N = 1 |
+| current_fine supply_ua | 16.48 uA, of which 9.76 uA the analog blocks | same run |
+
+The current figure is the average over the bench's fine-mode window (select,
+reset and ramp of the ground reading and the start of the Vn1 reading). The
+synthesised netlist has 459 cells, 91 flops and 3 clock gates (202 cells and
+64 flops before). The ramp was released 65 periods after the sampling edge in
+that run, as in the RTL.
