@@ -491,6 +491,7 @@ step limit, and each clocked period about 6.9 s, 71 time points of 5.4 Newton
 iterations at 18 ms each. A 1 mOhm resistor in place of the sequencer's 0 V
 probe changed nothing (359 s against 338 s for the window), and trtol=2
 saved 19 % of the clocked part, too little to be worth the risk of the wrong
-flop hand-overs that trtol=7 gave. The window itself (10 periods before
+flop hand-overs that trtol=7 gave. The default solver was stopped after 614 s
+on the same window, which KLU ran in 352 s. The window itself (10 periods before
 start, 65 of select and reset, 200 of ramp) cannot shrink without changing the
 row, so the bench stays over the 15-minute budget and is listed as pending.
