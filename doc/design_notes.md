@@ -495,3 +495,12 @@ flop hand-overs that trtol=7 gave. The default solver was stopped after 614 s
 on the same window, which KLU ran in 352 s. The window itself (10 periods before
 start, 65 of select and reset, 200 of ramp) cannot shrink without changing the
 row, so the bench stays over the 15-minute budget and is listed as pending.
+
+**A channel run crashed when the cosim library was rebuilt under it.** A
+quiet_convert run at tt ended with a segmentation fault after 11 s, because
+the pytest suite, started beside it, ran `make cosim` after the sequencer
+source had changed, and the recipe copies the new library over the old file
+in place while ngspice had it loaded. The run was repeated after the rebuild.
+Writing the library under a temporary name and renaming it would leave a
+running simulation its old file; until then, no channel bench should run
+beside pytest or `make cosim`.
