@@ -186,6 +186,35 @@ pending, printed and unmet, with these figures.
 
 **Offset difference not judged.** A signed difference meets a lone maximum by its sign. The bench prints the magnitude.
 
+**KLU made the block current bench 45 times slower.** With `.option klu`,
+benches/current_blocks.sp took 118.5 s of processor time at tt instead of
+2.6 s, with 490,322 Newton iterations against 7,962 for 12,149 and 3,040 time
+points, and printed the same currents to five digits (schematic, one thread).
+Nearly all of the extra iterations come after the supply reaches vdd. The
+bench reads each block's current through a 0 V source in its supply, and the
+mux's supply carries only 15 pA. In a 20 us window, replacing the mux's probe
+alone by 1 mOhm cut the iterations from 106,983 to 25,455, and replacing all
+four cut them to 3,174, so the solver copes badly with these probes in series
+with a supply. The bench is not part of sign-off and its figures did not move,
+so it keeps KLU and its probes; a probe that carries almost no current is the
+thing to avoid in a bench that runs often.
+
+**Ground readings after a Vp3 trip read two counts low at ss.** The quiet
+bench (four fast conversions from one start, extracted core, sequencer in
+d_cosim) read D0 of 41, 39, 39 and 39 at ss, a spread of 2 counts against the
+1-count row, and 39, 39, 38 and 39 at tt. Only the first ground reading follows
+a long idle with the comparator settled low. Every later one starts 65 cycles
+after a Vp3 trip, from which the comparator recovers with only its designed
+offset as overdrive, because the ramp and vin both return to ground. The Vn1
+and Vp3 readings follow a trip too, but vin then sits 0.3 V to 0.4 V above the
+reset ramp, which pulls the comparator low at once. The single conversion of
+convert_fast at ss reads D0 41, so it sees the settled case. This is the case
+of finding B1 of the plan review, seen as an early trip rather than a high
+output at release. The fix belongs in the sequencer: drive the comparator low
+with a large overdrive before every ground reading (for example Vn1 selected
+for the first 32 cycles of the ground phase's reset), so that every ground
+reading starts from the same state. Until then the row stays pending.
+
 ## Sequencer
 
 **A conversion after the first read D0 as 0.** The restart bench gave theta
@@ -231,6 +260,27 @@ sequence recovers within a conversion. The synthesis recipe fails if a state
 register is recoded. The netlist went from 212 to 202 cells and 67 to 64
 flops; the routed flow's slack is 0.579 ns slow and 0.108 ns fast
 (`sequencer_flow`, OpenROAD with the Liberty corners).
+
+**A reset jumped the mux from Vn1 straight to ground.** Once ground stayed
+selected in reset in the quiet-mode sequencer, the sequencer
+bench failed four reset cases with "select change 010 to 001 without a gap".
+Cause: rst_n is asynchronous, so it raises sel_gnd as it clears sel_vn1 or
+sel_vp3, and no clock edge is there to make the gap. Fix: none in the logic.
+The overlap lasts for the skew of the select drivers, the aborted reading is
+lost anyway, and the next ground reading has 64 reset cycles to settle. The
+bench monitor accepts a change without a gap only across a reset (sequencer
+notes, Reset).
+
+**The cosim test of the 63-bit wrapper took five and a half minutes.** To see
+dp[17], the top output bit, the test needs a run of 64 fine conversions, over
+200,000 clock periods, and with the clock from a PULSE source ngspice took
+about four time steps a period (311 s for the test, `pytest
+tests/test_cosim.py`). A d_osc clock cut it to 2 s but read d0 as 130 for 128,
+because d_osc integrates its phase at the analog time points, and with 1 us
+steps its edges wandered across the comparator edges of the stimulus. Fix: the
+clock is a digital NOR gate in a loop with 25 ns delays, released by a d_source
+at 30 ns, so its edges fall exactly at 55 ns plus whole periods and no analog
+source forces a step. The test takes 1.6 s and checks every bit.
 
 ## Tooling
 
@@ -446,3 +496,71 @@ are now 60 minutes for convert_fast and noise_fine and 90 minutes for the
 longer restart bench. In that run current_fine, which simulates the
 synthesised sequencer as kit cells beside the extracted core, also overran its
 40 minutes after 25.5 minutes of processor time, and it now has 90.
+
+**Channel benches spent their time on an idle clock.** The benches with the
+d_cosim sequencer ran the 20 MHz clock from t = 0 and waited 40 us for the
+reference, and `tran 2n` limits every step to 2 ns. In 14 us windows of
+convert_fast at tt (extracted core, one thread) the default solver took
+40.6 s, KLU 45.6 s, KLU with a 10 ns step limit 27.9 s, and KLU with the clock
+held until 11.5 us 15.8 s. The clock edges still set the step once the clock
+runs, but between edges the 2 ns limit cost a third of the run. The fast
+conversion and quiet benches now start the clock at 11.5 us, half a
+microsecond before rst_n rises, because the d_cosim sequencer takes its reset
+only on clock edges. They start at 30 us, where the startup row shows the
+reference within 1.1e-5 % of its final value, and run with KLU and a 10 ns
+step limit. The restart bench keeps the clock from power-up for its first
+conversion, and its starts come 2 us to 4 us after the slowest done instead of
+10 us to 13 us.
+
+Processor time of one run, `/usr/bin/time` around `signoff sim ... -j 1`
+(make targets through the same assembly as `make current`), on this machine
+beside the other jobs of the day. The core is extracted in the sign-off
+benches and schematic in the make targets.
+
+| Bench | Corner | Before (s) | After (s) | Figures before | Figures after |
+|---|---|---|---|---|---|
+| convert_fast | tt | 290 | 191 | D0 39, Dn 205, Dp 181, 0.1964 % | D0 39, Dn 205, Dp 181, 0.1963 % |
+| convert_fast | ss | not run | 131 | 0.9154 % in the release check | D0 41, Dn 272, Dp 188, 0.9154 % |
+| restart | tt | 519 | 351 | 0 %, 0 % | 0 %, 0 % |
+| restart | ss | 399 | 266 | 0 %, 0 % | 0 %, 0 % |
+| current_fine | tt | 1,249 | 2,524 | 26.37 uA, sequencer 16.58 uA | 16.43 uA, sequencer 6.68 uA |
+| quiet_convert | tt | new | 475 | | 0.268 %, spread 1 |
+| quiet_convert | ss | new | 375 | | 1.065 %, spread 2 |
+| quiet_convert | ff | new | 502 | | 0.694 %, spread 1 |
+| startup | tt, two temperatures | 33 | 28 | 0 % and 0 % | 0 % and 1.1e-5 % |
+| supply | tt | 26 | 15 | 0.1165 C | 0.1165 C |
+| comparator | tt, eleven runs | 179 | 148 | 0.0593 mV, 337.5 mV, 33.83 mV | the same |
+| ramp (outside sign-off) | tt | 12.1 | 13.1 | 295 and 2150 counts | the same |
+| current_blocks (make current) | tt | 2.6 | 118.5 | | the same to five digits |
+
+The restart and convert_fast figures after the change come from the
+quiet-mode RTL, whose N = 1 codes equal the old ones. The restart deck alone
+on the old RTL took 353 s at tt. The planted fault of a floating input in idle
+still fails restart_power_up at tt with the closer starts (3.2 %).
+
+**The fine-mode current bench doubled its time with the clock-gated
+sequencer.** current_fine simulates the synthesised sequencer as kit cells
+beside the extracted core. With the quiet-mode, clock-gated netlist (457
+cells, 88 of them flops, against 202 before) it took 2,524 processor-seconds
+at tt, against 1,249 s for the netlist before, and read 16.43 uA with the
+sequencer at 6.68 uA (26.37 uA and 16.58 uA before). The ramp reset was
+released 65 periods after start in both. Two-microsecond windows of the
+clocked part at tt (tran stopped at 31.45 us) put the cost in the clocked
+periods: the 29.5 us before the clock take 56 s of analysis with the 50 ns
+step limit, and each clocked period about 6.9 s, 71 time points of 5.4 Newton
+iterations at 18 ms each. A 1 mOhm resistor in place of the sequencer's 0 V
+probe changed nothing (359 s against 338 s for the window), and trtol=2
+saved 19 % of the clocked part, too little to be worth the risk of the wrong
+flop hand-overs that trtol=7 gave. The default solver was stopped after 614 s
+on the same window, which KLU ran in 352 s. The window itself (10 periods before
+start, 65 of select and reset, 200 of ramp) cannot shrink without changing the
+row, so the bench stays over the 15-minute budget and is listed as pending.
+
+**A channel run crashed when the cosim library was rebuilt under it.** A
+quiet_convert run at tt ended with a segmentation fault after 11 s, because
+the pytest suite, started beside it, ran `make cosim` after the sequencer
+source had changed, and the recipe copies the new library over the old file
+in place while ngspice had it loaded. The run was repeated after the rebuild.
+Writing the library under a temporary name and renaming it would leave a
+running simulation its old file; until then, no channel bench should run
+beside pytest or `make cosim`.
