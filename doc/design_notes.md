@@ -461,8 +461,10 @@ benches and schematic in the make targets.
 |---|---|---|---|---|---|
 | convert_fast | tt | 290 | 191 | D0 39, Dn 205, Dp 181, 0.1964 % | D0 39, Dn 205, Dp 181, 0.1963 % |
 | convert_fast | ss | not run | 131 | 0.9154 % in the release check | D0 41, Dn 272, Dp 188, 0.9154 % |
+| convert_fast | ff | not run | 162 | | D0 37, Dn 150, Dp 175, 0.7392 % |
 | restart | tt | 519 | 351 | 0 %, 0 % | 0 %, 0 % |
 | restart | ss | 399 | 266 | 0 %, 0 % | 0 %, 0 % |
+| restart | ff | not run | 337 | 0 %, 0 % in the release check | 0 %, 0 % |
 | current_fine | tt | 1,249 | 2,524 | 26.37 uA, sequencer 16.58 uA | 16.43 uA, sequencer 6.68 uA |
 | quiet_convert | tt | new | 475 | | 0.268 %, spread 1 |
 | quiet_convert | ss | new | 375 | | 1.065 %, spread 2 |
