@@ -38,6 +38,17 @@ meas tran done_at when v(done)=0.9 rise=1
 let conversion_time_us = (done_at - start_at) * 1e6
 print conversion_time_us
 
+* each conversion ends with the third rise of ramp_reset in it
+meas tran conversion_end_1 when v(ramp_reset)=0.9 rise=3 from=$&start_at
+meas tran conversion_end_2 when v(ramp_reset)=0.9 rise=6 from=$&start_at
+meas tran conversion_end_3 when v(ramp_reset)=0.9 rise=9 from=$&start_at
+meas tran conversion_end_4 when v(ramp_reset)=0.9 rise=12 from=$&start_at
+let conversion_1_us = (conversion_end_1 - start_at) * 1e6
+let conversion_2_us = (conversion_end_2 - conversion_end_1) * 1e6
+let conversion_3_us = (conversion_end_3 - conversion_end_2) * 1e6
+let conversion_4_us = (conversion_end_4 - conversion_end_3) * 1e6
+print conversion_1_us conversion_2_us conversion_3_us conversion_4_us
+
 * running sums as waveforms, so they can be read at any time
 let d0_sum = 0 * time
 let dn_sum = 0 * time
