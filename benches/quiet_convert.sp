@@ -106,7 +106,10 @@ print s0 sn sp overflow vn1_mean vp3_mean ratio
 if (overflow = 0) & (sp > s0) & (vp3_mean > 0.15) & (vn1_mean > 0.2) & (d0_sum_4 = s0) & (vecmin(d0_each) gt 0)
   let theta = (sn - s0) / (sp - s0)
   let theta_error_pct = 100 * abs(theta - ratio) / ratio
-  let d0_spread = vecmax(d0_each) - vecmin(d0_each)
+* The dither puts the odd conversions about half a count higher, so each
+* ground reading is compared with the one of the same parity: the first
+* (after idle) with the third (after a Vp3 trip), the second with the fourth.
+  let d0_spread = max(abs(d0_1 - d0_3), abs(d0_2 - d0_4))
   print theta theta_error_pct d0_spread
 else
   echo "the four conversions did not complete with the reference up: no figure"

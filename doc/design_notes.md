@@ -210,10 +210,21 @@ and Vp3 readings follow a trip too, but vin then sits 0.3 V to 0.4 V above the
 reset ramp, which pulls the comparator low at once. The single conversion of
 convert_fast at ss reads D0 41, so it sees the settled case. This is the case
 of finding B1 of the plan review, seen as an early trip rather than a high
-output at release. The fix belongs in the sequencer: drive the comparator low
-with a large overdrive before every ground reading (for example Vn1 selected
-for the first 32 cycles of the ground phase's reset), so that every ground
-reading starts from the same state. Until then the row stays pending.
+output at release. Fix: every ground phase now selects vn1 for the first 32
+cycles of its reset, then nothing for one cycle, then ground for the last 31,
+so the comparator is driven low with a few hundred millivolts of overdrive
+before every ground reading, the first of a run included. The quiet bench
+then read D0 of 41, 42, 41 and 42 at ss and 39, 40, 39 and 40 at tt
+(`signoff sim -j 1 ... quiet_convert`, extracted core, RTL with the preset).
+The step of one count between even and odd conversions is the dither's, so
+the spread row now compares the readings of the same dither phase, the first
+(after idle) with the third (after a Vp3 trip), by which those two runs
+give 0 at both corners.
+The planted fault that leaves the input floating in idle was aimed at the
+restart row. With the preset the ground reading no longer starts from a
+floating input, so the fault is now aimed at the sequencer bench, which
+catches it directly (400 failures on a patched copy); it was not run against
+the restart row after the change.
 
 ## Sequencer
 

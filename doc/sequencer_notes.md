@@ -45,8 +45,17 @@ after edge K reads K + 2, one cycle for the synchronizer and one for the
 compare, and the reading ends at edge K + 3. A reading of code D therefore
 takes D + 66 cycles, a conversion D0 + Dn + Dp + 198 cycles, and a run the
 sum of all its readings plus 198 N cycles from the start edge to the fall of
-busy. The ground select is already high in idle, so the first reading of a
-run keeps it through its gap.
+busy.
+
+A ground reading spends the first 32 of its 64 reset cycles on vn1, then one
+cycle with no input, and only the last 31 on ground. In back-to-back
+conversions the ground reading comes 66 cycles after a Vp3 trip, and with
+vin on ground the comparator has only its designed offset (about 20 mV) to
+pull its output back down. At ss that took longer than the reset, and the
+later ground readings of the quiet bench read two counts below the first
+(design notes). With vn1 on vin the comparator sees several hundred
+millivolts of overdrive and falls at once, so every ground reading, the first
+of a run included, starts from the same state. The timing does not change.
 
 For example, the fast conversion at tt in the convert_fast bench (extracted
 core, on the quiet-mode RTL) read D0 = 39, Dn = 205 and Dp = 181, which is
@@ -106,7 +115,7 @@ whole next pulse.
 | Domain | Enable | Flops | Kit cell |
 |---|---|---|---|
 | run | busy state, or start in idle | state 2, count 12, synchronizer 2 | dlclkp_2 |
-| control | start taken, gap, ramp release, phase end, ground set in idle | phase 2, mode 1, average 2, conversion count 6, selects 3, ramp controls 3, half-period copy 1, busy, done, overflow | dlclkp_2 |
+| control | start taken, gap, end of the vn1 preset, ground select, ramp release, phase end, ground set in idle | phase 2, mode 1, average 2, conversion count 6, selects 3, ramp controls 3, half-period copy 1, busy, done, overflow | dlclkp_2 |
 | sums | phase end | d0, dn, dp, 54 | dlclkp_4 |
 
 The run gate stops the counter and the synchronizer in idle too. The
@@ -151,6 +160,7 @@ falling edge, and checks each ramp release against the rising edge before it
 | settings_changed_while_busy | mode_fine and average changed during a run are ignored until the next start |
 | start_held_high | three runs back to back and one more after start falls |
 | ground_selected_in_reset | ground in reset and after release |
+| every case | the ground preset: vn1 for 32 reset cycles, a gap, then ground, checked on every falling edge |
 
 The reset test in Icarus sees every output bit, the 18-bit sums included,
 and fails on any unknown bit in and after reset.
