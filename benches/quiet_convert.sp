@@ -89,6 +89,8 @@ let d0_each[0] = d0_sum_1
 let d0_each[1] = d0_sum_2 - d0_sum_1
 let d0_each[2] = d0_sum_3 - d0_sum_2
 let d0_each[3] = d0_sum_4 - d0_sum_3
+* The sums are read as sums of bit levels, so each difference is rounded to a whole count.
+let d0_each = floor(d0_each + 0.5)
 let d0_1 = d0_each[0]
 let d0_2 = d0_each[1]
 let d0_3 = d0_each[2]
