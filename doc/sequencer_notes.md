@@ -170,11 +170,11 @@ the release times, it gave no failure.
 | sequencer_flow slack_slow_ns | 0.548 | `make sequencer-flow`, OpenROAD with the gates in the clock tree, ss 100 C 1.60 V Liberty, 5 % derate |
 | sequencer_flow slack_fast_ns | 0.108 | same run, ff -40 C 1.95 V Liberty |
 | sequencer_flow violations | 0 | same run |
-| current_fine sequencer_ua | 6.73 uA (16.6 uA before the clock gating) | `signoff sim ... current_fine --corner tt`, extracted core, synthesised sequencer in kit cells with its clock buffer, N = 1 |
-| current_fine supply_ua | 16.48 uA, of which 9.76 uA the analog blocks | same run |
+| current_fine sequencer_ua | 6.65 uA (16.6 uA before the clock gating) | `signoff sim ... current_fine --corner tt`, extracted core, synthesised sequencer in kit cells with its clock buffer, N = 1 |
+| current_fine supply_ua | 16.40 uA, of which 9.75 uA the analog blocks | same run |
 
 The current figure is the average over the bench's fine-mode window (select,
 reset and ramp of the ground reading and the start of the Vn1 reading). The
-synthesised netlist has 459 cells, 91 flops and 3 clock gates (202 cells and
+synthesised netlist has 458 cells, 91 flops and 3 clock gates (202 cells and
 64 flops before). The ramp was released 65 periods after the sampling edge in
 that run, as in the RTL.
