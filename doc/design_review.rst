@@ -37,7 +37,7 @@ part that covers it comes later.
      - Both ramp legs always on and steered at their drains; 64 reset cycles
        per phase.
      - ``restart`` bench: start as reset is released and right after a mode
-       change, against a settled conversion. Met: both shifts are 0 % at tt, ss and ff on the extracted core (``signoff sim -j 1 ... restart`` at each corner), after two fixes in the design notes (the comparator input floated between conversions, and the stimulus started the second conversion before the slowest first one had ended). The planted fault that leaves the input floating is aimed at the restart row.
+       change, against a settled conversion. Met: both shifts are 0 % at tt, ss and ff on the extracted core (``signoff sim -j 1 ... restart`` at each corner), after two fixes in the design notes (the comparator input floated between conversions, and the stimulus started the second conversion before the slowest first one had ended). The planted fault that leaves the input floating was aimed at the restart row until the ground preset of every ground reading (B1) made the ground reading independent of the idle input; it is now aimed at the sequencer bench, which catches it.
    * - R3
      - Fast mode at tt has Dp - D0 of about 110, so one count is about 1.5 C.
        Fine mode gives about 0.19 C per reading, and both trim points carry it.
@@ -79,10 +79,13 @@ part that covers it comes later.
      - Vp3 floor of 0.25 V keeps Dp - D0 at 100 counts or more; the model
        places crossings on the same clock grid, synchronizer included.
      - ``model`` bench and the quantizer test on a known clock phase. Met:
-       dp_error_pct 0 % at tt and ss and 0.72 % at ff; before flooring the
-       model's Dp - D0 is 0.06, 0.16 and 0.28 count from the transistors'
-       (``signoff sim ... model`` at each corner, extracted core). The 0.28
-       count at ff is over the 0.25 count that the plan leaves the model.
+       dp_error_pct 0 % at tt, ss and ff; before flooring the model's
+       Dp - D0 is -0.021, 0.158 and -0.108 count from the transistors'
+       (``signoff sim -j 1 ... model`` at each corner, extracted core, on the
+       quiet-mode sequencer). The 0.28 count at ff before was traced to the
+       Vp3 reading's vin, which settles 0.38 mV above its DC level, and to the
+       ramp node's capacitance table (model notes); each reading now starts
+       from its settled vin.
    * - R8
      - A full fine conversion is about 124 us of transient, 20 to 30 minutes on
        one thread.

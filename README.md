@@ -134,12 +134,12 @@ CI entry point and calls `make test`.
 | Command | What it does |
 |---|---|
 | `make sweep CORNER=ss` | DC sweep of Vn1 and Vp3 over temperature and supply, and the headroom of every stack |
-| `make convert MODE=fast TEMP=85` | whole-channel conversion in ngspice with the sequencer in d_cosim (Verilator); prints D0, Dn, Dp and Theta |
-| `make noise MODE=fine` | the fine-mode .noise estimate referred to temperature, with each block's share |
+| `make convert MODE=fast TEMP=85` | whole-channel conversion in ngspice with the sequencer in d_cosim (Verilator); prints D0, Dn, Dp and Theta; `AVERAGE=4` (or 16, 64) runs the quiet mode and prints the sums |
+| `make noise MODE=fine` | the fine-mode .noise estimate referred to temperature, with each block's share, and the quiet reading's noise for N = 4, 16 and 64 |
 | `make gmid` | gm/ID tables of the four device types at tt, ss and ff (`build/gmid/summary.txt`) |
 | `make rtl-test`, `make rtl-synth` | the sequencer's Icarus benches, and its synthesis to sky130_fd_sc_hd |
 | `make sequencer-flow` | the sequencer through the OpenROAD flow, timed at its slow and fast corners |
-| `make trim` | at tt, ss and ff, the core swept with its loads and the fine-mode block runs, then the full model's codes and the error after two-point trim across the range; `CORNER=ss` runs one corner, and `SEED=3` adds one mismatch sample (with the comparator as one constant) |
+| `make trim` | at tt, ss and ff, the core swept with its loads and the fine-mode block runs, then the full model's codes and the error after two-point trim across the range, for single fine conversions and for the quiet reading of N = 16 (with N = 4 and 64 beside it); `CORNER=ss` runs one corner, and `SEED=3` adds one mismatch sample (with the comparator as one constant) |
 | `make trim-record` | outside CI, about 20 minutes: the trim error of 200 model parts drawn from ten mismatch samples at each corner, and the fine-mode error in 1 C steps, written to the trim record in `doc/` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside sign-off), one job at a time unless `--jobs` is given to the script |
 | `make layout` | draws the core with gdstk, then extracts it in Magic and compares it with the schematic in netgen |
@@ -160,7 +160,7 @@ scipy, gdstk and pytest, and adds matplotlib for `make plots`.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit per block, and the channel top level |
 | `benches/` | plain ngspice decks, one per bench |
-| `rtl/` | the sequencer, its d_cosim wrapper and its Icarus benches |
+| `rtl/` | the sequencer, its clock gate, its d_cosim wrapper and its Icarus benches |
 | `python/zapthermo/` | gm/ID tables, model loading, sweep, conversion, noise referral, the behavioural model with its block runs and trim, and the core layout |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |

@@ -23,7 +23,7 @@ sequencer in SystemVerilog that is synthesised to sky130_fd_sc_hd.
 | zapthermo_ramp | fast and fine current legs, 18 pF MIM capacitor, reset switch |
 | zapthermo_mux | three NMOS switches that put vss, vn1 or vp3 on the comparator input |
 | zapthermo_comparator | folded two-stage comparator with a pfet_01v8_lvt input pair, biased by the core |
-| zapthermo_sequencer | phase sequence, two-flop synchronizer on cmp, 12-bit counter and code registers |
+| zapthermo_sequencer | phase sequence, two-flop synchronizer on cmp, 12-bit counter, 18-bit sums of 1 to 64 conversions, three clock gates |
 
 Only the core is drawn. The other cells are schematics, simulated with estimated
 wire loads.
@@ -38,10 +38,11 @@ wire loads.
 | rst_n | input | 1 | asynchronous reset, active low |
 | start | input | 1 | a high level at a rising clk edge in idle starts a conversion |
 | mode_fine | input | 1 | sampled with start, high for fine mode and low for fast mode |
-| busy | output | 1 | high from the edge that accepts start to the edge that raises done |
+| average | input | 2 | sampled with start, 0, 1, 2 or 3 for a run of N = 1, 4, 16 or 64 conversions |
+| busy | output | 1 | high from the edge that accepts start to the edge that raises done, through every conversion of a run |
 | done | output | 1 | high from the end of a conversion until the next start is accepted |
-| overflow | output | 1 | a reading of the last conversion reached the code limit |
-| d0, dn, dp | output | 12 each | codes of the ground, Vn1 and Vp3 readings, valid while done is high |
+| overflow | output | 1 | a reading of the last run reached the code limit |
+| d0, dn, dp | output | 18 each | sums of the ground, Vn1 and Vp3 readings of the run (the plain codes for N = 1), valid while done is high |
 
 The sequencer drives the channel through seven nets that stay inside the IP.
 
@@ -54,19 +55,22 @@ The sequencer drives the channel through seven nets that stay inside the IP.
 
 ## Timing
 
-start and mode_fine are synchronous to clk. They must meet the setup and hold
-times of the kit flops at the rising edge, as they do when a flop on the same
-clock drives them. A start seen in idle begins a conversion and samples
-mode_fine, and a start while busy is ignored. rst_n is asynchronous. It
-aborts a conversion at once, puts the ramp in reset with every select low, and
-clears busy, done, overflow and the codes. busy, done, overflow and the codes
-change only at rising edges of clk. In idle the ground input stays selected,
-so the comparator input never floats between conversions.
+start, mode_fine and average are synchronous to clk. They must meet the setup
+and hold times of the kit flops at the rising edge, as they do when a flop on
+the same clock drives them. A start seen in idle begins a run and samples
+mode_fine and average, and a start while busy is ignored. rst_n is
+asynchronous. It aborts a run at once, puts the ramp in reset with ground
+selected, and clears busy, done, overflow and the sums. busy, done, overflow
+and the sums change only at rising edges of clk. In idle the ground input stays
+selected, so the comparator input never floats between conversions.
 
-Each reading starts with one gap period, in which no input is selected (the
-ground reading keeps its select through it). Then come 64 periods with the
-input selected and the ramp in reset, and then the ramp runs and the count goes
-on until the synchronized cmp is high. A conversion therefore takes
+Each reading starts with one gap period, in which no input is selected. Then
+come 64 periods with the ramp in reset and the input selected, and then the
+ramp runs and the count goes on until the synchronized cmp is high. The ground
+reading spends the first 32 of its reset periods on vn1, one with no input and
+the last 31 on ground. With several hundred millivolts of overdrive the
+comparator leaves the trip of the previous Vp3 reading at once, so every
+ground reading starts from the same state. A conversion therefore takes
 
     t_conv = (198 + D0 + Dn + Dp) / f_clk
 
