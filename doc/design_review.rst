@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They worked concrete cases
 through it by hand and reported only faults they could show. The table keeps
 each fault, its severity, the fix that went into the design, and the test or
-run that covers it with its state in this version. A second review added N1.
+run that covers it with its state in this version. A second review added N1,
+and a review of the work beyond the specification added B1 to B5.
 
 State words: *met* means the named run gives a figure inside its limit at the
 corners it was run at; *open* means the run exists and misses or has not been
@@ -245,3 +246,80 @@ curvature, trim, model and layout, added C1 to C7.
        extracted core and gives an error below 0.001 % at tt, ss and ff,
        -20 C and 85 C (``signoff sim signoff/zapthermo_core.toml startup``
        at each corner), and DRC and LVS of the core pass.
+   * - B1
+     - rst_n during a Vn1 or Vp3 reading, or conversions back to back. The
+       ground reading follows a trip with only the comparator's designed
+       offset (about 20 mV) as overdrive, and the reset state let vin float.
+     - moderate
+     - Ground stays selected in reset and in idle. Every ground phase selects
+       vn1 for the first 32 cycles of its reset, then no input for one
+       cycle, then ground, so the comparator leaves a Vp3 trip at once. The
+       wake count after every rst_n release comes with power-down.
+     - ``quiet_convert`` bench (four fast conversions from one start) and the
+       sequencer bench (reset mid-run, start held high, ground in reset, the
+       preset checked on every cycle). Met: the ground readings of the same
+       dither phase agree exactly at tt, ss and ff (D0 39, 40, 39, 40 at tt,
+       41, 42, 41, 42 at ss, 37 each at ff), and Theta from the sums is within
+       0.15 %, 0.54 % and 0.69 % of Vn1/Vp3 (CI run of commit 3c786a9, extracted core). Before
+       the preset the bench read D0 41, 39, 39, 39 at ss (design notes). The
+       wake count is not built.
+   * - B2
+     - Fine mode, N = 16. Sixteen readings 140 us apart average only noise
+       above about 450 Hz, and the core's share is flicker noise of the
+       reference current, so the averaged core share stays near 0.03 C.
+     - serious
+     - The quiet noise row is 0.05 C, computed from the noise bench's spectra
+       with the transfer of N readings one conversion apart. The 0.03 C
+       stretch row waits for the core's low-frequency noise cut.
+     - ``noise_fine`` bench, quiet_noise and quiet_noise_stretch. Met for
+       0.05 C: 0.0326 C at tt, 0.0325 C at ss and 0.0306 C at ff, of which the
+       core is 0.0285 C, 0.0293 C and 0.0256 C (CI run of commit 3c786a9, extracted core,
+       estimate from .noise). Open for the 0.03 C stretch row, which is on
+       the pending list. The core's noise cut is not built.
+   * - B3
+     - CI on 8 cores and on 2. The signed-off version took 2,480 s to
+       5,868 s and about 10,200 processor-seconds, with current_fine at
+       25.5 processor-minutes and restart, convert_fast and noise_fine near
+       30 minutes each.
+     - serious
+     - KLU in every transient, the channel benches clocked from just before
+       reset is released, 10 ns step limits, the noise bench's trip sweeps
+       only around each reading's level, and each planted fault aimed at the
+       shortest bench that catches it.
+     - The bench times of the CI run, in the README. Open: every deck but one
+       is under 15 processor-minutes at one corner, and current_fine, whose
+       clock-gated gate-level sequencer doubled the cost of a time step, took
+       2,229 s at tt (pending list, with three recorded attempts in the design
+       notes). The CI run of commit 3c786a9 took 2,955 s on eight cores and
+       about 9,400 processor-seconds.
+   * - B4
+     - Fine mode, N = 16, ff at -20 C. Only noise that changes from reading to
+       reading dithers the floor, about 0.19 count on Dn and Dp and 0.06 count
+       on D0, so a model that dithers with the whole noise reports about half
+       the true error.
+     - serious
+     - The model dithers each code only with its own reading-to-reading noise
+       (taken from the noise bench's spectra above 1/Tc, D0 apart), and the
+       sequencer releases the ramp half a clock period late in odd
+       conversions.
+     - ``trim`` bench, quiet_trim_error, with the undithered figure beside it.
+       Met: 0.455 C at tt, 0.486 C at ss and 0.431 C at ff over ten samples
+       (undithered 0.446 C, 0.496 C and 0.546 C; plain two-point equation
+       0.633 C, 0.664 C and 0.492 C), model fed by sweeps of the extracted
+       core, CI run of commit 3c786a9.
+   * - B5
+     - Fine mode at tt. The sequencer drew 16.6 uA for 64 flops on the free
+       clock, and gating only the sums and settings would still leave about
+       9.2 uA against the plan's 8 uA.
+     - moderate
+     - Only the counter, the synchronizer and the state run on every cycle of
+       a run, and nothing in idle. Every other flop sits behind one of three
+       sky130_fd_sc_hd__dlclkp cells, and the adder's count input is held at
+       zero except when a phase ends.
+     - ``current_fine`` bench, supply_current_fine_budget (18 uA) with the
+       sequencer's share beside it, and the sequencer flow's slack and route
+       rows with the clock gates in the tree. Met: the channel draws 16.67 uA
+       at tt, of which 6.91 uA is the sequencer with its clock buffer and
+       gates (16.58 uA before), and the flow's slack is 0.541 ns slow and
+       0.106 ns fast with no violation after routing (CI run of commit
+       3c786a9, extracted core, sequencer as synthesised kit cells).

@@ -94,19 +94,20 @@ The design failures met in these cells are kept in the design notes.
 
 With average[1:0] set, one start runs N conversions and the sequencer returns the sums of each reading,
 so Theta is (Sn - S0)/(Sp - S0). `make convert MODE=fine AVERAGE=4 CORNER=ss` ran the whole channel in
-ngspice (schematic cells, sequencer in d_cosim, KLU, one thread) and took 852 s of processor time for
-668.2 us from start to done.
+ngspice (schematic cells, sequencer in d_cosim, KLU, one thread) on commit 3c786a9, with the ground preset
+in the sequencer, and took 719 s of processor time for 668.2 us from start to done.
 
 | Figure | ss, -20 C, fine, N = 4 |
 |---|---|
 | S0, Sn, Sp | 534, 7252, 4784 |
 | Per conversion | 133.5, 1813.0, 1196.0 |
 | Theta from the sums | 1.58071 |
-| Vn1/Vp3 averaged over the run | 1.58291 (Vn1 0.44555 V, Vp3 0.28147 V) |
-| Theta error | 0.140 % |
+| Vn1/Vp3 averaged over the run | 1.5828 (Vn1 0.44552 V, Vp3 0.28147 V) |
+| Theta error | 0.133 % |
 | Four conversions, start to done | 668.2 us |
 
-The single fine conversion at ss reads D0 133, Dn 1813 and Dp 1196. The Dn and Dp sums are four times
+The same run on the sequencer before the ground preset gave the same sums and a Theta error of 0.140 %
+(852 s). The single fine conversion at ss reads D0 133, Dn 1813 and Dp 1196. The Dn and Dp sums are four times
 those codes, and the D0 sum is two counts more, which is what the half-period dither of the two odd
 conversions gives to a crossing that lies close to a count boundary.
 

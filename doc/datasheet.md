@@ -114,6 +114,70 @@ and every later reading gives T = 300 K a / (Theta - b). The trim rows use
 half the error of points at the ends of the range. The trim notes describe the
 model that turns sweeps of the core into codes.
 
+## Quiet mode
+
+With average at 1, 2 or 3, one start runs N = 4, 16 or 64 conversions back to
+back, and d0, dn and dp return the sums S0, Sn and Sp of the run's readings.
+The host forms
+
+    Theta = (Sn - S0) / (Sp - S0)
+
+exactly as for one conversion, and every cancellation still holds. A run takes
+
+    t_run = (198 N + S0 + Sn + Sp) / f_clk
+
+from the edge that accepts start to the edge that raises done, and done rises
+once, after the last Vp3 reading. In the odd conversions of a run the ramp is
+released half a clock period (25 ns) late, so those readings come out about
+half a count higher and the sums resolve a crossing to half a count. The noise
+that changes from one reading to the next (about 0.2 count on Vn1 and Vp3 in
+fine mode) smooths what is left. The core's flicker noise is common to the N
+conversions, so averaging does not remove it, and it sets the floor of the
+quiet reading's noise.
+
+For example, the quiet_convert bench of sign-off (fast mode, N = 4, extracted
+core, sequencer in d_cosim) read S0 158, Sn 822 and Sp 726 at tt in the CI run
+of commit 3c786a9. The four ground readings were 39, 40, 39 and 40, where the
+step between even and odd conversions is the dither. Theta from the sums was
+within 0.15 % of Vn1/Vp3, and the run took 124.95 us.
+
+The quiet reading is trimmed at the same two points as one conversion, and its
+equation has one more term, fixed and the same for every part:
+
+    T_quiet = T + c (T - T1) (T - T2)
+
+T is the two-point reading above, T1 and T2 are the trim points (-5 C and
+70 C) and c = 1.2699e-4 per C. c is the least-squares fit to the nominal
+sweeps at tt, ss and ff before quantization (`make trim`, schematic core, no
+mismatch), so it takes out the bow that every part shares, and it is never
+trimmed per part. The specification's trim rows keep the plain two-point
+equation.
+
+Fine mode, from the CI run of commit 3c786a9 (extracted core, other cells as
+schematics). Noise is the estimate from .noise with quantization excluded,
+through the transfer of N readings one conversion apart. Trim error is the
+worst over ten mismatch samples from the model fed by sweeps of the extracted
+core, with the sums quantized as the sequencer gives them.
+
+| Figure | N = 1 | N = 4 | N = 16 | N = 64 |
+|---|---|---|---|---|
+| Noise, tt / ss / ff (C rms) | 0.0667 / 0.0621 / 0.0724 | 0.0450 / 0.0417 / 0.0445 | 0.0326 / 0.0325 / 0.0306 | 0.0270 / 0.0274 / 0.0246 |
+| Error after trim, tt / ss / ff (C) | 0.764 / 0.773 / 0.673 | 0.543 / 0.547 / 0.580 | 0.455 / 0.486 / 0.431 | 0.409 / 0.460 / 0.429 |
+| Run time at tt | 139.5 us | 0.56 ms | 2.23 ms | 8.93 ms |
+| Energy per run at tt | 4.19 nJ | 16.7 nJ | 67.0 nJ | 268 nJ |
+| Figure of merit at tt (energy times noise squared) | 18.6 pJ K^2 | 33.8 pJ K^2 | 71 pJ K^2 | 195 pJ K^2 |
+
+The N = 1 error uses the plain two-point equation, as the specification's
+trim row does. With the plain equation the quiet reading of N = 16 gives
+0.633 C, 0.664 C and 0.492 C, and without the half-period dither 0.446 C,
+0.496 C and 0.546 C. The run time is N times the fine conversion period of the
+noise bench at tt (139.5 us), and the energy is the supply current of the
+current_fine bench at tt times 1.8 V times the run time. One reading is a
+third of a conversion, 1.40 nJ at tt. The quiet rows of the results hold
+N = 16. The figure of merit grows with N because the core's flicker noise does
+not average, so a single fine conversion is the most efficient reading and the
+quiet mode is the one that reaches below 0.05 C.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max |
@@ -155,30 +219,36 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 |---|---|---|---|---|---|---|---|---|
 | trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met |
 | trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met (stretch) |
-| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.1964 % (tt) | extracted core, rest schematic | convert_fast | met |
-| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1964 % (tt) | 0.1964 % | 0.9154 % (ss) | extracted core, rest schematic | convert_fast | met |
+| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.1626 % (tt) | extracted core, rest schematic | convert_fast | met |
+| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.8843 % (ss) | extracted core, rest schematic | convert_fast | met |
 | noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | met |
 | noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
 | supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | supply | met |
-| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 26.37 uA (tt) | 26.37 uA | 26.37 uA (tt) | extracted core, rest schematic | current_fine | met |
-| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 0 % (tt temp=-20) | extracted core, rest schematic | startup | met |
-| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0.7246 % (ff) | extracted core, rest schematic | model | met |
+| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | current_fine | met |
+| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted core, rest schematic | startup | met |
+| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | model | met |
 | sequencer_bench | Self-checking bench of the sequencer against its model | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_reset | Outputs that are unknown after reset, in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
-| sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.579 ns (tt) | 0.579 ns | 0.579 ns (tt) | logic | sequencer_flow | met |
-| sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.108 ns (tt) | 0.108 ns | 0.108 ns (tt) | logic | sequencer_flow | met |
+| sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.541 ns (tt) | 0.541 ns | 0.541 ns (tt) | logic | sequencer_flow | met |
+| sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.106 ns (tt) | 0.106 ns | 0.106 ns (tt) | logic | sequencer_flow | met |
 | sequencer_route | Violations left after routing the sequencer | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer_flow | met |
 | restart_power_up | Theta of a conversion started as reset is released, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
 | restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
+| quiet_conversion | Theta from the sums of four fast conversions within 3% of Vn1/Vp3 over the same run | at most 3 % | 0.1518 % (tt) | 0.1518 % | 0.6865 % (ff) | extracted core, rest schematic | quiet_convert | met |
+| quiet_d0_spread | Largest difference between the D0 readings of back-to-back conversions of the same dither phase | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted core, rest schematic | quiet_convert | met |
+| supply_current_fine_budget | Supply current in fine mode with the clock-gated sequencer, from a transient | at most 18 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | current_fine | met |
 | comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | comparator | met |
 | comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | comparator | met |
 | comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | comparator | met |
+| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | noise_fine | met |
+| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | noise_fine | missed (stretch) |
+| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1145 C (tt sample 7) | 0.2632 C (median of 10) | 0.4856 C (ss sample 8) | model fed by extracted core | trim | met |
 
 Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 0 % (median of 2) | 1.1e-05 % (ss temp=85) | extracted | startup | met |
+| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted | startup | met |
 
 Layout of each cell, from the report.json of the same runs:
 
@@ -206,9 +276,16 @@ if independent, although one reference current drives both.
 The supply_current_fine row is the whole channel with the synthesised
 sequencer clocked at 20 MHz, averaged over 265 whole clock periods of a
 fine-mode conversion (select, reset and the start of the Vn1 ramp). In the
-current_fine bench of the last full sign-off run (tt, extracted core) the
-26.37 uA split into 16.58 uA for the sequencer with its clock buffer and
-9.79 uA for the analog cells.
+current_fine bench of the CI run of commit 3c786a9 (tt, extracted core) the
+16.67 uA split into 6.91 uA for the sequencer with its clock buffer and clock
+gates and 9.76 uA for the analog cells. Before the sequencer was clock-gated
+it drew 16.58 uA of 26.37 uA (full sign-off run on commit d7451e4). Only the
+counter, the synchronizer and the state are clocked on every cycle of a run,
+and nothing is clocked in idle. The controls and the sums sit behind three
+sky130_fd_sc_hd__dlclkp cells that open at the few edges where they change,
+and the adder's count input is held at zero except in the cycle that ends a
+reading. The project's budget row supply_current_fine_budget holds the channel
+to 18 uA at tt, and the sequencer notes give the gating in detail.
 
 The analog cells are split further by `make current`, which gives each cell its
 own 0 V probe in the supply and holds the channel in fine mode with vn1
@@ -240,8 +317,10 @@ comparator are not drawn, and no area is claimed for them. The ramp's capacitor
 alone is ten cap_mim_m3_1 plates of 30 um x 30 um, so 9,000 um2 of plate before
 spacing, and it can sit over other circuits only where the metal below allows.
 The sequencer is placed and routed by the OpenROAD flow at 40 % core
-utilisation. In the sequencer_flow bench of the last full sign-off run its die
-was 7,502 um2, of which 3,780 um2 are cells.
+utilisation. In the sequencer_flow bench of the CI run of commit 3c786a9 its
+die was 13,018 um2, of which 6,264 um2 are cells (7,502 um2 and 3,780 um2
+before the quiet mode, whose three 18-bit sums and adder take most of the
+difference).
 
 ## Curves
 

@@ -569,6 +569,18 @@ on the same window, which KLU ran in 352 s. The window itself (10 periods before
 start, 65 of select and reset, 200 of ramp) cannot shrink without changing the
 row, so the bench stays over the 15-minute budget and is listed as pending.
 
+**A sine clock halved the steps of the current bench but broke the
+sequencer.** A pulse source puts four breakpoints in every clock period, and
+after each the step starts small again. We drove the clock buffer from a
+20 MHz sine through 50 ohm, squared by a kit buffer on the driver supply, with
+its rising crossings where the pulse had its rising edges. At tt the bench
+then took 899 processor-seconds with the 50 ns step limit (6,111 time points
+against 18,487) and 1,138 s with a 10 ns limit, but in both runs the sequencer
+ended the window with ramp_fine high and busy low and never released the
+ramp, a state that the RTL cannot reach, so the steps were too long for the
+flops' hand-over again. A 5 ns limit was stopped after 1,142 s. The bench keeps
+the pulse clock, and its 2,524 s at tt stay on the pending list.
+
 **A channel run crashed when the cosim library was rebuilt under it.** A
 quiet_convert run at tt ended with a segmentation fault after 11 s, because
 the pytest suite, started beside it, ran `make cosim` after the sequencer

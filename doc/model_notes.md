@@ -275,3 +275,12 @@ are independent; the slow noise that the N conversions share, which the noise
 row counts, is left out because it does not dither. The N conversions of a
 run see the same Vn1, Vp3 and ramp, so a drift within the run is not
 modelled.
+
+The comparator run keeps the sequence of the sequencer before the ground
+preset: its ground reading holds ground through the whole reset, and ground is
+raised at the first clock edge after reset rather than held from power-up. The
+sequencer now spends the first 32 reset cycles of every ground reading on vn1.
+In the CI run of commit 3c786a9 the model still gave the transistors' codes at
+every corner (model_agreement 0 %, span error -0.021, 0.158 and -0.108 count at
+tt, ss and ff), so the difference is below what the bench can see, but the
+comparator run has not been changed to follow it.

@@ -172,19 +172,25 @@ the release times, it gave no failure.
 
 ## Results
 
-| Figure | Value | Run |
+From the CI run of commit 3c786a9 (`signoff run signoff/zapthermo.toml` in
+`.ci/run` on a fresh clone), with the ground preset in the RTL.
+
+| Figure | Value | Bench |
 |---|---|---|
-| sequencer.failures | 0 | `signoff sim ... sequencer --corner tt`, RTL |
+| sequencer.failures | 0 | sequencer, RTL in Icarus |
 | sequencer.unknown_outputs | 0 | same run |
-| convert_fast theta_error_pct | 0.196 % (D0 39, Dn 205, Dp 181) | `signoff sim ... convert_fast --corner tt`, extracted core, sequencer in d_cosim |
-| sequencer_flow slack_slow_ns | 0.548 | `make sequencer-flow`, OpenROAD with the gates in the clock tree, ss 100 C 1.60 V Liberty, 5 % derate |
-| sequencer_flow slack_fast_ns | 0.108 | same run, ff -40 C 1.95 V Liberty |
+| convert_fast theta_error_pct | 0.163 % at tt (D0 39, Dn 205, Dp 181) | convert_fast, extracted core, sequencer in d_cosim |
+| quiet_convert d0_spread | 0 counts at tt, ss and ff | quiet_convert, four fast conversions from one start, same cells |
+| sequencer_flow slack_slow_ns | 0.541 | sequencer_flow, OpenROAD with the gates in the clock tree, ss 100 C 1.60 V Liberty, 5 % derate |
+| sequencer_flow slack_fast_ns | 0.106 | same run, ff -40 C 1.95 V Liberty |
 | sequencer_flow violations | 0 | same run |
-| current_fine sequencer_ua | 6.65 uA (16.6 uA before the clock gating) | `signoff sim ... current_fine --corner tt`, extracted core, synthesised sequencer in kit cells with its clock buffer, N = 1 |
-| current_fine supply_ua | 16.40 uA, of which 9.75 uA the analog blocks | same run |
+| current_fine sequencer_ua | 6.91 uA (16.58 uA before the clock gating) | current_fine at tt, extracted core, synthesised sequencer in kit cells with its clock buffer, N = 1 |
+| current_fine supply_ua | 16.67 uA, of which 9.76 uA the analog blocks | same run |
 
 The current figure is the average over the bench's fine-mode window (select,
 reset and ramp of the ground reading and the start of the Vn1 reading). The
-synthesised netlist has 458 cells, 91 flops and 3 clock gates (202 cells and
-64 flops before). The ramp was released 65 periods after the sampling edge in
-that run, as in the RTL.
+synthesised netlist has 485 cells, 91 flops and 3 clock gates (202 cells and
+64 flops before the quiet mode). The ramp was released 65 periods after the
+sampling edge in that run, as in the RTL. Before the ground preset the
+sequencer drew 6.65 uA in the same bench (`signoff sim -j 1`, tt); the preset
+opens the control gate at two more edges of every ground reading.
