@@ -32,7 +32,7 @@ xaverage0 average0_pad 0 0 vdrive vdrive average0_pin sky130_fd_sc_hd__buf_1
 xaverage1 average1_pad 0 0 vdrive vdrive average1_pin sky130_fd_sc_hd__buf_1
 
 * channel, with a kit cell input as the load of cmp
-xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp 0 zapthermo_channel
 xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1
 
 * sequencer in d_cosim, bit order as in its wrapper

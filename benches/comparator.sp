@@ -6,7 +6,7 @@ rsupply supply vdd 0.5
 csupply vdd 0 10p
 
 * core as the bias source, comparator on its own supply probe
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 vprobe ibias ibias_load 0
 vprobe_supply vdd vdd_comparator 0
 xdut vdd_comparator 0 ibias_load ramp vin cmp zapthermo_comparator

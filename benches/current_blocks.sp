@@ -12,7 +12,7 @@ vdrive drive_supply 0 pwl(0 0 10u {vdd})
 rdrive drive_supply vdrive 0.5
 
 * blocks as in the channel, with a kit cell input on cmp
-xcore vdd_core 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd_core 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 xramp vdd_ramp 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp zapthermo_ramp
 xmux vdd_mux 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
 xcomparator vdd_comparator 0 ibias ramp vin cmp zapthermo_comparator

@@ -40,7 +40,7 @@ xmode mode_pad 0 0 vdrive vdrive mode_pin sky130_fd_sc_hd__buf_1
 
 * channel and sequencer
 * A 0 V probe in the sequencer's supply splits the current between the two.
-xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp 0 zapthermo_channel
 vprobe_logic vdd vdd_logic 0
 xsequencer vdd_logic 0 clk rst_n start_pin mode_pin 0 0 cmp sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine
 + busy done overflow d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d0_8 d0_9 d0_10 d0_11 d0_12 d0_13 d0_14 d0_15 d0_16 d0_17

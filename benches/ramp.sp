@@ -6,7 +6,7 @@ rsupply supply vdd 0.5
 csupply vdd 0 10p
 
 * core bias, ramp, and the comparator as the ramp's load
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 xdut vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
 xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator
 xload cmp 0 0 vdd vdd load sky130_fd_sc_hd__inv_1

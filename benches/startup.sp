@@ -9,7 +9,7 @@ rsupply supply vdd 0.5
 csupply vdd 0 10p
 
 * core with its next stages, ramp held in reset and mux on ground
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 vprobe ibias ibias_load 0
 xramp vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
 xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux

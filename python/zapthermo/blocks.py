@@ -39,7 +39,7 @@ TRANSIENT_OPTIONS = ".option klu"
 CORE = """
 rsupply supply vdd 0.5
 csupply vdd 0 10p
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
 """
 

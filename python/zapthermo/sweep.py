@@ -33,7 +33,7 @@ SATURATED = CASCODES + ["mirror_input", "mirror_unit", "mirror_gate", "mirror_vn
 
 # The comparator's bias diode stands in as the ibias load; the other outputs drive gates only.
 BENCH = """
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 vprobe ibias ibias_load 0
 xload ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """

@@ -35,7 +35,7 @@ OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 BENCH = """
 rsupply supply vdd 0.5
 csupply vdd 0 10p
-xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
+xcore vdd 0 vn1 vp3 vbp vbpc ibias 0 zapthermo_core
 vprobe ibias ibias_load 0
 xramp vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
 vhold ramp 0 dc {hold} ac 1
