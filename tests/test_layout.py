@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -77,7 +78,7 @@ def test_empty_cell_fails(tmp_path):
 # the core itself
 def test_core_is_drawn_whole():
     devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
-    assert len(devices) == 42
+    assert len(devices) == 61
     canvas = layout.draw(devices)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     assert 1e4 < (x1 - x0) * (y1 - y0) < 1e5
@@ -94,4 +95,18 @@ def test_core_extra_device_fails():
     devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
     devices["xspare"] = devices["xvn1"]
     with pytest.raises(ValueError, match="xspare"):
+        layout.draw(devices)
+
+
+def test_core_unit_halves_not_in_series_fail():
+    devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
+    devices["xtriode_b"] = dataclasses.replace(devices["xtriode_b"], drain="elsewhere")
+    with pytest.raises(ValueError, match="xtriode_a and xtriode_b"):
+        layout.draw(devices)
+
+
+def test_core_vn1_not_a_diode_fails():
+    devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
+    devices["xvn1"] = dataclasses.replace(devices["xvn1"], gate="vp3")
+    with pytest.raises(ValueError, match="xvn1"):
         layout.draw(devices)

@@ -7,7 +7,7 @@ import pathlib
 import gdstk
 
 CELL = "zapthermo_core"
-PORTS = ["vdd", "vss", "vn1", "vp3", "vbp", "vbpc", "ibias"]
+PORTS = ["vdd", "vss", "vn1", "vp3", "vbp", "vbpc", "ibias", "pd"]
 
 GRID = 0.005
 
@@ -206,7 +206,8 @@ def poly_contacts(frame, u0, u1, v):
 
 def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, tied):
     """Fingers of one diffusion island: columns holds the net of each source or drain column,
-    gates the net of each finger. Gate heads point to +v. A tied device returns its bar first."""
+    gates the net of each finger. Gate heads point to +v. A tied device returns its bar first.
+    A column of None is left without contacts, as the inner node of devices in series."""
     if len(columns) != len(gates) + 1:
         raise ValueError("a device needs one more column than fingers")
     frame = Frame(canvas, snap(x), snap(y), turned)
@@ -219,6 +220,8 @@ def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, 
     pins = []
     strips = []
     for index, net in enumerate(columns):
+        if net is None:
+            continue
         u0 = index * (SD + length)
         strip = diffusion_contacts(frame, u0, width)
         strips.append(strip)
@@ -240,7 +243,7 @@ def _transistor(canvas, kind, lvt, x, y, width, length, columns, gates, turned, 
             frame.rect("met1", strip[0], strip[3] - 0.1, strip[2], top)
         bar = (strips[0][0], heads[0][1], strips[-1][2], top)
         frame.rect("met1", *bar)
-        pins = [Pin(net, frame.box(*bar))] + pins[:len(columns)]
+        pins = [Pin(net, frame.box(*bar))] + pins[:len(strips)]
     return pins
 
 
@@ -357,7 +360,7 @@ class Band:
 
 # Placement of this core
 
-SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pair_gate", "gate_line", "triode",
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "triode",
           "input_low", "bias_low", "replica_gate", "kick"]
 
 PAIR = [["xpair_1", "xpair_2", "xpair_3"],
@@ -369,8 +372,14 @@ PAIR_DUMMY_WIDTH = 2.0
 STRONG_ROW = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", "xdivider_3",
               "xgate_2", "xdivider_4", "xgate_3", "xdivider_5", "xdivider_6"]
 STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
+# room for the upright tap strip between two units
+STRONG_GAP = 1.4
 
-SMALL_ROW = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair", "xinput_cascode", "xbias_cascode"]
+SMALL_ROW = ["xpd_invert_n", "xpd_pair", "xpd_gate", "xpd_kick", "xstart_sense", "xstart_mirror", "xstart_cascode",
+             "xstart_pair", "xinput_cascode", "xbias_cascode"]
+
+# beside the PMOS cascodes, lvt devices first
+PMOS_EXTRAS = ["xbias_diode", "xstart_pull", "xstart_enable", "xpd_mirror", "xpd_cascode", "xpd_invert_p"]
 
 # one finger per unit, the mirror input in the middle, the loop's outputs next to it and ibias at the end
 BRANCHES = ["replica", "gate", "input", "unit", "vn1", "ibias"]
@@ -414,11 +423,9 @@ class Core:
 
     def draw(self):
         self.pair()
-        self.vn1()
         self.strong_row()
         self.small_row()
         self.pmos_rows()
-        self.pmos_bias()
         self.sink()
         missing = set(self.devices) - self.used
         if missing:
@@ -481,47 +488,42 @@ class Core:
                         [device.gate] * PAIR_FINGERS)
             self.attach_all(pins, y + self.unit_width, heads, straps)
 
-    # Vn1 diode, next to the pair
-    def vn1(self):
-        diode = self.take("xvn1")
-        width = self.fingers(diode, 4)
-        self.nmos_rungs.append(self.band_top)
-        y = self.band_top + TAP + MARGIN + ENDCAP
-        x = snap(self.left + (self.pair_right - self.left - span(4, diode.length)) / 2)
-        straps = {diode.source: y + 2.0, diode.drain: y + width - 2.0}
-        heads = {diode.gate: y + width + 0.35 + CUT / 2}
-        for net, track in list(straps.items()) + list(heads.items()):
-            self.wiring.track(net, track)
-        pins = nfet(self.canvas, x, y, width, diode.length, columns_of(diode, 4), [diode.gate] * 4, lvt=diode.lvt)
-        self.attach_all(pins, y + width, heads, straps)
-        self.band_top = y + width + HEAD + MARGIN
+    def series_unit(self, name):
+        """The two devices of one strong-inversion unit, upper first; they share one island."""
+        upper, lower = self.take(f"{name}_a"), self.take(f"{name}_b")
+        if upper.source != lower.drain or upper.gate != lower.gate:
+            raise ValueError(f"{name}_a and {name}_b are not one gate's devices in series")
+        return upper, lower
 
     # gate, triode and divider units in one row, turned, with dummies at both ends
     def strong_row(self):
-        row = [self.take(name) for name in STRONG_ROW]
-        unit = row[0]
-        if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt) for device in row):
+        row = [self.series_unit(name) for name in STRONG_ROW]
+        unit = row[0][0]
+        if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt)
+               for pair in row for device in pair):
             raise ValueError("the gate, triode and divider units differ")
         below = ["vss", "vp3"] + STRONG_LOCAL
         above = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
         self.nmos_rungs.append(self.band_top)
-        band = Band(self.wiring, self.band_top, below, above, span(1, unit.length))
+        band = Band(self.wiring, self.band_top, below, above, span(2, unit.length))
         x = self.left
         for index in range(len(row) + 2):
             if index:
-                self.posts.append((x - 1.0 - ENDCAP / 2, band.rung, band.top + TAP))
+                self.posts.append((x - STRONG_GAP / 2 - ENDCAP / 2, band.rung, band.top + TAP))
             if index in (0, len(row) + 1):
-                pins = nfet(self.canvas, x, band.origin, unit.width, unit.length, ["vss"] * 2, ["vss"],
+                pins = nfet(self.canvas, x, band.origin, unit.width, unit.length, ["vss"] * 3, ["vss"] * 2,
                             lvt=unit.lvt, turned=True, tied=True)
                 self.wiring.attach(pins[0], band.above["vss"])
             else:
-                device = row[index - 1]
-                source, drain, gate = nfet(self.canvas, x, band.origin, unit.width, unit.length,
-                                           [device.source, device.drain], [device.gate], lvt=device.lvt, turned=True)
+                upper, lower = row[index - 1]
+                source, drain, *gates = nfet(self.canvas, x, band.origin, unit.width, unit.length,
+                                             [lower.source, None, upper.drain], [lower.gate, upper.gate],
+                                             lvt=unit.lvt, turned=True)
                 self.wiring.attach(source, band.below[source.net])
                 self.wiring.attach(drain, band.above[drain.net])
-                self.wiring.attach(gate, band.above[gate.net])
-            x += unit.width + HEAD + 2.0
+                for gate in gates:
+                    self.wiring.attach(gate, band.above[gate.net])
+            x += unit.width + HEAD + STRONG_GAP
         for index, net in enumerate(STRONG_LOCAL):
             self.jumper_x[net] = x + 1.0 + index * SPINE
         self.band_top = band.top
@@ -531,8 +533,8 @@ class Core:
         row = {name: self.take(name) for name in SMALL_ROW}
         counts = {name: 2 if device.width > 4 else 1 for name, device in row.items()}
         height = max(device.width / counts[name] for name, device in row.items()) + HEAD
-        below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low"]
-        above = ["gate_line", "kick", "pair_gate"]
+        below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low", "pd_b", "pair_gate", "gate_line"]
+        above = ["gate_line", "kick", "pair_gate", "pd"]
         self.nmos_rungs.append(self.band_top)
         band = Band(self.wiring, self.band_top, below, above, height)
         x = self.left
@@ -554,21 +556,26 @@ class Core:
         mids = [device.source for device in cascodes]
         outputs = [device.drain for device in cascodes]
 
+        extras = [self.take(name) for name in PMOS_EXTRAS]
         self.pmos_rungs.append(self.band_top + TAP + 3.0)
-        right = self.pmos_row(cascodes, self.pmos_rungs[-1], outputs, ["vdd", "vbpc"] + mids)
+        below = list(dict.fromkeys(outputs + ["vdd", "vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
+        right = self.pmos_row(cascodes, self.pmos_rungs[-1], below, ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"],
+                              extras)
         self.pmos_rungs.append(self.band_top)
         right = max(right, self.pmos_row(mirrors, self.band_top, ["vdd"] + mids, ["vdd", "vbp"]))
+        self.pmos_rungs.append(self.band_top)
         for index, net in enumerate(mids):
             self.jumper_x[net] = right + 1.0 + index * SPINE
 
-    def pmos_row(self, row, rung, below, above):
-        """One single-finger island per unit, every source on the left, and a tied dummy at each end.
-        Sources go to the channel below when their net has a track there, else above."""
+    def pmos_row(self, row, rung, below, above, extras=()):
+        """One single-finger island per unit, every source on the left, and a tied dummy at each end,
+        then any extra devices of their own sizes. Sources go to the channel below when their net has
+        a track there, else above."""
         unit = row[0]
         for device in row:
             if (device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt):
                 raise ValueError(f"{device.name} differs from {unit.name}")
-        band = Band(self.wiring, rung, below, above, unit.width + HEAD)
+        band = Band(self.wiring, rung, below, above, max([unit.width] + [device.width for device in extras]) + HEAD)
         x = self.left
         for index in range(len(row) + 2):
             if index in (0, len(row) + 1):
@@ -583,26 +590,19 @@ class Core:
                 self.wiring.attach(drain, band.below[drain.net])
                 self.wiring.attach(gate, band.above[gate.net])
             x += span(1, unit.length) + GAP
-        self.band_top = band.top
-        return x
-
-    # cascode bias diode and start-up pull-up
-    def pmos_bias(self):
-        diode, pull = self.take("xbias_diode"), self.take("xstart_pull")
-        self.pmos_rungs.append(self.band_top)
-        band = Band(self.wiring, self.band_top, ["vdd", "vbpc", "kick"], ["vbpc", "gate_line"],
-                    max(diode.width, pull.width) + HEAD)
-        x = self.left
-        for device in (diode, pull):
+        for device in extras:
+            x += 2.0 - GAP
             source, drain, gate = pfet(self.canvas, x, band.origin, device.width, device.length,
                                        [device.source, device.drain], [device.gate], lvt=device.lvt)
             self.wiring.attach(source, band.below[source.net])
             self.wiring.attach(drain, band.below[drain.net])
             self.wiring.attach(gate, band.above[gate.net])
-            x += span(1, device.length) + 2.0
-        self.pmos_rungs.append(band.top)
+            x += span(1, device.length) + GAP
+        self.band_top = band.top
+        return x
 
-    # bias sink of the cascode gate line, below the pair and under its middle column
+    # bias sink of the cascode gate line, below the pair and under its middle column, and the Vn1
+    # diode to its right
     def sink(self):
         device = self.take("xbias_sink")
         width = self.fingers(device, PAIR_FINGERS)
@@ -613,6 +613,7 @@ class Core:
         heads = {device.gate: y + width + 0.35 + CUT / 2}
         for net, track in list(straps.items()) + list(heads.items()):
             self.wiring.track(net, track)
+        self.vn1(y, straps[device.source], y + width / 2)
         x = self.columns_x[2] - GAP - self.edge
         for count in (2, PAIR_FINGERS, 2):
             if count == 2:
@@ -624,6 +625,18 @@ class Core:
                             lvt=device.lvt)
                 self.attach_all(pins, y + width, heads, straps)
             x += span(count, device.length) + GAP
+
+    def vn1(self, y, vss, track):
+        """The diode's source on the sink's vss strap, and its drain and gates on one track between the straps."""
+        diode = self.take("xvn1")
+        width = self.fingers(diode, 4)
+        if diode.source != "vss" or diode.gate != diode.drain:
+            raise ValueError("xvn1 is not a diode to vss")
+        self.wiring.track(diode.drain, track)
+        x = snap(self.pair_right - span(4, diode.length))
+        pins = nfet(self.canvas, x, y, width, diode.length, columns_of(diode, 4), [diode.gate] * 4, lvt=diode.lvt)
+        for pin in pins:
+            self.wiring.attach(pin, vss if pin.net == "vss" else track)
 
     # taps, well, spines and labels
     def finish(self):
