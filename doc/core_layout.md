@@ -23,24 +23,24 @@ below and above it. From bottom to top:
 
 | Band | Contents |
 |---|---|
-| Bias sink | xbias_sink, eight fingers of W 10 L 2, with a two-finger dummy at each end |
+| Bias sink and Vn1 diode | xbias_sink, eight fingers of W 10 L 2 with a two-finger dummy at each end, under the middle of the pair; xvn1, four fingers of W 8 L 4, to its right |
 | Ratio-8 pair | 3 x 3 array of units with a ring of dummies (below) |
-| Vn1 diode | xvn1, four fingers of W 8 L 4, next to the pair |
-| Strong-inversion row | gate, triode and divider units, W 2.8 L 20 each, turned so their gates run across the row |
-| Start-up and NMOS cascodes | the four start-up nfets and xinput_cascode, xbias_cascode |
-| PMOS cascodes | one finger of W 8 L 2 per unit |
-| PMOS mirrors | one finger of W 8 L 4 per unit |
-| Bias diode and pull-up | xbias_diode and xstart_pull |
+| Strong-inversion row | gate, triode and divider units, W 5.6 L 40 each as one island with two L 20 gates, turned so their gates run across the row |
+| Start-up, pd and NMOS cascodes | the four start-up nfets, the four pd nfets, xinput_cascode and xbias_cascode |
+| PMOS cascodes and bias devices | one finger of W 8 L 2 per unit, then xbias_diode, xstart_pull, xstart_enable and the three pd pfets |
+| PMOS mirrors | one finger of W 16 L 8 per unit |
 
 The start-up devices sit two bands away from the Vn1 diode, on the far side of
-the strong-inversion row.
+the strong-inversion row. The Vn1 diode shares the sink's vss strap, and its
+drain and gates share one track between the sink's two straps.
 
 Every pin drops a metal-1 stub onto a metal-2 track of its net. Metal-3 lines
 join the tracks of a net: the spines on the left carry the nets that leave a
-band (the seven ports and kick, pair_gate, gate_line, triode, input_low,
+band (the eight ports and pd_b, kick, pair_gate, gate_line, triode, input_low,
 bias_low, replica_gate), and short jumpers on the right join the nets that
 stay local (the divider's inner nodes, gate_2, gate_3 and the six mirror
-midpoints). The ports are labelled on their metal-3 spines.
+midpoints). The node between the two gates of a strong-inversion unit has no
+contact. The ports are labelled on their metal-3 spines.
 
 ## Matching
 
@@ -56,8 +56,9 @@ triode, and pair_gate as well in the middle row). The gate heads of a row meet
 on a pair_gate track above it. The bias sink, a copy of the unit, has the same
 fingers and sits under the middle column of the array.
 
-**Strong-inversion row.** The eleven units from one nfet_01v8_lvt W 2.8 L 20 unit
-have one orientation, with the source at the bottom. From left to right:
+**Strong-inversion row.** The eleven units, each two nfet_01v8_lvt W 5.6 L 20 in
+series on one diffusion, have one orientation, with the source at the bottom.
+From left to right:
 
     dummy  div_top  div_1  gate_1  div_2  triode  div_3  gate_2  div_4  gate_3  div_5  div_6  dummy
 
@@ -67,8 +68,7 @@ unit to the left.
 
 **PMOS mirrors and cascodes.** Each branch's mirror and cascode unit is one
 finger of W 8 on its own diffusion island, exactly the schematic's device, so
-the extracted core uses the same model bin of pfet_01v8_lvt as the schematic and
-the ramp's legs. Both rows have the same order, with the mirror input in the
+the extracted core uses the same model bin of pfet_01v8_lvt as the schematic. Both rows have the same order, with the mirror input in the
 middle:
 
     dummy  replica  gate  input  unit  vn1  ibias  dummy
@@ -87,7 +87,9 @@ A ptap ladder surrounds the NMOS bands, with a rung between every two bands and
 between every two rows of the pair array, and an upright strip between every
 two strong-inversion units. Magic's full rules ask that no N-diffusion lies
 farther than 15 um from a P-tap (LU.2). The 21 um strong-inversion units would
-break that without the strips. The rungs between the pair rows were needed for
+break that without the strips, and so would the 41.5 um islands of the
+strong-inversion units now. The strips sit in gaps of 1.4 um between the
+units. The rungs between the pair rows were needed for
 the 20 um fingers of the first drawing, and they stay so that every pair unit
 sees a tap above and below. The PMOS bands sit in one n-well with an ntap
 ladder of the same form. Each ladder is tied to its supply where a vss or vdd
@@ -96,71 +98,57 @@ track crosses its left side.
 ## Results
 
 DRC, LVS and extraction are from `signoff run -j 1
-signoff/zapthermo_core.toml --only drc,lvs,pex,faults` on this version
-(extracted layout):
+signoff/zapthermo_core.toml --only drc,lvs,pex` on this version (extracted
+layout), and the planted fault from `--only faults`:
 
 | Figure | Value |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS | 42 devices and 7 ports match |
-| Area (zapthermo_core.area_um2) | 15,498 um2 (93.7 um x 165.4 um) |
-| Wiring capacitance (zapthermo_core.wiring_fF) | 1,141 fF, 429 fF of it between vdd and vss |
+| LVS | 61 devices and 8 ports match |
+| Area (zapthermo_core.area_um2) | 22,541 um2 (122.6 um x 183.9 um) |
+| Wiring capacitance (zapthermo_core.wiring_fF) | 1,640 fF, 650 fF of it between vdd and vss |
 
-The area is about half of the first drawing's 29,551 um2, because the pair units
-and the bias sink went from W 160 L 4 to W 80 L 2. The single W 8 fingers make
-the two PMOS rows 8 um taller and much shorter than the W 4 halves before them,
-so the core is 8 um taller and 4.3 um narrower, and 73 um2 larger.
+The drawing before the noise cut was 15,498 um2 (93.7 um x 165.4 um). The
+strong-inversion units have four times their area and now set the width, with
+thirteen columns of 7.6 um, and the W 16 mirrors make their row 8 um taller.
+Two bands of that drawing were mostly empty, the Vn1 diode's and the one of the
+bias diode and pull-up. Both are gone, with the diode beside the bias sink and
+the bias devices beside the PMOS cascodes, so the core grew by 7,043 um2 while
+the gate area of the strong-inversion units alone grew by 1,848 um2.
 
 | Net | Extracted wiring capacitance, fF |
 |---|---|
-| vbp | 47 |
-| vbpc | 42 |
-| pair_gate | 236 |
-| triode | 125 |
-| input_low | 117 |
-| gate_line | 73 |
-| replica_gate | 72 |
-| vn1 | 32 |
-| vp3 | 14 |
-
-The schematic no longer carries estimated wire loads on vbp and vbpc, since
-the extraction gives them.
+| vbp | 78 |
+| vbpc | 58 |
+| pair_gate | 244 |
+| triode | 129 |
+| input_low | 122 |
+| gate_line | 123 |
+| replica_gate | 132 |
+| vn1 | 41 |
+| vp3 | 18 |
+| pd | 31 |
 
 The start-up row (core_startup, limit 2 %) is from `signoff sim -j 1
-signoff/zapthermo_core.toml startup --corner CORNER`, on the extracted core,
-and the schematic column from the same command with `--schematic`. The
-ramp, mux and comparator are schematics in both.
+signoff/zapthermo_core.toml startup --corner CORNER` on the extracted core,
+with the ramp, mux and comparator as schematics. The schematic was not run on
+this version at ss and ff.
 
-| Corner | Extracted, -20 C | Extracted, 85 C | Schematic, -20 C | Schematic, 85 C |
-|---|---|---|---|---|
-| tt, 1.8 V | 0 % | 0 % | 0 % | 0 % |
-| ss, 1.62 V | 0 % | 0 % | 0 % | 0 % |
-| ff, 1.98 V | 0 % | 0 % | 0 % | 0 % |
+| Corner | -20 C | 85 C | Bench time, s |
+|---|---|---|---|
+| tt, 1.8 V | 0.047 % | 0.012 % | 34 |
+| ss, 1.62 V | 0.045 % | 0.039 % | 62 |
+| ff, 1.98 V | 0.052 % | 0.008 % | 27 |
 
-The reference has settled long before the 30 us sample. At that point the
-current agrees with its final value to five digits at every corner, for
-example 0.81577 uA at tt and -20 C.
-
-The supply row (supply_sensitivity, limit 0.5 C) is from `signoff sim -j 1
-signoff/zapthermo.toml supply --corner CORNER`, with the core extracted and
-the other blocks as schematics, and the schematic column again with
-`--schematic`:
-
-| Corner | Extracted | Schematic |
-|---|---|---|
-| tt, 1.8 V, 27 C | 0.117 C | 0.116 C |
-| ss, 1.62 V, -20 C | 0.146 C | 0.145 C |
-| ff, 1.98 V, 85 C | 0.148 C | 0.147 C |
-
-The extracted core agrees with the schematic within 0.001 C at every corner. At
-ff, Vp3 moves by 0.36 mV over the supply range and Vn1 by 0.05 mV. The
-schematic columns of both tables are from earlier runs of the same commands,
-and the schematic has not changed since. The trim, fine-mode noise and
-conversion benches have not been run on this drawing.
+The reference is slower to settle than with the former units, because the
+gate line and vbp carry four times the gate capacitance (core notes), but the
+row keeps a margin of about 40 times. The supply, noise, trim and conversion
+benches ran at tt on this drawing, and their figures are in the core notes.
+Supply was not run at ss and ff.
 
 ## Planted fault
 
 `tests/faults/pair_unit_source_on_vss.patch` puts the source columns of the
 corner unit xpair_8 on the vss strap instead of the triode strap. LVS must fail
-on it. The run above caught it in LVS on this version (seven nfet_01v8 in the layout
-against six in the schematic).
+on it. The run above caught it in LVS on this version (eleven nfet_01v8 in the
+layout against ten in the schematic, parallel ones taken as one).

@@ -93,6 +93,33 @@ schematic (estimate from .noise). Taken as simultaneous, the two readings
 would give 0.038 C for the core at tt. Before its resize for curvature, the
 core gave 0.057 C at tt as independent.
 
+**The ibias probe rang after the pd edge.** In our own wake deck the current
+through the 0 V probe on ibias alternated between 0.65 uA and 1.19 uA from one
+20 ns point to the next, for more than 100 us after pd fell, while every node
+voltage of the core had settled. The average over a window read 22 % high and
+the settling time came out as the whole window. Cause: trapezoidal integration
+rings in the current of a voltage source after a fast edge. With gear
+integration (and reltol 1e-4 for the 0.05 % criterion) the current settled
+smoothly and agreed with its value before pd within 0.001 %. The start-up
+bench reads the same probe at one time point, but it has no fast edge, and
+its final currents agree with those of the gear deck within 0.001 %.
+
+**The wake from power-down outlasts the wake count.** After pd falls, the
+reference of the resized core takes 25 us to 30 us to come within 0.05 %
+(extracted core, every corner and both temperature ends), and within 2 % after
+13 us to 15 us. The wake count of 256 cycles and the 65 cycles before the first
+ramp release give 16 us. The last decade settles with a time constant of
+3.7 us at tt, set by the loop with four times the gate capacitance on the gate
+line and vbp, so the wake count must grow to at least 600 cycles in all.
+
+**A weaker kick did not shorten the worst wake.** We tried start-up pull-downs
+of W 0.42 with L 2 to L 20 in place of W 1 L 1 on vbp and vbpc (schematic core).
+The overshoot after pd fell was smaller, and with L 8 on both the wake to
+0.05 % took 21.8 us at tt 27 C and 17.0 us at ss -20 C instead of 27.2 us and
+24.7 us. The worst case over the seven cases, though, moved only from 29.4 us
+(ff 85 C) to 29.2 us (ss 85 C), and L 12 and L 16 were better at one corner and
+worse at another. The start-up keeps W 1 L 1.
+
 ## Ramp, mux and comparator
 
 **Pair in triode at ff 85 C with 0 V input (margin -21 mV and -44 mV).** First cut had W 1 L 4 pair units and the folding nodes at 0.23 V, while the pair's source sat at 0.37 V. Folding nodes lowered to 0.15 V with a wider cascode-gate diode, pair units moved to L 8, tail units widened for a smaller saturation voltage (margin now 67 mV).
@@ -589,3 +616,21 @@ in place while ngspice had it loaded. The run was repeated after the rebuild.
 Writing the library under a temporary name and renaming it would leave a
 running simulation its old file; until then, no channel bench should run
 beside pytest or `make cosim`.
+
+**Cascode band with vbp listed twice.** The first drawing with the bias devices
+beside the PMOS cascodes stopped with "track of vbp reaches only 1 point".
+vbp was in the band's channel both as a cascode output and for the drain of
+xpd_mirror, so the band made two vbp tracks and kept only the second in its
+map. The nets of a channel are now taken once each.
+
+**pd inverter at L 0.15.** The pd inverter was first sized at the minimum L of
+0.15 um. The drawing puts a poly contact on each gate head between 0.2 um
+insets, so an L 0.15 gate has no room for one. The inverter is now L 1 like
+the other pd switches, since its speed does not matter.
+
+**Planted trim fault no longer applied.** After the resize `git apply --check`
+refused tests/faults/pair_unit_lvt.patch, because its hunks carried the line
+numbers and context of the old netlist and layout script (GNU patch still
+took them, with fuzz). The patch was
+made again from the new files with the same change, and the LVS fault patch
+with it.
