@@ -23,12 +23,16 @@ xstart_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as
 * the kick node is held low, so every branch is off and no path from vdd to vss is left.
 * The switches only hold nodes, so they are small. Standard-Vt at L 1 keeps their leakage at picoamperes
 * (nfet_01v8 and pfet_01v8 ff tables at VGS 0), which the reference sees while running.
+* pd_b, at L 1 too because a shorter gate leaves the drawing no room for its poly contact
 xpd_invert_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_invert_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror and cascode gate lines to vdd
 xpd_mirror vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_cascode vbpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pair's gate and gate line to vss
 xpd_pair pair_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_gate gate_line pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* kick node low while xstart_enable is open
 xpd_kick kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * weak-inversion pair, unit side
