@@ -196,7 +196,11 @@ tt`). The noise figures are estimates from .noise.
 | trim, quiet_trim_error (ten samples) | 0.5 C | | 0.259 C | |
 | convert_fast, theta_error_pct | 3 % | 0.163 % | 0.969 % | 229 |
 
-The before column of noise_fine is the same command on the previous commit.
+At ss and ff the noise bench gives 0.0566 C and 0.0678 C for one reading and
+0.0230 C and 0.0227 C for the quiet reading, with the core's share of the
+quiet reading at 0.0184 C and 0.0162 C, so the quiet stretch row (0.03 C) is
+met at all three corners and the fine stretch row (0.05 C) at none. The
+before column of noise_fine is the same command on the previous commit.
 The other before figures are from the last CI run, as the README gives them.
 The ramp's legs are still copies of the former W 8 L 4 mirror unit, so they no
 longer match the core's mirror. The noise bench reads a ramp current of
