@@ -134,8 +134,9 @@ The standby current and the settling after pd falls come from a deck of our
 own, not a bench: the extracted core with the ramp, mux and comparator
 schematics as loads, the core on its own supply source, pd driven through
 1 kOhm, gear integration and reltol 1e-4. The current is read from an
-operating point with pd held high, and from the transient 80 us after pd
-rose, where it is still falling as floating nodes charge.
+operating point with pd held high, and from the transient, averaged from
+80 us to 100 us after pd rose, where it is still falling as floating nodes
+charge. The running current is averaged over the 10 us before pd rises.
 
 | Corner | Standby current, operating point, nA | Standby current, transient, nA | Running current, uA |
 |---|---|---|---|
