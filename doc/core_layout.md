@@ -152,3 +152,9 @@ Supply was not run at ss and ff.
 corner unit xpair_8 on the vss strap instead of the triode strap. LVS must fail
 on it. The run above caught it in LVS on this version (eleven nfet_01v8 in the
 layout against ten in the schematic, parallel ones taken as one).
+
+`tests/faults/pair_unit_lvt.patch` makes xpair_8 an nfet_01v8_lvt in the netlist
+and in the drawing, so LVS still matches and the trim row must catch it. On a
+patched copy of this version, LVS matched and `signoff sim -j 1
+signoff/zapthermo.toml trim --corner tt` gave trim_error of 7.8 C to 9.2 C
+over the ten samples, against 2 C. The other corners were not run.
