@@ -9,7 +9,7 @@ csupply vdd 0 10p
 xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
 vprobe ibias ibias_load 0
 vprobe_supply vdd vdd_comparator 0
-xdut vdd_comparator 0 ibias_load ramp vin cmp zapthermo_comparator
+xdut vdd_comparator 0 ibias_load ramp vin cmp 0 zapthermo_comparator
 xload cmp 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 * ramp at 5 mV/us, close to the fine-mode slope, through the ramp capacitor's source impedance

@@ -15,7 +15,7 @@ rdrive drive_supply vdrive 0.5
 xcore vdd_core 0 vn1 vp3 vbp vbpc ibias zapthermo_core
 xramp vdd_ramp 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp zapthermo_ramp
 xmux vdd_mux 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
-xcomparator vdd_comparator 0 ibias ramp vin cmp zapthermo_comparator
+xcomparator vdd_comparator 0 ibias ramp vin cmp 0 zapthermo_comparator
 xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1
 
 * fine mode with vn1 selected; the ramp reset is released at 40 us

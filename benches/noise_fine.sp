@@ -9,7 +9,7 @@ rsupply supply vdd 0.5
 * blocks in fine mode with the ramp released
 xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
 xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
-xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator
+xcomparator vdd 0 ibias ramp vin cmp 0 zapthermo_comparator
 xcmp_load cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__buf_1
 
 * The ramp leg runs into a held node, so .noise sees its current noise in

@@ -8,7 +8,7 @@ csupply vdd 0 10p
 * core bias, ramp, and the comparator as the ramp's load
 xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
 xdut vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
-xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator
+xcomparator vdd 0 ibias ramp vin cmp 0 zapthermo_comparator
 xload cmp 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 vinput vin_source 0 0.3
 rinput vin_source vin 30k

@@ -13,7 +13,7 @@ xcore vdd 0 vn1 vp3 vbp vbpc ibias zapthermo_core
 vprobe ibias ibias_load 0
 xramp vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
 xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
-xcomparator vdd 0 ibias_load ramp vin cmp zapthermo_comparator
+xcomparator vdd 0 ibias_load ramp vin cmp 0 zapthermo_comparator
 
 * control pins tied off through their drivers' resistance
 rfast fast vdd 1k

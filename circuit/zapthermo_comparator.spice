@@ -1,6 +1,6 @@
 * zapthermo_comparator: folded two-stage comparator with a pfet_01v8_lvt input pair
 
-.subckt zapthermo_comparator vdd vss ibias ramp vin cmp
+.subckt zapthermo_comparator vdd vss ibias ramp vin cmp pd
 
 * bias diode for the core's current
 * gm/ID 16, L 16 (nfet_01v8 tt table, L 8 row at twice the density), 0.5 uA per unit
@@ -64,6 +64,19 @@ xsecond_sink_2 second ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=
 
 * output buffer
 xoutput second vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
+
+* power-down
+* The core's current is gone in power-down and ibias only floats low, so the second stage would settle
+* wherever leakage puts it (high at ff and 85 C). Each node that sets the output is driven to a rail.
+xpd_invert pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1
+* ibias to vss, so every sink, the tail (through pbias) and the cascode gate line stay off.
+* W 0.42 L 1, long to keep its off leakage out of the 1 uA bias at ff and 85 C.
+xpd_bias ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first to vdd turns the second-stage PMOS off. Minimum size, so it adds about 1 fF to first.
+xpd_first first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second to vss holds the buffer's input at a rail, so it draws no crossbar current and cmp is low.
+* Minimum size, for the same reason as on first.
+xpd_second second pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load
 cwire_tail tail vss 5f

@@ -208,7 +208,7 @@ def ramp_transient_deck(setup, mode, names):
                 pin("sel_vp3", [], setup.vdd)]
     lines = [f"* ramp bench: {mode} ramp from reset", circuit(setup), CORE, SUPPLIES, TRANSIENT_OPTIONS,
              "xramp vdd 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp zapthermo_ramp",
-             "xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator",
+             "xcomparator vdd 0 ibias ramp vin cmp 0 zapthermo_comparator",
              "xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1", *leg_pins,
              ".control", f"tran 5n {stop:.6e} 0 10n"]
     settled = release - 0.1e-6
@@ -233,7 +233,7 @@ def ramp_node_deck(setup, mode, guess):
     lines = [f"* ramp bench: {mode} leg and ramp node over the swing", circuit(setup), CORE,
              "vsupply supply 0 {vdd}",
              "xramp vdd 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp zapthermo_ramp",
-             "xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator",
+             "xcomparator vdd 0 ibias ramp vin cmp 0 zapthermo_comparator",
              "xcmp_load cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__buf_1",
              f"vhold ramp 0 dc {HOLD_V} ac 1",
              f"vfast ramp_fast 0 {fast}", f"vfine ramp_fine 0 {fine}", "vreset ramp_reset 0 0",
@@ -346,7 +346,7 @@ def comparator_deck(setup, mode, ramp, inputs, reset_v):
              TRANSIENT_OPTIONS,
              "xramp vdd 0 vbp vbpc ramp_fast ramp_fine ramp_reset ramp_cell zapthermo_ramp",
              f"vramp_cell ramp_cell 0 {HOLD_V}",
-             "xcomparator vdd 0 ibias ramp vin cmp zapthermo_comparator",
+             "xcomparator vdd 0 ibias ramp vin cmp 0 zapthermo_comparator",
              "xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1",
              "vramp ramp 0 pwl(" + " ".join(f"{time:.9e} {level:.9g}" for time, level in points) + ")",
              pin("ramp_fast", fast, setup.vdd), pin("ramp_fine", fine, setup.vdd), pin("ramp_reset", [], setup.vdd),

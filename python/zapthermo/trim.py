@@ -40,7 +40,7 @@ vprobe ibias ibias_load 0
 xramp vdd 0 vbp vbpc fast fine reset ramp zapthermo_ramp
 vhold ramp 0 dc {hold} ac 1
 xmux vdd 0 vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin zapthermo_mux
-xcomparator vdd 0 ibias_load ramp vin cmp zapthermo_comparator
+xcomparator vdd 0 ibias_load ramp vin cmp 0 zapthermo_comparator
 
 vfast fast_pin 0 0
 vfine fine_pin 0 {vdd}
