@@ -8,11 +8,14 @@ xfast_mirror fast_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as
 xfast_cascode fast_leg vbpc fast_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fine leg, one eighth of the unit's W/L
-* gm/ID 11, L 16, read from the L 8 row at twice the density (pfet_01v8_lvt tt table)
-* W 4.5 rather than W 1 at L 4, because the narrow device gave a ratio of 5.7 instead of 8. The leg is
-* an eighth stronger than one eighth of the unit, so a fine conversion at ss and -20 C stays within 170 us.
-xfine_mirror fine_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* gm/ID 12, L 32, read from the L 8 row at four times the density (pfet_01v8_lvt tt table)
+* The leg carries an eighth more than one eighth of the unit, so a fine conversion at ss and -20 C stays
+* within 170 us. Its mirror has about four times the gate area of the earlier W 4.5 L 16, for less
+* flicker noise of its own. The kit's pfet_01v8_lvt bins end at L 20, so L 32 is two L 16 devices in
+* series. W 10 rather than W 9, because W 9 leaves the narrow-width bin and gave 10 % less current.
+xfine_mirror_1 fine_upper vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfine_mirror_2 fine_mid vbp fine_upper vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * steering gates
 xfast_on fast vss vss vdd vdd fast_gate sky130_fd_sc_hd__buf_1
