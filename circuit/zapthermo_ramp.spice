@@ -3,19 +3,19 @@
 .subckt zapthermo_ramp vdd vss vbp vbpc fast fine reset ramp
 
 * fast leg, a copy of the core's mirror unit
-* gm/ID 11, L 4, cascode L 2 (pfet_01v8_lvt tt table)
-xfast_mirror fast_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 11, L 8, cascode L 2 (pfet_01v8_lvt tt table)
+xfast_mirror fast_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfast_cascode fast_leg vbpc fast_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fine leg, one eighth of the unit's W/L
 * gm/ID 12, L 32, read from the L 8 row at four times the density (pfet_01v8_lvt tt table)
-* The leg carries an eighth more than one eighth of the unit, so a fine conversion at ss and -20 C stays
-* within 170 us. Its mirror has about four times the gate area of the earlier W 4.5 L 16, for less
-* flicker noise of its own. The kit's pfet_01v8_lvt bins end at L 20, so L 32 is two L 16 devices in
-* series. W 10 rather than W 9, because W 9 leaves the narrow-width bin and gave 10 % less current.
-xfine_mirror_1 fine_upper vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfine_mirror_2 fine_mid vbp fine_upper vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The leg carries about an eighth more than one eighth of the unit, so a fine conversion at ss and -20 C
+* stays within 170 us. Its mirror has four times the gate area of the earlier W 4.5 L 16 at the same W/L,
+* for less flicker noise of its own. The kit's pfet_01v8_lvt bins end at L 20, so L 32 is two L 16
+* devices in series.
+xfine_mirror_1 fine_upper vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xfine_mirror_2 fine_mid vbp fine_upper vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xfine_cascode fine_leg vbpc fine_mid vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=16 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * steering gates
 xfast_on fast vss vss vdd vdd fast_gate sky130_fd_sc_hd__buf_1
