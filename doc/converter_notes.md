@@ -8,20 +8,28 @@ its bias from the core (vbp and vbpc for the ramp, ibias for the comparator).
 |---|---|
 | zapthermo_ramp | vdd vss vbp vbpc fast fine reset ramp |
 | zapthermo_mux | vdd vss vn1 vp3 sel_gnd sel_vn1 sel_vp3 vin |
-| zapthermo_comparator | vdd vss ibias ramp vin cmp |
+| zapthermo_comparator | vdd vss ibias ramp vin cmp pd |
 
 ## Ramp
 
-The fast leg is a copy of the core's mirror unit (pfet_01v8_lvt W 8 L 4 with a W 8 L 2 cascode), so it gives
-the core's 1 uA. The fine leg is close to one eighth of that unit's W/L (W 4.5 L 16 with a W 4.5 L 8 cascode), an eighth stronger than an exact eighth so that a fine conversion at ss stays within 170 us. Both legs
+The fast leg is a copy of the core's mirror unit (pfet_01v8_lvt W 16 L 8 with a W 8 L 2 cascode), so it
+carries the core's unit current, 0.92 uA at tt. The fine leg is a pfet_01v8_lvt mirror of W 9 L 32 with a
+W 9 L 16 cascode. The kit's pfet_01v8_lvt bins end at L 20, so the L 32 mirror is two W 9 L 16 devices in
+series. Its W/L is one eighth of the unit's times 1.125, and in simulation it carries 1/7.2 of the fast
+leg (128 nA against 923 nA at tt), so a fine conversion at ss and -20 C stays within 170 us. Both legs
 always conduct. An nfet_01v8_lvt switch steers each leg onto the ramp when its pin is high, and an nfet_01v8
 switch dumps it to vss when the pin is low, so vbp and vbpc carry the same load in every mode and phase.
 The ramp capacitor is ten cap_mim_m3_1 of 30 um x 30 um (about 18 pF at nominal). An nfet_01v8 W 2 L 0.15
 holds the ramp at vss during reset.
 
+The fine leg has four times the gate area of the earlier leg (W 4.5 L 16 with a W 4.5 L 8 cascode) at the
+same W/L, to cut its own flicker noise. The gain is small, because in the conversion band the leg's own
+noise is almost all channel noise, and most of the ramp's noise is the core's current noise mirrored
+through vbp (see Noise of the fine reading below).
+
 The steering switches onto the ramp are lvt devices, because a standard nfet_01v8 with its gate at 1.62 V
 is close to cut-off with its source at 0.75 V at ss. They are drawn at L 0.5 to keep the off leg's leakage
-small against the 125 nA fine current at ff.
+small against the 137 nA fine current at ff.
 
 ## Mux
 
@@ -47,48 +55,117 @@ their mismatch is referred to the input through their gm.
 The comparator delay at the fine-mode slope is about 3 us, so the trip seen in a conversion is some 15 mV
 above the static one. It is the same in the three readings and cancels with D0.
 
+### Power-down
+
+In power-down the core's current is gone and ibias only floats low, so without help every node of the
+comparator settles wherever leakage puts it. A run of the comparator without its power-down devices, with
+ibias left floating, put the second stage at 0.21 V at tt and at 1.98 V at ff and 85 C, where cmp was high.
+Four devices now set every node that reaches the output when pd is high:
+
+| Device | Size | What it does in power-down |
+|---|---|---|
+| xpd_invert | sky130_fd_sc_hd__inv_1 | gives pd_n for the PMOS switch |
+| xpd_bias | nfet_01v8 W 0.42 L 1 | holds ibias at vss, so the sinks, the tail (through pbias) and the cascode gate line stay off |
+| xpd_first | pfet_01v8 W 0.42 L 0.15 | pulls first to vdd, which turns the second-stage PMOS off |
+| xpd_second | nfet_01v8 W 0.42 L 0.15 | pulls second to vss, so the output buffer draws no crossbar current and cmp is low |
+
+With pd low all four are off. xpd_bias is long to keep its leakage out of the 1 uA bias at ff and 85 C. The
+switches on first and second are minimum size, because each adds about 1 fF to a node that already carries
+5 fF of wire. Every bench and Python deck ties the comparator's pd to 0, and the channel wires it to its own
+pd port, which also powers down the core.
+
 ## Results
 
-Comparator figures are from `signoff sim signoff/zapthermo.toml comparator --corner CORNER` on the
-schematic of this version, with the real core as the bias source. The ramp ran at 5 mV/us. The spread of
-the offset is over the bench's ten fixed-seed mismatch samples; only the tt samples are judged in CI.
+Comparator figures are from `signoff sim CONFIG comparator --corner CORNER -j 1` on the schematic of this
+version, with the resized core as the bias source. CONFIG is a scratch copy of signoff/zapthermo.toml
+without the core's layout entry, because the core's layout does not yet place its resized devices, so the
+core is its schematic too. The ramp ran at 5 mV/us. The spread is over the bench's ten fixed-seed mismatch
+samples at each corner; only the tt samples are judged in CI.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bias current from the core (uA) | 0.872 | 0.792 | 0.970 |
-| Comparator supply current, bias excluded (uA) | 2.45 | 2.19 | 2.76 |
-| Trip offset, 0 V input (mV) | 37.76 | 34.05 | 41.17 |
-| Trip offset, 0.5 V input (mV) | 37.70 | 34.11 | 40.82 |
-| Offset difference (mV) | 0.059 | 0.062 | 0.349 |
-| Part of the offset not linear in the input level, at 0.3 V (mV) | -0.024 | 0.015 | -0.088 |
-| Pair margin at 0 V input (mV) | 338 | 532 | 121 |
-| Folding node at 0 V input, vin side (mV) | 93 | 79 | 110 |
-| Trip offset at 0 V input, sigma over ten samples (mV) | 1.11 | 1.22 | 1.07 |
-| Least trip offset over ten samples and three inputs (mV) | 36.3 | 32.4 | 39.8 |
+| Bias current from the core (uA) | 0.923 | 0.863 | 0.996 |
+| Comparator supply current, bias excluded (uA) | 2.59 | 2.39 | 2.84 |
+| Trip offset, 0 V input (mV) | 37.86 | 34.05 | 41.52 |
+| Trip offset, 0.5 V input (mV) | 37.80 | 34.11 | 41.17 |
+| Offset difference (mV) | 0.059 | 0.062 | 0.353 |
+| Part of the offset not linear in the input level, at 0.3 V (mV) | -0.024 | 0.025 | -0.147 |
+| Pair margin at 0 V input (mV) | 338 | 533 | 121 |
+| Folding node at 0 V input, vin side (mV) | 94 | 80 | 111 |
+| Trip offset at 0 V input, sigma over ten samples (mV) | 2.21 | 2.24 | 2.20 |
+| Least trip offset over ten samples and three inputs (mV) | 34.6 | 30.7 | 38.0 |
 
-The offset difference met the 0.5 mV row at ff only once the folding nodes were lowered (0.64 mV before,
-design notes). A scratch deck of the earlier version, with an ideal 1 uA bias and twelve seeds, gave a
-static trip offset of 21.3 mV at tt (18.3 mV ss, 23.5 mV ff) and a DC random sigma of 1.83 mV at tt; these
-were not run again. The comparator's noise enters the fine-mode noise estimate, where it gives 0.011 C at tt.
+The sigma includes the core's own mismatch, which moves the bias current and with it the comparator's
+delay. The offset difference met the 0.5 mV row at ff only once the folding nodes were lowered (0.64 mV
+before, design notes). The power-down devices moved the offsets at tt by about 0.05 mV at most (same bench,
+core before its resize, extracted). A scratch deck of the earlier version, with an ideal 1 uA bias and twelve
+seeds, gave a static trip offset of 21.3 mV at tt (18.3 mV ss, 23.5 mV ff) and a DC random sigma of 1.83 mV
+at tt; these were not run again.
 
-Ramp figures are from benches/ramp.sp, which is not a sign-off bench. It was run in ngspice with the kit's
-corner models, the core as bias and the comparator on the ramp (vin at 0.3 V), through the sequence reset,
-fast ramp, reset with a switch to fine mode, fine ramp.
+The comparator's supply current in power-down comes from a scratch deck (not part of the project) with the
+core and the comparator both in power-down, ibias connected to nothing but the two of them, ground on vin
+and the ramp at vss. Each figure is the average from 40 us to 60 us after a 10 us supply ramp (transient,
+schematic).
+
+| Figure, power-down | tt, 27 C | ss, -20 C | ff, 85 C |
+|---|---|---|---|
+| Comparator supply current (nA) | 0.037 | 0.018 | 0.51 |
+| cmp (V) | 0.000 | 0.000 | 0.000 |
+| ibias (V) | 0.000 | 0.000 | 0.000 |
+
+The same deck without the core, ibias left floating, gives the same comparator current to two digits.
+
+Ramp figures are from benches/ramp.sp, which is not a sign-off bench. It was run with `signoff sim` on the
+same scratch configuration (core schematic), the comparator on the ramp (vin at 0.3 V), through the
+sequence reset, fast ramp, reset with a switch to fine mode, fine ramp. The design before the core's resize,
+run the same way with its core extracted, gave 294.8, 363.1 and 235.2 fast counts and 2149, 2639 and 1729
+fine counts at tt, ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Fast ramp, counts for 0.7 V at 20 MHz | 268 | 282 | 245 |
-| Fine ramp, counts for 0.7 V at 20 MHz | 2169 | 2292 | 1985 |
-| Pedestal at release (mV) | 2.80 | 2.75 | 3.00 |
-| Deviation at 0.75 V from the line through 0.1 V and 0.4 V (mV) | -1.48 | -1.23 | -1.49 |
-| Step on vbp when fast and fine toggle (mV) | 0.022 | 0.075 | 0.030 |
-| Step on vbpc when fast and fine toggle (mV) | 0.020 | 0.262 | 0.026 |
+| Fast ramp, counts for 0.7 V at 20 MHz | 278.6 | 333.5 | 228.9 |
+| Fine ramp, counts for 0.7 V at 20 MHz | 2000 | 2385 | 1660 |
+| Pedestal at release (mV) | 2.69 | 2.31 | 3.22 |
+| Deviation at 0.75 V from the line through 0.1 V and 0.4 V (mV) | -1.54 | -1.28 | -1.21 |
+| Step on vbp when fast and fine toggle (mV) | 0.022 | 0.011 | 0.033 |
+| Step on vbpc when fast and fine toggle (mV) | 0.019 | 0.009 | 0.030 |
 
 With an ideal 1 uA bias and no comparator on the ramp (a scratch deck), the deviation at 0.75 V is under 0.1 mV at every corner,
 so most of the figure above is the comparator's input capacitance changing once the ramp passes vin. That
 happens after the trip and does not enter the code.
 
-The design failures met in these cells are kept in the design notes.
+The slowest fine conversion, `make convert MODE=fine CORNER=ss` (schematic, sequencer in d_cosim, 279 s of
+processor time), read D0 124, Dn 1651 and Dp 1084 in 152.9 us from start to done, with theta 0.114 % from
+Vn1/Vp3. Before the resize it took 167.1 us. The trim bench at ff on the same scratch configuration gives a
+least fine-mode Dp - D0 of 739 at the nominal sample, above the 700 that quantization needs.
+
+## Noise of the fine reading
+
+The fine reading's noise is the noise bench's estimate from .noise (`signoff sim CONFIG noise_fine
+--corner tt -j 1`). The ramp share is the noise of the fine leg's current, which carries the core's current
+noise through vbp as well as the leg's own, plus kT/C.
+
+| Run at tt | ramp | core | comparator | one reading | quiet, N = 16 |
+|---|---|---|---|---|---|
+| core before its resize (extracted), fine leg W 4.5 L 16 | 0.0509 C | 0.0417 C | 0.0113 C | 0.0667 C | 0.0326 C |
+| core before its resize (extracted), fine leg two W 10 L 16, cascode W 10 L 16 | 0.0502 C | 0.0415 C | 0.0113 C | 0.0661 C | 0.0324 C |
+| resized core (schematic), fine leg W 4.5 L 16 | 0.0513 C | 0.0311 C | 0.0115 C | 0.0611 C | 0.0230 C |
+| resized core (schematic), fine leg W 9 L 32 (this version) | 0.0471 C | 0.0312 C | 0.0115 C | 0.0577 C | 0.0226 C |
+
+The core's resize takes most of the core share away and with it the quiet reading's, which now meets its
+0.03 C stretch row at tt. The fine leg's area takes little from the ramp share. In the last run, 85 % of
+the leg's noise power in the conversion band is the core's current noise through vbp and 15 % the fine
+mirror's own, nearly all of it channel noise (split by device from the bench's .noise output with a scratch
+script). One reading therefore still misses the 0.05 C stretch row, and the attempts on the leg are in the
+design notes.
+
+| This version, resized core (schematic) | tt | ss | ff |
+|---|---|---|---|
+| Ramp share (C) | 0.0471 | 0.0411 | 0.0543 |
+| Core share (C) | 0.0312 | 0.0324 | 0.0310 |
+| Comparator share (C) | 0.0115 | 0.0114 | 0.0150 |
+| One fine reading (C) | 0.0577 | 0.0536 | 0.0643 |
+| Quiet reading, N = 16 (C) | 0.0226 | 0.0226 | 0.0223 |
 
 ## Quiet mode on transistors
 

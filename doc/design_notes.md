@@ -226,6 +226,74 @@ floating input, so the fault is now aimed at the sequencer bench, which
 catches it directly (400 failures on a patched copy); it was not run against
 the restart row after the change.
 
+**cmp high in power-down at ff.** Once the core can be powered down, ibias
+loses its current and floats low. A scratch run of the comparator alone with
+ibias left floating and no power-down devices (the average from 40 us to
+60 us after a 10 us supply ramp) left the second stage at 0.21 V at tt and ss,
+and at 1.98 V at ff and 85 C, where cmp was high. The supply current stayed
+under 0.3 nA in all three cases, so the fault is the undefined state rather
+than the current. The sequencer would see a trip, and a second stage near
+mid-rail at another corner would make the buffer draw crossbar current. Fix:
+a pd port with four devices (comparator section of the converter notes),
+which drive ibias and second to vss and first to vdd. The same deck with them
+gives second under 1 uV and cmp low at all three corners, and 0.037 nA,
+0.018 nA and 0.51 nA at tt, ss and ff. The comparator bench's offsets at tt
+moved by about 0.05 mV at most (offset difference 0.059 mV before, 0.005 mV
+after, with the core of that time extracted).
+
+**Fine leg of four times the area carried 10 % less current.** The first cut
+of the new fine leg kept the W/L of W 4.5 L 16 at four times the area (two
+W 9 L 16 in series with a W 9 L 16 cascode). On the core before its resize
+(extracted, tt, leg held at 0.3 V) it gave 107.9 nA against 119.4 nA for the
+old leg, so W 10 went in (120.1 nA). Once the core's W 16 L 8 unit came in,
+the same check gave 142.8 nA for W 10 and 128.3 nA for W 9, against 923 nA in a
+copy of the unit. The ratio of a leg to the unit depends on the model bins of
+both (the W 4.5 leg is in the W 3 to 5 um bin, W 9 and W 10 are in the bin
+from 7 um, and the unit moved from the L 4 bin to the L 8 one), so a width
+found against one core does not carry over to another. Fix: W 9, which gives
+1/7.19, 1/7.17 and 1/7.26 of the unit at tt, ss and ff (schematic core), close
+to the intended 1/7.11. `make convert MODE=fine CORNER=ss` then took 152.9 us
+(D0 124, Dn 1651, Dp 1084, schematic), and the trim bench's least fine-mode
+Dp - D0 at ff is 739 at the nominal sample.
+
+**Fine-mode noise with the resized core (0.058 C at tt against 0.05 C).** With
+the core's larger mirror and strong-inversion units and the W 9 L 32 fine leg,
+noise_fine gives 0.0577 C at tt (ramp 0.0471 C, core 0.0312 C, comparator
+0.0115 C, schematic core), so the stretch row is still missed. The leg's
+current noise in the conversion band was split by device from the bench's
+.noise output (Vn1 ramp weighting) with a scratch script that is not part of
+the project: 85 % of its power is the core's current noise mirrored through
+vbp (the core's mirror input 27 %, the pair's unit side 18 %, the triode
+device 22 %), 15 % is the fine mirror's own, and the cascode gives 0.2 %.
+Under 1 % of the fine mirror's own noise is flicker noise, so area acts on the
+smallest part of the figure. Three more attempts followed, each a changed copy
+of the ramp cell, run with `signoff sim CONFIG noise_fine --corner tt -j 1` on
+a scratch copy of signoff/zapthermo.toml that points at that copy and has no
+layout entry for the core (its layout does not yet place the new devices, so
+the core is the schematic):
+
+| Attempt at tt | fine leg | ramp share | total |
+|---|---|---|---|
+| design, core before its resize (extracted) | W 4.5 L 16, cascode W 4.5 L 8, 119 nA | 0.0509 C | 0.0667 C |
+| design, resized core (schematic) | W 9 L 32, cascode W 9 L 16, 128 nA | 0.0471 C | 0.0577 C |
+| 4. Nine times the area | W 13.5 L 48 (three L 16), cascode W 13.5 L 16, 130 nA | 0.0454 C | 0.0562 C |
+| 5. Longer L, less current | W 9 L 36 (two L 18), cascode W 9 L 18, 114 nA | 0.0423 C | 0.0539 C |
+| 6. Attempts 4 and 5 together | W 13.5 L 54 (three L 18), cascode W 13.5 L 18, 115 nA | 0.0412 C | 0.0529 C |
+
+Less current helped more than area, probably because the core's noise through
+vbp is mostly channel noise, which a longer ramp averages. The current cannot
+fall much further. Attempt 5 gives 2681 fine counts for 0.7 V at ss (ramp
+bench), against 2639 for the design before the resize, whose slowest fine
+conversion took 167.1 us, so it would use nearly all of the 170 us budget (not
+simulated). None is adopted, since none reaches 0.05 C. The cascode's share was not tried, because the split gives it 0.2 %.
+The core's noise through vbp remains the largest part of the ramp share.
+
+**Swapped-mux fault patch no longer applies.** tests/faults/swapped_mux_inputs.patch
+carries the channel's xcore and xcomparator lines as context, and both lines
+gained pd, so `git apply --check` and `patch --dry-run` refuse it. The patch
+must be made again against the channel with its pd port; this version does not
+change it.
+
 ## Sequencer
 
 **A conversion after the first read D0 as 0.** The restart bench gave theta
