@@ -68,12 +68,16 @@ xoutput second vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 * power-down
 * The core's current is gone in power-down and ibias only floats low, so the second stage would settle
 * wherever leakage puts it (high at ff and 85 C). Each node that sets the output is driven to a rail.
+* pd_n for the PMOS switch
 xpd_invert pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1
+
 * ibias to vss, so every sink, the tail (through pbias) and the cascode gate line stay off.
 * W 0.42 L 1, long to keep its off leakage out of the 1 uA bias at ff and 85 C.
 xpd_bias ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* first to vdd turns the second-stage PMOS off. Minimum size, so it adds about 1 fF to first.
+
+* first to vdd turns the second-stage PMOS off. Minimum size, so it adds under 1 fF to first.
 xpd_first first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * second to vss holds the buffer's input at a rail, so it draws no crossbar current and cmp is low.
 * Minimum size, for the same reason as on first.
 xpd_second second pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -70,7 +70,7 @@ Four devices now set every node that reaches the output when pd is high:
 | xpd_second | nfet_01v8 W 0.42 L 0.15 | pulls second to vss, so the output buffer draws no crossbar current and cmp is low |
 
 With pd low all four are off. xpd_bias is long to keep its leakage out of the 1 uA bias at ff and 85 C. The
-switches on first and second are minimum size, because each adds about 1 fF to a node that already carries
+switches on first and second are minimum size, because each adds under 1 fF to a node that already carries
 5 fF of wire. Every bench and Python deck ties the comparator's pd to 0, and the channel wires it to its own
 pd port, which also powers down the core.
 
