@@ -41,6 +41,8 @@ SPINE = 0.8
 MARGIN = 0.6
 ROW_SPACE = 0.45
 TAP = 0.5
+# met2 ends of two nets in one lane
+LANE_SPACE = 0.3
 
 
 # Netlist
@@ -331,37 +333,53 @@ class Wiring:
         return low, high
 
     def draw(self):
+        lanes = {}
         for (net, y), stops in self.tracks.items():
             if len(stops) < 2:
                 raise ValueError(f"track of {net} at {y} reaches only {len(stops)} point")
-            self.canvas.rect("met2", min(stops) - 0.2, y - WIRE / 2, max(stops) + 0.2, y + WIRE / 2)
+            lanes.setdefault(y, []).append((min(stops) - 0.2, max(stops) + 0.2, net))
+        for y, pieces in lanes.items():
+            pieces.sort()
+            for (_, end, net), (start, _, other) in zip(pieces, pieces[1:]):
+                if start - end < LANE_SPACE:
+                    raise ValueError(f"tracks of {net} and {other} at {y} overlap")
+            for start, end, _ in pieces:
+                self.canvas.rect("met2", start, y - WIRE / 2, end, y + WIRE / 2)
 
 
 class Band:
-    """One row of devices with a channel of tracks below it and one above, between two tap rungs."""
+    """One row of devices with a channel of tracks below it and one above, between two tap rungs.
+    An entry of a channel is a net or a tuple of nets that share one lane, end to end."""
 
     def __init__(self, wiring, rung, below, above, height):
         self.rung = rung
         y = rung + TAP + MARGIN + WIRE / 2
         self.below = {}
-        for net in below:
-            self.below[net] = y
-            wiring.track(net, y)
+        for lane in below:
+            self.lane(wiring, self.below, lane, y)
             y += PITCH
         self.origin = y - PITCH + WIRE / 2 + MARGIN + ENDCAP if below else y + MARGIN
         y = self.origin + height + MARGIN + WIRE / 2
         self.above = {}
-        for net in above:
-            self.above[net] = y
-            wiring.track(net, y)
+        for lane in above:
+            self.lane(wiring, self.above, lane, y)
             y += PITCH
         self.top = y - PITCH + WIRE / 2 + MARGIN if above else y
+
+    @staticmethod
+    def lane(wiring, channel, nets, y):
+        for net in (nets,) if isinstance(nets, str) else nets:
+            if net in channel:
+                raise ValueError(f"{net} has two lanes in one channel")
+            channel[net] = y
+            wiring.track(net, y)
 
 
 # Placement of this core
 
-SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "triode",
-          "input_low", "bias_low", "replica_gate", "kick"]
+# met3 lines over the left end of every band
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "input_low",
+          "bias_low", "replica_gate", "kick"]
 
 PAIR = [["xpair_1", "xpair_2", "xpair_3"],
         ["xpair_4", "xpair_unit", "xpair_5"],
@@ -372,6 +390,11 @@ PAIR_DUMMY_WIDTH = 2.0
 STRONG_ROW = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", "xdivider_3",
               "xgate_2", "xdivider_4", "xgate_3", "xdivider_5", "xdivider_6"]
 STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
+# Each local net and triode climbs on a met3 jumper over the unit whose drain it is, so a net's track below
+# ends where the next one's begins and one lane holds a chain of them.
+STRONG_BELOW = ["vss", ("vp3", "divider_1", "divider_2", "divider_3", "divider_4", "divider_5"), ("gate_2", "gate_3")]
+STRONG_ABOVE = ["vss", "replica_gate", "gate_line", ("vp3", "triode", *STRONG_LOCAL)]
+STRONG_JUMPER = 1.8
 # room for the upright tap strip between two units
 STRONG_GAP = 1.4
 
@@ -395,8 +418,8 @@ class Core:
         self.used = set()
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
-        self.spine_x = {net: 0.6 + index * SPINE for index, net in enumerate(SPINES)}
-        self.ring_left = 0.6 + len(SPINES) * SPINE + 0.6
+        self.ring_left = 0.6
+        self.spine_x = {net: self.ring_left + TAP + 0.7 + index * SPINE for index, net in enumerate(SPINES)}
         self.left = self.ring_left + TAP + 1.5
         self.jumper_x = {}
         self.nmos_rungs, self.pmos_rungs, self.posts = [], [], []
@@ -502,10 +525,8 @@ class Core:
         if any((device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt)
                for pair in row for device in pair):
             raise ValueError("the gate, triode and divider units differ")
-        below = ["vss", "vp3"] + STRONG_LOCAL
-        above = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
         self.nmos_rungs.append(self.band_top)
-        band = Band(self.wiring, self.band_top, below, above, span(2, unit.length))
+        band = Band(self.wiring, self.band_top, STRONG_BELOW, STRONG_ABOVE, span(2, unit.length))
         x = self.left
         for index in range(len(row) + 2):
             if index:
@@ -521,11 +542,11 @@ class Core:
                                              lvt=unit.lvt, turned=True)
                 self.wiring.attach(source, band.below[source.net])
                 self.wiring.attach(drain, band.above[drain.net])
+                if drain.net in STRONG_LOCAL + ["triode"]:
+                    self.jumper_x[drain.net] = x + STRONG_JUMPER
                 for gate in gates:
                     self.wiring.attach(gate, band.above[gate.net])
             x += unit.width + HEAD + STRONG_GAP
-        for index, net in enumerate(STRONG_LOCAL):
-            self.jumper_x[net] = x + 1.0 + index * SPINE
         self.band_top = band.top
 
     # start-up and NMOS cascodes
@@ -559,24 +580,26 @@ class Core:
         extras = [self.take(name) for name in PMOS_EXTRAS]
         self.pmos_rungs.append(self.band_top + TAP + 3.0)
         below = list(dict.fromkeys(outputs + ["vdd", "vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
-        right = self.pmos_row(cascodes, self.pmos_rungs[-1], below, ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"],
-                              extras)
+        self.pmos_row(cascodes, self.pmos_rungs[-1], below, ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"], extras)
         self.pmos_rungs.append(self.band_top)
-        right = max(right, self.pmos_row(mirrors, self.band_top, ["vdd"] + mids, ["vdd", "vbp"]))
+
+        # Each midpoint climbs beside its mirror's drain, so the mirrors' channel needs one lane.
+        drains = self.pmos_row(mirrors, self.band_top, [tuple(mids)], ["vdd", "vbp"])
         self.pmos_rungs.append(self.band_top)
-        for index, net in enumerate(mids):
-            self.jumper_x[net] = right + 1.0 + index * SPINE
+        for net in mids:
+            self.jumper_x[net] = drains[net] + 0.6
 
     def pmos_row(self, row, rung, below, above, extras=()):
         """One single-finger island per unit, every source on the left, and a tied dummy at each end,
         then any extra devices of their own sizes. Sources go to the channel below when their net has
-        a track there, else above."""
+        a track there, else above. Returns the x of each unit's drain, by net."""
         unit = row[0]
         for device in row:
             if (device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt):
                 raise ValueError(f"{device.name} differs from {unit.name}")
         band = Band(self.wiring, rung, below, above, max([unit.width] + [device.width for device in extras]) + HEAD)
         x = self.left
+        drains = {}
         for index in range(len(row) + 2):
             if index in (0, len(row) + 1):
                 pins = pfet(self.canvas, x, band.origin, unit.width, unit.length, ["vdd"] * 2, ["vdd"],
@@ -589,6 +612,7 @@ class Core:
                 self.wiring.attach(source, band.below.get(source.net, band.above.get(source.net)))
                 self.wiring.attach(drain, band.below[drain.net])
                 self.wiring.attach(gate, band.above[gate.net])
+                drains[drain.net] = (drain.box[0] + drain.box[2]) / 2
             x += span(1, unit.length) + GAP
         for device in extras:
             x += 2.0 - GAP
@@ -599,7 +623,7 @@ class Core:
             self.wiring.attach(gate, band.above[gate.net])
             x += span(1, device.length) + GAP
         self.band_top = band.top
-        return x
+        return drains
 
     # bias sink of the cascode gate line, below the pair and under its middle column, and the Vn1
     # diode to its right
@@ -641,7 +665,7 @@ class Core:
     # taps, well, spines and labels
     def finish(self):
         canvas, wiring = self.canvas, self.wiring
-        right = max(max(self.jumper_x.values()), self.pair_right) + 1.5
+        right = self.canvas.cell.bounding_box()[1][0] + 1.5
         ring_x = tap_ladder(canvas, "p", self.ring_left, right, self.nmos_rungs, self.posts)
         wiring.tie("vss", ring_x, self.nmos_rungs[0], self.nmos_rungs[-1] + TAP)
         tap_ladder(canvas, "n", self.ring_left, right, self.pmos_rungs)
