@@ -378,8 +378,8 @@ class Band:
 # Placement of this core
 
 # met3 lines over the left end of every band
-SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vn1", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "input_low",
-          "bias_low", "replica_gate", "kick"]
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "input_low",
+          "replica_gate", "kick"]
 
 PAIR = [["xpair_1", "xpair_2", "xpair_3"],
         ["xpair_4", "xpair_unit", "xpair_5"],
@@ -398,8 +398,12 @@ STRONG_JUMPER = 1.8
 # room for the upright tap strip between two units
 STRONG_GAP = 1.4
 
-SMALL_ROW = ["xpd_invert_n", "xpd_pair", "xpd_gate", "xpd_kick", "xstart_sense", "xstart_mirror", "xstart_cascode",
-             "xstart_pair", "xinput_cascode", "xbias_cascode"]
+# bottom band: start-up at the far end from the Vn1 diode, then the bias sink under the pair's middle column,
+# then the pd switches and the NMOS cascodes
+STARTUP = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair"]
+SWITCHES = ["xpd_invert_n", "xpd_pair", "xpd_gate", "xpd_kick", "xinput_cascode", "xbias_cascode"]
+BOTTOM_BELOW = ["vss", ("sense_low", "bias_low"), "vbp", "vbpc", "pd_b", "input_low"]
+BOTTOM_ABOVE = ["gate_line", "kick", "pair_gate", "pd"]
 
 # beside the PMOS cascodes, lvt devices first
 PMOS_EXTRAS = ["xbias_diode", "xstart_pull", "xstart_enable", "xpd_mirror", "xpd_cascode", "xpd_invert_p"]
@@ -447,9 +451,8 @@ class Core:
     def draw(self):
         self.pair()
         self.strong_row()
-        self.small_row()
         self.pmos_rows()
-        self.sink()
+        self.bottom()
         missing = set(self.devices) - self.used
         if missing:
             raise ValueError(f"not placed: {', '.join(sorted(missing))}")
@@ -479,7 +482,9 @@ class Core:
             self.nmos_rungs.append(y + ROW_SPACE)
             y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
             self.unit_row(y, row)
+            top_row = y
             y += self.unit_width + HEAD
+        self.vn1(top_row)
         self.nmos_rungs.append(y + ROW_SPACE)
         y += ROW_SPACE + TAP + ROW_SPACE + ENDCAP
         self.dummy_row(y)
@@ -498,6 +503,7 @@ class Core:
         nets = ["vss"] + sorted(({device.source for device in row} | {device.drain for device in row}) - {"vss"})
         straps = {net: y + self.unit_width * (2 * index + 1) / (2 * len(nets)) for index, net in enumerate(nets)}
         heads = {"pair_gate": y + self.unit_width + 0.35 + CUT / 2}
+        self.row_straps = straps
         for net, track in list(straps.items()) + list(heads.items()):
             self.wiring.track(net, track)
         for index, x in enumerate(self.columns_x):
@@ -547,26 +553,6 @@ class Core:
                 for gate in gates:
                     self.wiring.attach(gate, band.above[gate.net])
             x += unit.width + HEAD + STRONG_GAP
-        self.band_top = band.top
-
-    # start-up and NMOS cascodes
-    def small_row(self):
-        row = {name: self.take(name) for name in SMALL_ROW}
-        counts = {name: 2 if device.width > 4 else 1 for name, device in row.items()}
-        height = max(device.width / counts[name] for name, device in row.items()) + HEAD
-        below = ["sense_low", "kick", "vss", "vbp", "vbpc", "input_low", "bias_low", "pd_b", "pair_gate", "gate_line"]
-        above = ["gate_line", "kick", "pair_gate", "pd"]
-        self.nmos_rungs.append(self.band_top)
-        band = Band(self.wiring, self.band_top, below, above, height)
-        x = self.left
-        for name, device in row.items():
-            count = counts[name]
-            width = self.fingers(device, count)
-            pins = nfet(self.canvas, x, band.origin, width, device.length, columns_of(device, count),
-                        [device.gate] * count, lvt=device.lvt)
-            self.attach_all(pins, band.origin + width, band.above, band.below)
-            # a wider gap where the lvt devices begin, for the lvtn spacing
-            x += span(count, device.length) + (2.5 if name == "xstart_cascode" else 1.6)
         self.band_top = band.top
         self.nmos_rungs.append(self.band_top)
 
@@ -625,42 +611,67 @@ class Core:
         self.band_top = band.top
         return drains
 
-    # bias sink of the cascode gate line, below the pair and under its middle column, and the Vn1
-    # diode to its right
-    def sink(self):
-        device = self.take("xbias_sink")
-        width = self.fingers(device, PAIR_FINGERS)
-        rung = -(TAP + MARGIN + ENDCAP + width + HEAD + MARGIN)
-        self.nmos_rungs.insert(0, rung)
-        y = rung + TAP + MARGIN + ENDCAP
-        straps = {device.source: y + width / 4, device.drain: y + 3 * width / 4}
-        heads = {device.gate: y + width + 0.35 + CUT / 2}
-        for net, track in list(straps.items()) + list(heads.items()):
-            self.wiring.track(net, track)
-        self.vn1(y, straps[device.source], y + width / 2)
-        x = self.columns_x[2] - GAP - self.edge
-        for count in (2, PAIR_FINGERS, 2):
-            if count == 2:
-                pins = nfet(self.canvas, x, y, width, device.length, ["vss"] * 3, ["vss"] * 2, tied=True)
-                for strip in pins[1:]:
-                    self.wiring.attach(strip, straps["vss"])
-            else:
-                pins = nfet(self.canvas, x, y, width, device.length, columns_of(device, count), [device.gate] * count,
-                            lvt=device.lvt)
-                self.attach_all(pins, y + width, heads, straps)
-            x += span(count, device.length) + GAP
-
-    def vn1(self, y, vss, track):
-        """The diode's source on the sink's vss strap, and its drain and gates on one track between the straps."""
+    def vn1(self, y):
+        """The diode beside the top row of the pair, its sources on the row's vss strap and its drains and gates
+        on a short track between the straps, which climbs on a jumper over its last finger."""
         diode = self.take("xvn1")
         width = self.fingers(diode, 4)
         if diode.source != "vss" or diode.gate != diode.drain:
             raise ValueError("xvn1 is not a diode to vss")
+        straps = sorted(self.row_straps.values())
+        track = (straps[0] + straps[1]) / 2
         self.wiring.track(diode.drain, track)
-        x = snap(self.pair_right - span(4, diode.length))
+        x = snap(self.pair_right + GAP)
         pins = nfet(self.canvas, x, y, width, diode.length, columns_of(diode, 4), [diode.gate] * 4, lvt=diode.lvt)
         for pin in pins:
-            self.wiring.attach(pin, vss if pin.net == "vss" else track)
+            self.wiring.attach(pin, self.row_straps["vss"] if pin.net == "vss" else track)
+        self.jumper_x[diode.drain] = x + span(4, diode.length) - SD - diode.length / 2
+
+    # start-up, bias sink, pd switches and NMOS cascodes under the pair
+    def bottom(self):
+        startup = [self.take(name) for name in STARTUP]
+        switches = [self.take(name) for name in SWITCHES]
+        sink = self.take("xbias_sink")
+        width = self.fingers(sink, PAIR_FINGERS)
+
+        probe = Band(Wiring(None), 0.0, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
+        rung = snap(-probe.top)
+        self.nmos_rungs.insert(0, rung)
+        band = Band(self.wiring, rung, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
+        x = self.small_devices(startup, self.left, band)
+
+        x = self.columns_x[2] - GAP - self.edge
+        for count in (2, PAIR_FINGERS, 2):
+            if count == 2:
+                pins = nfet(self.canvas, x, band.origin, width, sink.length, ["vss"] * 3, ["vss"] * 2, tied=True)
+                for strip in pins[1:]:
+                    self.wiring.attach(strip, band.below["vss"])
+            else:
+                pins = nfet(self.canvas, x, band.origin, width, sink.length, columns_of(sink, count),
+                            [sink.gate] * count, lvt=sink.lvt)
+                self.attach_all(pins, band.origin + width, band.above, band.below)
+            x += span(count, sink.length) + GAP
+        self.small_devices(switches, x + 0.4, band)
+
+    def small_devices(self, devices, x, band):
+        """Devices of up to W 4 as one finger, wider ones as two. A source or drain whose net has no track
+        below climbs to the channel above."""
+        previous = None
+        for device in devices:
+            count = 2 if device.width > 4 else 1
+            width = self.fingers(device, count)
+            # a wider gap where the threshold type changes, for the lvtn spacing
+            if previous is not None and previous != device.lvt:
+                x += 0.9
+            pins = nfet(self.canvas, x, band.origin, width, device.length, columns_of(device, count),
+                        [device.gate] * count, lvt=device.lvt)
+            for pin in pins:
+                head = pin.box[1] > band.origin + width
+                channel = band.above if head or pin.net not in band.below else band.below
+                self.wiring.attach(pin, channel[pin.net])
+            x += span(count, device.length) + 1.6
+            previous = device.lvt
+        return x
 
     # taps, well, spines and labels
     def finish(self):
