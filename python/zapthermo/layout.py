@@ -347,6 +347,21 @@ class Wiring:
                 self.canvas.rect("met2", start, y - WIRE / 2, end, y + WIRE / 2)
 
 
+def pack(spans):
+    """Lanes for tracks given as (start, end, net), greedy by start, so as few as their largest overlap.
+    Two tracks share a lane when LANE_SPACE lies between their met2 ends."""
+    lanes = []
+    for start, end, net in sorted(spans):
+        for lane in lanes:
+            if lane[0] + 0.4 + LANE_SPACE <= start:
+                lane[0] = end
+                lane[1].append(net)
+                break
+        else:
+            lanes.append([end, [net]])
+    return [tuple(nets) for _, nets in lanes]
+
+
 class Band:
     """One row of devices with a channel of tracks below it and one above, between two tap rungs.
     An entry of a channel is a net or a tuple of nets that share one lane, end to end."""
@@ -378,8 +393,10 @@ class Band:
 # Placement of this core
 
 # met3 lines over the left end of every band
-SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vp3", "pd", "pd_b", "pair_gate", "gate_line", "input_low",
-          "replica_gate", "kick"]
+SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vp3", "pair_gate", "gate_line", "input_low", "replica_gate"]
+# nets of the pd switches and start-up, which climb over the right of these strong-inversion columns
+SIDE_SPINES = {"kick": 8, "pd_b": 9, "pd": 10}
+SIDE_SPINE = 4.2
 
 PAIR = [["xpair_1", "xpair_2", "xpair_3"],
         ["xpair_4", "xpair_unit", "xpair_5"],
@@ -392,8 +409,8 @@ STRONG_ROW = ["xdivider_top", "xdivider_1", "xgate_1", "xdivider_2", "xtriode", 
 STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5", "gate_2", "gate_3"]
 # Each local net and triode climbs on a met3 jumper over the unit whose drain it is, so a net's track below
 # ends where the next one's begins and one lane holds a chain of them.
-STRONG_BELOW = ["vss", ("vp3", "divider_1", "divider_2", "divider_3", "divider_4", "divider_5"), ("gate_2", "gate_3")]
-STRONG_ABOVE = ["vss", "replica_gate", "gate_line", ("vp3", "triode", *STRONG_LOCAL)]
+STRONG_BELOW = ["vss", "vp3"] + STRONG_LOCAL
+STRONG_ABOVE = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
 STRONG_JUMPER = 1.8
 # room for the upright tap strip between two units
 STRONG_GAP = 1.4
@@ -402,7 +419,7 @@ STRONG_GAP = 1.4
 # then the pd switches and the NMOS cascodes
 STARTUP = ["xstart_sense", "xstart_mirror", "xstart_cascode", "xstart_pair"]
 SWITCHES = ["xpd_invert_n", "xpd_pair", "xpd_gate", "xpd_kick", "xinput_cascode", "xbias_cascode"]
-BOTTOM_BELOW = ["vss", ("sense_low", "bias_low"), "vbp", "vbpc", "pd_b", "input_low"]
+BOTTOM_BELOW = ["vss", "sense_low", "bias_low", "vbp", "vbpc", "pd_b", "input_low"]
 BOTTOM_ABOVE = ["gate_line", "kick", "pair_gate", "pd"]
 
 # beside the PMOS cascodes, lvt devices first
@@ -417,8 +434,13 @@ def columns_of(device, fingers):
 
 
 class Core:
-    def __init__(self, devices):
+    """The placement. Lanes, from packed_lanes() of a first drawing, let nets share the lanes of a channel;
+    without them every net has its own."""
+
+    def __init__(self, devices, lanes=None):
         self.devices = devices
+        self.lanes = lanes or {}
+        self.channels = {}
         self.used = set()
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
@@ -442,6 +464,23 @@ class Core:
         if abs(width * count / device.width - 1) > 0.005:
             raise ValueError(f"{device.name}: W {device.width} does not split into {count} fingers")
         return width
+
+    def band(self, name, rung, below, above, height):
+        band = Band(self.wiring, rung, self.lanes.get((name, "below"), below), self.lanes.get((name, "above"), above),
+                    height)
+        self.channels[(name, "below")] = band.below
+        self.channels[(name, "above")] = band.above
+        return band
+
+    def packed_lanes(self):
+        lanes = {}
+        for key, channel in self.channels.items():
+            spans = []
+            for net, y in channel.items():
+                stops = self.wiring.tracks[(net, snap(y))]
+                spans.append((min(stops), max(stops), net))
+            lanes[key] = pack(spans)
+        return lanes
 
     def attach_all(self, pins, top, heads, below):
         """Heads go to the tracks in heads, source and drain columns to those in below."""
@@ -532,7 +571,7 @@ class Core:
                for pair in row for device in pair):
             raise ValueError("the gate, triode and divider units differ")
         self.nmos_rungs.append(self.band_top)
-        band = Band(self.wiring, self.band_top, STRONG_BELOW, STRONG_ABOVE, span(2, unit.length))
+        band = self.band("strong", self.band_top, STRONG_BELOW, STRONG_ABOVE, span(2, unit.length))
         x = self.left
         for index in range(len(row) + 2):
             if index:
@@ -552,6 +591,9 @@ class Core:
                     self.jumper_x[drain.net] = x + STRONG_JUMPER
                 for gate in gates:
                     self.wiring.attach(gate, band.above[gate.net])
+            if index in SIDE_SPINES.values():
+                net = next(net for net, column in SIDE_SPINES.items() if column == index)
+                self.jumper_x[net] = x + SIDE_SPINE
             x += unit.width + HEAD + STRONG_GAP
         self.band_top = band.top
         self.nmos_rungs.append(self.band_top)
@@ -566,16 +608,17 @@ class Core:
         extras = [self.take(name) for name in PMOS_EXTRAS]
         self.pmos_rungs.append(self.band_top + TAP + 3.0)
         below = list(dict.fromkeys(outputs + ["vdd", "vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
-        self.pmos_row(cascodes, self.pmos_rungs[-1], below, ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"], extras)
+        self.pmos_row("cascode", cascodes, self.pmos_rungs[-1], below,
+                      ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"], extras)
         self.pmos_rungs.append(self.band_top)
 
         # Each midpoint climbs beside its mirror's drain, so the mirrors' channel needs one lane.
-        drains = self.pmos_row(mirrors, self.band_top, [tuple(mids)], ["vdd", "vbp"])
+        drains = self.pmos_row("mirror", mirrors, self.band_top, mids, ["vdd", "vbp"])
         self.pmos_rungs.append(self.band_top)
         for net in mids:
             self.jumper_x[net] = drains[net] + 0.6
 
-    def pmos_row(self, row, rung, below, above, extras=()):
+    def pmos_row(self, name, row, rung, below, above, extras=()):
         """One single-finger island per unit, every source on the left, and a tied dummy at each end,
         then any extra devices of their own sizes. Sources go to the channel below when their net has
         a track there, else above. Returns the x of each unit's drain, by net."""
@@ -583,7 +626,7 @@ class Core:
         for device in row:
             if (device.width, device.length, device.lvt) != (unit.width, unit.length, unit.lvt):
                 raise ValueError(f"{device.name} differs from {unit.name}")
-        band = Band(self.wiring, rung, below, above, max([unit.width] + [device.width for device in extras]) + HEAD)
+        band = self.band(name, rung, below, above, max([unit.width] + [device.width for device in extras]) + HEAD)
         x = self.left
         drains = {}
         for index in range(len(row) + 2):
@@ -634,10 +677,11 @@ class Core:
         sink = self.take("xbias_sink")
         width = self.fingers(sink, PAIR_FINGERS)
 
-        probe = Band(Wiring(None), 0.0, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
-        rung = snap(-probe.top)
+        below = self.lanes.get(("bottom", "below"), BOTTOM_BELOW)
+        above = self.lanes.get(("bottom", "above"), BOTTOM_ABOVE)
+        rung = snap(-Band(Wiring(None), 0.0, below, above, width + HEAD).top)
         self.nmos_rungs.insert(0, rung)
-        band = Band(self.wiring, rung, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
+        band = self.band("bottom", rung, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
         x = self.small_devices(startup, self.left, band)
 
         x = self.columns_x[2] - GAP - self.edge
@@ -692,7 +736,10 @@ class Core:
 
 
 def draw(devices):
-    return Core(devices).draw()
+    """Draws the core twice: the first drawing gives each track's extent, the second packs them into lanes."""
+    first = Core(devices)
+    first.draw()
+    return Core(devices, first.packed_lanes()).draw()
 
 
 def main():
