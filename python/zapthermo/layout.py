@@ -38,9 +38,11 @@ CUT = 0.17
 PITCH = 0.6
 WIRE = 0.32
 SPINE = 0.8
-MARGIN = 0.6
+MARGIN = 0.3
 ROW_SPACE = 0.45
 TAP = 0.5
+# from the top P-tap rung to the N-tap rung of the well
+WELL_GAP = 1.0
 # met2 ends of two nets in one lane
 LANE_SPACE = 0.3
 
@@ -606,7 +608,7 @@ class Core:
         outputs = [device.drain for device in cascodes]
 
         extras = [self.take(name) for name in PMOS_EXTRAS]
-        self.pmos_rungs.append(self.band_top + TAP + 3.0)
+        self.pmos_rungs.append(self.band_top + TAP + WELL_GAP)
         below = list(dict.fromkeys(outputs + ["vdd", "vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
         self.pmos_row("cascode", cascodes, self.pmos_rungs[-1], below,
                       ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"], extras)
