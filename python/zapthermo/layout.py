@@ -412,7 +412,7 @@ STRONG_LOCAL = ["divider_1", "divider_2", "divider_3", "divider_4", "divider_5",
 # Each local net and triode climbs on a met3 jumper over the unit whose drain it is, so a net's track below
 # ends where the next one's begins and one lane holds a chain of them.
 STRONG_BELOW = ["vss", "vp3"] + STRONG_LOCAL
-STRONG_ABOVE = ["vss", "replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
+STRONG_ABOVE = ["replica_gate", "gate_line", "triode", "vp3"] + STRONG_LOCAL
 STRONG_JUMPER = 1.8
 # room for the upright tap strip between two units
 STRONG_GAP = 1.4
@@ -581,7 +581,7 @@ class Core:
             if index in (0, len(row) + 1):
                 pins = nfet(self.canvas, x, band.origin, unit.width, unit.length, ["vss"] * 3, ["vss"] * 2,
                             lvt=unit.lvt, turned=True, tied=True)
-                self.wiring.attach(pins[0], band.above["vss"])
+                self.wiring.attach(pins[0], band.below["vss"])
             else:
                 upper, lower = row[index - 1]
                 source, drain, *gates = nfet(self.canvas, x, band.origin, unit.width, unit.length,
@@ -609,7 +609,7 @@ class Core:
 
         extras = [self.take(name) for name in PMOS_EXTRAS]
         self.pmos_rungs.append(self.band_top + TAP + WELL_GAP)
-        below = list(dict.fromkeys(outputs + ["vdd", "vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
+        below = list(dict.fromkeys(outputs + ["vbpc", "kick", "pull_supply", "vbp", "pd_b"]))
         self.pmos_row("cascode", cascodes, self.pmos_rungs[-1], below,
                       ["vdd", "vbpc"] + mids + ["gate_line", "pd", "pd_b"], extras)
         self.pmos_rungs.append(self.band_top)
@@ -649,7 +649,7 @@ class Core:
             x += 2.0 - GAP
             source, drain, gate = pfet(self.canvas, x, band.origin, device.width, device.length,
                                        [device.source, device.drain], [device.gate], lvt=device.lvt)
-            self.wiring.attach(source, band.below[source.net])
+            self.wiring.attach(source, band.below.get(source.net, band.above.get(source.net)))
             self.wiring.attach(drain, band.below[drain.net])
             self.wiring.attach(gate, band.above[gate.net])
             x += span(1, device.length) + GAP
