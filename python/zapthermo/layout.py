@@ -395,7 +395,7 @@ class Band:
 # Placement of this core
 
 # met3 lines over the left end of every band
-SPINES = ["vdd", "vss", "vbp", "vbpc", "ibias", "vp3", "pair_gate", "gate_line", "input_low", "replica_gate"]
+SPINES = ["vss", "vbp", "vdd", "vbpc", "ibias", "vp3", "pair_gate", "gate_line", "input_low", "replica_gate"]
 # nets of the pd switches and start-up, which climb over the right of these strong-inversion columns
 SIDE_SPINES = {"kick": 8, "pd_b": 9, "pd": 10}
 SIDE_SPINE = 4.2
@@ -575,7 +575,9 @@ class Core:
         self.nmos_rungs.append(self.band_top)
         band = self.band("strong", self.band_top, STRONG_BELOW, STRONG_ABOVE, span(2, unit.length))
         x = self.left
+        columns = []
         for index in range(len(row) + 2):
+            columns.append(x)
             if index:
                 self.posts.append((x - STRONG_GAP / 2 - ENDCAP / 2, band.rung, band.top + TAP))
             if index in (0, len(row) + 1):
@@ -593,10 +595,9 @@ class Core:
                     self.jumper_x[drain.net] = x + STRONG_JUMPER
                 for gate in gates:
                     self.wiring.attach(gate, band.above[gate.net])
-            if index in SIDE_SPINES.values():
-                net = next(net for net, column in SIDE_SPINES.items() if column == index)
-                self.jumper_x[net] = x + SIDE_SPINE
             x += unit.width + HEAD + STRONG_GAP
+        for net, index in SIDE_SPINES.items():
+            self.jumper_x[net] = columns[index] + SIDE_SPINE
         self.band_top = band.top
         self.nmos_rungs.append(self.band_top)
 
