@@ -75,13 +75,44 @@ def test_empty_cell_fails(tmp_path):
         layout.read_netlist(write(tmp_path, "* nothing here"), "small")
 
 
+# lanes
+@pytest.mark.parametrize("spans", [
+    [(0.0, 5.0, "a"), (5.8, 9.0, "b"), (2.0, 7.0, "c")],
+    [(5.8, 9.0, "b"), (2.0, 7.0, "c"), (0.0, 5.0, "a")],
+])
+def test_pack_shares_a_lane(spans):
+    assert layout.pack(spans) == [("a", "b"), ("c",)]
+
+
+@pytest.mark.parametrize("spans", [
+    [(0.0, 5.0, "a"), (5.6, 9.0, "b")],
+    [(5.6, 9.0, "b"), (0.0, 5.0, "a")],
+])
+def test_pack_keeps_close_ends_apart(spans):
+    assert layout.pack(spans) == [("a",), ("b",)]
+
+
+def test_overlapping_tracks_in_one_lane_fail():
+    wiring = layout.Wiring(layout.Canvas("lanes"))
+    for net, stops in (("a", (0.0, 5.0)), ("b", (4.0, 9.0))):
+        wiring.track(net, 1.0)
+        wiring.tracks[(net, 1.0)].extend(stops)
+    with pytest.raises(ValueError, match="overlap"):
+        wiring.draw()
+
+
+def test_net_in_two_lanes_fails():
+    with pytest.raises(ValueError, match="two lanes"):
+        layout.Band(layout.Wiring(None), 0.0, ["a", ("b", "a")], [], 1.0)
+
+
 # the core itself
 def test_core_is_drawn_whole():
     devices = layout.read_netlist(ROOT / "circuit" / "zapthermo_core.spice")
     assert len(devices) == 61
     canvas = layout.draw(devices)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    assert 1e4 < (x1 - x0) * (y1 - y0) < 1e5
+    assert 1e4 < (x1 - x0) * (y1 - y0) <= 15_498
 
 
 def test_core_missing_device_fails():

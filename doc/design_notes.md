@@ -702,3 +702,13 @@ numbers and context of the old netlist and layout script (GNU patch still
 took them, with fuzz). The patch was
 made again from the new files with the same change, and the LVS fault patch
 with it.
+
+**Start-up figures of the layout notes were out of date.** The core layout
+notes gave 0.047 %, 0.045 % and 0.052 % at -20 C (tt, ss, ff) for the start-up
+row on the extracted core. The same drawing, run again from a copy of commit
+a3b47a1 before the compaction, gave 0.103 %, 0.100 % and 0.112 %. Those
+figures had been recorded on 11879bd, and since then the ramp's mirrors on vbp
+have grown (fast mirror W 16 L 8, fine mirror two W 9 L 16 in series), so vbp
+carries more gate and settles more slowly in this bench. The layout notes now
+compare both drawings from runs of the same bench on the same day, and the
+compacted core reads 0.113 %, 0.115 % and 0.121 % there.
