@@ -43,7 +43,8 @@ ROW_SPACE = 0.45
 TAP = 0.5
 # from the top P-tap rung to the N-tap rung of the well
 WELL_GAP = 1.0
-# met2 ends of two nets in one lane
+# met2 beyond a track's outer stops, and between the ends of two nets in one lane
+TRACK_END = 0.2
 LANE_SPACE = 0.3
 
 
@@ -339,7 +340,7 @@ class Wiring:
         for (net, y), stops in self.tracks.items():
             if len(stops) < 2:
                 raise ValueError(f"track of {net} at {y} reaches only {len(stops)} point")
-            lanes.setdefault(y, []).append((min(stops) - 0.2, max(stops) + 0.2, net))
+            lanes.setdefault(y, []).append((min(stops) - TRACK_END, max(stops) + TRACK_END, net))
         for y, pieces in lanes.items():
             pieces.sort()
             for (_, end, net), (start, _, other) in zip(pieces, pieces[1:]):
@@ -355,7 +356,7 @@ def pack(spans):
     lanes = []
     for start, end, net in sorted(spans):
         for lane in lanes:
-            if lane[0] + 0.4 + LANE_SPACE <= start:
+            if lane[0] + 2 * TRACK_END + LANE_SPACE <= start:
                 lane[0] = end
                 lane[1].append(net)
                 break
@@ -436,8 +437,8 @@ def columns_of(device, fingers):
 
 
 class Core:
-    """The placement. Lanes, from packed_lanes() of a first drawing, let nets share the lanes of a channel;
-    without them every net has its own."""
+    """The placement. Lanes from packed_lanes() of a first drawing let nets share the lanes of a channel,
+    and without them every net has its own."""
 
     def __init__(self, devices, lanes=None):
         self.devices = devices
@@ -685,9 +686,11 @@ class Core:
         rung = snap(-Band(Wiring(None), 0.0, below, above, width + HEAD).top)
         self.nmos_rungs.insert(0, rung)
         band = self.band("bottom", rung, BOTTOM_BELOW, BOTTOM_ABOVE, width + HEAD)
-        x = self.small_devices(startup, self.left, band)
+        end = self.small_devices(startup, self.left, band)
 
         x = self.columns_x[2] - GAP - self.edge
+        if end > x:
+            raise ValueError("the start-up devices run into the bias sink")
         for count in (2, PAIR_FINGERS, 2):
             if count == 2:
                 pins = nfet(self.canvas, x, band.origin, width, sink.length, ["vss"] * 3, ["vss"] * 2, tied=True)
