@@ -179,8 +179,10 @@ spines side by side).
 
 The start-up row (core_startup, limit 2 %) is from `signoff sim -j 1
 signoff/zapthermo_core.toml startup --corner CORNER` on the extracted core,
-with the ramp, mux and comparator as schematics. The previous drawing was run
-the same way on the same day, from a copy of its commit (a3b47a1).
+with the ramp, mux and comparator as schematics. These runs and the noise runs
+below were made on commit c6385f6, whose drawing later commits did not change.
+The previous drawing was run the same way on the same day, from a copy of its
+commit (a3b47a1).
 
 | Corner | Previous drawing, -20 C / 85 C | This version, -20 C / 85 C | Bench time, s |
 |---|---|---|---|
@@ -217,7 +219,7 @@ run of the configuration (`--only faults`) was not made.
 
 `tests/faults/pair_unit_lvt.patch` makes xpair_8 an nfet_01v8_lvt in the netlist
 and in the drawing, so LVS still matches and the trim row must catch it. It
-applies to this version with its layout hunk 70 lines further down, and LVS
+applies to this version with its layout hunk 71 lines further down, and LVS
 matched on a patched copy. The trim run was not repeated on this version. On
 the previous drawing, `signoff sim -j 1 signoff/zapthermo.toml trim --corner
 tt` gave trim_error of 7.8 C to 9.2 C over the ten samples, against 2 C.
