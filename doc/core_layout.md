@@ -58,7 +58,8 @@ with vbp between the two supplies. The other nets climb on short jumpers
 beside the devices they serve:
 
 - each divider node, gate_2, gate_3 and triode over the strong-inversion unit
-  whose drain it is, 1.8 um from the unit's left edge;
+  whose drain it is, 1.8 um from the unit's left edge (the triode line runs on
+  down through the pair's rows to their triode straps);
 - each mirror midpoint 0.6 um right of its mirror's drain;
 - vn1 over the last finger of the diode;
 - kick, pd_b and pd over the right side of strong-inversion columns 8, 9 and
