@@ -1,7 +1,8 @@
 * zapthermo channel with its sequencer, supply, clock and pin drivers
 * A deck that includes this file adds start_src, mode_src and the sequencer model.
-* The average pins are held low through 1 MOhm (N = 1); a deck that averages
-* drives average0_src and average1_src with its own sources.
+* The average pins (N = 1) and pd are held low through 1 MOhm; a deck that
+* averages or powers down drives average0_src, average1_src or pd_src itself.
+* The sequencer's power_down output is on the net power_down.
 
 * supply ramp through the source impedance
 * The bench drivers get their own supply, so i(vsupply) is the channel alone.
@@ -16,7 +17,7 @@ vclock clock_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclock clock_src clock_pad 50
 xclock clock_pad 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 
-* reset, start, mode and average pins
+* reset, start, mode, average and pd pins
 vreset reset_src 0 pwl(0 0 12u 0 12.002u {vdd})
 rreset reset_src reset_pad 1k
 xreset reset_pad 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_1
@@ -30,6 +31,9 @@ raverage0 average0_src average0_pad 1k
 raverage1 average1_src average1_pad 1k
 xaverage0 average0_pad 0 0 vdrive vdrive average0_pin sky130_fd_sc_hd__buf_1
 xaverage1 average1_pad 0 0 vdrive vdrive average1_pin sky130_fd_sc_hd__buf_1
+rpd_hold pd_src 0 1meg
+rpd pd_src pd_pad 1k
+xpd pd_pad 0 0 vdrive vdrive pd_pin sky130_fd_sc_hd__buf_1
 
 * channel, with a kit cell input as the load of cmp
 xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
@@ -40,9 +44,9 @@ xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
 
 ainputs [clk rst_n start_pin mode_pin cmp] [q_clk q_rst_n q_start q_mode q_cmp] to_digital
-aaverage [average0_pin average1_pin] [q_average0 q_average1] to_digital
-asequencer [q_average1 q_average0 q_cmp q_mode q_start q_rst_n q_clk]
-+ [q_dp_17 q_dp_16 q_dp_15 q_dp_14 q_dp_13 q_dp_12
+aaverage [average0_pin average1_pin pd_pin] [q_average0 q_average1 q_pd] to_digital
+asequencer [q_pd q_average1 q_average0 q_cmp q_mode q_start q_rst_n q_clk]
++ [q_power_down q_dp_17 q_dp_16 q_dp_15 q_dp_14 q_dp_13 q_dp_12
 +  q_dp_11 q_dp_10 q_dp_9 q_dp_8 q_dp_7 q_dp_6 q_dp_5 q_dp_4 q_dp_3 q_dp_2 q_dp_1 q_dp_0
 +  q_dn_17 q_dn_16 q_dn_15 q_dn_14 q_dn_13 q_dn_12
 +  q_dn_11 q_dn_10 q_dn_9 q_dn_8 q_dn_7 q_dn_6 q_dn_5 q_dn_4 q_dn_3 q_dn_2 q_dn_1 q_dn_0
@@ -66,6 +70,11 @@ xsel_vp3 sel_vp3_pad 0 0 vdrive vdrive sel_vp3 sky130_fd_sc_hd__buf_1
 xramp_reset ramp_reset_pad 0 0 vdrive vdrive ramp_reset sky130_fd_sc_hd__buf_1
 xramp_fast ramp_fast_pad 0 0 vdrive vdrive ramp_fast sky130_fd_sc_hd__buf_1
 xramp_fine ramp_fine_pad 0 0 vdrive vdrive ramp_fine sky130_fd_sc_hd__buf_1
+
+* power-down line, driven like the controls
+apower_down [q_power_down] [power_down_src] to_analog
+rpower_down power_down_src power_down_pad 100
+xpower_down power_down_pad 0 0 vdrive vdrive power_down sky130_fd_sc_hd__buf_1
 
 * status and codes, read back in the deck's control block
 astatus [q_busy q_done q_overflow] [busy done overflow] to_analog

@@ -17,7 +17,8 @@ cosim: $(COSIM_LIB)
 # fresh because vlnggen refuses to run next to an old inputs.h.
 #
 # The stock shim tests output bits with (1 << i), an int shift that returns
-# wrong values for bits 31 and up of the 63-bit output (dn[3:0] and up).
+# wrong values for bits 31 and up of the 64-bit output (dn[3:0] and up,
+# power_down in bit 63).
 # vlnggen looks for its shim in ./src first, so we place a copy there with
 # the shifts widened to 64 bits. The compiler's dependency file names the shim
 # source that was really built; we check that rather than the compile lines,

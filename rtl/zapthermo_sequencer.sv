@@ -5,7 +5,9 @@
 // cmp is high (K + 2 for a rise in the cycle after edge K) or the count reaches
 // its limit, and odd conversions release the ramp half a period late. Only the
 // state, the count and the synchronizer run on every cycle of a run, and the
-// rest sits behind clock gates.
+// rest sits behind clock gates. A wake count of WAKE cycles follows every reset
+// release and every power-down, and pd, taken only in idle or in the wake
+// count, stops the whole clock tree except the pd flops themselves.
 
 module zapthermo_sequencer (
     input  logic        clk,
@@ -14,6 +16,7 @@ module zapthermo_sequencer (
     input  logic        mode_fine,
     input  logic [1:0]  average,
     input  logic        cmp,
+    input  logic        pd,         // asynchronous, from the power controller
     output logic        sel_gnd,
     output logic        sel_vn1,
     output logic        sel_vp3,
@@ -25,10 +28,16 @@ module zapthermo_sequencer (
     output logic        overflow,
     output logic [17:0] d0,
     output logic [17:0] dn,
-    output logic [17:0] dp
+    output logic [17:0] dp,
+    output logic        power_down
 );
 
+    // Wake count in clock cycles, at most 4095. The sequencer bench reads it
+    // from here.
+    localparam int WAKE = 256;
+
     localparam logic [11:0] SETTLE_LAST = 12'd63;
+    localparam logic [11:0] WAKE_LAST   = 12'(WAKE);
 
     // Ground preset
     // A ground phase selects vn1 for the first 32 cycles of its reset, then
@@ -41,11 +50,12 @@ module zapthermo_sequencer (
     localparam logic [11:0] LIMIT_FAST  = 12'd511;
     localparam logic [11:0] LIMIT_FINE  = 12'd4095;
 
-    typedef enum logic [1:0] {
-        IDLE,
-        GAP,
-        SETTLE,
-        RAMP
+    typedef enum logic [2:0] {
+        IDLE   = 3'd0,
+        GAP    = 3'd1,
+        SETTLE = 3'd2,
+        RAMP   = 3'd3,
+        WAKE_COUNT = 3'd4
     } state_t;
 
     typedef enum logic [1:0] {
@@ -54,8 +64,8 @@ module zapthermo_sequencer (
         PHASE_VP3 = 2'd2
     } phase_t;
 
-    // Binary codes, kept from the FSM recoding of synthesis: every code of
-    // state is a legal state, and phase code 3 leads to PHASE_VP3, so an
+    // Binary codes, kept from the FSM recoding of synthesis: state codes 5 to
+    // 7 restart the wake count and phase code 3 leads to PHASE_VP3, so an
     // upset register returns to the sequence (design notes).
     (* fsm_encoding = "none" *) state_t state;
     (* fsm_encoding = "none" *) phase_t phase;
@@ -69,6 +79,10 @@ module zapthermo_sequencer (
     logic        ramp_reset_q;
     logic        ramp_reset_half;
 
+    logic        pd_meta;
+    logic        pd_sync;
+
+    logic        root_clk;
     logic        run_clk;
     logic        control_clk;
     logic        sum_clk;
@@ -114,30 +128,63 @@ module zapthermo_sequencer (
     logic run_enable;
     logic control_enable;
 
-    assign start_taken    = (state == IDLE) && start;
+    logic sleep;
+    logic wake_begin;
+    logic wake_end;
+
+    assign sleep          = pd_sync && ((state == IDLE) || (state == WAKE_COUNT));
+    assign wake_begin     = !pd_sync && (state == WAKE_COUNT) && (count == '0);
+    assign wake_end       = !pd_sync && (state == WAKE_COUNT) && (count == WAKE_LAST);
+    assign start_taken    = (state == IDLE) && start && !pd_sync;
     assign release_ramp   = (state == SETTLE) && (count == SETTLE_LAST);
     assign idle_ground    = (state == IDLE) && !sel_gnd;
     assign preset_end     = (state == SETTLE) && (phase == PHASE_GND) && (count == PRESET_LAST);
     assign ground_select  = (state == SETTLE) && (phase == PHASE_GND) && (count == GROUND_AT);
-    assign run_enable     = (state != IDLE) || start;
+    // rst_n opens every gate. Verilator in d_cosim sees no falling edge of a
+    // rst_n that starts low, so it takes the reset only from clock edges, and
+    // the reset state differs from its all-zero start.
+    assign run_enable     = (state != IDLE) || start || pd_sync || !rst_n;
     assign control_enable = start_taken || idle_ground || (state == GAP) || preset_end || ground_select
-                            || release_ramp || phase_end;
+                            || release_ramp || phase_end || sleep || wake_begin || wake_end || !rst_n;
+
+    // Power-down
+    // pd_meta, pd_sync and power_down are the only flops on the free-running
+    // clock. The root gate passes the edge that raises power_down, so the rest
+    // takes its power-down state, and the edge that clears it, so the wake
+    // count begins with busy on that edge; it blocks every edge in between.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta    <= 1'b0;
+            pd_sync    <= 1'b0;
+            power_down <= 1'b0;
+        end else begin
+            pd_meta    <= pd;
+            pd_sync    <= pd_meta;
+            power_down <= pd_sync && (power_down || (state == IDLE) || (state == WAKE_COUNT));
+        end
+    end
+
+    zapthermo_clock_gate #(.DRIVE(2)) root_gate (
+        .clk       (clk),
+        .enable    (!(power_down && pd_sync)),
+        .gated_clk (root_clk)
+    );
 
     zapthermo_clock_gate #(.DRIVE(2)) run_gate (
-        .clk       (clk),
+        .clk       (root_clk),
         .enable    (run_enable),
         .gated_clk (run_clk)
     );
 
     zapthermo_clock_gate #(.DRIVE(2)) control_gate (
-        .clk       (clk),
+        .clk       (root_clk),
         .enable    (control_enable),
         .gated_clk (control_clk)
     );
 
     zapthermo_clock_gate #(.DRIVE(4)) sum_gate (
-        .clk       (clk),
-        .enable    (phase_end),
+        .clk       (root_clk),
+        .enable    (phase_end || !rst_n),
         .gated_clk (sum_clk)
     );
 
@@ -157,13 +204,27 @@ module zapthermo_sequencer (
     // State and count
     always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= IDLE;
+            state <= WAKE_COUNT;
             count <= '0;
         end else begin
             case (state)
                 IDLE: begin
-                    if (start)
+                    if (sleep) begin
+                        state <= WAKE_COUNT;
+                        count <= '0;
+                    end else if (start) begin
                         state <= GAP;
+                    end
+                end
+
+                // count 0 is the reset state and the state of power-down
+                WAKE_COUNT: begin
+                    if (sleep)
+                        count <= '0;
+                    else if (wake_end)
+                        state <= IDLE;
+                    else
+                        count <= count_next;
                 end
 
                 GAP: begin
@@ -188,6 +249,11 @@ module zapthermo_sequencer (
                     else if (phase_end)
                         state <= GAP;
                 end
+
+                default: begin
+                    state <= WAKE_COUNT;
+                    count <= '0;
+                end
             endcase
         end
     end
@@ -211,6 +277,12 @@ module zapthermo_sequencer (
         end else begin
             if (idle_ground)
                 sel_gnd <= 1'b1;
+
+            if (wake_begin)
+                busy <= 1'b1;
+
+            if (wake_end || sleep)
+                busy <= 1'b0;
 
             if (start_taken) begin
                 phase       <= PHASE_GND;

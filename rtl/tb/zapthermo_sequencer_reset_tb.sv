@@ -4,7 +4,7 @@
 module zapthermo_sequencer_reset_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int OUTPUT_BITS = 63;
+    localparam int OUTPUT_BITS = 64;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -12,6 +12,7 @@ module zapthermo_sequencer_reset_tb;
     logic mode_fine = 1'b1;
     logic [1:0] average = 2'd2;
     logic cmp = 1'b0;
+    logic pd = 1'b0;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -23,6 +24,7 @@ module zapthermo_sequencer_reset_tb;
         .mode_fine  (mode_fine),
         .average    (average),
         .cmp        (cmp),
+        .pd         (pd),
         .sel_gnd    (outputs[0]),
         .sel_vn1    (outputs[1]),
         .sel_vp3    (outputs[2]),
@@ -34,7 +36,8 @@ module zapthermo_sequencer_reset_tb;
         .overflow   (outputs[8]),
         .d0         (outputs[26:9]),
         .dn         (outputs[44:27]),
-        .dp         (outputs[62:45])
+        .dp         (outputs[62:45]),
+        .power_down (outputs[63])
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -63,12 +66,25 @@ module zapthermo_sequencer_reset_tb;
         repeat (4) @(negedge clk);
         check("after release");
 
-        // Start and run a few cycles into the first phase
+        // Through the wake count, a few cycles into the first phase, and
+        // into and out of power-down
+        repeat (dut.WAKE) @(negedge clk);
+        check("after the wake count");
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
         repeat (4) @(negedge clk);
         check("after a start");
+
+        rst_n = 1'b0;
+        pd = 1'b1;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        check("in power-down");
+        pd = 1'b0;
+        repeat (4) @(negedge clk);
+        check("after power-down");
 
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;

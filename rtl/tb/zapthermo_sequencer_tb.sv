@@ -23,6 +23,7 @@ module zapthermo_sequencer_tb;
     logic mode_fine = 1'b0;
     logic [1:0] average = 2'd0;
     logic cmp = 1'b0;
+    logic pd = 1'b0;
 
     logic        sel_gnd;
     logic        sel_vn1;
@@ -36,6 +37,7 @@ module zapthermo_sequencer_tb;
     logic [17:0] d0;
     logic [17:0] dn;
     logic [17:0] dp;
+    logic        power_down;
 
     zapthermo_sequencer dut (
         .clk        (clk),
@@ -44,6 +46,7 @@ module zapthermo_sequencer_tb;
         .mode_fine  (mode_fine),
         .average    (average),
         .cmp        (cmp),
+        .pd         (pd),
         .sel_gnd    (sel_gnd),
         .sel_vn1    (sel_vn1),
         .sel_vp3    (sel_vp3),
@@ -55,8 +58,15 @@ module zapthermo_sequencer_tb;
         .overflow   (overflow),
         .d0         (d0),
         .dn         (dn),
-        .dp         (dp)
+        .dp         (dp),
+        .power_down (power_down)
     );
+
+    // The wake count is the design's own constant, which Icarus lets us read
+    // only at run time.
+    int wake_cycles;
+
+    initial wake_cycles = dut.WAKE;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -96,6 +106,11 @@ module zapthermo_sequencer_tb;
     logic      model_meta;
     logic      model_sync;
     logic      model_ground;
+    logic      model_pd_meta;
+    logic      model_pd_sync;
+    logic      model_power_down;
+    logic      model_waking;
+    int        model_wake_count;
     int        model_runs;
     int        model_conversion;
     int        model_sum [3];
@@ -107,6 +122,11 @@ module zapthermo_sequencer_tb;
 
     task automatic model_reset();
         model_ground = 1'b1;
+        model_pd_meta = 1'b0;
+        model_pd_sync = 1'b0;
+        model_power_down = 1'b0;
+        model_waking = 1'b1;
+        model_wake_count = 0;
         model_runs = 1;
         model_conversion = 0;
         model_busy = 1'b0;
@@ -142,17 +162,40 @@ module zapthermo_sequencer_tb;
         end
     endtask
 
+    function automatic logic model_busy_out();
+        return model_busy || (model_waking && model_wake_count != 0);
+    endfunction
+
     // Step 0 is the cycle with no select, steps 1 to 64 hold the ramp in
-    // reset with the select high, and step 65 is the ramp.
+    // reset with the select high, and step 65 is the ramp. The wake count is
+    // 0 in reset and in power-down, and busy is high while it runs from 1 to
+    // its end.
     task automatic model_clock();
         logic seen;
+        logic pd_seen;
         int   limit;
 
         seen = model_sync;
         model_sync = model_meta;
         model_meta = cmp;
+        pd_seen = model_pd_sync;
+        model_pd_sync = model_pd_meta;
+        model_pd_meta = pd;
 
-        if (!model_busy) begin
+        if (model_power_down && pd_seen) begin
+            // everything but the pd flops stopped
+        end else if (!model_busy && pd_seen) begin
+            model_power_down = 1'b1;
+            model_waking = 1'b1;
+            model_wake_count = 0;
+            model_ground = 1'b1;
+        end else if (model_waking) begin
+            model_power_down = 1'b0;
+            if (model_wake_count == wake_cycles)
+                model_waking = 1'b0;
+            else
+                model_wake_count++;
+        end else if (!model_busy) begin
             // Idle holds the ground select, into the ground phase of a start.
             model_ground = 1'b1;
             if (start) begin
@@ -208,8 +251,10 @@ module zapthermo_sequencer_tb;
             fail($sformatf("ramp_fast %b", ramp_fast));
         if (ramp_fine !== (model_busy && model_fine))
             fail($sformatf("ramp_fine %b", ramp_fine));
-        if (busy !== model_busy)
+        if (busy !== model_busy_out())
             fail($sformatf("busy %b", busy));
+        if (power_down !== model_power_down)
+            fail($sformatf("power_down %b", power_down));
         if (done !== model_done)
             fail($sformatf("done %b", done));
         if (overflow !== model_overflow)
@@ -281,6 +326,42 @@ module zapthermo_sequencer_tb;
         previous_selects = selects;
         reset_since_check = !rst_n;
     end
+
+    // Clock monitor
+    // No flop beyond the pd synchronizer and power_down may see a rising
+    // edge at which power_down stays high. The edge that raises power_down
+    // and the one that clears it are the power-down's entry and exit, and
+    // the falling half of the entry pulse belongs to its rising edge.
+    int   power_down_cycles = 0;
+    logic down_at_edge = 1'b0;
+
+    always @(posedge clk) begin
+        logic held;
+
+        held = power_down;
+        #1;
+        down_at_edge = held && power_down;
+        if (down_at_edge === 1'b1)
+            power_down_cycles++;
+    end
+
+    task automatic check_gated_edge(input string domain);
+        logic held;
+
+        held = power_down;
+        #1;
+        if (held === 1'b1 && power_down === 1'b1)
+            fail($sformatf("%s clock edge in power-down", domain));
+    endtask
+
+    always @(posedge dut.root_clk) check_gated_edge("root");
+    always @(posedge dut.run_clk) check_gated_edge("run");
+    always @(posedge dut.control_clk) check_gated_edge("control");
+    always @(negedge dut.control_clk) begin
+        if (down_at_edge === 1'b1)
+            fail("control falling clock edge in power-down");
+    end
+    always @(posedge dut.sum_clk) check_gated_edge("sum");
 
     // Comparator model
     // A crossing N raises cmp within the clock cycle after the N-th edge
@@ -492,16 +573,106 @@ module zapthermo_sequencer_tb;
         repeat (3) @(negedge clk);
     endtask
 
-    // Ground stays selected in reset and in idle.
-    task automatic check_safe_state();
+    // Ground stays selected in reset, in the wake count and in idle.
+    task automatic check_safe_state(input bit in_reset = 1'b1);
         if (ramp_reset !== 1'b1)
             fail("ramp_reset low in reset");
         if (selects !== 3'b001)
             fail($sformatf("selects %b in reset", selects));
         if (ramp_fast !== 1'b0 || ramp_fine !== 1'b0)
             fail("ramp leg on in reset");
+        if (in_reset && (busy !== 1'b0 || power_down !== 1'b0))
+            fail("busy or power_down in reset");
+    endtask
+
+    // From a negative edge just before the wake count's first edge to the
+    // negative edge after its last, with busy high throughout.
+    task automatic wait_wake();
+        repeat (2) @(negedge clk);
+        repeat (wake_cycles - 1) begin
+            if (busy !== 1'b1)
+                fail("busy low in the wake count");
+            check_safe_state(1'b0);
+            @(negedge clk);
+        end
         if (busy !== 1'b0)
-            fail("busy in reset");
+            fail("busy still high after the wake count");
+    endtask
+
+    // Power-down state, with the codes and status of the last run kept
+    task automatic check_power_down(input logic [53:0] codes, input logic done_kept,
+                                    input logic overflow_kept);
+        if (power_down !== 1'b1)
+            fail("power_down low");
+        if (busy !== 1'b0)
+            fail("busy in power-down");
+        check_safe_state(1'b0);
+        if ({d0, dn, dp} !== codes)
+            fail("codes changed in power-down");
+        if (done !== done_kept || overflow !== overflow_kept)
+            fail("status changed in power-down");
+    endtask
+
+    // Falling edges while busy, with power_down checked low throughout
+    task automatic wait_busy_low(input int runs = 1);
+        int cycles;
+
+        cycles = 0;
+        while (busy === 1'b1 && cycles < runs * CONVERSION_CYCLES) begin
+            if (power_down !== 1'b0)
+                fail("power_down high while busy");
+            @(negedge clk);
+            cycles++;
+        end
+        if (cycles >= runs * CONVERSION_CYCLES)
+            fail("busy did not fall");
+    endtask
+
+    // pd moves 7 ns after a falling edge, away from the sampling edge.
+    task automatic set_pd(input logic level);
+        @(negedge clk);
+        #7;
+        pd = level;
+    endtask
+
+    // pd high for the given cycles from idle, a start ignored in the middle,
+    // then the wake count.
+    task automatic power_down_cycle(input int cycles);
+        logic [53:0] codes;
+        logic        done_kept;
+        logic        overflow_kept;
+        int          waited;
+
+        codes = {d0, dn, dp};
+        done_kept = done;
+        overflow_kept = overflow;
+        set_pd(1'b1);
+        waited = 0;
+        while (power_down !== 1'b1 && waited < 4) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (waited != 3)
+            fail($sformatf("power_down rose %0d falling edges after pd, expected 3", waited));
+        repeat (cycles / 2) begin
+            check_power_down(codes, done_kept, overflow_kept);
+            @(negedge clk);
+        end
+        pulse_start();
+        repeat (cycles / 2) begin
+            check_power_down(codes, done_kept, overflow_kept);
+            @(negedge clk);
+        end
+        #7;
+        pd = 1'b0;
+        repeat (2) @(negedge clk);
+        if (power_down !== 1'b1)
+            fail("power_down fell before the synchronizer");
+        wait_wake();
+        if (power_down !== 1'b0)
+            fail("power_down still high after the wake count");
+        if ({d0, dn, dp} !== codes || done !== done_kept)
+            fail("codes or done lost through power-down");
     endtask
 
     // Asserts rst_n 13 ns after a clock edge inside the given phase.
@@ -528,8 +699,7 @@ module zapthermo_sequencer_tb;
         repeat (3) @(negedge clk);
         check_safe_state();
         rst_n = 1'b1;
-        repeat (2) @(negedge clk);
-        check_safe_state();
+        wait_wake();
     endtask
 
     initial begin
@@ -538,8 +708,10 @@ module zapthermo_sequencer_tb;
             plan(phase, 10);
 
         repeat (3) @(negedge clk);
+        begin_case("wake_after_power_up");
         rst_n = 1'b1;
-        repeat (2) @(negedge clk);
+        wait_wake();
+        end_case();
 
         begin_case("fast_conversion");
         plan(0, 3);
@@ -686,7 +858,9 @@ module zapthermo_sequencer_tb;
         reset_in_phase(1, 1'b0, 20);
         end_case();
 
-        begin_case("start_right_after_reset");
+        // start held from the reset through the wake count is taken at the
+        // first edge after busy falls, and not before.
+        begin_case("start_through_wake");
         plan(0, 25);
         plan(1, 250);
         plan(2, 260);
@@ -698,12 +872,204 @@ module zapthermo_sequencer_tb;
         rst_n = 1'b1;
         @(posedge clk);
         #1;
-        if (busy !== 1'b1)
-            fail("start at the first edge after reset not taken");
+        if (busy !== 1'b1 || dut.state == dut.GAP)
+            fail("wake count not begun at the first edge after reset");
+        repeat (wake_cycles) begin
+            @(posedge clk);
+            #1;
+            if (busy !== 1'b1 && model_waking)
+                fail("busy low in the wake count");
+        end
+        if (busy !== 1'b0 || model_wake_count != wake_cycles)
+            fail("busy fell early, or a start was taken in the wake count");
+        @(posedge clk);
+        #1;
+        if (busy !== 1'b1 || dut.state != dut.GAP)
+            fail("start not taken at the first edge after the wake count");
         @(negedge clk);
         start = 1'b0;
         wait_done();
         check_codes(1'b0);
+        end_case();
+
+        begin_case("start_during_wake");
+        plan(0, 14);
+        plan(1, 90);
+        plan(2, 120);
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+        pulse_start();
+        repeat (wake_cycles / 2) @(negedge clk);
+        pulse_start();
+        repeat (wake_cycles / 2 - 20) @(negedge clk);
+        pulse_start();
+        if (busy !== 1'b1 || dut.state != dut.WAKE_COUNT)
+            fail("a start in the wake count was taken");
+        wait_busy_low();
+        repeat (3) @(negedge clk);
+        if (done !== 1'b0 || busy !== 1'b0)
+            fail("a start in the wake count ran a conversion");
+        convert(1'b0);
+        end_case();
+
+        begin_case("reset_during_wake");
+        plan(0, 7);
+        plan(1, 70);
+        plan(2, 110);
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (wake_cycles - 20) @(negedge clk);
+        #13;
+        rst_n = 1'b0;
+        #1;
+        check_safe_state();
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        wait_wake();
+        convert(1'b1);
+        end_case();
+
+        // Power-down
+        begin_case("pd_in_idle");
+        plan(0, 18);
+        plan(1, 160);
+        plan(2, 240);
+        convert(1'b0);
+        power_down_cycle(40);
+        convert(1'b0);
+        end_case();
+
+        begin_case("pd_during_conversion");
+        plan(0, 22);
+        plan(1, 130);
+        plan(2, 200);
+        @(negedge clk);
+        mode_fine = 1'b0;
+        average = 2'd0;
+        pulse_start();
+        repeat (150) @(negedge clk);
+        set_pd(1'b1);
+        wait_busy_low();
+        check_codes(1'b0);
+        if (power_down !== 1'b0)
+            fail("power_down rose with the edge that ended the conversion");
+        @(negedge clk);
+        if (power_down !== 1'b1)
+            fail("power_down did not rise at the edge after the conversion");
+        repeat (30) @(negedge clk);
+        #7;
+        pd = 1'b0;
+        repeat (2) @(negedge clk);
+        wait_wake();
+        check_codes(1'b0);
+        convert(1'b0);
+        end_case();
+
+        begin_case("pd_during_quiet_run");
+        plan(0, 11);
+        plan(1, 60);
+        plan(2, 95);
+        spread = '{1, 2, 0};
+        @(negedge clk);
+        mode_fine = 1'b0;
+        average = 2'd1;
+        pulse_start();
+        repeat (1000) @(negedge clk);
+        if (model_conversion != 2)
+            fail("not in the third conversion of the run");
+        set_pd(1'b1);
+        wait_busy_low(4);
+        check_codes(1'b0, 4);
+        @(negedge clk);
+        if (power_down !== 1'b1)
+            fail("power_down did not rise at the edge after the run");
+        repeat (25) @(negedge clk);
+        #7;
+        pd = 1'b0;
+        repeat (2) @(negedge clk);
+        wait_wake();
+        convert(1'b0, 2'd1);
+        spread = '{0, 0, 0};
+        end_case();
+
+        begin_case("pd_during_wake");
+        plan(0, 9);
+        plan(1, 45);
+        plan(2, 75);
+        convert(1'b0);
+        set_pd(1'b1);
+        repeat (30) @(negedge clk);
+        #7;
+        pd = 1'b0;
+        repeat (wake_cycles / 2) @(negedge clk);
+        if (busy !== 1'b1 || power_down !== 1'b0)
+            fail("not in the wake count");
+        power_down_cycle(20);
+        convert(1'b1);
+        end_case();
+
+        begin_case("pd_during_wake_after_reset");
+        plan(0, 13);
+        plan(1, 55);
+        plan(2, 85);
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (40) @(negedge clk);
+        power_down_cycle(16);
+        convert(1'b0);
+        end_case();
+
+        // A start at the edge that takes pd is lost: pd wins.
+        begin_case("start_with_pd");
+        plan(0, 10);
+        plan(1, 40);
+        plan(2, 60);
+        @(negedge clk);
+        pd = 1'b1;
+        repeat (2) @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        if (power_down !== 1'b1 || busy !== 1'b0 || dut.state != dut.WAKE_COUNT)
+            fail("start taken with pd");
+        repeat (10) @(negedge clk);
+        #7;
+        pd = 1'b0;
+        repeat (2) @(negedge clk);
+        wait_wake();
+        convert(1'b0);
+        end_case();
+
+        // pd high through a reset: the wake count begins, and power-down
+        // follows once the synchronizer has refilled.
+        begin_case("pd_through_reset");
+        plan(0, 16);
+        plan(1, 48);
+        plan(2, 96);
+        @(negedge clk);
+        pd = 1'b1;
+        repeat (6) @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        check_safe_state();
+        repeat (3) @(negedge clk);
+        check_safe_state();
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        if (power_down !== 1'b1 || busy !== 1'b0)
+            fail("no power-down after a reset with pd high");
+        #7;
+        pd = 1'b0;
+        repeat (2) @(negedge clk);
+        wait_wake();
+        convert(1'b0);
         end_case();
 
         begin_case("codes_kept_after_done");
@@ -862,10 +1228,12 @@ module zapthermo_sequencer_tb;
         repeat (5) @(negedge clk);
         check_safe_state();
         rst_n = 1'b1;
-        repeat (3) @(negedge clk);
+        wait_wake();
         check_safe_state();
         end_case();
 
+        if (power_down_cycles < 100)
+            fail($sformatf("only %0d cycles in power-down", power_down_cycles));
         $display("failures = %0d", failures);
         $finish;
     end
