@@ -23,6 +23,9 @@ cosim: $(COSIM_LIB)
 # the shifts widened to 64 bits. The compiler's dependency file names the shim
 # source that was really built; we check that rather than the compile lines,
 # which make -s hides from vlnggen's inner make.
+#
+# The library is renamed into place, never copied over, so a channel bench
+# that has it loaded keeps its old file through a rebuild.
 $(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 	rm -rf $(BUILD)/cosim/work
 	mkdir -p $(BUILD)/cosim/work
@@ -40,7 +43,8 @@ $(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk $(NGSPICE_SCRIPTS)/src/verilator_shim.
 	  || { cat $(BUILD)/cosim/work/vlnggen.log; echo "vlnggen did not take the shim in src"; exit 1; }
 	test -f $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so \
 	  || { cat $(BUILD)/cosim/work/vlnggen.log; exit 1; }
-	cp $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so $@
+	cp $(BUILD)/cosim/work/zapthermo_sequencer_cosim.so $@.tmp
+	mv $@.tmp $@
 
 # Icarus benches
 rtl-test:

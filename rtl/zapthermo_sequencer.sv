@@ -125,8 +125,10 @@ module zapthermo_sequencer (
     logic idle_ground;
     logic preset_end;
     logic ground_select;
+    logic root_enable;
     logic run_enable;
     logic control_enable;
+    logic sum_enable;
 
     logic sleep;
     logic wake_begin;
@@ -146,6 +148,7 @@ module zapthermo_sequencer (
     assign run_enable     = (state != IDLE) || start || pd_sync || !rst_n;
     assign control_enable = start_taken || idle_ground || (state == GAP) || preset_end || ground_select
                             || release_ramp || phase_end || sleep || wake_begin || wake_end || !rst_n;
+    assign sum_enable     = phase_end || !rst_n;
 
     // Power-down
     // pd_meta, pd_sync and power_down are the only flops on the free-running
@@ -164,9 +167,11 @@ module zapthermo_sequencer (
         end
     end
 
+    assign root_enable = !(power_down && pd_sync);
+
     zapthermo_clock_gate #(.DRIVE(2)) root_gate (
         .clk       (clk),
-        .enable    (!(power_down && pd_sync)),
+        .enable    (root_enable),
         .gated_clk (root_clk)
     );
 
@@ -184,7 +189,7 @@ module zapthermo_sequencer (
 
     zapthermo_clock_gate #(.DRIVE(4)) sum_gate (
         .clk       (root_clk),
-        .enable    (phase_end || !rst_n),
+        .enable    (sum_enable),
         .gated_clk (sum_clk)
     );
 

@@ -79,3 +79,31 @@ def test_clock_gate_with_an_escaped_name():
     name, ports, instances = gate_netlist.parse_netlist(text)
     lines = gate_netlist.to_spice(name, ports, instances, library).splitlines()
     assert "x_run_gate_drive_2_gate clk enable vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_2" in lines
+
+
+# Two gates in series, joined by a net that flattening left with an escaped name
+CHAINED_GATES = (
+    "module gates(clk, enable, gated);\n  input clk;\n  input enable;\n  output gated;\n"
+    "  wire \\control_gate.clk ;\n"
+    "  sky130_fd_sc_hd__dlclkp_2 \\root_gate.drive_2.gate  (\n"
+    "    .CLK(clk),\n    .GATE(enable),\n    .GCLK(\\control_gate.clk )\n  );\n"
+    "  sky130_fd_sc_hd__dlclkp_2 \\run_gate.drive_2.gate  (\n"
+    "    .CLK(\\control_gate.clk ),\n    .GATE(enable),\n    .GCLK(gated)\n  );\nendmodule\n")
+GATE_LIBRARY = ".subckt sky130_fd_sc_hd__dlclkp_2 CLK GATE VGND VNB VPB VPWR GCLK\n.ends\n"
+
+
+def test_escaped_net_name_joins_two_cells():
+    library = gate_netlist.cell_ports(GATE_LIBRARY)
+    name, ports, instances = gate_netlist.parse_netlist(CHAINED_GATES)
+    lines = gate_netlist.to_spice(name, ports, instances, library).splitlines()
+    assert "x_root_gate_drive_2_gate clk enable vss vss vdd vdd control_gate_clk sky130_fd_sc_hd__dlclkp_2" in lines
+    assert "x_run_gate_drive_2_gate control_gate_clk enable vss vss vdd vdd gated sky130_fd_sc_hd__dlclkp_2" in lines
+
+
+def test_nets_that_map_to_one_name_fail():
+    text = CHAINED_GATES.replace(".GCLK(gated)", ".GCLK(control_gate_clk)").replace(
+        "  wire \\control_gate.clk ;\n", "  wire \\control_gate.clk ;\n  wire control_gate_clk;\n")
+    library = gate_netlist.cell_ports(GATE_LIBRARY)
+    name, ports, instances = gate_netlist.parse_netlist(text)
+    with pytest.raises(ValueError, match="both become"):
+        gate_netlist.to_spice(name, ports, instances, library)
