@@ -42,10 +42,14 @@ xmode mode_pad 0 0 vdrive vdrive mode_pin sky130_fd_sc_hd__buf_1
 * A 0 V probe in the sequencer's supply splits the current between the two.
 xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp zapthermo_channel
 vprobe_logic vdd vdd_logic 0
-xsequencer vdd_logic 0 clk rst_n start_pin mode_pin 0 0 cmp sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine
+vpd pd_src 0 0
+rpd pd_src pd_pad 1k
+xpd pd_pad 0 0 vdrive vdrive pd_pin sky130_fd_sc_hd__buf_1
+xsequencer vdd_logic 0 clk rst_n start_pin mode_pin 0 0 cmp pd_pin sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine
 + busy done overflow d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d0_8 d0_9 d0_10 d0_11 d0_12 d0_13 d0_14 d0_15 d0_16 d0_17
 + dn_0 dn_1 dn_2 dn_3 dn_4 dn_5 dn_6 dn_7 dn_8 dn_9 dn_10 dn_11 dn_12 dn_13 dn_14 dn_15 dn_16 dn_17
-+ dp_0 dp_1 dp_2 dp_3 dp_4 dp_5 dp_6 dp_7 dp_8 dp_9 dp_10 dp_11 dp_12 dp_13 dp_14 dp_15 dp_16 dp_17 zapthermo_sequencer
++ dp_0 dp_1 dp_2 dp_3 dp_4 dp_5 dp_6 dp_7 dp_8 dp_9 dp_10 dp_11 dp_12 dp_13 dp_14 dp_15 dp_16 dp_17 power_down
++ zapthermo_sequencer
 
 .save i(vsupply) i(vprobe_logic) v(start_pin) v(ramp_fine) v(ramp_reset) v(busy) v(sel_gnd)
 + v(xchannel.vn1) v(xchannel.vp3)

@@ -43,3 +43,11 @@ set_output_delay {*}$outside -min 0.0 $outputs
 set_input_delay -clock clk 0.0 [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 set_max_delay -ignore_clock_latency -from [get_ports cmp] 5.0
+
+# Power-down request
+# pd comes from the power controller with no relation to clk and feeds only
+# pd_meta, the first stage of its synchronizer. It gets the same short wire as
+# cmp, which leaves the synchronizer its whole period to resolve.
+set_input_delay -clock clk 0.0 [get_ports pd]
+set_false_path -hold -from [get_ports pd]
+set_max_delay -ignore_clock_latency -from [get_ports pd] 5.0
