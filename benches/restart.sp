@@ -1,19 +1,21 @@
-* zapthermo restart case: start right after power-up and right after a mode change
+* zapthermo restart case: first start after power-up and start right after a mode change
 .include ../circuit/zapthermo_channel.spice
 .include channel_stimulus.inc
 .model sequencer d_cosim simulation="$ROOT/build/cosim/zapthermo_sequencer_cosim.so"
 
-* first start as the reset is released, the second right after a mode change
-* from fine to fast, the third after everything has settled. A fast conversion
-* takes up to 35 us (ss, cold end, done at 47.1 us), so each start comes at
-* least 1.9 us after the slowest done of the one before, and the mode pin moves
-* only while idle.
-vstart start_src 0 pwl(0 0 12.1u 0 12.102u {vdd} 12.4u {vdd} 12.402u 0
-+ 51u 0 51.002u {vdd} 51.3u {vdd} 51.302u 0
-+ 88u 0 88.002u {vdd} 88.3u {vdd} 88.302u 0)
-vmode mode_src 0 pwl(0 0 49u 0 49.002u {vdd} 50.9u {vdd} 50.902u 0)
+* The first start is the first the sequencer takes after power-up: start is
+* held from before the rst_n release until past the end of the wake count
+* (24.85 us with 256 cycles), and falls long before that conversion can end.
+* The second comes right after a mode change from fine to fast, the third
+* after everything has settled. A fast conversion takes up to 35 us (ss, cold
+* end), so each start comes at least 2 us after the slowest done of the one
+* before, and the mode pin moves only while idle.
+vstart start_src 0 pwl(0 0 12.1u 0 12.102u {vdd} 33u {vdd} 33.002u 0
++ 62u 0 62.002u {vdd} 62.3u {vdd} 62.302u 0
++ 99u 0 99.002u {vdd} 99.3u {vdd} 99.302u 0)
+vmode mode_src 0 pwl(0 0 60u 0 60.002u {vdd} 61.9u {vdd} 61.902u 0)
 
-.save v(start_pin) v(done)
+.save v(start_pin) v(done) v(busy)
 + v(code_d0_0) v(code_d0_1) v(code_d0_2) v(code_d0_3) v(code_d0_4) v(code_d0_5)
 + v(code_d0_6) v(code_d0_7) v(code_d0_8) v(code_d0_9) v(code_d0_10) v(code_d0_11)
 + v(code_dn_0) v(code_dn_1) v(code_dn_2) v(code_dn_3) v(code_dn_4) v(code_dn_5)
@@ -24,15 +26,18 @@ vmode mode_src 0 pwl(0 0 49u 0 49.002u {vdd} 50.9u {vdd} 50.902u 0)
 .option klu
 
 .control
-* The clock runs from power-up here, unlike the other channel benches, because
-* the first conversion starts as the reset is released. A 10 ns step limit
-* between clock edges gives the same codes as 2 ns (design notes).
-tran 2n 127u 0 10n
+* The clock runs from power-up here, like the wake count from the rst_n
+* release. A 10 ns step limit between clock edges gives the same codes as
+* 2 ns (design notes).
+tran 2n 135.5u 0 10n
 
 * codes of each conversion, read 1 us after its done edge
 meas tran first_done when v(done)=0.9 rise=1
 meas tran second_done when v(done)=0.9 rise=2
 meas tran third_done when v(done)=0.9 rise=3
+meas tran first_start when v(busy)=0.9 rise=1 from=24u
+let first_start_us = first_start * 1e6
+print first_start_us
 let index = 1
 foreach finish $&first_done $&second_done $&third_done
   let when = $finish + 1u
