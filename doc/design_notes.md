@@ -293,6 +293,38 @@ clock is a digital NOR gate in a loop with 25 ns delays, released by a d_source
 at 30 ns, so its edges fall exactly at 55 ns plus whole periods and no analog
 source forces a step. The test takes 1.6 s and checks every bit.
 
+**The cosim library skipped the wake count.** With the power-down RTL the
+cosim test saw busy low all through the wake count after reset, while the
+Icarus bench passed. Cause: rst_n starts low in the deck, so Verilator sees no
+falling edge and takes the asynchronous reset only at clock edges that reach
+a flop. The run gate was closed in the all-zero start state (idle), so the
+state register never took its reset value, the wake count's code, and the
+sequencer sat in idle. Before the wake count the reset state of the run
+domain was all zeros and the fault stayed hidden. Fix: rst_n holds every
+clock gate open, which costs nothing outside reset (`pytest
+tests/test_cosim.py`, one pass after the change).
+
+**The gate netlist converter rejected the root clock net.** `make rtl-spice`
+failed with "pin Y of sky130_fd_sc_hd__nand2_1 is not connected" once the
+root gate was in. Cause: flattening named the nets at two gate ports after
+the submodule port (an escaped identifier, `\control_gate.clk `), and the
+converter read only plain identifiers. Fix: the clock gate enables are named
+signals in the RTL, and the converter reads escaped names and fails when two
+nets map to one SPICE name. The root clock net still comes out as
+control_gate_clk in the SPICE netlist.
+
+**The cosim test's pd pulse vanished at 11 ms.** The power-down check after
+the run of 64 failed because the deck wrote its PWL times with six digits,
+which is 10 ns at 11 ms, so the pd edge and the point 1 ns after it became
+one time. Fix: nine digits for every PWL time and check time.
+
+**A restart run died when the cosim library was rebuilt under it.** The
+restart bench at tt ended with a bus error (exit code -7) after about six
+minutes, because `make cosim` ran beside it and the recipe copied the new
+library over the loaded one. Fix: the recipe copies to a temporary name and
+renames it into place, so a running bench keeps its old file. The run was
+repeated.
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
