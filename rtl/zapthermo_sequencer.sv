@@ -51,10 +51,10 @@ module zapthermo_sequencer (
     localparam logic [11:0] LIMIT_FINE  = 12'd4095;
 
     typedef enum logic [2:0] {
-        IDLE   = 3'd0,
-        GAP    = 3'd1,
-        SETTLE = 3'd2,
-        RAMP   = 3'd3,
+        IDLE       = 3'd0,
+        GAP        = 3'd1,
+        SETTLE     = 3'd2,
+        RAMP       = 3'd3,
         WAKE_COUNT = 3'd4
     } state_t;
 
