@@ -1,5 +1,6 @@
-* zapthermo channel with its sequencer, supply, clock and pin drivers
-* A deck that includes this file adds start_src, mode_src and the sequencer model.
+* zapthermo channel stimulus: supply, clock, pin drivers and the sequencer in d_cosim
+* A deck that includes this file adds start_src, mode_src, the sequencer model
+* and the channel on these nets.
 * The average pins (N = 1) and pd are held low through 1 MOhm; a deck that
 * averages or powers down drives average0_src, average1_src or pd_src itself.
 * The sequencer's power_down output is on the net power_down.
@@ -12,10 +13,10 @@ csupply vdd 0 10p
 vdrive drive_supply 0 pwl(0 0 10u {vdd})
 rdrive drive_supply vdrive 0.5
 
-* 20 MHz clock from a 50 ohm source into a kit buffer
-vclock clock_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-rclock clock_src clock_pad 50
-xclock clock_pad 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
+* 20 MHz clock, straight into the sequencer's bridge
+* Nothing analog sees clk here. A kit buffer on it set the time step at every
+* edge and took 45 % of a fast conversion's run time, for the same codes.
+vclock clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 
 * reset, start, mode, average and pd pins
 vreset reset_src 0 pwl(0 0 12u 0 12.002u {vdd})
@@ -35,8 +36,7 @@ rpd_hold pd_src 0 1meg
 rpd pd_src pd_pad 1k
 xpd pd_pad 0 0 vdrive vdrive pd_pin sky130_fd_sc_hd__buf_1
 
-* channel, with a kit cell input as the load of cmp
-xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp 0 zapthermo_channel
+* a kit cell input as the load of cmp
 xcmp_load cmp 0 0 vdrive vdrive cmp_load sky130_fd_sc_hd__buf_1
 
 * sequencer in d_cosim, bit order as in its wrapper

@@ -1,13 +1,14 @@
 * zapthermo fast-mode conversion: channel on transistors, sequencer in d_cosim
 .include ../circuit/zapthermo_channel.spice
 .include channel_stimulus.inc
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp power_down zapthermo_channel
 .model sequencer d_cosim simulation="$ROOT/build/cosim/zapthermo_sequencer_cosim.so"
-.param mode_fine=0 average0=0 average1=0 tstart=30u tstop=70u
+.param mode_fine=0 average0=0 average1=0 tstart=45u tstop=85u
 .csparam tstop={tstop}
 .csparam clock_high={vdd}
 .csparam clock_delay=11.5u
 
-* one start pulse once the reference has settled (startup bench: 20 us after the supply ramp)
+* one start pulse after the wake count that follows the rst_n release (44.05 us)
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+302n} {vdd} {tstart+304n} 0)
 vmode mode_src 0 {mode_fine*vdd}
 

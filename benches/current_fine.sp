@@ -1,25 +1,27 @@
-* zapthermo supply current in a fine-mode window: select, reset and 10 us of ramp
+* zapthermo supply current in a fine-mode window: select, reset and ramp of the ground reading
 .include ../circuit/zapthermo_channel.spice
 .include ../build/rtl/zapthermo_sequencer.spice
-* The reference has settled 20 us after the supply ramp (startup bench).
-.param tstart=30u
 
-* supply ramp through the source impedance
+* The sequencer starts idle, after its wake count, from initial conditions on
+* every flop's latch; the reference starts at its op point. Each clock period
+* of the gate-level netlist costs about 5 s, so simulating the 640 cycles of
+* wake after a reset release would add most of an hour.
+.include ../build/rtl/zapthermo_sequencer_idle.ic
+.param tstart=1u
+
+* supply through the source impedance
 * The channel, the synthesised sequencer and its clock buffer share vdd, so
 * i(vsupply) is the row's figure, clock pin charge included. The other bench
 * drivers get their own supply.
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 csupply vdd 0 10p
-vdrive drive_supply 0 pwl(0 0 10u {vdd})
-rdrive drive_supply vdrive 0.5
+vdrive vdrive 0 {vdd}
 
 * 20 MHz clock from a 50 ohm source into a kit buffer
 * The buffer sits behind the sequencer's probe, so the charge of the flops'
-* clock pins is counted as the sequencer's.
-* The clock starts 10 cycles before the start pulse. Before that the
-* sequencer sits in reset or idle and nothing is measured; every time step
-* of the gate-level netlist costs about 60 ms, so the clocked part is kept short.
+* clock pins is counted as the sequencer's. The clock starts 10 cycles
+* before the start pulse.
 vclock clock_src 0 pulse(0 {vdd} {tstart-0.5u} 1n 1n 24n 50n)
 rclock clock_src clock_pad 50
 xclock clock_pad 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
@@ -28,7 +30,7 @@ xclock clock_pad 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
 * start and mode_fine are synchronous to clk: a driver clocked on the falling
 * edge launches the start pulse half a period before the rising edge that
 * samples it (tstart + 50 ns), and holds it for six periods.
-vreset reset_src 0 pwl(0 0 12u 0 12.002u {vdd})
+vreset reset_src 0 {vdd}
 rreset reset_src reset_pad 1k
 xreset reset_pad 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_1
 vstart start_src 0 pwl(0 0 {tstart+25n} 0 {tstart+27n} {vdd} {tstart+325n} {vdd} {tstart+327n} 0)
@@ -40,7 +42,7 @@ xmode mode_pad 0 0 vdrive vdrive mode_pin sky130_fd_sc_hd__buf_1
 
 * channel and sequencer
 * A 0 V probe in the sequencer's supply splits the current between the two.
-xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp 0 zapthermo_channel
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp power_down zapthermo_channel
 vprobe_logic vdd vdd_logic 0
 vpd pd_src 0 0
 rpd pd_src pd_pad 1k
@@ -64,18 +66,18 @@ xsequencer vdd_logic 0 clk rst_n start_pin mode_pin 0 0 cmp pd_pin sel_gnd sel_v
 * RTL (design notes). KLU and the default solver then give the same figure,
 * and KLU took about 20 minutes instead of 38. Steps of at most 50 ns gave the
 * same 65 periods and a figure within 0.01 uA of 10 ns on the sequencer before
-* clock gating, and pass the 29.5 us before the clock in 732 steps.
-tran 10n 43.4u 0 50n
+* clock gating.
+tran 10n 7.6u 0 50n
 
 * reference up and the conversion running in fine mode
-meas tran fine_on find v(ramp_fine) at=43u
-meas tran busy_level find v(busy) at=43u
-meas tran release_at when v(ramp_reset)=0.9 fall=1 from=30u
-meas tran vn1_level find v(xchannel.vn1) at=43u
-meas tran vp3_level find v(xchannel.vp3) at=43u
+meas tran fine_on find v(ramp_fine) at=7.5u
+meas tran busy_level find v(busy) at=7.5u
+meas tran release_at when v(ramp_reset)=0.9 fall=1 from=1u
+meas tran vn1_level find v(xchannel.vn1) at=7.5u
+meas tran vp3_level find v(xchannel.vp3) at=7.5u
 * ramp reset released 65 periods after the sampling edge, as in the RTL: one
 * period of gap and 64 of reset
-let release_us = (release_at - 30.05u) * 1e6
+let release_us = (release_at - 1.05u) * 1e6
 print release_us
 if (fine_on lt 1.5) | (busy_level lt 1.5) | (vn1_level lt 0.3) | (vp3_level lt 0.2)
   echo "conversion not running in fine mode with the reference up, no figure is printed"
@@ -86,11 +88,12 @@ if (release_us lt 3.24) | (release_us gt 3.27)
   quit 1
 end
 
-* 265 whole clock periods from the sampling edge: the ground phase's select,
-* reset and ramp (D0 is about 120 counts at tt), then the Vn1 phase's select
-* and reset and the start of its ramp. Both ramp legs run throughout.
-meas tran supply_current avg i(vsupply) from=30.05u to=43.30u
-meas tran logic_current avg i(vprobe_logic) from=30.05u to=43.30u
+* 130 whole clock periods from the sampling edge: the ground reading's gap,
+* its 64 reset periods and 65 periods of its ramp (D0 is about 120 counts at
+* tt). Reset and ramp periods draw alike: the counter runs in both, and the
+* fine leg's current reaches vss through the reset switch or the capacitor.
+meas tran supply_current avg i(vsupply) from=1.05u to=7.55u
+meas tran logic_current avg i(vprobe_logic) from=1.05u to=7.55u
 let supply_ua = -supply_current * 1e6
 let sequencer_ua = logic_current * 1e6
 let channel_ua = supply_ua - sequencer_ua

@@ -1,13 +1,14 @@
 * zapthermo quiet mode: four fast conversions from one start, channel on transistors, sequencer in d_cosim
 .include ../circuit/zapthermo_channel.spice
 .include channel_stimulus.inc
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp power_down zapthermo_channel
 .model sequencer d_cosim simulation="$ROOT/build/cosim/zapthermo_sequencer_cosim.so"
-.param tstart=30u tstop=175u
+.param tstart=45u tstop=190u
 .csparam tstop={tstop}
 .csparam clock_high={vdd}
 .csparam clock_delay=11.5u
 
-* one start once the reference has settled, fast mode, average[1:0] = 1 (N = 4)
+* one start after the wake count (44.05 us), fast mode, average[1:0] = 1 (N = 4)
 * Four fast conversions take up to 140 us (ss, cold end).
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+302n} {vdd} {tstart+304n} 0)
 vmode mode_src 0 0

@@ -84,7 +84,7 @@ $(BUILD)/rtl/zapthermo_sequencer.synth.v: $(RTL_SOURCES) rtl/rtl.mk
 # Gate-level netlist for the channel benches
 # The synthesised netlist is flattened to one bit per net with no assigns, so
 # the converter only maps named pins onto the kit's subcircuit port order.
-rtl-spice: $(BUILD)/rtl/zapthermo_sequencer.spice
+rtl-spice: $(BUILD)/rtl/zapthermo_sequencer.spice $(BUILD)/rtl/zapthermo_sequencer_idle.ic
 
 FLAT_SCRIPT := read_liberty -lib $(SKY130_HD_LIB); \
   read_verilog $(BUILD)/rtl/zapthermo_sequencer.synth.v; \
@@ -98,4 +98,10 @@ $(BUILD)/rtl/zapthermo_sequencer.spice: $(BUILD)/rtl/zapthermo_sequencer.synth.v
 	$(PY) -m zapthermo.gate_netlist $(BUILD)/rtl/zapthermo_sequencer.flat.v $@.tmp
 	test "$$(grep -c ' sky130_fd_sc_hd__dlclkp_[0-9]*$$' $@.tmp)" -gt 0 \
 	  || { echo "the gate-level netlist has no clock gate cell"; exit 1; }
+	mv $@.tmp $@
+
+# Initial conditions that start the gate-level sequencer idle after its wake
+# count, for the fine-mode current bench
+$(BUILD)/rtl/zapthermo_sequencer_idle.ic: $(BUILD)/rtl/zapthermo_sequencer.spice rtl/zapthermo_sequencer.sv python/zapthermo/initial_state.py | $(STAMP)
+	$(PY) -m zapthermo.initial_state $(BUILD)/rtl/zapthermo_sequencer.spice rtl/zapthermo_sequencer.sv $@.tmp
 	mv $@.tmp $@

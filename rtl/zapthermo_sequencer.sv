@@ -33,8 +33,11 @@ module zapthermo_sequencer (
 );
 
     // Wake count in clock cycles, at most 4095. The sequencer bench reads it
-    // from here.
-    localparam int WAKE = 256;
+    // from here. After pd falls the reference takes up to 29.8 us to come
+    // within 0.05 % (ff, 85 C), and the first ramp release comes 65 cycles
+    // after the start, so 640 cycles (32 us at 20 MHz) leave 5.5 us, about
+    // 1.5 time constants of its last stretch.
+    localparam int WAKE = 640;
 
     localparam logic [11:0] SETTLE_LAST = 12'd63;
     localparam logic [11:0] WAKE_LAST   = 12'(WAKE);

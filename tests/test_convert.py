@@ -12,9 +12,9 @@ def found(name):
 
 
 def test_average_pins_and_stop_time():
-    assert convert.params("fast", 1)["tstop"] == "75u"
-    assert convert.params("fine", 4) == {"mode_fine": 1, "average0": 1, "average1": 0, "tstart": "30u",
-                                         "tstop": "775u"}
+    assert convert.params("fast", 1)["tstop"] == "90u"
+    assert convert.params("fine", 4) == {"mode_fine": 1, "average0": 1, "average1": 0, "tstart": "45u",
+                                         "tstop": "790u"}
     assert (convert.params("fast", 16)["average0"], convert.params("fast", 16)["average1"]) == (0, 1)
     assert (convert.params("fine", 64)["average0"], convert.params("fine", 64)["average1"]) == (1, 1)
     with pytest.raises(ValueError):

@@ -13,11 +13,12 @@ from . import kit, model, sweep
 CLOCK_PERIOD_S = 1.0 / model.CLOCK_HZ
 SETTLE_CYCLES = 64
 
-# Timing of the channel testbench: start at 40 us is sampled by the clock edge
-# at 40.05 us, which opens the ground phase.
-START_S = 40e-6
-FIRST_EDGE_S = 40.05e-6
-CONVERSION_STOP = {"fast": 80e-6, "fine": 240e-6}
+# Timing of the channel testbench: the wake count after the rst_n release
+# ends at 44.05 us, and the start at 45 us is sampled by the clock edge at
+# 45.05 us, which opens the ground phase.
+START_S = 45e-6
+FIRST_EDGE_S = 45.05e-6
+CONVERSION_STOP = {"fast": 85e-6, "fine": 245e-6}
 
 # Ramp levels of the DC and AC runs on the ramp node
 LEVELS_V = (0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7)
@@ -398,6 +399,7 @@ def read_comparator(mode, found, ramp):
 CONVERSION = """
 .include {root}/circuit/zapthermo_channel.spice
 .include {root}/benches/channel_stimulus.inc
+xchannel vdd 0 sel_gnd sel_vn1 sel_vp3 ramp_reset ramp_fast ramp_fine cmp power_down zapthermo_channel
 .model sequencer d_cosim simulation="{root}/build/cosim/zapthermo_sequencer_cosim.so"
 
 vstart start_src 0 pwl(0 0 {start:.6e} 0 {start_edge:.6e} {{vdd}} {start_end:.6e} {{vdd}} {start_fall:.6e} 0)

@@ -10,9 +10,9 @@ DECK = kit.ROOT / "benches" / "convert_fast.sp"
 # average[1:0] for each number of conversions in a run
 AVERAGE_PINS = {1: (0, 0), 4: (1, 0), 16: (0, 1), 64: (1, 1)}
 
-# The start comes at 30 us. Each conversion is given room for the slow corner
-# (fast 35 us, fine 167.1 us at ss and -20 C), and 5 us is left after the last.
-START_US = 30
+# The start comes at 45 us, after the wake count. Each conversion is given room for the slow
+# corner (fast 35 us, fine 167.1 us at ss and -20 C), and 5 us is left after the last.
+START_US = 45
 CONVERSION_US = {"fast": 40, "fine": 185}
 
 FIGURES = ["d0", "dn", "dp", "overflow", "theta", "ratio", "theta_error_pct", "vn1_mean", "vp3_mean",

@@ -110,7 +110,8 @@ reference of the resized core takes 25 us to 30 us to come within 0.05 %
 13 us to 15 us. The wake count of 256 cycles and the 65 cycles before the first
 ramp release give 16 us. The last decade settles with a time constant of
 3.7 us at tt, set by the loop with four times the gate capacitance on the gate
-line and vbp, so the wake count must grow to at least 600 cycles in all.
+line and vbp, so the wake count must grow to at least 600 cycles in all. The
+wake count is now 640 cycles, so the first release comes 35.25 us after pd falls.
 
 **A weaker kick did not shorten the worst wake.** We tried start-up pull-downs
 of W 0.42 with L 2 to L 20 in place of W 1 L 1 on vbp and vbpc (schematic core).

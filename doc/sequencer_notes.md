@@ -93,15 +93,23 @@ Special cases:
 
 The wake count gives the reference time to settle after power-up and after
 power-down, before any ramp is released. It runs for WAKE cycles (a
-localparam of the RTL, now 256 cycles or 12.8 us at 20 MHz) from the first
-edge after an rst_n release, or from the edge that clears power_down. busy is
+localparam of the RTL, 640 cycles or 32 us at 20 MHz) from the first edge
+after an rst_n release, or from the edge that clears power_down. busy is
 high for exactly those WAKE cycles, and the first start can be taken at the
 edge after busy falls. The sequencer bench and the cosim test read WAKE from
 the RTL, so a new value needs no other change there.
 
+The length comes from the extracted core. After pd falls, the reference
+current comes within 0.05 % of its settled value after 25.1 us to 29.8 us
+(worst at ff and 85 C), and its last stretch settles with a time constant of
+about 3.7 us. The first ramp release comes 65 cycles after the start, so a
+start taken right after the wake count releases the ramp 35.25 us after pd
+fell, 5.5 us or about 1.5 time constants after the worst settling time. The
+restart bench measures the reference current at that release.
+
 For example, in the channel benches rst_n rises at 12 us, the wake count
-begins at the edge at 12.05 us, busy falls at 24.85 us, and the start at
-30 us is taken as before.
+begins at the edge at 12.05 us, busy falls at 44.05 us, and the start at
+45 us is taken.
 
 Special cases:
 - A start during the wake count is ignored, as a start while busy is. A start
