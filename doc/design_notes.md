@@ -325,6 +325,16 @@ library over the loaded one. Fix: the recipe copies to a temporary name and
 renames it into place, so a running bench keeps its old file. The run was
 repeated.
 
+**The current bench's start falls in the wake count.** current_fine starts
+its clock 0.5 us before the start pulse to save time steps, but the
+gate-level sequencer now needs 256 clocked cycles after the rst_n release
+before it takes a start, so the start at 30.05 us is ignored and the bench
+can find no fine conversion in its window. A copy of the bench with the clock
+started 13.35 us before the start (the wake count plus 10 cycles, window
+unchanged) ran for 88 processor-minutes at tt (`signoff sim -j 1`, extracted
+core) without finishing and was stopped, so the bench's timing and its cost
+are still open.
+
 ## Tooling
 
 **Codes above bit 30 read back wrong through d_cosim.** The Verilator shim that
