@@ -52,6 +52,14 @@ overflow and the sums change only at rising edges of clk. ramp_reset falls
 half a period after a rising edge in the odd conversions of a run (Sequencer
 notes, Dither).
 
+pd is asynchronous and passes a two-flop synchronizer. It is taken in idle or
+during the wake count, and a pd that rises during a run waits for its end.
+In power-down the sequencer's clock is stopped at its root except for the pd
+flops, and its power_down output switches off the core and the comparator,
+with the ramp in reset and ground selected. After pd falls, and after every
+rst_n release, busy stays high for a wake count of 640 cycles (32 us at
+20 MHz) while the reference settles, and the first start is taken after it.
+
 ## Results
 
 The tables below are written by `make datasheet` from the last full sign-off

@@ -19,11 +19,11 @@ sequencer in SystemVerilog that is synthesised to sky130_fd_sc_hd.
 
 | Cell | Contents |
 |---|---|
-| zapthermo_core | start-up, Oguey reference (ratio-8 weak-inversion pair), cascoded PMOS mirrors, Vn1 diode, Vp3 replica divider |
+| zapthermo_core | start-up, Oguey reference (ratio-8 weak-inversion pair), cascoded PMOS mirrors, Vn1 diode, Vp3 replica divider, power-down switches |
 | zapthermo_ramp | fast and fine current legs, 18 pF MIM capacitor, reset switch |
 | zapthermo_mux | three NMOS switches that put vss, vn1 or vp3 on the comparator input |
-| zapthermo_comparator | folded two-stage comparator with a pfet_01v8_lvt input pair, biased by the core |
-| zapthermo_sequencer | phase sequence, two-flop synchronizer on cmp, 12-bit counter, 18-bit sums of 1 to 64 conversions, three clock gates |
+| zapthermo_comparator | folded two-stage comparator with a pfet_01v8_lvt input pair, biased by the core, power-down switches |
+| zapthermo_sequencer | phase sequence, two-flop synchronizers on cmp and pd, 12-bit counter, 18-bit sums of 1 to 64 conversions, wake count, a root clock gate and three below it |
 
 Only the core is drawn. The other cells are schematics, simulated with estimated
 wire loads.
@@ -39,12 +39,13 @@ wire loads.
 | start | input | 1 | a high level at a rising clk edge in idle starts a conversion |
 | mode_fine | input | 1 | sampled with start, high for fine mode and low for fast mode |
 | average | input | 2 | sampled with start, 0, 1, 2 or 3 for a run of N = 1, 4, 16 or 64 conversions |
-| busy | output | 1 | high from the edge that accepts start to the edge that raises done, through every conversion of a run |
+| pd | input | 1 | power-down, asynchronous, high for standby; taken in idle or in the wake count |
+| busy | output | 1 | high from the edge that accepts start to the edge that raises done, through every conversion of a run, and through the wake count |
 | done | output | 1 | high from the end of a conversion until the next start is accepted |
 | overflow | output | 1 | a reading of the last run reached the code limit |
 | d0, dn, dp | output | 18 each | sums of the ground, Vn1 and Vp3 readings of the run (the plain codes for N = 1), valid while done is high |
 
-The sequencer drives the channel through seven nets that stay inside the IP.
+The sequencer drives the channel through eight nets that stay inside the IP.
 
 | Net | From | To | Description |
 |---|---|---|---|
@@ -52,6 +53,7 @@ The sequencer drives the channel through seven nets that stay inside the IP.
 | ramp_reset | sequencer | ramp | holds the capacitor at vss while high |
 | ramp_fast, ramp_fine | sequencer | ramp | steer a leg onto the capacitor (both low in idle) |
 | cmp | comparator | sequencer | high once the ramp passes the selected input, asynchronous to clk |
+| power_down | sequencer | core, comparator | high in power-down: every branch of the core and the comparator is off and cmp is low |
 
 ## Timing
 
@@ -94,12 +96,50 @@ extracted core the fast conversion gave a Theta error of 0.20 % at tt and
 and 0.92 % at ss in the last full sign-off run, where tt and ff had overrun
 their time-out.
 
-The reference must be up before the first conversion. The startup row below
-holds it within 2 % of its final value 20 us after a 10 us supply ramp, so start
-should stay low until then. A conversion started as reset is released, or right
-after a mode change, reads like a settled one: the restart bench gave 0 % for
-both rows at every corner on the extracted core, in `signoff sim -j 1` runs
-made after the last full sign-off run.
+The reference must be settled before the first ramp is released. After every
+rst_n release, and after pd falls, busy stays high through a wake count of 640
+cycles (32 us at 20 MHz), and a start is taken only after it. A start during
+the wake count is ignored, and a start held high across its end is taken at
+the first edge after busy falls. The first ramp release then comes 65 periods
+later, 35.25 us after the wake count began. The restart bench reads the
+reference current at that release, after power-up and after a power-down of
+4 us, against its settled value, and Theta of the first conversion against a
+settled one.
+
+| Figure, extracted core | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Reference current at the first release after power-down, % from settled | 0.05 % | 0.0152 % | 0.0064 % | 0.0303 % |
+| Reference current at the first release after power-up, % from settled | 0.05 % | 0.0018 % | 0.0012 % | 0.0019 % |
+| Theta of the first conversion after power-down, power-up or a mode change, against a settled one | 1 % | 0 % | 0 % | 0 % |
+
+## Power-down
+
+A high level on pd puts the channel in standby. The sequencer takes pd in
+idle or during the wake count, so a pd that rises during a run takes effect
+at its end. Two edges after pd rises, power_down goes high. The core's mirror
+and cascode gate lines go to vdd, its pair's gate and gate line to vss, and
+its start-up is switched off, so no branch of the core conducts. The
+comparator's second stage goes to vss, so its output buffer draws no
+crossbar current and cmp is low. The ramp is held in reset and ground stays
+selected. In the sequencer only the pd synchronizer, the power_down flop and
+the root clock gate see the clock.
+
+The pd_current row is the whole channel with the gate-level sequencer and its
+clock buffer, with the 20 MHz clock running, averaged over 10 whole clock
+periods from 0.85 us after power_down rises.
+
+| Standby current, uA | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Channel with the sequencer (pd_current) | 2 | 1.291 | 1.073 | 1.886 |
+| Sequencer with its clock buffer | | 1.242 | 1.018 | 1.806 |
+| Analog cells | | 0.049 | 0.056 | 0.080 |
+
+Nearly all of it is the clock's charge in the clock buffer, the root gate and
+the three flops that watch pd, so it scales with the clock frequency and with
+vdd squared. The margin at ff (1.98 V, 85 C) is 6 %. With the clock stopped the
+channel draws only its leakage. The core alone draws at most 3.6 nA (ff,
+85 C) and the ramp, mux and comparator 1.7 nA (core_pd_current and the
+standby bench, from the DC point with pd high, extracted core).
 
 ## Reading temperature
 

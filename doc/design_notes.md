@@ -428,8 +428,47 @@ before it takes a start, so the start at 30.05 us is ignored and the bench
 can find no fine conversion in its window. A copy of the bench with the clock
 started 13.35 us before the start (the wake count plus 10 cycles, window
 unchanged) ran for 88 processor-minutes at tt (`signoff sim -j 1`, extracted
-core) without finishing and was stopped, so the bench's timing and its cost
-are still open.
+core) without finishing and was stopped. Fix: the bench starts the
+sequencer idle, as it stands after its wake count, from initial conditions on
+the latch node of every flop (python/zapthermo/initial_state.py writes them
+from the gate-level netlist and the RTL's WAKE and IDLE), with the supply up
+and the reference at its op point from the first time step. Setting Q alone
+did not work in a small test: Q is an inverter's output, and the latch behind
+it settled either way in the op point. The bench checks, as before, that the
+ramp is released 65 periods after the start.
+
+**The power-down logic put the fine-mode current over its budget.** With
+pd and the wake count the channel draws 18.55 uA in fine mode at tt against
+the project's 18 uA (current_fine, 130 periods, extracted core). The
+sequencer takes 8.35 uA against 6.91 uA before. The root clock gate and the
+three flops that watch pd see every edge of the free-running clock, in a
+conversion as in idle. The analog cells take 10.21 uA against 9.76 uA,
+because the resized core's reference rose 4 % to 8 % with the new model bin.
+Not fixed yet. Stopping the pd flops during a run saves their share in fine
+mode, but a fourth gate on the free clock adds to the standby current, which
+has 6 % margin at ff. The row is on the pending list.
+
+**The channel benches spent half their time on the clock buffer.** With the
+wake count every channel bench runs 15 us longer, and the restart bench with
+its power-down case took 909 s at tt. A kit buffer sat between the clock
+source and the d_cosim bridge, although nothing analog sees clk in those
+benches. Its fast internal edges set the time step twice in every period. In
+a fast conversion at tt (extracted core, one thread) the deck took 353 s with
+the buffer and 196 s without, for the same codes and a Theta error equal to
+five digits, with 68,377 and 42,718 time points. Fix: the stimulus drives clk
+straight from the source, and the restart bench took 329 s. The current
+benches keep the buffer, because there it drives the kit flops' clock pins
+and its charge is the sequencer's.
+
+**The standby bench cost as much as a conversion.** The first pd_current deck
+ramped the supply and ran 70 clock periods of the gate-level sequencer, and
+took 630 s at tt for 1.28 uA. Each period in power-down still costs about
+8 s, although only the root gate and three flops switch, because the step
+control follows the clock buffer's edges. With trtol at its default of 7 it
+took 333 s but read 1.35 uA, 6 % more, and with gear integration 836 s and
+1.20 uA. Fix: the deck starts at the op point with rst_n low, releases it at
+0.2 us, and averages 10 whole periods from 0.85 us after power_down rises,
+with trtol=1 as in the fine-mode current bench.
 
 ## Tooling
 
