@@ -262,7 +262,14 @@ curvature, trim, model and layout, added C1 to C7.
        41, 42, 41, 42 at ss, 37 each at ff), and Theta from the sums is within
        0.15 %, 0.54 % and 0.69 % of Vn1/Vp3 (CI run of commit 3c786a9, extracted core). Before
        the preset the bench read D0 41, 39, 39, 39 at ss (design notes). The
-       wake count is not built.
+       wake count of 640 cycles now follows every rst_n release and every
+       power-down, and ground stays selected in power-down. The restart bench
+       reads the reference current at the first ramp release after each wake
+       count, and Theta of the first conversion after power-down. Met: the
+       reference is within 0.0154 %, 0.0065 % and 0.0308 % of its settled
+       value at tt, ss and ff (wake_reference, 0.05 %), both shifts are 0 %,
+       and the four ground readings of the quiet bench agree at every corner
+       (CI run of commit 9930d74, extracted core).
    * - B2
      - Fine mode, N = 16. Sixteen readings 140 us apart average only noise
        above about 450 Hz, and the core's share is flicker noise of the
@@ -271,11 +278,16 @@ curvature, trim, model and layout, added C1 to C7.
      - The quiet noise row is 0.05 C, computed from the noise bench's spectra
        with the transfer of N readings one conversion apart. The 0.03 C
        stretch row waits for the core's low-frequency noise cut.
-     - ``noise_fine`` bench, quiet_noise and quiet_noise_stretch. Met for
-       0.05 C: 0.0326 C at tt, 0.0325 C at ss and 0.0306 C at ff, of which the
-       core is 0.0285 C, 0.0293 C and 0.0256 C (CI run of commit 3c786a9, extracted core,
-       estimate from .noise). Open for the 0.03 C stretch row, which is on
-       the pending list. The core's noise cut is not built.
+     - ``noise_fine`` bench, quiet_noise and quiet_noise_stretch. Before the
+       core's noise cut the quiet reading was 0.0326 C at tt, 0.0325 C at ss
+       and 0.0306 C at ff, of which the core was 0.0285 C, 0.0293 C and
+       0.0256 C (CI run of commit 3c786a9). The mirror unit and the
+       strong-inversion unit now have four times their gate area at the same
+       W/L (W 16 L 8 and W 5.6 L 40), and the ramp legs follow. Met for both
+       rows: 0.0226 C, 0.0227 C and 0.0224 C, of which the core is 0.0176 C,
+       0.0183 C and 0.0162 C (CI run of commit 9930d74, extracted core,
+       estimate from .noise). The fine-mode stretch row of one reading
+       (0.05 C) is still missed at 0.0576 C at tt and is on the pending list.
    * - B3
      - CI on 8 cores and on 2. The signed-off version took 2,480 s to
        5,868 s and about 10,200 processor-seconds, with current_fine at
@@ -287,11 +299,13 @@ curvature, trim, model and layout, added C1 to C7.
        only around each reading's level, and each planted fault aimed at the
        shortest bench that catches it.
      - The bench times of the CI run, in the README. Open: every deck but one
-       is under 15 processor-minutes at one corner, and current_fine, whose
-       clock-gated gate-level sequencer doubled the cost of a time step, took
-       2,229 s at tt (pending list, with three recorded attempts in the design
-       notes). The CI run of commit 3c786a9 took 2,955 s on eight cores and
-       about 9,400 processor-seconds.
+       is under 15 processor-minutes at one corner, and current_fine took
+       1,507 s at tt (pending list). The CI run of commit 9930d74 took 2,519 s
+       on eight cores and about 8,400 processor-seconds, with the power-down
+       benches added. The channel benches drive clk without a kit buffer,
+       which cut their time by about 45 %, and current_fine starts the
+       sequencer idle from initial conditions instead of simulating its wake
+       count.
    * - B4
      - Fine mode, N = 16, ff at -20 C. Only noise that changes from reading to
        reading dithers the floor, about 0.19 count on Dn and Dp and 0.06 count
@@ -318,8 +332,10 @@ curvature, trim, model and layout, added C1 to C7.
        zero except when a phase ends.
      - ``current_fine`` bench, supply_current_fine_budget (18 uA) with the
        sequencer's share beside it, and the sequencer flow's slack and route
-       rows with the clock gates in the tree. Met: the channel draws 16.67 uA
-       at tt, of which 6.91 uA is the sequencer with its clock buffer and
-       gates (16.58 uA before), and the flow's slack is 0.541 ns slow and
-       0.106 ns fast with no violation after routing (CI run of commit
-       3c786a9, extracted core, sequencer as synthesised kit cells).
+       rows with the clock gates in the tree. Met before power-down: 16.67 uA
+       at tt, of which 6.91 uA was the sequencer (CI run of commit 3c786a9).
+       Open since: the root clock gate and the pd flops on the free clock and
+       the resized core bring it to 18.55 uA, of which 8.35 uA is the
+       sequencer (CI run of commit 9930d74, extracted core, sequencer as
+       synthesised kit cells), and the row is on the pending list. The flow's
+       slack is 0.399 ns slow and 0.107 ns fast with no violation.

@@ -76,94 +76,105 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Limit | Min | Typ (tt) | Max | Kind | Status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 2 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | met |
-| trim_error_stretch (stretch) | at most 1 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | met (stretch) |
-| conversion_typical | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.1626 % (tt) | extracted core, rest schematic | met |
-| conversion | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.8843 % (ss) | extracted core, rest schematic | met |
-| noise_fine | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | met |
-| noise_fine_stretch (stretch) | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | missed (stretch) |
-| supply_sensitivity | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | met |
-| supply_current_fine | at most 40 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | met |
-| startup | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted core, rest schematic | met |
+| trim_error | at most 2 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | met |
+| trim_error_stretch (stretch) | at most 1 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | met (stretch) |
+| conversion_typical | at most 3 % | 0.552 % (tt) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | met |
+| conversion | at most 3 % | 0.1115 % (ss) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | met |
+| noise_fine | at most 0.1 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | met |
+| noise_fine_stretch (stretch) | at most 0.05 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | missed (stretch) |
+| supply_sensitivity | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted core, rest schematic | met |
+| supply_current_fine | at most 40 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | met |
+| startup | at most 2 % | 0.08456 % (ss temp=85) | 0.1025 % (median of 2) | 0.1205 % (ff temp=-20) | extracted core, rest schematic | met |
 | model_agreement | at most 2 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
 | sequencer_bench | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | sequencer_reset | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
-| sequencer_slack_slow | at least 0 ns | 0.541 ns (tt) | 0.541 ns | 0.541 ns (tt) | logic | met |
-| sequencer_slack_fast | at least 0 ns | 0.106 ns (tt) | 0.106 ns | 0.106 ns (tt) | logic | met |
+| sequencer_slack_slow | at least 0 ns | 0.399 ns (tt) | 0.399 ns | 0.399 ns (tt) | logic | met |
+| sequencer_slack_fast | at least 0 ns | 0.107 ns (tt) | 0.107 ns | 0.107 ns (tt) | logic | met |
 | sequencer_route | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | restart_power_up | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
 | restart_mode_change | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
-| quiet_conversion | at most 3 % | 0.1518 % (tt) | 0.1518 % | 0.6865 % (ff) | extracted core, rest schematic | met |
+| quiet_conversion | at most 3 % | 0.2474 % (ss) | 0.587 % | 0.7206 % (ff) | extracted core, rest schematic | met |
 | quiet_d0_spread | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted core, rest schematic | met |
-| supply_current_fine_budget | at most 18 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | met |
-| comparator_offset_difference | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | met |
-| comparator_pair_margin | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | met |
-| comparator_release_mismatch | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | met |
-| quiet_noise | at most 0.05 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | met |
-| quiet_noise_stretch (stretch) | at most 0.03 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | missed (stretch) |
-| quiet_trim_error | at most 0.5 C | 0.1145 C (tt sample 7) | 0.2632 C (median of 10) | 0.4856 C (ss sample 8) | model fed by extracted core | met |
+| supply_current_fine_budget | at most 18 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | missed |
+| comparator_offset_difference | at most 0.5 mV | 0.05872 mV (tt) | 0.05872 mV | 0.352 mV (ff) | extracted core, rest schematic | met |
+| comparator_pair_margin | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted core, rest schematic | met |
+| comparator_release_mismatch | at least 5 mV | 33.05 mV (tt sample 7) | 37.93 mV (median of 10) | 41.49 mV (tt sample 4) | extracted core, rest schematic | met |
+| quiet_noise | at most 0.05 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | met |
+| quiet_noise_stretch (stretch) | at most 0.03 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | met (stretch) |
+| quiet_trim_error | at most 0.5 C | 0.1145 C (tt sample 1) | 0.1411 C (median of 10) | 0.2841 C (ss sample 2) | model fed by extracted core | met |
+| wake_shift | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
+| wake_reference | at most 0.05 % | 0.00646 % (ss) | 0.01539 % | 0.03084 % (ff) | extracted core, rest schematic | met |
+| pd_current | at most 2 uA | 1.073 uA (ss) | 1.305 uA | 1.886 uA (ff) | extracted core, rest schematic | met |
 
 Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
 
 | Row | Limit | Min | Typ (tt) | Max | Kind | Status |
 |---|---|---|---|---|---|---|
-| core_startup | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted | met |
+| core_startup | at most 2 % | 0.08455 % (ss temp=85) | 0.1027 % (median of 2) | 0.1205 % (ff temp=-20) | extracted | met |
+| core_pd_current | at most 0.1 uA | 2e-05 uA (ss temp=-20) | 0.00032 uA (median of 2) | 0.003648 uA (ff temp=85) | extracted | met |
 
 Layout of each cell, from the report.json of the same runs:
 
 | Cell | Layout | DRC | LVS | Area | Run |
 |---|---|---|---|---|---|
-| zapthermo_core | drawn | pass: no violation | pass: 42 devices and 7 ports match | 15,498 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_core | drawn | pass: no violation | pass: 61 devices and 8 ports match | 15,319 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
 | zapthermo_ramp | not drawn |  |  |  |  |
 | zapthermo_mux | not drawn |  |  |  |  |
 | zapthermo_comparator | not drawn |  |  |  |  |
 <!-- end results -->
 
-The tables come from `.ci/run` on a fresh clone of commit 3c786a9, in which
-both configurations ended in SIGNOFF PASS and the whole run took 2,955 s on
-eight cores.
+The tables come from `.ci/run` on a fresh clone of commit 9930d74, which took
+2,519 s on eight cores. The core's configuration ended in SIGNOFF PASS. The
+channel's ended in SIGNOFF OPEN, because the project's fine-mode budget row
+(18 uA) is missed at 18.55 uA and on the pending list.
 
 ## CI time
 
 signoff runs the benches eight at a time, each ngspice run on one thread. In
-the CI run above its spec check took 2,383 s and its fault check 519 s, and the
-core's configuration 26 s. The table gives each bench's time in that run,
-taken from the run folders that signoff wrote (from a run's command file to its
-last output). Each run is single-threaded, so this is also its processor time,
-except for the sequencer flow, which uses two cores.
+the CI run above its spec check took 1,706 s and its fault check 744 s, and
+the core's configuration about 60 s. The table gives each bench's time in that
+run, taken from the run folders that signoff wrote (from a run's command file
+to its last output). Each run is single-threaded, so this is also its
+processor time, except for the sequencer flow, which uses two cores.
 
 | Bench | Runs | tt (s) | ss (s) | ff (s) | Total (s) |
 |---|---|---|---|---|---|
-| current_fine | 1 | 2,229 | | | 2,229 |
-| quiet_convert | 3 | 412 | 333 | 470 | 1,214 |
-| trim | 30 | 385 | 324 | 319 | 1,027 |
-| restart | 3 | 326 | 264 | 357 | 947 |
-| model | 3 | 272 | 236 | 289 | 796 |
-| convert_fast | 3 | 157 | 122 | 166 | 445 |
-| noise_fine | 3 | 138 | 132 | 127 | 397 |
-| sequencer_flow | 1 | 167 | | | 167 |
-| comparator | 13 | 127 | 12 | 11 | 150 |
-| startup | 6 | 21 | 21 | 21 | 63 |
-| supply | 3 | 13 | 13 | 14 | 40 |
-| sequencer | 1 | 4 | | | 4 |
-| Rows | | | | | 7,479 |
-| Faults (trim_error at 30 samples, conversion_typical, sequencer bench three times) | | | | | 1,848 |
+| current_fine | 1 | 1,507 | | | 1,507 |
+| trim | 30 | 474 | 422 | 452 | 1,347 |
+| restart | 3 | 231 | 235 | 233 | 700 |
+| pd_current | 3 | 209 | 193 | 220 | 622 |
+| quiet_convert | 3 | 177 | 173 | 185 | 535 |
+| model | 3 | 162 | 168 | 163 | 493 |
+| noise_fine | 3 | 156 | 146 | 149 | 451 |
+| sequencer_flow | 1 | 227 | | | 227 |
+| convert_fast | 3 | 74 | 76 | 73 | 223 |
+| comparator | 13 | 153 | 14 | 13 | 179 |
+| startup | 6 | 26 | 26 | 26 | 78 |
+| supply | 3 | 17 | 16 | 17 | 50 |
+| sequencer | 1 | 6 | | | 6 |
+| Rows | | | | | 6,419 |
+| Faults (trim_error at 30 samples, conversion_typical, sequencer bench three times) | | | | | 1,540 |
+| Core configuration (startup and standby at 6 runs each, two faults) | | | | | 160 |
 
-With the build and the core's configuration that makes about 9,400
+With the build, pytest and the flow's second core that makes about 8,400
 processor-seconds. Every deck stays under 15 processor-minutes at one corner
-except current_fine, whose clock-gated gate-level sequencer costs about 8 s a
-clock period. It is on the pending list.
+except current_fine, whose gate-level sequencer costs about 10 s a clock
+period. It is on the pending list. Two changes made room for the power-down
+benches: the channel benches drive clk without a kit buffer, which cut their
+time by about 45 %, and current_fine starts the sequencer idle from initial
+conditions instead of simulating its wake count (design notes, Sequencer).
 
 A full fine-mode conversion takes too long for CI, so it is a make target.
 `make convert MODE=fine CORNER=ss` (schematic, ngspice with the sequencer in
-d_cosim, about 10 minutes on one thread) is the slowest sign-off corner. On
-this version it read D0 133, Dn 1813 and Dp 1196, Theta 1.58043 against a
-Vn1/Vp3 of 1.58292 (0.157 %), in 167.1 us from start to done, inside the
-170 us fine conversion budget. The crossing runs are recorded in the crossings
-notes. `make convert MODE=fine AVERAGE=4 CORNER=ss` (schematic, 719 s on one
-thread) ran four fine conversions from one start on commit 3c786a9. The sums
-were S0 534, Sn 7252 and Sp 4784, and Theta from the sums was 1.58071 against
-a Vn1/Vp3 of 1.5828 (0.133 %), in 668.2 us from start to done.
+d_cosim, about 5 minutes on one thread) is the slowest sign-off corner. With
+the resized core and ramp legs it gave a Theta within 0.114 % of Vn1/Vp3 in
+152.9 us from start to done, inside the 170 us fine conversion budget (167.1 us
+before the resize, when it read D0 133, Dn 1813 and Dp 1196). The crossing runs
+are recorded in the crossings notes and were not repeated on the resized core.
+`make convert MODE=fine AVERAGE=4 CORNER=ss` (schematic, 719 s on one thread)
+ran four fine conversions from one start on commit 3c786a9, before the resize.
+The sums were S0 534, Sn 7252 and Sp 4784, and Theta from the sums was 1.58071
+against a Vn1/Vp3 of 1.5828 (0.133 %), in 668.2 us from start to done.
 
 ## Getting started
 

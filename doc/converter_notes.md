@@ -71,8 +71,8 @@ Four devices now set every node that reaches the output when pd is high:
 
 With pd low all four are off. xpd_bias is long to keep its leakage out of the 1 uA bias at ff and 85 C. The
 switches on first and second are minimum size, because each adds under 1 fF to a node that already carries
-5 fF of wire. Every bench and Python deck ties the comparator's pd to 0, and the channel wires it to its own
-pd port, which also powers down the core.
+5 fF of wire. The benches of single blocks tie the comparator's pd to 0. In the channel it shares the pd
+port with the core, which the sequencer's power_down drives in the channel benches.
 
 ## Results
 

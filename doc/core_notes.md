@@ -106,7 +106,8 @@ With the noise cut, the mirror gates on vbp have 768 um2 of gate area against
 is now the loop itself, with a time constant of 3.7 us at tt 27 C (fitted to
 the last decade of the wake), not the start-up's pull-down on vbp. The kick
 still pulls the lines down within a microsecond, and the start-up row is met
-with a margin of 40 times (0.052 % at worst against 2 %, extracted core), so
+with a margin of 16 times (0.121 % at worst against 2 %, extracted core, CI
+run of commit 9930d74), so
 the start-up keeps its sizes. A weaker kick was tried and is in the design
 notes.
 
@@ -145,6 +146,12 @@ charge. The running current is averaged over the 10 us before pd rises.
 | ss 1.62 V, -20 C / 85 C | 0.020 / 0.13 | 0.89 / 0.22 | 6.01 / 6.69 |
 | ff 1.98 V, -20 C / 85 C | 0.029 / 3.64 | 0.99 / 3.82 | 6.58 / 7.29 |
 
+The core's own configuration holds the operating-point figure as a row,
+core_pd_current (at most 0.1 uA, the standby bench, extracted core at every
+corner and at -20 C and 85 C). On the compacted drawing it reads 0.63 nA at
+tt, 0.13 nA at ss and 3.65 nA at ff, each at 85 C. The planted fault that
+leaves the start-up out of the power-down draws 198 uA to 297 uA there at tt.
+
 The settling time is measured from pd falling to the last sample of the ibias
 copy outside 0.05 % (and 2 %) of its value 90 us later, which agrees with its
 value before pd within 0.001 %.
@@ -179,35 +186,30 @@ extracted core with the ramp, mux and comparator schematics as loads.
 | Span of Vp3/V4 over the range, % | 1.06 | 1.01 | 1.19 |
 | dVn1/dT, fit over -20 C to 85 C, mV/K | -0.712 | -0.713 | -0.711 |
 | Residual after the stated trim, 1.8 V, C | 0.222 | 0.223 | 0.192 |
-| Start-up error 20 us after the ramp, -20 C / 85 C, extracted, % | 0.047 / 0.012 | 0.045 / 0.039 | 0.052 / 0.008 |
+| Start-up error 20 us after the ramp, -20 C / 85 C, extracted, % | 0.113 / 0.092 | 0.115 / 0.085 | 0.121 / 0.106 |
 | Least stack spare at 1.62 V, V (Vp3 replica) | 0.325 | 0.416 | 0.196 (85 C) |
 
-The benches below ran once each at tt on the extracted core, with the other
-blocks as schematics (`signoff sim -j 1 signoff/zapthermo.toml BENCH --corner
-tt`). The noise figures are estimates from .noise.
+The start-up row comes from the core's configuration in the CI run of commit
+9930d74 (extracted core, compacted drawing). The benches below are from the
+channel's configuration in the same run, with the ramp, mux and comparator as
+schematics and the ramp legs resized with the core. The noise figures are
+estimates from .noise.
 
-| Bench, figure | Limit | Before the noise cut | This version | Bench time, s |
-|---|---|---|---|---|
-| noise_fine, temperature_rms_c | 0.1 C | 0.0667 C | 0.0613 C | 144 |
-| noise_fine, core_c (one reading) | | 0.0417 C | 0.0312 C | |
-| noise_fine, quiet_temperature_rms_c | 0.05 C (stretch 0.03 C) | 0.0326 C | 0.0231 C | |
-| noise_fine, quiet_core_c | | 0.0285 C | 0.0177 C | |
-| supply, supply_sensitivity | 0.5 C | 0.117 C | 0.076 C | 138 |
-| trim, trim_error (ten samples) | 2 C | | 0.568 C | 512 |
-| trim, quiet_trim_error (ten samples) | 0.5 C | | 0.259 C | |
-| convert_fast, theta_error_pct | 3 % | 0.163 % | 0.969 % | 229 |
+| Bench, figure | Limit | Before the noise cut (CI, 3c786a9) | This version, tt / ss / ff |
+|---|---|---|---|
+| noise_fine, temperature_rms_c | 0.1 C | 0.0667 / 0.0621 / 0.0724 C | 0.0576 / 0.0536 / 0.0645 C |
+| noise_fine, core_c (one reading) | | 0.0417 C at tt | 0.0312 / 0.0324 / 0.0311 C |
+| noise_fine, quiet_temperature_rms_c | 0.05 C (stretch 0.03 C) | 0.0326 / 0.0325 / 0.0306 C | 0.0226 / 0.0227 / 0.0224 C |
+| noise_fine, quiet_core_c | | 0.0285 C at tt | 0.0176 / 0.0183 / 0.0162 C |
+| supply, supply_sensitivity | 0.5 C | 0.117 C at tt, 0.148 C at ff | 0.076 / 0.094 / 0.092 C |
+| trim, trim_error (ten samples, worst) | 2 C | 0.773 C (ss) | 0.598 / 0.596 / 0.668 C |
+| trim, quiet_trim_error (ten samples, worst) | 0.5 C | 0.486 C (ss) | 0.256 / 0.284 / 0.210 C |
+| convert_fast, theta_error_pct | 3 % | 0.163 % at tt | 0.552 / 0.111 / 0.300 % |
 
-At ss and ff the noise bench gives 0.0566 C and 0.0678 C for one reading and
-0.0230 C and 0.0227 C for the quiet reading, with the core's share of the
-quiet reading at 0.0184 C and 0.0162 C, so the quiet stretch row (0.03 C) is
-met at all three corners and the fine stretch row (0.05 C) at none. The
-before column of noise_fine is the same command on the previous commit.
-The other before figures are from the last CI run, as the README gives them.
-The ramp's legs are still copies of the former W 8 L 4 mirror unit, so they no
-longer match the core's mirror. The noise bench reads a ramp current of
-141 nA against 119 nA before, and the fast conversion gives D0 36, Dn 176 and
-Dp 156 against 39, 205 and 181. Its theta error of 0.97 % comes from that
-mismatch, and it stays until the legs follow the new unit.
+The quiet stretch row (0.03 C) is met at every corner and the fine stretch
+row (0.05 C) at none. The fast conversion at tt now reads D0 38, Dn 195 and
+Dp 172, against 39, 205 and 181 before, because the fast leg copies the
+resized unit and the reference rose with the new model bin.
 
 `make sweep CORNER=ss` prints the full temperature table, the curvature
 figures and the headroom of every stack.

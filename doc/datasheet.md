@@ -88,13 +88,10 @@ the limit is always an overflow.
 | fine | about a seventh of the fast leg | 4,095 | about 2,048 | 12,480 periods (624 us) |
 
 For example, `make convert MODE=fine CORNER=ss` (schematic, ngspice with the
-sequencer in d_cosim, 1.62 V, -20 C) read D0 133, Dn 1813 and Dp 1196, so
-t_conv is 3,340 periods or 167.0 us. It took 167.1 us from the start pin to done
-in that run, and Theta was 1.58043 against a Vn1/Vp3 of 1.58292. On the
-extracted core the fast conversion gave a Theta error of 0.20 % at tt and
-0.74 % at ff in `signoff sim -j 1 signoff/zapthermo.toml convert_fast` runs,
-and 0.92 % at ss in the last full sign-off run, where tt and ff had overrun
-their time-out.
+sequencer in d_cosim, 1.62 V, -20 C) took 152.9 us from the start pin to done
+with the resized core and ramp legs, and Theta was within 0.114 % of Vn1/Vp3.
+On the extracted core the fast conversion gave a Theta error of 0.55 % at tt,
+0.11 % at ss and 0.30 % at ff (convert_fast, CI run of commit 9930d74).
 
 The reference must be settled before the first ramp is released. After every
 rst_n release, and after pd falls, busy stays high through a wake count of 640
@@ -104,12 +101,12 @@ the first edge after busy falls. The first ramp release then comes 65 periods
 later, 35.25 us after the wake count began. The restart bench reads the
 reference current at that release, after power-up and after a power-down of
 4 us, against its settled value, and Theta of the first conversion against a
-settled one.
+settled one (CI run of commit 9930d74).
 
 | Figure, extracted core | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Reference current at the first release after power-down, % from settled | 0.05 % | 0.0152 % | 0.0064 % | 0.0303 % |
-| Reference current at the first release after power-up, % from settled | 0.05 % | 0.0018 % | 0.0012 % | 0.0019 % |
+| Reference current at the first release after power-down, % from settled | 0.05 % | 0.0154 % | 0.0065 % | 0.0308 % |
+| Reference current at the first release after power-up, % from settled | 0.05 % | 0.0021 % | 0.0014 % | 0.0023 % |
 | Theta of the first conversion after power-down, power-up or a mode change, against a settled one | 1 % | 0 % | 0 % | 0 % |
 
 ## Power-down
@@ -126,13 +123,14 @@ the root clock gate see the clock.
 
 The pd_current row is the whole channel with the gate-level sequencer and its
 clock buffer, with the 20 MHz clock running, averaged over 10 whole clock
-periods from 0.85 us after power_down rises.
+periods from 0.85 us after power_down rises (CI run of commit 9930d74,
+extracted core, other cells as schematics).
 
 | Standby current, uA | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Channel with the sequencer (pd_current) | 2 | 1.291 | 1.073 | 1.886 |
-| Sequencer with its clock buffer | | 1.242 | 1.018 | 1.806 |
-| Analog cells | | 0.049 | 0.056 | 0.080 |
+| Channel with the sequencer (pd_current) | 2 | 1.305 | 1.073 | 1.886 |
+| Sequencer with its clock buffer | | 1.247 | 1.017 | 1.807 |
+| Analog cells | | 0.058 | 0.056 | 0.079 |
 
 Nearly all of it is the clock's charge in the clock buffer, the root gate and
 the three flops that watch pd, so it scales with the clock frequency and with
@@ -176,10 +174,10 @@ conversions, so averaging does not remove it, and it sets the floor of the
 quiet reading's noise.
 
 For example, the quiet_convert bench of sign-off (fast mode, N = 4, extracted
-core, sequencer in d_cosim) read S0 158, Sn 822 and Sp 726 at tt in the CI run
-of commit 3c786a9. The four ground readings were 39, 40, 39 and 40, where the
-step between even and odd conversions is the dither. Theta from the sums was
-within 0.15 % of Vn1/Vp3, and the run took 124.95 us.
+core, sequencer in d_cosim) read S0 152, Sn 782 and Sp 690 at tt in the CI run
+of commit 9930d74. The four ground readings were all 38, so at tt the half
+count of the dither fell on the same side of the crossing in both phases.
+Theta from the sums was within 0.59 % of Vn1/Vp3, and the run took 120.85 us.
 
 The quiet reading is trimmed at the same two points as one conversion, and its
 equation has one more term, fixed and the same for every part:
@@ -193,7 +191,7 @@ mismatch), so it takes out the bow that every part shares, and it is never
 trimmed per part. The specification's trim rows keep the plain two-point
 equation.
 
-Fine mode, from the CI run of commit 3c786a9 (extracted core, other cells as
+Fine mode, from the CI run of commit 9930d74 (extracted core, other cells as
 schematics). Noise is the estimate from .noise with quantization excluded,
 through the transfer of N readings one conversion apart. Trim error is the
 worst over ten mismatch samples from the model fed by sweeps of the extracted
@@ -201,22 +199,25 @@ core, with the sums quantized as the sequencer gives them.
 
 | Figure | N = 1 | N = 4 | N = 16 | N = 64 |
 |---|---|---|---|---|
-| Noise, tt / ss / ff (C rms) | 0.0667 / 0.0621 / 0.0724 | 0.0450 / 0.0417 / 0.0445 | 0.0326 / 0.0325 / 0.0306 | 0.0270 / 0.0274 / 0.0246 |
-| Error after trim, tt / ss / ff (C) | 0.764 / 0.773 / 0.673 | 0.543 / 0.547 / 0.580 | 0.455 / 0.486 / 0.431 | 0.409 / 0.460 / 0.429 |
-| Run time at tt | 139.5 us | 0.56 ms | 2.23 ms | 8.93 ms |
-| Energy per run at tt | 4.19 nJ | 16.7 nJ | 67.0 nJ | 268 nJ |
-| Figure of merit at tt (energy times noise squared) | 18.6 pJ K^2 | 33.8 pJ K^2 | 71 pJ K^2 | 195 pJ K^2 |
+| Noise, tt / ss / ff (C rms) | 0.0576 / 0.0536 / 0.0645 | 0.0355 / 0.0340 / 0.0369 | 0.0226 / 0.0227 / 0.0224 | 0.0169 / 0.0172 / 0.0159 |
+| Error after trim, tt / ss / ff (C) | 0.598 / 0.596 / 0.668 | 0.318 / 0.367 / 0.365 | 0.256 / 0.284 / 0.210 | 0.201 / 0.221 / 0.171 |
+| Run time at tt | 131.6 us | 0.53 ms | 2.10 ms | 8.42 ms |
+| Energy per run at tt | 4.39 nJ | 17.6 nJ | 70.3 nJ | 281 nJ |
+| Figure of merit at tt (energy times noise squared) | 14.6 pJ K^2 | 22.1 pJ K^2 | 35.9 pJ K^2 | 80 pJ K^2 |
 
 The N = 1 error uses the plain two-point equation, as the specification's
 trim row does. With the plain equation the quiet reading of N = 16 gives
-0.633 C, 0.664 C and 0.492 C, and without the half-period dither 0.446 C,
-0.496 C and 0.546 C. The run time is N times the fine conversion period of the
-noise bench at tt (139.5 us), and the energy is the supply current of the
-current_fine bench at tt times 1.8 V times the run time. One reading is a
-third of a conversion, 1.40 nJ at tt. The quiet rows of the results hold
-N = 16. The figure of merit grows with N because the core's flicker noise does
-not average, so a single fine conversion is the most efficient reading and the
-quiet mode is the one that reaches below 0.05 C.
+0.431 C, 0.462 C and 0.388 C, and without the half-period dither 0.291 C,
+0.290 C and 0.304 C. The run time is N times the fine conversion period of the
+noise bench at tt (131.6 us), and the energy is the supply current of the
+current_fine bench at tt (18.55 uA) times 1.8 V times the run time. One
+reading is a third of a conversion, 1.46 nJ at tt. The quiet rows of the
+results hold N = 16. Before the core's noise cut the quiet reading of N = 16
+was 0.0326 C at tt, with 0.0285 C of it from the core (CI run of commit
+3c786a9); it is now 0.0226 C with 0.0176 C from the core, so the 0.03 C
+stretch row is met. The figure of merit still grows with N because the core's
+flicker noise does not average, so a single fine conversion is the most
+efficient reading and the quiet mode is the one that reaches below 0.03 C.
 
 ## Operating conditions
 
@@ -257,44 +258,48 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met |
-| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.2935 C (tt sample 1) | 0.4763 C (median of 10) | 0.7726 C (ss sample 8) | model fed by extracted core | trim | met (stretch) |
-| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.1626 % (tt) | extracted core, rest schematic | convert_fast | met |
-| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1626 % (tt) | 0.1626 % | 0.8843 % (ss) | extracted core, rest schematic | convert_fast | met |
-| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | met |
-| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
-| supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.1165 C (tt) | 0.1165 C | 0.1478 C (ff) | extracted core, rest schematic | supply | met |
-| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | current_fine | met |
-| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted core, rest schematic | startup | met |
+| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | trim | met |
+| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | trim | met (stretch) |
+| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.552 % (tt) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | convert_fast | met |
+| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1115 % (ss) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | convert_fast | met |
+| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | noise_fine | met |
+| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
+| supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted core, rest schematic | supply | met |
+| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | current_fine | met |
+| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08456 % (ss temp=85) | 0.1025 % (median of 2) | 0.1205 % (ff temp=-20) | extracted core, rest schematic | startup | met |
 | model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | model | met |
 | sequencer_bench | Self-checking bench of the sequencer against its model | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_reset | Outputs that are unknown after reset, in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
-| sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.541 ns (tt) | 0.541 ns | 0.541 ns (tt) | logic | sequencer_flow | met |
-| sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.106 ns (tt) | 0.106 ns | 0.106 ns (tt) | logic | sequencer_flow | met |
+| sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.399 ns (tt) | 0.399 ns | 0.399 ns (tt) | logic | sequencer_flow | met |
+| sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.107 ns (tt) | 0.107 ns | 0.107 ns (tt) | logic | sequencer_flow | met |
 | sequencer_route | Violations left after routing the sequencer | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer_flow | met |
-| restart_power_up | Theta of a conversion started as reset is released, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
+| restart_power_up | Theta of the first conversion after power-up, started as the wake count ends, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
 | restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
-| quiet_conversion | Theta from the sums of four fast conversions within 3% of Vn1/Vp3 over the same run | at most 3 % | 0.1518 % (tt) | 0.1518 % | 0.6865 % (ff) | extracted core, rest schematic | quiet_convert | met |
+| quiet_conversion | Theta from the sums of four fast conversions within 3% of Vn1/Vp3 over the same run | at most 3 % | 0.2474 % (ss) | 0.587 % | 0.7206 % (ff) | extracted core, rest schematic | quiet_convert | met |
 | quiet_d0_spread | Largest difference between the D0 readings of back-to-back conversions of the same dither phase | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted core, rest schematic | quiet_convert | met |
-| supply_current_fine_budget | Supply current in fine mode with the clock-gated sequencer, from a transient | at most 18 uA | 16.67 uA (tt) | 16.67 uA | 16.67 uA (tt) | extracted core, rest schematic | current_fine | met |
-| comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05926 mV (tt) | 0.05926 mV | 0.3518 mV (ff) | extracted core, rest schematic | comparator | met |
-| comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 120.8 mV (ff) | 337.5 mV | 531.7 mV (ss) | extracted core, rest schematic | comparator | met |
-| comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.83 mV (tt sample 5) | 37.06 mV (median of 10) | 44.15 mV (tt sample 6) | extracted core, rest schematic | comparator | met |
-| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | noise_fine | met |
-| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.03062 C (ff) | 0.03255 C | 0.03255 C (tt) | extracted core, rest schematic | noise_fine | missed (stretch) |
-| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1145 C (tt sample 7) | 0.2632 C (median of 10) | 0.4856 C (ss sample 8) | model fed by extracted core | trim | met |
+| supply_current_fine_budget | Supply current in fine mode with the clock-gated sequencer, from a transient | at most 18 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | current_fine | missed |
+| comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05872 mV (tt) | 0.05872 mV | 0.352 mV (ff) | extracted core, rest schematic | comparator | met |
+| comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted core, rest schematic | comparator | met |
+| comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.05 mV (tt sample 7) | 37.93 mV (median of 10) | 41.49 mV (tt sample 4) | extracted core, rest schematic | comparator | met |
+| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | noise_fine | met |
+| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | noise_fine | met (stretch) |
+| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1145 C (tt sample 1) | 0.1411 C (median of 10) | 0.2841 C (ss sample 2) | model fed by extracted core | trim | met |
+| wake_shift | Theta of a fast conversion at the first start after a power-down, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
+| wake_reference | Reference current at the first ramp release after a wake count (power-up or power-down), against its settled value | at most 0.05 % | 0.00646 % (ss) | 0.01539 % | 0.03084 % (ff) | extracted core, rest schematic | restart | met |
+| pd_current | Supply current with pd high, the gate-level sequencer and its clock buffer included, clock running | at most 2 uA | 1.073 uA (ss) | 1.305 uA | 1.886 uA (ff) | extracted core, rest schematic | pd_current | met |
 
 Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0 % (tt temp=-20) | 5.3e-06 % (median of 2) | 1.1e-05 % (tt temp=85) | extracted | startup | met |
+| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08455 % (ss temp=85) | 0.1027 % (median of 2) | 0.1205 % (ff temp=-20) | extracted | startup | met |
+| core_pd_current | Supply current of the extracted core with pd high, a twentieth of the channel's standby budget | at most 0.1 uA | 2e-05 uA (ss temp=-20) | 0.00032 uA (median of 2) | 0.003648 uA (ff temp=85) | extracted | standby | met |
 
 Layout of each cell, from the report.json of the same runs:
 
 | Cell | Layout | DRC | LVS | Area | Run |
 |---|---|---|---|---|---|
-| zapthermo_core | drawn | pass: no violation | pass: 42 devices and 7 ports match | 15,498 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_core | drawn | pass: no violation | pass: 61 devices and 8 ports match | 15,319 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
 | zapthermo_ramp | not drawn |  |  |  |  |
 | zapthermo_mux | not drawn |  |  |  |  |
 | zapthermo_comparator | not drawn |  |  |  |  |
@@ -314,53 +319,60 @@ if independent, although one reference current drives both.
 ## Supply current
 
 The supply_current_fine row is the whole channel with the synthesised
-sequencer clocked at 20 MHz, averaged over 265 whole clock periods of a
-fine-mode conversion (select, reset and the start of the Vn1 ramp). In the
-current_fine bench of the CI run of commit 3c786a9 (tt, extracted core) the
-16.67 uA split into 6.91 uA for the sequencer with its clock buffer and clock
-gates and 9.76 uA for the analog cells. Before the sequencer was clock-gated
-it drew 16.58 uA of 26.37 uA (full sign-off run on commit d7451e4). Only the
-counter, the synchronizer and the state are clocked on every cycle of a run,
-and nothing is clocked in idle. The controls and the sums sit behind three
-sky130_fd_sc_hd__dlclkp cells that open at the few edges where they change,
-and the adder's count input is held at zero except in the cycle that ends a
-reading. The project's budget row supply_current_fine_budget holds the channel
-to 18 uA at tt, and the sequencer notes give the gating in detail.
+sequencer clocked at 20 MHz, averaged over 130 whole clock periods of a
+fine-mode conversion: the ground reading's gap, its 64 reset periods and 65
+periods of its ramp. Reset and ramp periods draw alike, since the counter runs
+in both and the fine leg's current reaches vss through either the reset switch
+or the capacitor. The bench starts the gate-level sequencer idle, as it stands
+after its wake count, from initial conditions on its flops. In the
+current_fine bench (CI run of commit 9930d74, tt, extracted core) the 18.55 uA split into
+8.35 uA for the sequencer with its clock buffer and clock gates and 10.21 uA
+for the analog cells. The project's budget row supply_current_fine_budget
+(18 uA at tt) is missed and on the pending list. The power-down logic added
+the root clock gate and the three flops that watch pd on the free-running
+clock (6.91 uA before it), and the resized core's reference rose with the new
+model bin (9.76 uA before). Only the counter, the synchronizer and the state
+are clocked on every cycle of a run. The controls and the sums sit behind
+three sky130_fd_sc_hd__dlclkp cells that open at the few edges where they
+change, and the adder's count input is held at zero except in the cycle that
+ends a reading. The sequencer notes give the gating in detail.
 
 The analog cells are split further by `make current`, which gives each cell its
 own 0 V probe in the supply and holds the channel in fine mode with vn1
 selected. The figures below are its averages over 14 us with the ramp running
 (the 10 us before, with the ramp in reset, differ by under 0.01 uA). They come
-from `make current CORNER=tt|ss|ff CORE=build/signoff/sheet_trim/netlists/zapthermo_core.spice`,
-which simulates the core as the `signoff sim` trim run of the curves below
-extracted it, with the other cells as schematics.
+from `make current CORNER=tt|ss|ff CORE=build/signoff/zapthermo/netlists/zapthermo_core.spice`
+on the core that the CI run of commit 9930d74 extracted, with the other cells
+as schematics.
 
 | Cell, uA | tt | ss | ff |
 |---|---|---|---|
-| zapthermo_core, with the ibias branch into the comparator | 6.20 | 5.51 | 7.12 |
-| zapthermo_ramp, both legs | 0.99 | 0.90 | 1.10 |
+| zapthermo_core, with the ibias branch into the comparator | 6.55 | 6.01 | 7.29 |
+| zapthermo_ramp, both legs | 1.05 | 0.99 | 1.13 |
 | zapthermo_mux | under 0.001 | under 0.001 | under 0.001 |
-| zapthermo_comparator, its bias excluded | 2.44 | 2.18 | 2.73 |
-| Analog cells | 9.63 | 8.60 | 10.95 |
+| zapthermo_comparator, its bias excluded | 2.58 | 2.38 | 2.80 |
+| Analog cells | 10.19 | 9.37 | 11.23 |
 
-The schematic core gives the same total at tt within 0.01 uA (`make current
-CORNER=tt`). The current_fine bench gave 0.16 uA more for the analog cells at
-tt, and its window also holds select, reset and comparator edges, which this
-static run leaves out. The sequencer was measured at tt only, since the row is
-held there.
+The current_fine bench gave 10.21 uA for the analog cells at tt, and its
+window also holds select, reset and comparator edges, which this static run
+leaves out. The sequencer was measured at tt only, since the row is held
+there.
 
 ## Area
 
-The core is drawn and measures 15,498 um2 (93.7 um x 165.4 um). The table in
-the results gives the figure from the core's own sign-off run. The ramp, mux and
-comparator are not drawn, and no area is claimed for them. The ramp's capacitor
-alone is ten cap_mim_m3_1 plates of 30 um x 30 um, so 9,000 um2 of plate before
-spacing, and it can sit over other circuits only where the metal below allows.
-The sequencer is placed and routed by the OpenROAD flow at 40 % core
-utilisation. In the sequencer_flow bench of the CI run of commit 3c786a9 its
-die was 13,018 um2, of which 6,264 um2 are cells (7,502 um2 and 3,780 um2
-before the quiet mode, whose three 18-bit sums and adder take most of the
-difference).
+The core is drawn and measures 15,319 um2 (102.0 um x 150.2 um), against
+15,498 um2 before the noise cut, although its mirror and strong-inversion
+units have four times their gate area. The table in the results gives the
+figure from the core's own sign-off run, and the core layout notes give the
+floor plan, and its picture is under the curves.
+
+The ramp, mux and comparator are not drawn, and no area is claimed for them.
+The ramp's capacitor alone is ten cap_mim_m3_1 plates of 30 um x 30 um, so
+9,000 um2 of plate before spacing, and it can sit over other circuits only
+where the metal below allows. The sequencer is placed and routed by the
+OpenROAD flow at 40 % core utilisation. In the sequencer_flow bench of the CI
+run of commit 9930d74 its core area was 13,295 um2, of which 7,092 um2 are
+placed cells after routing.
 
 ## Curves
 
