@@ -4,8 +4,8 @@
 
 * The sequencer starts idle, after its wake count, from initial conditions on
 * every flop's latch; the reference starts at its op point. Each clock period
-* of the gate-level netlist costs about 5 s, so simulating the 640 cycles of
-* wake after a reset release would add most of an hour.
+* of the gate-level netlist costs about 10 s, so simulating the 640 cycles of
+* wake after a reset release would add nearly two hours.
 .include ../build/rtl/zapthermo_sequencer_idle.ic
 .param tstart=1u
 
