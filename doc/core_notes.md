@@ -149,8 +149,10 @@ charge. The running current is averaged over the 10 us before pd rises.
 The core's own configuration holds the operating-point figure as a row,
 core_pd_current (at most 0.1 uA, the standby bench, extracted core at every
 corner and at -20 C and 85 C). On the compacted drawing it reads 0.63 nA at
-tt, 0.13 nA at ss and 3.65 nA at ff, each at 85 C. The planted fault that
-leaves the start-up out of the power-down draws 198 uA to 297 uA there at tt.
+tt, 0.13 nA at ss and 3.65 nA at ff, each at 85 C (`signoff sim -j 1
+signoff/zapthermo_core.toml standby` at each corner, extracted core). The
+planted fault that leaves the start-up out of the power-down draws 198 uA to
+297 uA there at tt (the same command on a patched copy).
 
 The settling time is measured from pd falling to the last sample of the ibias
 copy outside 0.05 % (and 2 %) of its value 90 us later, which agrees with its
