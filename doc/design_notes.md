@@ -439,7 +439,8 @@ ramp is released 65 periods after the start.
 
 **The power-down logic put the fine-mode current over its budget.** With
 pd and the wake count the channel draws 18.55 uA in fine mode at tt against
-the project's 18 uA (current_fine, 130 periods, extracted core). The
+the project's 18 uA (current_fine, 130 periods, extracted core, CI run of
+commit 9930d74). The
 sequencer takes 8.35 uA against 6.91 uA before. The root clock gate and the
 three flops that watch pd see every edge of the free-running clock, in a
 conversion as in idle. The analog cells take 10.21 uA against 9.76 uA,
@@ -450,23 +451,25 @@ has 6 % margin at ff. The row is on the pending list.
 
 **The channel benches spent half their time on the clock buffer.** With the
 wake count every channel bench runs 15 us longer, and the restart bench with
-its power-down case took 909 s at tt. A kit buffer sat between the clock
+its power-down case took 909 s at tt (`signoff sim -j 1`, extracted core).
+A kit buffer sat between the clock
 source and the d_cosim bridge, although nothing analog sees clk in those
 benches. Its fast internal edges set the time step twice in every period. In
 a fast conversion at tt (extracted core, one thread) the deck took 353 s with
 the buffer and 196 s without, for the same codes and a Theta error equal to
-five digits, with 68,377 and 42,718 time points. Fix: the stimulus drives clk
+five digits, with 68,377 and 42,718 time points (copies of the convert_fast
+deck run by hand with ngspice). Fix: the stimulus drives clk
 straight from the source, and the restart bench took 329 s. The current
 benches keep the buffer, because there it drives the kit flops' clock pins
 and its charge is the sequencer's.
 
 **The standby bench cost as much as a conversion.** The first pd_current deck
 ramped the supply and ran 70 clock periods of the gate-level sequencer, and
-took 630 s at tt for 1.28 uA. Each period in power-down still costs about
+took 630 s at tt for 1.28 uA (`signoff sim -j 1`, extracted core). Each period in power-down still costs about
 8 s, although only the root gate and three flops switch, because the step
 control follows the clock buffer's edges. With trtol at its default of 7 it
 took 333 s but read 1.35 uA, 6 % more, and with gear integration 836 s and
-1.20 uA. Fix: the deck starts at the op point with rst_n low, releases it at
+1.20 uA (copies of that deck run by hand). Fix: the deck starts at the op point with rst_n low, releases it at
 0.2 us, and averages 10 whole periods from 0.85 us after power_down rises,
 with trtol=1 as in the fine-mode current bench.
 
