@@ -81,24 +81,32 @@ $(PLOTS_STAMP): pyproject.toml | $(STAMP)
 plots: $(PLOTS_STAMP)
 	$(PY) -m zapthermo.plots --run $(RUN)
 
-# Core layout
-GDS := $(BUILD)/gds/zapthermo_core.gds
+# Layouts of the analog blocks, one gdstk script each, sharing python/zapthermo/layout_parts.py
+BLOCKS := core
+GDS := $(BLOCKS:%=$(BUILD)/gds/zapthermo_%.gds)
 PYTHON_EXE ?= python3
+# The scripts run from this checkout's python folder, ahead of the venv's editable install, so that a patched
+# copy of the project draws from its own scripts.
+DRAW := PYTHONPATH=python $(PY) -m zapthermo.layout_
 
-# The script runs by path, because the venv's editable install points at this checkout and a patched
-# copy of the project must draw from its own script.
 gds: $(STAMP)
-	$(PY) python/zapthermo/layout.py --out $(GDS)
+	for block in $(BLOCKS); do $(DRAW)$$block --out $(BUILD)/gds/zapthermo_$$block.gds || exit 1; done
 
-$(GDS): python/zapthermo/layout.py circuit/zapthermo_core.spice | $(STAMP)
-	$(PY) python/zapthermo/layout.py --out $@
+$(BUILD)/gds/zapthermo_%.gds: python/zapthermo/layout_%.py python/zapthermo/layout_parts.py circuit/zapthermo_%.spice | $(STAMP)
+	$(DRAW)$* --out $@
 
+# Draws, checks (DRC and LVS in each block's own configuration) and extracts every block.
 layout: gds
-	signoff extract signoff/zapthermo_core.toml zapthermo_core
+	for block in $(BLOCKS); do \
+	  signoff run signoff/zapthermo_$$block.toml --only drc,lvs && \
+	  signoff extract signoff/zapthermo_$$block.toml zapthermo_$$block || exit 1; \
+	done
 
-# The picture needs the Python that has the klayout module.
+# The pictures need the Python that has the klayout module.
 layout-png: $(GDS)
-	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/zapthermo_core_layout.png
+	for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/zapthermo_$$block.gds doc/zapthermo_$${block}_layout.png || exit 1; \
+	done
 
 # Tests and sign-off
 test: $(STAMP) gmid cosim rtl-spice $(GDS)

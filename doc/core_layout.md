@@ -1,10 +1,12 @@
 # Core layout
 
-The core is drawn by `python/zapthermo/layout.py` with gdstk. The script reads
-every instance of `zapthermo_core` from its netlist, with its W, L and the nets
-on its drain, gate and source, and places each one by hand in a fixed floorplan.
-It has one drawing function per device kind (nfet, pfet, the tap ladder,
-contacts on diffusion and on poly, and wires), and no router. A device whose
+The core is drawn by `python/zapthermo/layout_core.py` with gdstk. The script
+reads every instance of `zapthermo_core` from its netlist, with its W, L and the
+nets on its drain, gate and source, and places each one by hand in a fixed
+floorplan. The drawing functions (nfet, pfet, the tap ladder, contacts on
+diffusion and on poly, kit cells, and the metal-2 and metal-3 wiring) live in
+`python/zapthermo/layout_parts.py`, which the layout scripts of the ramp, the
+mux and the comparator share. There is no router. A device whose
 size or nets change in the netlist is redrawn that way on the next `make
 layout`, and a device that is added to or removed from the netlist stops the
 script until the floorplan places it.
