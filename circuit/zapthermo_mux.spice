@@ -13,7 +13,4 @@ xvp3_drive sel_vp3 vss vss vdd vdd vp3_gate sky130_fd_sc_hd__buf_1
 xgnd vin gnd_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvn1 vin vn1_gate vn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvp3 vin vp3_gate vp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-cwire_vin vin vss 10f
 .ends zapthermo_mux
