@@ -33,9 +33,9 @@ xramp_3 fold ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 
 xramp_4 fold ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xramp_5 fold ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* selects in the sequencer's order, through a kit buffer as its output flops give them
+* selects in the sequencer's order, each through a kit buffer like the output stage of its flops
 * Clock edge k is at 1 us + k x 50 ns, the start edge is k = 0 and the conversion reads D0 39, Dn 205 and
-* Dp 181 (convert_fast at tt).
+* Dp 181, as in the fast conversion at tt of the sequencer notes.
 *   k = 0     ground off, 1 vn1 preset on, 33 off, 34 ground on, 65 ground release (4.25 us)
 *   k = 105   ground off, 106 vn1 on, 170 vn1 release (9.5 us)
 *   k = 376   vn1 off, 377 vp3 on, 441 vp3 release (23.05 us)
@@ -51,14 +51,14 @@ vsel_vp3 vp3_select 0 pwl(0 0 19.85u 0 19.8502u {vdd} 32.15u {vdd} 32.1502u 0 36
 rsel_gnd gnd_source gnd_pad 1k
 rsel_vn1 vn1_select vn1_pad 1k
 rsel_vp3 vp3_select vp3_pad 1k
-xflop_gnd gnd_pad 0 0 vdrive vdrive sel_gnd sky130_fd_sc_hd__buf_1
-xflop_vn1 vn1_pad 0 0 vdrive vdrive sel_vn1 sky130_fd_sc_hd__buf_1
-xflop_vp3 vp3_pad 0 0 vdrive vdrive sel_vp3 sky130_fd_sc_hd__buf_1
+xselect_gnd gnd_pad 0 0 vdrive vdrive sel_gnd sky130_fd_sc_hd__buf_1
+xselect_vn1 vn1_pad 0 0 vdrive vdrive sel_vn1 sky130_fd_sc_hd__buf_1
+xselect_vp3 vp3_pad 0 0 vdrive vdrive sel_vp3 sky130_fd_sc_hd__buf_1
 
 .save v(vin) v(vn1_source) v(vp3_source) i(vprobe_vn1) i(vprobe_vp3)
 
-* The row is in microvolts, so the solver's tolerance on vin must sit well under one: 1e-6 of 0.55 V is
-* 0.55 uV. The default reltol left 3.6 uV of error at tt where this gives 0.1 uV.
+* The row is in microvolts, so the solver's tolerance on vin must sit well under its limit. reltol 1e-6
+* of 0.55 V is 0.55 uV, where the default allows 0.55 mV.
 .option klu reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 .control

@@ -797,3 +797,28 @@ have grown (fast mirror W 16 L 8, fine mirror two W 9 L 16 in series), so vbp
 carries more gate and settles more slowly in this bench. The layout notes now
 compare both drawings from runs of the same bench on the same day, and the
 compacted core reads 0.113 %, 0.115 % and 0.121 % there.
+
+### Mux layout
+
+**Spacing and area errors at the driver row.** The first drawing of the mux
+failed DRC with one metal-2 and one metal-3 spacing error and three metal-3
+area errors, all above the driver row. The vdd label sat over the left tap
+cell, 0.5 um from the first select's label, and each select's label was a
+0.4 um square of metal 3 (0.16 um2 against the 0.24 um2 minimum). vdd now
+leaves the row at the right tap cell, away from every select, and each select
+label has a metal-3 pad of 0.4 um by 0.7 um.
+
+**Gate contacts on L 0.15 switches.** The poly under each gate contact was
+first widened to 0.27 um, which gives the licon 0.05 um of poly at its sides.
+Magic's full rules flagged all three gates (licon.8a), because they want
+0.08 um on two opposite sides, and below the licon the 0.15 um gate is
+narrower than the licon itself. The widened poly is now 0.33 um wide and
+reaches 0.08 um below the licon, so the enclosure is 0.08 um on every side.
+
+**Settling figures in steps of 0.1 uV.** The first runs of the mux bench gave
+errors of 3.6 uV, -0.5 uV and 0 uV at tt, and tightening the solver only
+moved them between -0.1 uV and 0.2 uV. ngspice's meas keeps seven significant
+digits of its result, which at 0.55 V is a step of 0.1 uV, and the deck
+subtracted two such results. The deck now measures the difference vector
+itself, and runs with reltol 1e-6 and vntol 1e-10, because the default
+tolerance was about 0.55 mV on vin, sixteen times the row's limit.
