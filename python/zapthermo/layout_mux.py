@@ -2,8 +2,8 @@
 
 import argparse
 
-from zapthermo.layout_parts import (GAP, HEAD, SD, SPINE, TAP, WIRE, Band, Canvas, Wiring, climb, kit_row, nfet,
-                                    read_netlist, snap, span, tap_ladder, write_gds)
+from zapthermo.layout_parts import (GAP, HEAD, ROW_HEIGHT, SPINE, TAP, TAP_CELL, WIRE, Band, Canvas, Wiring, climb,
+                                    kit_cell_view, kit_row, nfet, read_netlist, snap, span, tap_ladder, write_gds)
 
 CELL = "zapthermo_mux"
 PORTS = ["vdd", "vss", "vn1", "vp3", "sel_gnd", "sel_vn1", "sel_vp3", "vin"]
@@ -70,7 +70,6 @@ class Mux:
             raise ValueError(f"{first.name}, {second.name} and {ground.name} do not share one drain")
         if first.kind != "n":
             raise ValueError(f"{first.name} is not an nfet")
-        self.output = first.drain
         self.gates = {device.name: device.gate for device in (first, second, ground)}
 
         self.rungs = [0.0]
@@ -106,20 +105,22 @@ class Mux:
     # gate drivers
     def drivers(self):
         drivers = [self.take(name) for name in DRIVERS]
-        gates = {}
+        gates = []
         for driver in drivers:
-            if len(driver.nets) != 6 or driver.nets[0] not in PORTS:
-                raise ValueError(f"{driver.name} is not a select driver")
-            gates[driver.name] = driver.nets[-1]
-        if sorted(gates.values()) != sorted(self.gates.values()):
+            pins = dict(zip(kit_cell_view(driver.cell)[1], driver.nets))
+            if pins.get("A") not in PORTS:
+                raise ValueError(f"{driver.name} is not driven from a port")
+            gates.append(pins.get("X"))
+        if sorted(gates) != sorted(self.gates.values()):
             raise ValueError("the drivers do not drive the switch gates")
 
-        # The row starts so that the first driver's output sits over the first gate head.
-        output_x = self.heads[gates[DRIVERS[0]]] - 0.46 - 1.16
+        # The row starts so that the first driver's output pad sits over the first gate head.
+        tap_width = kit_cell_view(TAP_CELL)[0]
+        output = max(kit_cell_view(drivers[0].cell)[2]["X"], key=lambda rect: (rect[2] - rect[0]) * (rect[3] - rect[1]))
+        left = self.heads[gates[0]] - tap_width - (output[0] + output[2]) / 2
         y = snap(self.rungs[-1] + TAP + ROW_GAP)
-        pads, rails, right = kit_row(self.canvas, output_x, y, drivers)
-        self.row_left, self.row_y, self.row_right = snap(output_x), y, right
-        top = y + 2.72 + SELECT_RISE
+        pads, rails, right = kit_row(self.canvas, left, y, drivers)
+        top = y + ROW_HEIGHT + SELECT_RISE
 
         for pad in pads:
             x = snap((pad.box[0] + pad.box[2]) / 2)
@@ -143,13 +144,13 @@ class Mux:
 
         # vss leaves the row at its left tap cell and vdd at its right one, away from the select lines
         ground, power = rails
-        tap_x = snap(output_x + 0.23)
+        tap_x = snap(left + tap_width / 2)
         rail_y = snap((ground.box[1] + ground.box[3]) / 2)
         self.wiring.track(ground.net, rail_y)
         self.canvas.square("via", tap_x, rail_y, 0.15)
         self.wiring.tracks[(ground.net, rail_y)].append(tap_x)
         rail_y = snap((power.box[1] + power.box[3]) / 2)
-        tap_x = snap(right - 0.23)
+        tap_x = snap(right - tap_width / 2)
         climb(self.canvas, tap_x, rail_y, top)
         self.labels.append((power.net, tap_x, top))
 
