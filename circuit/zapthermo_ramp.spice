@@ -46,9 +46,4 @@ xcap7 ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcap8 ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcap9 ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcap10 ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire load
-cwire_ramp ramp vss 50f
-cwire_fast fast_leg vss 5f
-cwire_fine fine_leg vss 5f
 .ends zapthermo_ramp
