@@ -60,6 +60,10 @@ print fine_counts
 
 * straight-line fit
 linearize v(ramp)
+if vecmax(v(ramp)) lt 0.65
+  echo "the ramp stops short of 0.65 V, no figure is printed"
+  quit 1
+end
 let inside = (v(ramp) ge 0.05) * (v(ramp) le 0.65)
 let share = mean(inside)
 let time_mean = mean(inside * time) / share

@@ -43,9 +43,14 @@ DUMMY = 2.0
 PLATE_EDGE = 1.2
 # capm to via3 inside it (capm.4 asks 0.14)
 CAP_VIA = 0.3
-# capm to met4 inside it
+# capm to met4 inside it, on the dummies and at the stripes' ends
 TOP_INSET = 0.2
 VIA3_PITCH = 0.8
+# the units' met4 stripe, its via3 columns either side of the middle, and the joining bar under the units
+STRIPE = 2.0
+STRIPE_VIA = 0.4
+BAR = 0.6
+BAR_OFFSET = 0.3
 # via3 from the dummies' met4 down to the plate, outside their capm
 TIE_OFFSET = 0.6
 # ramp exit: the met4 strap, the gap it needs in the bottom dummy strip, and the met3 landing below the plate
@@ -234,16 +239,27 @@ class Ramp:
         x1 = x0 + COLUMNS * width + (COLUMNS - 1) * CAP_SPACE
         y1 = y0 + ROWS * length + (ROWS - 1) * CAP_SPACE
         self.canvas.rect("met3", plate_left, plate_bottom, x1 + edge, y1 + edge)
+        # Each unit column gets one met4 stripe over two via3 columns, as the kit's MIM cell draws with a low
+        # contact cover, and a met4 bar in the gap under the units joins the stripes. Magic counts met4 over
+        # capm as wiring to the met3 plate although the capm shields it, so a full met4 sheet added 0.84 pF of
+        # ramp to vss to the extraction.
         for column in range(COLUMNS):
+            left = x0 + column * (width + CAP_SPACE)
+            middle = snap(left + width / 2)
             for row in range(ROWS):
-                left, bottom = x0 + column * (width + CAP_SPACE), y0 + row * (length + CAP_SPACE)
-                self.plate(left, bottom, left + width, bottom + length)
-        self.canvas.rect("met4", x0 + TOP_INSET, y0 + TOP_INSET, x1 - TOP_INSET, y1 - TOP_INSET)
+                bottom = y0 + row * (length + CAP_SPACE)
+                self.canvas.rect("capm", left, bottom, left + width, bottom + length)
+                for y in via_grid(bottom + CAP_VIA, bottom + length - CAP_VIA):
+                    for x in (middle - STRIPE_VIA - 0.1, middle + STRIPE_VIA - 0.1):
+                        self.canvas.rect("via3", x, y, x + 0.2, y + 0.2)
+            self.canvas.rect("met4", middle - STRIPE / 2, y0 - BAR_OFFSET - BAR, middle + STRIPE / 2, y1 - TOP_INSET)
+        first, last = x0 + width / 2, x0 + (COLUMNS - 1) * (width + CAP_SPACE) + width / 2
+        self.canvas.rect("met4", first - STRIPE / 2, y0 - BAR_OFFSET - BAR, last + STRIPE / 2, y0 - BAR_OFFSET)
 
         # Narrow dummy strips keep the outer units' capm edges like the inner ones. The ten units form one
         # capacitor and no ratio depends on them, so a strip of 2 um is enough.
         strap = self.ramp_x
-        if not x0 + STRAP / 2 + TOP_INSET <= strap <= x1 - STRAP / 2 - TOP_INSET:
+        if not first <= strap <= last:
             raise ValueError("the ramp riser does not land under the MIM array")
         inner, outer = CAP_SPACE, CAP_SPACE + DUMMY
         self.dummy(x0 - outer, y0, x0 - inner, y1, "left")
@@ -257,7 +273,7 @@ class Ramp:
         # ramp strap from the top plates down to a met3 landing under the plate
         landing_top = plate_bottom - LANDING_SPACE
         landing_bottom = landing_top - LANDING
-        self.canvas.rect("met4", strap - STRAP / 2, landing_bottom, strap + STRAP / 2, y0 + TOP_INSET + 1.0)
+        self.canvas.rect("met4", strap - STRAP / 2, landing_bottom, strap + STRAP / 2, y0 - BAR_OFFSET)
         self.canvas.rect("met3", strap - STRAP / 2, landing_bottom, strap + STRAP / 2, landing_top)
         for dx in (-0.5, 0.5):
             for dy in (-0.5, 0.5):
