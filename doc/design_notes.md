@@ -797,3 +797,28 @@ have grown (fast mirror W 16 L 8, fine mirror two W 9 L 16 in series), so vbp
 carries more gate and settles more slowly in this bench. The layout notes now
 compare both drawings from runs of the same bench on the same day, and the
 compacted core reads 0.113 %, 0.115 % and 0.121 % there.
+
+### Ramp layout
+
+**Fixture bias at -630 kV at ss.** The ramp's linearity bench biases vbp and
+vbpc from ideal currents of 0.85 uA into a mirror unit with its cascode and
+into a cascode bias diode. At ss its operating point put vbp at -630 kV: with
+vbpc at 0.56 V the unit's cascode was off, and the current source pulled vbp
+down against a drain junction. The transient started from there, and the fine
+ramp reached 0.05 V only 47 us after the release (8 us at tt). A `.nodeset` of
+vbp and vbpc left the same solution. The bench now holds vbp at vdd - 0.7 V
+with `.ic` for the operating point only, which gives vbp 0.869 V at ss, and it
+prints no figure unless the mirror's source-gate voltage at the release lies
+between 0.2 V and 1.2 V. That guard first used a fixed window of 0.5 V to
+1.5 V for vbp itself, which refused ff, where vbp is 1.557 V on a 1.98 V supply.
+
+**Top-plate metal counted twice.** The first drawing covered the ten MIM units
+with one metal-4 sheet over a full via3 grid, as the kit's MIM cell does by
+default. Magic's extraction gave 0.84 pF of wiring between ramp and vss
+besides the units, 4.6 % of the capacitor, and convert_fast at tt read
+D0 39, Dn 203 and Dp 179 against 38, 195 and 172 with the schematic ramp.
+Magic puts capm on a plane of its own with no parasitic rules, so it takes the
+metal 4 over each unit as lying straight over the metal-3 plate, although the
+capm between them shields it. Each column of units now has one metal-4 stripe
+of 2 um over two via3 columns, joined by a bar in the gap under the units, and
+the extracted wiring between ramp and vss is 0.14 pF.
