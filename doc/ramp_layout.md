@@ -122,7 +122,19 @@ at the least Vn1 (0.30 V) and Vp3 (0.25 V), move theta by d (1 / 0.30 V +
 1 / 0.25 V), so d may be 0.08 mV. The window holds every trip point, from the
 ground reading near 0.09 V to Vn1 at up to 0.64 V.
 
-CONVERT
+The drawn ramp is simulated in every bench of the models configuration. The
+fast conversion bench, `signoff sim signoff/zapthermo.toml convert_fast
+--corner tt -j 1`, was run once with the ramp's layout key and once from a copy
+of the configuration without it, one after the other (extracted core in both,
+mux and comparator as schematics):
+
+| Ramp | D0 | Dn | Dp | theta | theta_error_pct (limit 3) | Run time, s |
+|---|---|---|---|---|---|---|
+| schematic, without wire loads | 38 | 195 | 172 | 1.1716 | 0.552 | 77.4 |
+| extracted layout | 38 | 196 | 173 | 1.1704 | 0.660 | 76.7 |
+
+Dn - D0 and Dp - D0 are one count longer with the extracted ramp, 0.6 % of
+its slope. The other benches were not run on the drawn ramp.
 
 ## Planted fault
 
@@ -132,4 +144,5 @@ ramp node. LVS sees it, because the plates of sky130_fd_pr__cap_mim_m3_1 are
 not interchangeable in the kit's netgen setup. On a patched copy,
 `signoff extract signoff/zapthermo_ramp.toml zapthermo_ramp` failed with "port
 vss lacks 1 cap_mim_m3_1 bottom plate and also has 1 cap_mim_m3_1 top plate".
-FAULTRUN
+`signoff run -j 1 signoff/zapthermo_ramp.toml --only faults` applies the
+patch to a copy, runs `make gds` and reports the fault as caught by LVS.
