@@ -11,12 +11,12 @@ PORTS = ["vdd", "vss", "vbp", "vbpc", "fast", "fine", "reset", "ramp"]
 
 # Placement of this ramp
 
-# legs, cascodes at the right end under the switches
+# fine leg first, so that both cascode drains lie under the switches that they feed
 PMOS_ROW = ["xfine_mirror", "xfine_cascode", "xfast_mirror", "xfast_cascode"]
 PMOS_BELOW = ["fine_mid", "fast_mid"]
 PMOS_ABOVE = ["vdd", "vbp", "vbpc", "fine_leg", "fast_leg"]
 
-# the reset switch first, next to the ramp riser, then the steering switches and the sinks
+# the reset switch first, beside the ramp riser, so the reset current takes the shortest way off the ramp
 SWITCHES = ["xreset", "xfast_steer", "xfine_steer", "xfast_sink", "xfine_sink"]
 # ramp on the top lane below the switches, so its riser crosses no other track
 SWITCH_BELOW = ["fast_leg", "fine_leg", "vss", "ramp"]
@@ -177,7 +177,7 @@ class Ramp:
         middle = snap((pin.box[0] + pin.box[2]) / 2)
         self.canvas.rect("poly", middle - 0.165, top + 0.27, middle + 0.165, top + HEAD)
 
-    # steering and reset drivers, one kit row right of the legs
+    # steering and reset drivers, one kit row right of the n-well, 20 um from any ramp metal
     def drivers(self):
         drivers = [self.take_kind(name, KitCell) for name in DRIVERS]
         outputs = set()
@@ -193,28 +193,27 @@ class Ramp:
         self.vss_x = snap(self.vdd_x + SPINE)
         x = snap(self.vss_x + RISER_SPACE)
         y = snap(self.pmos_band.origin + 2.0)
-        pads, rails, row_right = kit_row(self.canvas, x, y, drivers)
-        self.kit_right = row_right
+        pads, rails, _ = kit_row(self.canvas, x, y, drivers)
 
         for pad in pads:
             middle = snap((pad.box[0] + pad.box[2]) / 2)
             if pad.net in DRIVER_INPUTS:
                 via = y + INPUT_VIA
-                bottom = y + (INPUT_TRACKS.get(pad.net, RESET_DROP))
+                end = y + INPUT_TRACKS.get(pad.net, RESET_DROP)
             else:
                 via = y + OUTPUT_VIA
-                bottom = self.nmos_band.above[pad.net]
+                end = self.nmos_band.above[pad.net]
             # The kit's pin pads are too narrow for a via, so each gets a met1 tab to a via of its own.
             self.canvas.rect("met1", middle - 0.13, min(pad.box[1], via - 0.16), middle + 0.13,
                              max(pad.box[3], via + 0.16))
-            climb(self.canvas, middle, via, bottom)
+            climb(self.canvas, middle, via, end)
             if pad.net in INPUT_TRACKS:
-                self.wiring.track(pad.net, bottom)
-                self.wiring.tracks[(pad.net, snap(bottom))].append(middle)
+                self.wiring.track(pad.net, end)
+                self.wiring.tracks[(pad.net, snap(end))].append(middle)
             elif pad.net in DRIVER_INPUTS:
-                self.labels.append((pad.net, middle, bottom))
+                self.labels.append((pad.net, middle, end))
             else:
-                self.wiring.tracks[(pad.net, snap(bottom))].append(middle)
+                self.wiring.tracks[(pad.net, snap(end))].append(middle)
         for net in INPUT_TRACKS:
             stops = self.wiring.tracks[(net, snap(y + INPUT_TRACKS[net]))]
             self.labels.append((net, min(stops), y + INPUT_TRACKS[net]))
@@ -341,6 +340,8 @@ class Ramp:
         for net, x in self.leg_x.items():
             wiring.join(net, x + 0.6)
 
+        if sorted(net for net, _, _ in self.labels) != sorted(PORTS):
+            raise ValueError("every port needs exactly one label")
         for net, x, y in self.labels:
             canvas.label(net, x, y, 0.2, 0.2)
         wiring.draw()
