@@ -805,7 +805,8 @@ vbpc from ideal currents of 0.85 uA into a mirror unit with its cascode and
 into a cascode bias diode. At ss its operating point put vbp at -630 kV: with
 vbpc at 0.56 V the unit's cascode was off, and the current source pulled vbp
 down against a drain junction. The transient started from there, and the fine
-ramp reached 0.05 V only 47 us after the release (8 us at tt). A `.nodeset` of
+ramp reached 0.05 V only 47 us after the release (8 us at tt), in `signoff
+sim` runs of the ramp_linearity bench on commit 628ab2a. A `.nodeset` of
 vbp and vbpc left the same solution. The bench now holds vbp at vdd - 0.7 V
 with `.ic` for the operating point only, which gives vbp 0.869 V at ss, and it
 prints no figure unless the mirror's source-gate voltage at the release lies
@@ -815,8 +816,9 @@ between 0.2 V and 1.2 V. That guard first used a fixed window of 0.5 V to
 **Top-plate metal counted twice.** The first drawing covered the ten MIM units
 with one metal-4 sheet over a full via3 grid, as the kit's MIM cell does by
 default. Magic's extraction gave 0.84 pF of wiring between ramp and vss
-besides the units, 4.6 % of the capacitor, and convert_fast at tt read
-D0 39, Dn 203 and Dp 179 against 38, 195 and 172 with the schematic ramp.
+besides the units, 4.6 % of the capacitor, and convert_fast at tt (`signoff
+sim`, one thread, commit fc3caf3) read D0 39, Dn 203 and Dp 179 against 38,
+195 and 172 with the schematic ramp.
 Magic puts capm on a plane of its own with no parasitic rules, so it takes the
 metal 4 over each unit as lying straight over the metal-3 plate, although the
 capm between them shields it. Each column of units now has one metal-4 stripe

@@ -53,7 +53,7 @@ steering switches follow it. The reset and steering switches are drawn with
 the ramp on their left column, so none of them needs a second ramp track. The
 riser climbs on metal 3 left of every gate track, so it crosses no driver net
 on its way up, and it lands 0.6 um under the MIM plate. A metal-4 strap comes
-down from the top plates through a gap in the bottom dummy strip to that
+down from the bar that joins the top plates through a gap in the bottom dummy strip to that
 landing, with four via3. The ramp's metal 3 and metal 4 stay more than 20 um
 from the driver row and its metal-3 lines. The nearest driver net is the
 reset_gate track on metal 2, which starts 1.7 um right of the riser, over the
@@ -94,7 +94,9 @@ bottom strip.
 ## Results
 
 DRC, LVS and area are from `signoff run -j 1 signoff/zapthermo_ramp.toml
---only drc,lvs,pex` on the extracted layout:
+--only drc,lvs,pex` on the extracted layout of commit 20e4563, whose drawing
+later commits did not change. The simulations below were run on the same
+drawing.:
 
 | Figure | Value |
 |---|---|
@@ -133,8 +135,9 @@ mux and comparator as schematics):
 | schematic, without wire loads | 38 | 195 | 172 | 1.1716 | 0.552 | 77.4 |
 | extracted layout | 38 | 196 | 173 | 1.1704 | 0.660 | 76.7 |
 
-Dn - D0 and Dp - D0 are one count longer with the extracted ramp, 0.6 % of
-its slope. The other benches were not run on the drawn ramp.
+Dn - D0 and Dp - D0 are each one count longer with the extracted ramp (158
+and 135 against 157 and 134). The other benches of the models configuration
+were not run on the drawn ramp.
 
 ## Planted fault
 
