@@ -96,7 +96,7 @@ bottom strip.
 DRC, LVS and area are from `signoff run -j 1 signoff/zapthermo_ramp.toml
 --only drc,lvs,pex` on the extracted layout of commit 20e4563, whose drawing
 later commits did not change. The simulations below were run on the same
-drawing.:
+drawing.
 
 | Figure | Value |
 |---|---|
