@@ -81,9 +81,4 @@ xpd_first first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * second to vss holds the buffer's input at a rail, so it draws no crossbar current and cmp is low.
 * Minimum size, for the same reason as on first.
 xpd_second second pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-cwire_tail tail vss 5f
-cwire_first first vss 5f
-cwire_second second vss 5f
 .ends zapthermo_comparator
