@@ -23,8 +23,22 @@ rramp ramp_source ramp 1k
 vinput vin_source 0 pwl(0 0 66u 0 66.1u 0.5 97u 0.5 97.1u 0.3)
 rinput vin_source vin 30k
 
+* pair unit replicas
+* The extracted comparator renames its devices, so the pair's vdsat is read from one copy of a vin unit and
+* one of a ramp unit, whose terminals follow the pair's nodes through ideal sources. They load nothing of the
+* comparator. In mismatch samples each copy draws its own mismatch, not that of a pair unit.
+etail_copy tail_copy 0 xdut.tail 0 1
+efold_vin_copy fold_vin_copy 0 xdut.fold_vin 0 1
+efold_ramp_copy fold_ramp_copy 0 xdut.fold_ramp 0 1
+evin_copy vin_copy 0 vin 0 1
+eramp_copy ramp_copy 0 ramp 0 1
+xvin_copy fold_vin_copy vin_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58
++ ps=4.58
+xramp_copy fold_ramp_copy ramp_copy tail_copy tail_copy sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58
++ pd=4.58 ps=4.58
+
 .save v(ramp) v(vin) v(cmp) i(vprobe) i(vprobe_supply) v(xdut.tail) v(xdut.fold_vin) v(xdut.fold_ramp)
-+ @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xvin_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xramp_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .option klu
 
@@ -48,8 +62,8 @@ end
 meas tran tail_0v avg v(xdut.tail) from=40u to=44u
 meas tran fold_vin_0v avg v(xdut.fold_vin) from=40u to=44u
 meas tran fold_ramp_0v avg v(xdut.fold_ramp) from=40u to=44u
-meas tran vdsat_vin_0v avg @m.xdut.xvin_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
-meas tran vdsat_ramp_0v avg @m.xdut.xramp_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
+meas tran vdsat_vin_0v avg @m.xvin_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
+meas tran vdsat_ramp_0v avg @m.xramp_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=40u to=44u
 let margin_vin = tail_0v - fold_vin_0v - abs(vdsat_vin_0v)
 let margin_ramp = tail_0v - fold_ramp_0v - abs(vdsat_ramp_0v)
 let pair_margin_0v_mv = 1000 * min(margin_vin, margin_ramp)
