@@ -82,7 +82,7 @@ plots: $(PLOTS_STAMP)
 	$(PY) -m zapthermo.plots --run $(RUN)
 
 # Layouts of the analog blocks, one gdstk script each, sharing python/zapthermo/layout_parts.py
-BLOCKS := core
+BLOCKS := core comparator
 GDS := $(BLOCKS:%=$(BUILD)/gds/zapthermo_%.gds)
 PYTHON_EXE ?= python3
 # The scripts run from this checkout's python folder, ahead of the venv's editable install, so that a patched

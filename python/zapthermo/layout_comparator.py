@@ -157,9 +157,9 @@ class Comparator:
 
     def kit_band(self, rung):
         cells = [self.take(name) for name in KIT_CELLS]
-        for cell in cells:
+        for name, cell in zip(KIT_CELLS, cells):
             if not isinstance(cell, KitCell):
-                raise ValueError(f"{cell.name} is not a kit cell")
+                raise ValueError(f"{name} is not a kit cell")
         below, above = BANDS["kit"]
         band = Band(self.wiring, rung, below, above, ROW_HEIGHT + 0.6)
         y = band.origin + 0.3
