@@ -797,3 +797,28 @@ have grown (fast mirror W 16 L 8, fine mirror two W 9 L 16 in series), so vbp
 carries more gate and settles more slowly in this bench. The layout notes now
 compare both drawings from runs of the same bench on the same day, and the
 compacted core reads 0.113 %, 0.115 % and 0.121 % there.
+
+### Comparator layout
+
+**Via pads on the kit cells too close to the next pin.** The kit cells' signal
+pads from kit_row are 0.23 um wide, which leaves a via 0.04 um of met1 on two
+sides, under the 0.055 um that the rules ask. The first drawing put a 0.32 um
+met1 square around each via, and DRC found it 0.125 um from the inverter's
+output pad (met1.2, at least 0.14 um). The pad around each via is now 0.28 um
+wide and 0.32 um high, which meets both rules.
+
+**Trip points on the time-step grid.** The first version of the block's bench
+ran `tran 10n`. On the schematic at tt both trips came out at exactly 37.7 mV
+and their difference at 1e-14 mV, because the output edge is faster than one
+step, so every trip fell on a grid of 0.05 mV of ramp. With `tran 2n` the
+difference reads 0.0201 mV extracted and 0.0201 mV schematic, against
+0.0205 mV and 0.0206 mV with `tran 1n`, and the bench takes 7 s a corner.
+
+**Pair margin read from instance names that the extraction drops.** The
+channel's comparator bench read vdsat from @m.xdut.xvin_1 and @m.xdut.xramp_1,
+but Magic names the extracted devices X0, X1 and so on, so the bench could not
+run on the drawn comparator. It now reads vdsat from a copy of a vin unit and
+of a ramp unit in the testbench, whose drain, gate and source follow the
+pair's nodes through voltage-controlled sources. At tt with the schematic
+comparator the pair margin is 338.24 mV before and after the change (vdsat
+130.69 mV on both sides), and 338.24 mV with the extracted comparator.
