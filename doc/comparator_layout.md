@@ -130,10 +130,27 @@ corner (37.73 mV, 33.99 mV and 41.12 mV at 0 V), because the wiring on first
 and second slows the decision. The delay is the same in every reading and
 cancels with D0.
 
-In the channel's comparator bench at tt (`signoff sim
-signoff/zapthermo.toml comparator --corner tt -j 1`, core extracted), the
-pair margin at 0 V input reads 338.2 mV with the schematic comparator and
-with the extracted one. The offset difference goes from 0.006 mV (schematic)
-to 0.002 mV (extracted), and the offset at 0 V from 37.58 mV to 39.65 mV. The
-mismatch samples of that bench and the ss and ff corners were not run with the
+The channel benches were run at tt only, with `signoff sim
+signoff/zapthermo.toml BENCH --corner tt -j 1` (core extracted), once with the
+comparator's layout key and once from a scratch copy of the configuration
+without it. The ss and ff corners of these benches were not run with the
 extracted comparator.
+
+| Figure | Schematic comparator | Extracted comparator |
+|---|---|---|
+| comparator: pair margin at 0 V input (mV) | 338.24 | 338.24 |
+| comparator: offset at 0 V input (mV) | 37.58 | 39.65 |
+| comparator: offset difference (mV) | 0.0057 | 0.0023 |
+| comparator: least trip offset over ten samples (mV) | 32.78 | 38.35 |
+| comparator: trip offset at 0 V input, sigma over ten samples (mV) | 2.74 | 1.97 |
+| comparator: bench time, eleven runs (s) | 211 | 181 |
+| convert_fast: D0, Dn, Dp | 38, 195, 172 | 41, 198, 175 |
+| convert_fast: theta_error_pct | 0.552 % | 0.539 % |
+| convert_fast: bench time (s) | 80 | 86 |
+
+The extra delay of the extracted comparator adds three counts to every code in
+fast mode, so Dn - D0 and Dp - D0 stay the same. The mismatch samples of the
+two runs are not the same parts: the extracted netlist holds other instances
+in another order, and its samples moved by more than the 2.07 mV of the
+nominal run. We did not check whether its lower sigma is more than the spread
+of ten samples.
