@@ -2,9 +2,9 @@
 
 import argparse
 
-from zapthermo.layout_parts import (CUT, GAP, HEAD, SD, SPINE, TAP, WELL_GAP, Band, Canvas, Frame, KitCell, Pin,
-                                    ROW_HEIGHT, Wiring, climb, kit_row, nfet, pfet, read_netlist, snap, span,
-                                    tap_ladder, write_gds)
+from zapthermo.layout_parts import (CUT, GAP, HEAD, ROW_HEIGHT, SD, SPINE, TAP, WELL_GAP, Band, Canvas, Frame,
+                                    KitCell, Wiring, climb, kit_row, nfet, pfet, read_netlist, snap, span, tap_ladder,
+                                    write_gds)
 
 CELL = "zapthermo_comparator"
 PORTS = ["vdd", "vss", "ibias", "ramp", "vin", "cmp", "pd"]
@@ -12,14 +12,13 @@ PORTS = ["vdd", "vss", "ibias", "ramp", "vin", "cmp", "pd"]
 SPINES = ["vss", "vdd", "ibias", "pbias", "cascode_gate", "tail", "fold_vin", "fold_ramp", "mirror", "first",
           "second", "vin", "ramp", "pd", "pd_n", "cmp"]
 
-# Every device is drawn turned (gates across the band) as one finger of the schematic's W, so the extracted
-# devices fall in the same model bins. Sources go down to the channel below, drains up to the one above.
 DUMMY = "dummy"
 # Ramp and vin units alternate with the ramp side at both ends, so the five ramp units and the four vin units
 # share one centroid in the middle of the row.
 PAIR = ["xramp_1", "xvin_1", "xramp_2", "xvin_2", "xramp_3", "xvin_3", "xramp_4", "xvin_4", "xramp_5"]
 # ABBA, so a linear gradient moves both folding currents alike
 SINKS = ["xsink_vin_1", "xsink_ramp_1", "xsink_ramp_2", "xsink_vin_2"]
+# One unit a side can't share a centroid, so tied dummies at both ends give each the same neighbours.
 CASCODES = ["xcascode_vin", "xcascode_ramp"]
 MIRROR = ["xmirror_diode", "xmirror_out"]
 # the second stage needs no matching and sits beyond the mirror row's right dummy
@@ -42,11 +41,10 @@ BANDS = {
 
 # from the pair's well to the vdd well, n-well spacing for two nets (1.27 um) with room to spare
 WELL_SPACE = 2.5
-# between two groups of one band, and where the threshold type changes (lvtn spacing)
+# between two groups of one band
 GROUP_GAP = 2.4
+# kit row right of the spines
 KIT_X = 16.0
-# The kit's signal pads are 0.23 um wide, narrower than a via with its met1 enclosure, so each climb gets a
-# wider met1 pad of its own.
 # The inverter's output pad is 0.4 um from its input pad, too close for two met3 climbs, so it moves right
 # on met1 over the row's end tap cell before climbing.
 KIT_JOG = 0.55
@@ -74,8 +72,8 @@ class Comparator:
     def draw(self):
         band = self.kit_band(0.0)
         self.ptap_rungs += [0.0, band.top]
-        for name, group in (("bias", self.bias_row), ("cascode", self.cascode_row), ("sink", self.sink_row)):
-            band = group(band.top)
+        for place in (self.bias_row, self.cascode_row, self.sink_row):
+            band = place(band.top)
             self.ptap_rungs.append(band.top)
 
         rung = snap(band.top + TAP + WELL_GAP)
@@ -117,7 +115,8 @@ class Comparator:
     # one band of turned single-finger devices
     def row(self, rung, channels, entries):
         """entries holds devices, (DUMMY, size, net) for a tied dummy of a device's size, or a number for
-        a gap in um."""
+        a gap in um. Each device is one finger of the schematic's W, so the extracted devices fall in the same
+        model bins, turned so that its source goes down to the channel below and its drain up."""
         below, above = channels
         islands = [entry for entry in entries if not isinstance(entry, (int, float))]
         height = max(span(1, (entry[1] if isinstance(entry, tuple) else entry).length) for entry in islands)
@@ -139,6 +138,7 @@ class Comparator:
             draw = nfet if device.kind == "n" else pfet
             source, drain, gate = draw(self.canvas, x, band.origin, device.width, device.length,
                                        [device.source, device.drain], [device.gate], lvt=device.lvt, turned=True)
+            # too short for a contact between the head's 0.2 um insets
             if device.length < 2 * 0.2 + CUT:
                 self.gate_pad(x, band.origin, device)
             self.wiring.attach(source, band.below[source.net])
@@ -164,13 +164,15 @@ class Comparator:
         band = Band(self.wiring, rung, below, above, ROW_HEIGHT + 0.6)
         y = band.origin + 0.3
         pads, rails, _ = kit_row(self.canvas, KIT_X, y, cells)
+        inverter_output = cells[-1].nets[-1]
         for pad in pads:
             x0, y0, x1, y1 = pad.box
             x, level = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
-            if pad is pads[-1]:
+            if pad.net == inverter_output:
                 self.canvas.rect("met1", x0, level - 0.16, x + KIT_JOG + 0.16, level + 0.16)
                 x = snap(x + KIT_JOG)
             track = band.below[pad.net]
+            # The kit's pads are 0.23 um wide, too narrow for a via's met1 enclosure.
             self.canvas.rect("met1", x - 0.14, level - 0.16, x + 0.14, level + 0.16)
             climb(self.canvas, x, level, track)
             self.wiring.tracks[(pad.net, snap(track))].append(x)
@@ -207,6 +209,7 @@ class Comparator:
             if unit.source != tail:
                 raise ValueError(f"{unit.name} is not on the pair's common source {tail}")
         self.on_body(units, tail)
+        # end units see a unit's neighbour and the same well edge as the middle ones
         dummy = (DUMMY, units[0], tail)
         return self.row(rung, BANDS["pair"], [dummy] + units + [dummy])
 
