@@ -1,11 +1,16 @@
 import dataclasses
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from zapthermo import layout_comparator, layout_parts
 
-NETLIST = Path(__file__).parent.parent / "circuit" / "zapthermo_comparator.spice"
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+NETLIST = ROOT / "circuit" / "zapthermo_comparator.spice"
 
 
 @pytest.fixture
@@ -75,3 +80,29 @@ def test_output_buffer_not_a_kit_cell_fails(devices):
     devices["xoutput"] = devices["xsecond_1"]
     with pytest.raises(ValueError, match="xoutput is not a kit cell"):
         layout_comparator.draw(devices)
+
+
+# the block's bench on an ideal comparator
+def run_bench(tmp_path, offset_low, offset_high):
+    title, body = (ROOT / "benches" / "comparator_block.sp").read_text().split("\n", 1)
+    header = (f".param vdd=1.8 offset_low={offset_low} offset_high={offset_high}\n"
+              f".include {CASES / 'comparator_block_ideal.spice'}\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "bench.sp").write_text(f"{title}\n{header}{body}")
+    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    log = run.stdout + run.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+_mv)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("offset_low, offset_high", [(0.040, 0.042), (0.042, 0.040)])
+def test_bench_offsets_known(tmp_path, offset_low, offset_high):
+    figures = run_bench(tmp_path, offset_low, offset_high)
+    assert figures["offset_0v_mv"] == pytest.approx(1000 * offset_low, abs=0.02)
+    assert figures["offset_500mv_mv"] == pytest.approx(1000 * offset_high, abs=0.02)
+    assert figures["offset_difference_mv"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_bench_without_second_trip_prints_no_difference(tmp_path):
+    figures = run_bench(tmp_path, 0.040, 0.2)
+    assert "offset_difference_mv" not in figures
