@@ -12,7 +12,9 @@ well or substrate it is drawn in.
 Every transistor is one finger of exactly the schematic's W and L, turned so
 that its gate runs across the band, with the source at the bottom and the
 drain at the top. Keeping the schematic's W keeps the extracted devices in the
-same model bins. The two kit cells (sky130_fd_sc_hd__buf_1 for cmp and
+same model bins. The two power-down switches on first and second keep their
+L of 0.15 um, which is narrower than one poly contact, so the script draws a
+poly pad around the contact on their gate heads. The two kit cells (sky130_fd_sc_hd__buf_1 for cmp and
 sky130_fd_sc_hd__inv_1 for pd_n) are placed from the kit's GDS in one row
 between two kit tap cells.
 
