@@ -149,9 +149,17 @@ extracted comparator.
 | convert_fast: D0, Dn, Dp | 38, 195, 172 | 41, 198, 175 |
 | convert_fast: theta_error_pct | 0.552 % | 0.539 % |
 | convert_fast: bench time (s) | 80 | 86 |
+| noise_fine: temperature_rms_c (estimate from .noise) | 0.0577 C | 0.0527 C |
+| noise_fine: comparator_c | 0.0117 C | 0.0044 C |
+| noise_fine: core_c | 0.0313 C | 0.0233 C |
+| noise_fine: quiet_temperature_rms_c | 0.0226 C | 0.0219 C |
+| noise_fine: bench time (s) | 177 | 171 |
 
 The extra delay of the extracted comparator adds three counts to every code in
-fast mode, so Dn - D0 and Dp - D0 stay the same. The mismatch samples of the
+fast mode, so Dn - D0 and Dp - D0 stay the same. The noise estimate integrates the
+noise at second, and we expect that the 34 fF of extracted wiring there,
+against the 5 fF estimate before, narrows the band that the comparator and
+core noise pass. This was not checked further. The mismatch samples of the
 two runs are not the same parts: the extracted netlist holds other instances
 in another order, and its samples moved by more than the 2.07 mV of the
 nominal run. We did not check whether its lower sigma is more than the spread
