@@ -800,12 +800,14 @@ compacted core reads 0.113 %, 0.115 % and 0.121 % there.
 
 ### Comparator layout
 
-**Via pads on the kit cells too close to the next pin.** The kit cells' signal
-pads from kit_row are 0.23 um wide, which leaves a via 0.04 um of met1 on two
-sides, under the 0.055 um that the rules ask. The first drawing put a 0.32 um
-met1 square around each via, and DRC found it 0.125 um from the inverter's
-output pad (met1.2, at least 0.14 um). The pad around each via is now 0.28 um
-wide and 0.32 um high, which meets both rules.
+**Via pads on the kit cells.** The signal pads that kit_row draws are 0.23 um
+by 0.32 um. A via on such a pad has 0.04 um of met1 on two sides (via.4a asks
+0.055 um), and the pad is under the met1 minimum area of 0.083 um2. A drawing
+with the climbs straight on the pads failed both rules in KLayout and in
+Magic. The first fix put a 0.32 um met1 square around each via, and DRC found
+it 0.125 um from the inverter's output pad (met1.2, at least 0.14 um). The pad
+around each via is now 0.28 um wide and 0.32 um high, which meets all three
+rules.
 
 **Trip points on the time-step grid.** The first version of the block's bench
 ran `tran 10n`. On the schematic at tt both trips came out at exactly 37.7 mV
