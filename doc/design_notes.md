@@ -849,3 +849,30 @@ metal 4 over each unit as lying straight over the metal-3 plate, although the
 capm between them shields it. Each column of units now has one metal-4 stripe
 of 2 um over two via3 columns, joined by a bar in the gap under the units, and
 the extracted wiring between ramp and vss is 0.14 pF.
+
+### Comparator layout
+
+**Via pads on the kit cells.** The signal pads that kit_row draws are 0.23 um
+by 0.32 um. A via on such a pad has 0.04 um of met1 on two sides (via.4a asks
+0.055 um), and the pad is under the met1 minimum area of 0.083 um2. A drawing
+with the climbs straight on the pads failed both rules in KLayout and in
+Magic. The first fix put a 0.32 um met1 square around each via, and DRC found
+it 0.125 um from the inverter's output pad (met1.2, at least 0.14 um). The pad
+around each via is now 0.28 um wide and 0.32 um high, which meets all three
+rules.
+
+**Trip points on the time-step grid.** The first version of the block's bench
+ran `tran 10n`. On the schematic at tt both trips came out at exactly 37.7 mV
+and their difference at 1e-14 mV, because the output edge is faster than one
+step, so every trip fell on a grid of 0.05 mV of ramp. With `tran 2n` the
+difference reads 0.0201 mV extracted and 0.0201 mV schematic, against
+0.0205 mV and 0.0206 mV with `tran 1n`, and the bench takes 7 s a corner.
+
+**Pair margin read from instance names that the extraction drops.** The
+channel's comparator bench read vdsat from @m.xdut.xvin_1 and @m.xdut.xramp_1,
+but Magic names the extracted devices X0, X1 and so on, so the bench could not
+run on the drawn comparator. It now reads vdsat from a copy of a vin unit and
+of a ramp unit in the testbench, whose drain, gate and source follow the
+pair's nodes through voltage-controlled sources. At tt with the schematic
+comparator the pair margin is 338.24 mV before and after the change (vdsat
+130.69 mV on both sides), and 338.24 mV with the extracted comparator.
