@@ -91,7 +91,8 @@ def test_schematic_run_is_not_called_extracted(tmp_path):
     folder = copy_run(tmp_path)
     netlists = folder.parent / "netlists"
     netlists.mkdir()
-    (netlists / "zapthermo_core.schematic.spice").write_text("* schematic\n")
+    for cell in ("core", "ramp", "mux", "comparator"):
+        (netlists / f"zapthermo_{cell}.schematic.spice").write_text("* schematic\n")
     _, _, readme = generate(tmp_path, folder / "values.csv")
     assert lines_of(readme, "noise_fine")[0].endswith("| schematic | met |")
     assert "| model fed by schematic core |" in lines_of(readme, "trim_error")[0]

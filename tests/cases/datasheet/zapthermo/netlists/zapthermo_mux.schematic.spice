@@ -1,0 +1,1 @@
+* zapthermo_mux, schematic (stand-in: the datasheet reads only which netlists a run used)
