@@ -15,6 +15,8 @@ STYLE = [
     ((68, 20), 0x2b6cd4, 9),
     ((69, 20), 0xd4339c, 10),
     ((70, 20), 0xe08a00, 1),
+    ((89, 44), 0x8a5a00, 5),
+    ((71, 20), 0x17a2b8, 9),
 ]
 
 parser = argparse.ArgumentParser(description=__doc__)
