@@ -16,7 +16,6 @@ STOP_C = 85
 STEP_C = 1
 HOLD_V = 0.35
 AC_HZ = 100e3
-LOADS = ["zapthermo_ramp", "zapthermo_mux", "zapthermo_comparator"]
 SAME_STATE_V = 1e-4
 
 # Each leg's output resistance comes from two more operating points at the first temperature.
@@ -78,8 +77,8 @@ def start_header(header):
 
 
 def circuit(setup):
-    loads = "\n".join(f".include {setup.root / 'circuit' / (cell + '.spice')}" for cell in LOADS)
-    return "\n".join([start_header(setup.header), f".include {kit.CELLS}", setup.netlist, loads,
+    """The core and its loads from the netlist that signoff gives, schematics for any block it lacks."""
+    return "\n".join([start_header(setup.header), f".include {kit.CELLS}", setup.netlist, blocks.leaf_cells(setup),
                       BENCH.format(hold=HOLD_V, vdd="{vdd}")])
 
 
@@ -135,7 +134,7 @@ def read_sweep(folder, capacitance, fine_resistance=np.inf, fast_resistance=np.i
 
 
 def simulate(setup):
-    names = sweep.nodes(setup.netlist)
+    names = sweep.nodes(blocks.core_text(setup.netlist))
     settled = kit.values(kit.run(settle_deck(setup, names), setup.folder, "settle"))
     if settled.get("settled_current", 0) < sweep.WORKING_CURRENT:
         raise kit.SimulationError("the reference did not start")
