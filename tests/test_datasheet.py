@@ -41,7 +41,7 @@ def test_rows_with_their_figures(tmp_path):
     assert status == 0
     assert lines_of(readme, "trim_error") == [
         "| trim_error | at most 2 C | 0.2935 C (tt sample 1) | 0.6379 C (median of 3) | 0.7636 C (tt sample 8) "
-        "| model fed by extracted core | met |"]
+        "| model fed by extracted core, rest schematic | met |"]
     assert lines_of(readme, "noise_fine") == [
         "| noise_fine | at most 0.1 C | 0.06209 C (ss) | 0.06673 C | 0.07236 C (ff) "
         "| extracted core, rest schematic | met |"]
@@ -95,7 +95,7 @@ def test_schematic_run_is_not_called_extracted(tmp_path):
         (netlists / f"zapthermo_{cell}.schematic.spice").write_text("* schematic\n")
     _, _, readme = generate(tmp_path, folder / "values.csv")
     assert lines_of(readme, "noise_fine")[0].endswith("| schematic | met |")
-    assert "| model fed by schematic core |" in lines_of(readme, "trim_error")[0]
+    assert "| model fed by schematic core, ramp, mux, comparator |" in lines_of(readme, "trim_error")[0]
 
 
 def test_layout_figures_from_the_report(tmp_path):
