@@ -35,7 +35,10 @@ TRIP_SPAN_V = 0.16
 PWL_STEP_S = {"fast": 50e-9, "fine": 200e-9}
 
 OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
-TRANSIENT_OPTIONS = ".option klu"
+# KLU has no absolute pivot tolerance. With the drawn ramp and comparator the supply ramp from 0 V
+# took up to 25 Newton iterations a step near 0 V, and a ramp run eight times as long as with the
+# default solver. A 1e15 ohm shunt on every node (1.8 fA at most) keeps the matrix away from singular.
+TRANSIENT_OPTIONS = ".option klu rshunt=1e15"
 
 CORE = """
 rsupply supply vdd 0.5
