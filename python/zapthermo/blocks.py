@@ -35,10 +35,7 @@ TRIP_SPAN_V = 0.16
 PWL_STEP_S = {"fast": 50e-9, "fine": 200e-9}
 
 OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
-# KLU has no absolute pivot tolerance. With the drawn ramp and comparator the supply ramp from 0 V
-# took up to 25 Newton iterations a step near 0 V, and a ramp run eight times as long as with the
-# default solver. A 1e15 ohm shunt on every node (1.8 fA at most) keeps the matrix away from singular.
-TRANSIENT_OPTIONS = ".option klu rshunt=1e15"
+TRANSIENT_OPTIONS = ".option klu"
 
 CORE = """
 rsupply supply vdd 0.5
@@ -52,8 +49,11 @@ PIN = """v{pin}_src {pin}_src 0 pwl({points})
 r{pin} {pin}_src {pin}_pad 100
 x{pin} {pin}_pad 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1"""
 
-SUPPLIES = """vsupply supply 0 pwl(0 0 10u {vdd})
-vdrive_src drive_supply 0 pwl(0 0 10u {vdd})
+# The supplies ramp up from 50 mV. From 0 V, with the drawn blocks, the first 50 ns took about 3,000
+# steps of 20 ps at 25 Newton iterations each, and a block run took 85 s instead of 11 s. Nothing is
+# measured during power-up here.
+SUPPLIES = """vsupply supply 0 pwl(0 0.05 10u {vdd})
+vdrive_src drive_supply 0 pwl(0 0.05 10u {vdd})
 rdrive drive_supply vdrive 0.5"""
 
 
