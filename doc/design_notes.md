@@ -876,3 +876,43 @@ of a ramp unit in the testbench, whose drain, gate and source follow the
 pair's nodes through voltage-controlled sources. At tt with the schematic
 comparator the pair margin is 338.24 mV before and after the change (vdsat
 130.69 mV on both sides), and 338.24 mV with the extracted comparator.
+
+### Every bench on the drawn blocks
+
+**Trim bench on schematic loads.** With the layout keys of all four blocks in
+the channel's configuration, the trim bench still listed only the core as its
+cell, and its decks included the ramp, mux and comparator from `circuit/`. So
+the trim row would have been judged with one drawn block out of four, although
+every deck bench had the other three extracted. The bench now lists all four
+cells and takes whatever signoff's netlist lacks from the schematics, and the
+core's inner nodes for the settling nodeset are read from the core's own
+subcircuit, not from the whole netlist. At tt with no mismatch it reads an
+18.49 pF ramp node (extracted MIM and wiring) and a trim error of 0.43 C
+(`signoff sim ... trim --corner tt --samples 0`, 74 s).
+
+The core's configuration had the same gap: its start-up and standby decks
+include the three other blocks as the core's loads, and signoff inlined their
+schematics. The configuration now lists the three blocks as well, so those
+decks take them from their layouts (core_startup 0.094 % to 0.115 % at tt).
+
+**Model block runs eight times slower.** On the drawn blocks the model bench
+took 332 s at tt against 162 s in the last CI run. Its ramp and comparator
+runs took 89 s and 85 s instead of 10 s and 15 s, while the conversion run
+hardly changed. About 3,000 of the ramp run's 10,400 time points and most of
+its 130,000 Newton iterations fell in the first 50 ns, where the supply ramp
+from 0 V had reached only a few millivolts. KLU made it worse in the ramp run
+but not in the comparator run, and neither a larger iteration limit nor a
+smaller gmin helped. The block runs measure nothing during power-up, so their
+supplies now ramp up from 50 mV, and the two runs take 11 s and 17 s again
+(model bench 183 s at tt). The start-up bench keeps its ramp from 0 V, since
+the power-up is what it measures.
+
+**The lvt pair-unit fault and the CI budget.** The planted fault with one
+ratio-8 pair unit as an nfet_01v8_lvt was aimed at trim_error, which reruns 30
+trim runs. In the last CI run that fault alone took 740 s after the rows were
+done, and on the drawn blocks each trim run's temperature sweep takes about
+50 % longer (321 device lines against 219). The fault now aims at a new row of
+the core's configuration, core_ptat: Vp3/T at 85 C against -20 C from two
+operating points of the extracted core and its extracted loads, 7 s a corner.
+The design gives 1.34 %, 1.30 % and 1.49 % at tt, ss and ff, and the fault
+gives 28.9 %, 27.1 % and 29.6 %, against a limit of 2 %.
