@@ -202,8 +202,8 @@ CI entry point and calls `make test`.
 | `make trim` | at tt, ss and ff, the core swept with its loads and the fine-mode block runs, then the full model's codes and the error after two-point trim across the range, for single fine conversions and for the quiet reading of N = 16 (with N = 4 and 64 beside it); `CORNER=ss` runs one corner, and `SEED=3` adds one mismatch sample (with the comparator as one constant) |
 | `make trim-record` | outside CI, about 20 minutes: the trim error of 200 model parts drawn from ten mismatch samples at each corner, and the fine-mode error in 1 C steps, written to the trim record in `doc/` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside sign-off), one job at a time unless `--jobs` is given to the script |
-| `make layout` | draws the core with gdstk, then extracts it in Magic and compares it with the schematic in netgen |
-| `make layout-png` | redraws the layout picture in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
+| `make layout` | draws the core, ramp, mux and comparator with gdstk, runs DRC and LVS in each block's configuration, and writes each extracted netlist |
+| `make layout-png` | redraws the four layout pictures in `doc/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make current CORNER=tt CORE=...` | supply current of each analog block in fine mode, on the schematic core or on an extracted core netlist |
 | `make datasheet` | rewrites the results tables of the datasheet and of this page from `build/signoff/*/spec/values.csv` |
 | `make plots` | redraws the datasheet's curves from a sign-off run folder (`RUN=build/signoff/zapthermo`), with matplotlib |
@@ -227,5 +227,6 @@ scipy, gdstk and pytest, and adds matplotlib for `make plots`.
 | `doc/` | the datasheet and its plots, block and layout notes, the design review table and the design notes |
 
 Every figure in this repository is from ngspice on the schematic unless it says
-otherwise. The core is drawn, and its layout and extracted figures are in the
-core layout notes.
+otherwise. The core, ramp, mux and comparator are drawn, and every sign-off
+bench simulates them from their layouts. Their floorplans and extracted
+figures are in the layout notes of each block.

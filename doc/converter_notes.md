@@ -70,8 +70,8 @@ Four devices now set every node that reaches the output when pd is high:
 | xpd_second | nfet_01v8 W 0.42 L 0.15 | pulls second to vss, so the output buffer draws no crossbar current and cmp is low |
 
 With pd low all four are off. xpd_bias is long to keep its leakage out of the 1 uA bias at ff and 85 C. The
-switches on first and second are minimum size, because each adds under 1 fF to a node that already carries
-5 fF of wire. The benches of single blocks tie the comparator's pd to 0. In the channel it shares the pd
+switches on first and second are minimum size, because each adds under 1 fF to a node that carries
+about 34 fF of wire in the drawn comparator (comparator layout notes). The benches of single blocks tie the comparator's pd to 0. In the channel it shares the pd
 port with the core, which the sequencer's power_down drives in the channel benches.
 
 ## Results

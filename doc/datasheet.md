@@ -25,8 +25,10 @@ sequencer in SystemVerilog that is synthesised to sky130_fd_sc_hd.
 | zapthermo_comparator | folded two-stage comparator with a pfet_01v8_lvt input pair, biased by the core, power-down switches |
 | zapthermo_sequencer | phase sequence, two-flop synchronizers on cmp and pd, 12-bit counter, 18-bit sums of 1 to 64 conversions, wake count, a root clock gate and three below it |
 
-Only the core is drawn. The other cells are schematics, simulated with estimated
-wire loads.
+The four analog cells are drawn, and every sign-off bench simulates them from
+their layouts (Magic, capacitance only). The sequencer runs as its RTL in
+ngspice's d_cosim in most benches, and as its synthesised netlist in kit cells
+in the supply-current benches.
 
 ## Pins
 
