@@ -482,7 +482,8 @@ def kit_row(canvas, x, y, cells):
     """Kit cells abutted in one row from x, a kit tap cell at each end, rails at y (VGND) and y + ROW_HEIGHT
     (VPWR). Each signal pin gets a mcon and a met1 pad, 0.23 um by 0.32 um, on its largest li1 rectangle at
     the point nearest the row's middle, away from the rails. Returns the pads as pins on their instance nets,
-    the two rails as pins, and the row's right end."""
+    the two rails as pins, and the row's right end. A pad is too small for a via (via.4a, met1 area), so a
+    script that climbs from it draws its own met1 tab around the via."""
     library = _kit_gds()
     names = [TAP_CELL] + [cell.cell for cell in cells] + [TAP_CELL]
     pins, start = [], snap(x)

@@ -5,10 +5,9 @@ sizes and nets of `zapthermo_ramp` in its netlist, with the device, tap, kit
 row and wiring functions that it shares with the core's script
 (`python/zapthermo/layout_parts.py`). Every instance has a fixed place, and the
 script stops on a device that it does not place or that is missing. `make
-layout` draws it together with the core, and `make layout-png` redraws the
-picture below. Note that the picture shows the MIM array only as the outline
-of its metal-3 plate, because the picture script draws no capm, via3 or
-metal-4.
+layout` draws it together with the other blocks, and `make layout-png`
+redraws the picture below, with the capm of the MIM units and the metal-4
+stripes over them.
 
 ![zapthermo_ramp layout](zapthermo_ramp_layout.png)
 
