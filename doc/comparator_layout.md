@@ -18,7 +18,7 @@ poly pad around the contact on their gate heads. The two kit cells (sky130_fd_sc
 sky130_fd_sc_hd__inv_1 for pd_n) are placed from the kit's GDS in one row
 between two kit tap cells.
 
-`make layout` draws the block and checks and extracts it with the core, and
+`make layout` draws the block and checks and extracts it with the other blocks, and
 `make layout-png` redraws the picture below.
 
 ![zapthermo_comparator layout](zapthermo_comparator_layout.png)

@@ -6,7 +6,7 @@ and nets of `circuit/zapthermo_mux.spice`, using the shared parts in
 L 0.15) from vss, vn1 and vp3 onto vin, and the three sky130_fd_sc_hd__buf_1
 cells that drive their gates. The script stops if a device is missing, if the
 netlist holds one it does not place, or if the switches stop matching (below).
-`make layout` draws, checks and extracts it together with the core, and `make
+`make layout` draws, checks and extracts it together with the other blocks, and `make
 layout-png` redraws the picture.
 
 ![zapthermo_mux layout](zapthermo_mux_layout.png)
