@@ -261,7 +261,7 @@ def kind(row, benches, cells, extracted, prefix, root):
             kinds.append("extracted")
         elif netlist == "configured" and not simulated:
             kinds.append("logic")
-        elif netlist == "configured":
+        elif netlist == "configured" and "command" in bench:
             kinds.append("model fed by " + describe(simulated, extracted, prefix, named=True))
         else:
             kinds.append(describe(simulated, extracted, prefix))

@@ -196,17 +196,17 @@ def caption(name, source, count):
     title, text = {
         "vn1_vp3": ("Vn1 and Vp3 over temperature",
                     f"Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of "
-                    f"the trim bench in the {source} ({count} mismatch samples in all, extracted core with the "
-                    f"ramp, mux and comparator as schematic loads)."),
+                    f"the trim bench in the {source} ({count} mismatch samples in all, the core, ramp, mux and "
+                    f"comparator extracted)."),
         "trim_error": ("Error after trim over temperature",
                        f"Error after the two-point trim in fine mode for every mismatch sample ({count} in all), "
                        f"at each sample's worst clock phase, from the trim tables of the trim bench in the "
-                       f"{source} (model fed by the sweeps of the extracted core). The dotted lines are the "
+                       f"{source} (model fed by the sweeps of the four extracted cells). The dotted lines are the "
                        f"stretch row's 1 C."),
         "noise_shares": ("Noise shares by block",
                          f"Fine-mode noise referred to temperature by block and in total, from the noise_fine "
                          f"bench at {count} corners in the {source} (estimate from .noise, quantization "
-                         f"excluded, extracted core with the other cells as schematics). The total is the sum "
+                         f"excluded, the four analog cells extracted). The total is the sum "
                          f"of the shares in power."),
     }[name]
     return f"![{title}](plots/{name}.png)\n\n{text} Drawn by `make plots` (python/zapthermo/plots.py)."

@@ -65,7 +65,7 @@ rst_n release, busy stays high for a wake count of 640 cycles (32 us at
 The tables below are written by `make datasheet` from the last full sign-off
 run of each configuration. Min and Max are over corners, samples and
 temperatures, Typ is the tt figure (the median where tt has several), and the
-kind says whether the figure comes from the extracted core, the schematic, the
+kind says whether the figure comes from the extracted cells, the schematic, the
 behavioural model or the sequencer's logic benches. The datasheet explains each
 kind and adds the description of every row.
 
@@ -76,93 +76,118 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Limit | Min | Typ (tt) | Max | Kind | Status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 2 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | met |
-| trim_error_stretch (stretch) | at most 1 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | met (stretch) |
-| conversion_typical | at most 3 % | 0.552 % (tt) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | met |
-| conversion | at most 3 % | 0.1115 % (ss) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | met |
-| noise_fine | at most 0.1 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | met |
-| noise_fine_stretch (stretch) | at most 0.05 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | missed (stretch) |
-| supply_sensitivity | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted core, rest schematic | met |
-| supply_current_fine | at most 40 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | met |
-| startup | at most 2 % | 0.08456 % (ss temp=85) | 0.1025 % (median of 2) | 0.1205 % (ff temp=-20) | extracted core, rest schematic | met |
-| model_agreement | at most 2 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
+| trim_error | at most 2 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | met |
+| trim_error_stretch (stretch) | at most 1 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | met (stretch) |
+| conversion_typical | at most 3 % | 0.6537 % (tt) | 0.6537 % | 0.6537 % (tt) | extracted | met |
+| conversion | at most 3 % | 0.6537 % (tt) | 0.6537 % | 1.03 % (ff) | extracted | met |
+| noise_fine | at most 0.1 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | met |
+| noise_fine_stretch (stretch) | at most 0.05 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | missed (stretch) |
+| supply_sensitivity | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted | met |
+| supply_current_fine | at most 40 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | met |
+| startup | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | met |
+| model_agreement | at most 2 % | 0 % (tt) | 0 % | 0.7407 % (ff) | model fed by extracted core, ramp, mux, comparator | met |
 | sequencer_bench | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | sequencer_reset | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
 | sequencer_slack_slow | at least 0 ns | 0.399 ns (tt) | 0.399 ns | 0.399 ns (tt) | logic | met |
 | sequencer_slack_fast | at least 0 ns | 0.107 ns (tt) | 0.107 ns | 0.107 ns (tt) | logic | met |
 | sequencer_route | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | met |
-| restart_power_up | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
-| restart_mode_change | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
-| quiet_conversion | at most 3 % | 0.2474 % (ss) | 0.587 % | 0.7206 % (ff) | extracted core, rest schematic | met |
-| quiet_d0_spread | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted core, rest schematic | met |
-| supply_current_fine_budget | at most 18 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | missed |
-| comparator_offset_difference | at most 0.5 mV | 0.05872 mV (tt) | 0.05872 mV | 0.352 mV (ff) | extracted core, rest schematic | met |
-| comparator_pair_margin | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted core, rest schematic | met |
-| comparator_release_mismatch | at least 5 mV | 33.05 mV (tt sample 7) | 37.93 mV (median of 10) | 41.49 mV (tt sample 4) | extracted core, rest schematic | met |
-| quiet_noise | at most 0.05 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | met |
-| quiet_noise_stretch (stretch) | at most 0.03 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | met (stretch) |
-| quiet_trim_error | at most 0.5 C | 0.1145 C (tt sample 1) | 0.1411 C (median of 10) | 0.2841 C (ss sample 2) | model fed by extracted core | met |
-| wake_shift | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | met |
-| wake_reference | at most 0.05 % | 0.00646 % (ss) | 0.01539 % | 0.03084 % (ff) | extracted core, rest schematic | met |
-| pd_current | at most 2 uA | 1.073 uA (ss) | 1.305 uA | 1.886 uA (ff) | extracted core, rest schematic | met |
+| restart_power_up | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | met |
+| restart_mode_change | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | met |
+| quiet_conversion | at most 3 % | 0.3202 % (tt) | 0.3202 % | 0.5564 % (ff) | extracted | met |
+| quiet_d0_spread | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted | met |
+| supply_current_fine_budget | at most 18 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | missed |
+| comparator_offset_difference | at most 0.5 mV | 0.002327 mV (tt) | 0.002327 mV | 0.3483 mV (ff) | extracted | met |
+| comparator_pair_margin | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted | met |
+| comparator_release_mismatch | at least 5 mV | 38.35 mV (tt sample 8) | 39.94 mV (median of 10) | 43.28 mV (tt sample 6) | extracted | met |
+| quiet_noise | at most 0.05 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | met |
+| quiet_noise_stretch (stretch) | at most 0.03 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | met (stretch) |
+| quiet_trim_error | at most 0.5 C | 0.1197 C (ff sample 10) | 0.1559 C (median of 10) | 0.2631 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | met |
+| wake_shift | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | met |
+| wake_reference | at most 0.05 % | 0.006506 % (ss) | 0.01552 % | 0.03106 % (ff) | extracted | met |
+| pd_current | at most 2 uA | 1.08 uA (ss) | 1.316 uA | 1.896 uA (ff) | extracted | met |
 
 Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
 
 | Row | Limit | Min | Typ (tt) | Max | Kind | Status |
 |---|---|---|---|---|---|---|
-| core_startup | at most 2 % | 0.08455 % (ss temp=85) | 0.1027 % (median of 2) | 0.1205 % (ff temp=-20) | extracted | met |
+| core_startup | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | met |
 | core_pd_current | at most 0.1 uA | 2e-05 uA (ss temp=-20) | 0.00032 uA (median of 2) | 0.003648 uA (ff temp=85) | extracted | met |
+| core_ptat | at most 2 % | 1.301 % (ss) | 1.341 % | 1.49 % (ff) | extracted | met |
+
+Rows of `signoff/zapthermo_ramp.toml`, from the full sign-off run of `signoff run signoff/zapthermo_ramp.toml`:
+
+| Row | Limit | Min | Typ (tt) | Max | Kind | Status |
+|---|---|---|---|---|---|---|
+| ramp_nonlinearity | at most 0.08 mV | 0.002258 mV (tt) | 0.002258 mV | 0.01135 mV (ff) | extracted | met |
+
+Rows of `signoff/zapthermo_mux.toml`, from the full sign-off run of `signoff run signoff/zapthermo_mux.toml`:
+
+| Row | Limit | Min | Typ (tt) | Max | Kind | Status |
+|---|---|---|---|---|---|---|
+| mux_settling | at most 34 uV | 0.07228 uV (tt) | 0.07228 uV | 0.1411 uV (ff) | extracted | met |
+
+Rows of `signoff/zapthermo_comparator.toml`, from the full sign-off run of `signoff run signoff/zapthermo_comparator.toml`:
+
+| Row | Limit | Min | Typ (tt) | Max | Kind | Status |
+|---|---|---|---|---|---|---|
+| comparator_block_offset_difference | at most 0.5 mV | 0.0084 mV (ss) | 0.0201 mV | 0.3382 mV (ff) | extracted | met |
 
 Layout of each cell, from the report.json of the same runs:
 
 | Cell | Layout | DRC | LVS | Area | Run |
 |---|---|---|---|---|---|
 | zapthermo_core | drawn | pass: no violation | pass: 61 devices and 8 ports match | 15,319 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
-| zapthermo_ramp | not drawn |  |  |  |  |
-| zapthermo_mux | not drawn |  |  |  |  |
-| zapthermo_comparator | not drawn |  |  |  |  |
+| zapthermo_ramp | drawn | pass: no violation | pass: 36 devices and 8 ports match | 17,812 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_mux | drawn | pass: no violation | pass: 15 devices and 8 ports match | 150.4 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_comparator | drawn | pass: no violation | pass: 38 devices and 7 ports match | 5,725 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
 <!-- end results -->
 
-The tables come from `.ci/run` on a fresh clone of commit 9930d74, which took
-2,519 s on eight cores. The core's configuration ended in SIGNOFF PASS. The
-channel's ended in SIGNOFF OPEN, because the project's fine-mode budget row
-(18 uA) is missed at 18.55 uA and on the pending list.
+The tables come from `.ci/run` on a fresh clone of commit fe1e25a, which took
+2,271 s on eight cores, with all four analog cells simulated from their
+layouts. The configurations of the core, ramp, mux and comparator ended in
+SIGNOFF PASS. The channel's ended in SIGNOFF OPEN, because the project's
+fine-mode budget row (18 uA) is missed at 18.56 uA and on the pending list.
 
 ## CI time
 
 signoff runs the benches eight at a time, each ngspice run on one thread. In
-the CI run above its spec check took 1,706 s and its fault check 744 s, and
-the core's configuration about 60 s. The table gives each bench's time in that
-run, taken from the run folders that signoff wrote (from a run's command file
-to its last output). Each run is single-threaded, so this is also its
-processor time, except for the sequencer flow, which uses two cores.
+the CI run above the channel's spec check took 2,081 s and its fault check
+87 s, and the four block configurations about 90 s together. The table gives
+each bench's time in that run, taken from the run folders that signoff wrote
+(from a run's command file to its last output). Each run is single-threaded,
+so this is also its processor time, except for the sequencer flow, which uses
+two cores.
 
 | Bench | Runs | tt (s) | ss (s) | ff (s) | Total (s) |
 |---|---|---|---|---|---|
-| current_fine | 1 | 1,507 | | | 1,507 |
-| trim | 30 | 474 | 422 | 452 | 1,347 |
-| restart | 3 | 231 | 235 | 233 | 700 |
-| pd_current | 3 | 209 | 193 | 220 | 622 |
-| quiet_convert | 3 | 177 | 173 | 185 | 535 |
-| model | 3 | 162 | 168 | 163 | 493 |
-| noise_fine | 3 | 156 | 146 | 149 | 451 |
-| sequencer_flow | 1 | 227 | | | 227 |
-| convert_fast | 3 | 74 | 76 | 73 | 223 |
-| comparator | 13 | 153 | 14 | 13 | 179 |
-| startup | 6 | 26 | 26 | 26 | 78 |
-| supply | 3 | 17 | 16 | 17 | 50 |
-| sequencer | 1 | 6 | | | 6 |
-| Rows | | | | | 6,419 |
-| Faults (trim_error at 30 samples, conversion_typical, sequencer bench three times) | | | | | 1,540 |
-| Core configuration (startup and standby at 6 runs each, two faults) | | | | | 160 |
+| current_fine | 1 | 1,849 | | | 1,849 |
+| trim | 30 | 535 | 479 | 531 | 1,545 |
+| pd_current | 3 | 286 | 250 | 308 | 843 |
+| restart | 3 | 272 | 266 | 275 | 814 |
+| quiet_convert | 3 | 222 | 204 | 243 | 668 |
+| model | 3 | 188 | 197 | 185 | 570 |
+| noise_fine | 3 | 178 | 174 | 171 | 523 |
+| convert_fast | 3 | 86 | 87 | 87 | 260 |
+| sequencer_flow | 1 | 239 | | | 239 |
+| comparator | 13 | 188 | 14 | 16 | 218 |
+| startup | 6 | 29 | 27 | 30 | 86 |
+| supply | 3 | 19 | 19 | 21 | 59 |
+| sequencer | 1 | 7 | | | 7 |
+| Rows | | | | | 7,682 |
+| Faults (conversion_typical, sequencer bench three times) | | | | | 102 |
+| Core configuration (startup, standby and ptat, three faults) | | | | | 126 |
+| Ramp, mux and comparator configurations (one row each, one fault) | | | | | 55 |
 
-With the build, pytest and the flow's second core that makes about 8,400
-processor-seconds. Every deck stays under 15 processor-minutes at one corner
-except current_fine, whose gate-level sequencer costs about 10 s a clock
-period. It is on the pending list. Two changes made room for the power-down
-benches: the channel benches drive clk without a kit buffer, which cut their
-time by about 45 %, and current_fine starts the sequencer idle from initial
-conditions instead of simulating its wake count (design notes, Sequencer).
+With the build, pytest, the layout checks and the flow's second core that
+makes about 8,400 processor-seconds. Against the last run with only the core
+drawn (commit 9930d74, 6,419 s of rows), the extracted ramp, mux and
+comparator cost 15 % to 36 % more a bench, and current_fine 23 % more. Two
+changes kept CI inside its budget: the lvt pair-unit fault now fails the
+core's two-point PTAT row instead of 30 trim runs (740 s less), and the
+model's block runs start their supplies at 50 mV, which took them from 332 s
+back to 183 s at tt (design notes, Layout). Every deck stays under 15
+processor-minutes at one corner except current_fine, whose gate-level
+sequencer costs about 13 s a clock period. It is on the pending list.
 
 A full fine-mode conversion takes too long for CI, so it is a make target.
 `make convert MODE=fine CORNER=ss` (schematic, ngspice with the sequencer in

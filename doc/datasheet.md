@@ -244,9 +244,8 @@ temperatures. The kind says what was simulated:
 
 | Kind | Meaning |
 |---|---|
-| extracted | every cell that the bench simulates comes from its layout (Magic, capacitance only) |
-| extracted core, rest schematic | the core from its layout, the ramp, mux and comparator as schematics |
-| model fed by extracted core | the behavioural model converts temperature sweeps of the extracted core with its schematic loads |
+| extracted | every analog cell that the bench simulates comes from its layout (Magic, capacitance only); the bench's kit drivers and the sequencer's kit cells are the kit's SPICE |
+| model fed by extracted core, ramp, mux, comparator | the behavioural model converts block runs and temperature sweeps of the four extracted cells |
 | logic | the sequencer alone, as RTL in Icarus or as the routed netlist in OpenROAD |
 | schematic | schematics only |
 
@@ -260,51 +259,70 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | trim | met |
-| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.369 C (tt sample 7) | 0.474 C (median of 10) | 0.6682 C (ff sample 5) | model fed by extracted core | trim | met (stretch) |
-| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.552 % (tt) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | convert_fast | met |
-| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.1115 % (ss) | 0.552 % | 0.552 % (tt) | extracted core, rest schematic | convert_fast | met |
-| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | noise_fine | met |
-| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.0536 C (ss) | 0.05763 C | 0.06453 C (ff) | extracted core, rest schematic | noise_fine | missed (stretch) |
-| supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted core, rest schematic | supply | met |
-| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | current_fine | met |
-| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08456 % (ss temp=85) | 0.1025 % (median of 2) | 0.1205 % (ff temp=-20) | extracted core, rest schematic | startup | met |
-| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | model | met |
+| trim_error | Error after two-point trim and D0 subtraction, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 2 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | trim | met |
+| trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | trim | met (stretch) |
+| conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.6537 % (tt) | 0.6537 % | 0.6537 % (tt) | extracted | convert_fast | met |
+| conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.6537 % (tt) | 0.6537 % | 1.03 % (ff) | extracted | convert_fast | met |
+| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | noise_fine | met |
+| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | noise_fine | missed (stretch) |
+| supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted | supply | met |
+| supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | current_fine | met |
+| startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | startup | met |
+| model_agreement | Model against transistors, Dp-D0 in fast mode | at most 2 % | 0 % (tt) | 0 % | 0.7407 % (ff) | model fed by extracted core, ramp, mux, comparator | model | met |
 | sequencer_bench | Self-checking bench of the sequencer against its model | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_reset | Outputs that are unknown after reset, in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer | met |
 | sequencer_slack_slow | Worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.399 ns (tt) | 0.399 ns | 0.399 ns (tt) | logic | sequencer_flow | met |
 | sequencer_slack_fast | Worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.107 ns (tt) | 0.107 ns | 0.107 ns (tt) | logic | sequencer_flow | met |
 | sequencer_route | Violations left after routing the sequencer | at most 0 | 0 (tt) | 0 | 0 (tt) | logic | sequencer_flow | met |
-| restart_power_up | Theta of the first conversion after power-up, started as the wake count ends, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
-| restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
-| quiet_conversion | Theta from the sums of four fast conversions within 3% of Vn1/Vp3 over the same run | at most 3 % | 0.2474 % (ss) | 0.587 % | 0.7206 % (ff) | extracted core, rest schematic | quiet_convert | met |
-| quiet_d0_spread | Largest difference between the D0 readings of back-to-back conversions of the same dither phase | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted core, rest schematic | quiet_convert | met |
-| supply_current_fine_budget | Supply current in fine mode with the clock-gated sequencer, from a transient | at most 18 uA | 18.55 uA (tt) | 18.55 uA | 18.55 uA (tt) | extracted core, rest schematic | current_fine | missed |
-| comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.05872 mV (tt) | 0.05872 mV | 0.352 mV (ff) | extracted core, rest schematic | comparator | met |
-| comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted core, rest schematic | comparator | met |
-| comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 33.05 mV (tt sample 7) | 37.93 mV (median of 10) | 41.49 mV (tt sample 4) | extracted core, rest schematic | comparator | met |
-| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | noise_fine | met |
-| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.02236 C (ff) | 0.02261 C | 0.02267 C (ss) | extracted core, rest schematic | noise_fine | met (stretch) |
-| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1145 C (tt sample 1) | 0.1411 C (median of 10) | 0.2841 C (ss sample 2) | model fed by extracted core | trim | met |
-| wake_shift | Theta of a fast conversion at the first start after a power-down, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted core, rest schematic | restart | met |
-| wake_reference | Reference current at the first ramp release after a wake count (power-up or power-down), against its settled value | at most 0.05 % | 0.00646 % (ss) | 0.01539 % | 0.03084 % (ff) | extracted core, rest schematic | restart | met |
-| pd_current | Supply current with pd high, the gate-level sequencer and its clock buffer included, clock running | at most 2 uA | 1.073 uA (ss) | 1.305 uA | 1.886 uA (ff) | extracted core, rest schematic | pd_current | met |
+| restart_power_up | Theta of the first conversion after power-up, started as the wake count ends, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | restart | met |
+| restart_mode_change | Theta of a conversion started right after a mode change, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | restart | met |
+| quiet_conversion | Theta from the sums of four fast conversions within 3% of Vn1/Vp3 over the same run | at most 3 % | 0.3202 % (tt) | 0.3202 % | 0.5564 % (ff) | extracted | quiet_convert | met |
+| quiet_d0_spread | Largest difference between the D0 readings of back-to-back conversions of the same dither phase | at most 1 counts | 0 counts (tt) | 0 counts | 0 counts (tt) | extracted | quiet_convert | met |
+| supply_current_fine_budget | Supply current in fine mode with the clock-gated sequencer, from a transient | at most 18 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | current_fine | missed |
+| comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.002327 mV (tt) | 0.002327 mV | 0.3483 mV (ff) | extracted | comparator | met |
+| comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted | comparator | met |
+| comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 38.35 mV (tt sample 8) | 39.94 mV (median of 10) | 43.28 mV (tt sample 6) | extracted | comparator | met |
+| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | noise_fine | met |
+| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | noise_fine | met (stretch) |
+| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1197 C (ff sample 10) | 0.1559 C (median of 10) | 0.2631 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | trim | met |
+| wake_shift | Theta of a fast conversion at the first start after a power-down, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | restart | met |
+| wake_reference | Reference current at the first ramp release after a wake count (power-up or power-down), against its settled value | at most 0.05 % | 0.006506 % (ss) | 0.01552 % | 0.03106 % (ff) | extracted | restart | met |
+| pd_current | Supply current with pd high, the gate-level sequencer and its clock buffer included, clock running | at most 2 uA | 1.08 uA (ss) | 1.316 uA | 1.896 uA (ff) | extracted | pd_current | met |
 
 Rows of `signoff/zapthermo_core.toml`, from the full sign-off run of `signoff run signoff/zapthermo_core.toml`:
 
 | Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08455 % (ss temp=85) | 0.1027 % (median of 2) | 0.1205 % (ff temp=-20) | extracted | startup | met |
+| core_startup | Reference current of the extracted core 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | startup | met |
 | core_pd_current | Supply current of the extracted core with pd high, a twentieth of the channel's standby budget | at most 0.1 uA | 2e-05 uA (ss temp=-20) | 0.00032 uA (median of 2) | 0.003648 uA (ff temp=85) | extracted | standby | met |
+| core_ptat | Vp3/T at 85 C against Vp3/T at -20 C, extracted core with its extracted loads | at most 2 % | 1.301 % (ss) | 1.341 % | 1.49 % (ff) | extracted | ptat | met |
+
+Rows of `signoff/zapthermo_ramp.toml`, from the full sign-off run of `signoff run signoff/zapthermo_ramp.toml`:
+
+| Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| ramp_nonlinearity | Fine ramp of the extracted ramp, largest departure from its best straight line from 0.05 V to 0.65 V (trim budget, ramp nonlinearity 0.1 C) | at most 0.08 mV | 0.002258 mV (tt) | 0.002258 mV | 0.01135 mV (ff) | extracted | ramp_linearity | met |
+
+Rows of `signoff/zapthermo_mux.toml`, from the full sign-off run of `signoff run signoff/zapthermo_mux.toml`:
+
+| Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| mux_settling | Error of vin from its source at the ramp release after a select change (extracted mux, 30 kOhm sources, comparator pair as load); a tenth of one fine count | at most 34 uV | 0.07228 uV (tt) | 0.07228 uV | 0.1411 uV (ff) | extracted | mux | met |
+
+Rows of `signoff/zapthermo_comparator.toml`, from the full sign-off run of `signoff run signoff/zapthermo_comparator.toml`:
+
+| Row | Description | Limit | Min | Typ (tt) | Max | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| comparator_block_offset_difference | Trip offset at 0.5 V input less that at 0 V, comparator alone with ideal bias and inputs, held under 0.5 mV because 1 mV costs about 0.18 C | at most 0.5 mV | 0.0084 mV (ss) | 0.0201 mV | 0.3382 mV (ff) | extracted | comparator_block | met |
 
 Layout of each cell, from the report.json of the same runs:
 
 | Cell | Layout | DRC | LVS | Area | Run |
 |---|---|---|---|---|---|
 | zapthermo_core | drawn | pass: no violation | pass: 61 devices and 8 ports match | 15,319 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
-| zapthermo_ramp | not drawn |  |  |  |  |
-| zapthermo_mux | not drawn |  |  |  |  |
-| zapthermo_comparator | not drawn |  |  |  |  |
+| zapthermo_ramp | drawn | pass: no violation | pass: 36 devices and 8 ports match | 17,812 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_mux | drawn | pass: no violation | pass: 15 devices and 8 ports match | 150.4 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
+| zapthermo_comparator | drawn | pass: no violation | pass: 38 devices and 7 ports match | 5,725 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
 <!-- end datasheet rows -->
 
 The noise rows are estimates from .noise, referred to temperature through
@@ -362,44 +380,59 @@ there.
 
 ## Area
 
-The core is drawn and measures 15,319 um2 (102.0 um x 150.2 um), against
-15,498 um2 before the noise cut, although its mirror and strong-inversion
-units have four times their gate area. The table in the results gives the
-figure from the core's own sign-off run, and the core layout notes give the
-floor plan, and its picture is under the curves.
+All four analog cells are drawn. The figures below are from the CI run of
+commit fe1e25a, where each cell passed DRC and LVS in its own configuration
+and again in the core's (the layout table in the results).
 
-The ramp, mux and comparator are not drawn, and no area is claimed for them.
-The ramp's capacitor alone is ten cap_mim_m3_1 plates of 30 um x 30 um, so
-9,000 um2 of plate before spacing, and it can sit over other circuits only
-where the metal below allows. The sequencer is placed and routed by the
-OpenROAD flow at 40 % core utilisation. In the sequencer_flow bench of the CI
-run of commit 9930d74 its core area was 13,295 um2, of which 7,092 um2 are
-placed cells after routing.
+| Cell | Size, um | Area, um2 |
+|---|---|---|
+| zapthermo_core | 102.0 x 150.2 | 15,319 |
+| zapthermo_ramp | 164.8 x 108.1 | 17,812 |
+| zapthermo_comparator | 53.1 x 107.9 | 5,725 |
+| zapthermo_mux | 11.7 x 12.9 | 150 |
+| Analog cells in all | | 39,006 |
+
+The ramp is the largest cell. Its ten cap_mim_m3_1 units of 30 um x 30 um and
+their dummy strips take 11,452 um2 of metal-3 plate, and its transistors and
+drivers fill less than half of the band under them, so moving the switch band
+beside the PMOS band would save about a tenth of its area. The layout notes of
+each block give its floorplan, and the pictures are under the curves.
+
+The sequencer is placed and routed by the OpenROAD flow at 40 % core
+utilisation. In the sequencer_flow bench of the same run its core area was
+13,295 um2, of which 7,092 um2 are placed cells after routing.
 
 ## Curves
 
 <!-- begin plot vn1_vp3 -->
 ![Vn1 and Vp3 over temperature](plots/vn1_vp3.png)
 
-Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim bench in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (30 mismatch samples in all, extracted core with the ramp, mux and comparator as schematic loads). Drawn by `make plots` (python/zapthermo/plots.py).
+Vn1 and Vp3 over temperature at each corner's own supply, from the fine-mode sweeps of the trim bench in the CI run of commit fe1e25a (30 mismatch samples in all, the core, ramp, mux and comparator extracted). Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot vn1_vp3 -->
 
 <!-- begin plot trim_error -->
 ![Error after trim over temperature](plots/trim_error.png)
 
-Error after the two-point trim in fine mode for every mismatch sample (30 in all), at each sample's worst clock phase, from the trim tables of the trim bench in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (model fed by the sweeps of the extracted core). The dotted lines are the stretch row's 1 C. Drawn by `make plots` (python/zapthermo/plots.py).
+Error after the two-point trim in fine mode for every mismatch sample (30 in all), at each sample's worst clock phase, from the trim tables of the trim bench in the CI run of commit fe1e25a (model fed by the sweeps of the four extracted cells). The dotted lines are the stretch row's 1 C. Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot trim_error -->
 
 <!-- begin plot noise_shares -->
 ![Noise shares by block](plots/noise_shares.png)
 
-Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the full sign-off run of signoff/zapthermo.toml on commit d7451e4 (estimate from .noise, quantization excluded, extracted core with the other cells as schematics). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
+Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the CI run of commit fe1e25a (estimate from .noise, quantization excluded, the four analog cells extracted). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot noise_shares -->
 
 ![zapthermo_core layout](zapthermo_core_layout.png)
 
-Layout of the core, drawn with gdstk by `make layout` and pictured by `make
-layout-png`. The core layout notes give its floorplan and matching.
+![zapthermo_ramp layout](zapthermo_ramp_layout.png)
+
+![zapthermo_comparator layout](zapthermo_comparator_layout.png)
+
+![zapthermo_mux layout](zapthermo_mux_layout.png)
+
+Layouts of the core, ramp, comparator and mux, drawn with gdstk by `make
+layout` and pictured by `make layout-png`. The layout notes of each block give
+its floorplan and matching.
 
 ## Regenerating this page
 
