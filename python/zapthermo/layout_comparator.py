@@ -1,10 +1,7 @@
 """Layout of zapthermo_comparator, drawn with gdstk from the sizes and nets of its netlist."""
 
-import argparse
-
-from zapthermo.layout_parts import (CUT, GAP, HEAD, ROW_HEIGHT, SD, SPINE, TAP, WELL_GAP, Band, Canvas, Frame,
-                                    KitCell, Wiring, climb, kit_row, nfet, pfet, read_netlist, snap, span, tap_ladder,
-                                    write_gds)
+from zapthermo.layout_parts import (CUT, GAP, HEAD, ROW_HEIGHT, SD, SPINE, TAP, WELL_GAP, Band, Canvas, Frame, KitCell,
+                                    Placement, Wiring, climb, kit_row, main, nfet, pfet, snap, span, tap_ladder)
 
 CELL = "zapthermo_comparator"
 PORTS = ["vdd", "vss", "ibias", "ramp", "vin", "cmp", "pd"]
@@ -50,24 +47,15 @@ KIT_X = 16.0
 KIT_JOG = 0.55
 
 
-class Comparator:
+class Comparator(Placement):
     def __init__(self, devices):
-        self.devices = devices
-        self.used = set()
+        super().__init__(devices)
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
         self.ring_left = 0.6
         self.spine_x = {net: self.ring_left + TAP + 0.7 + index * SPINE for index, net in enumerate(SPINES)}
         self.left = self.ring_left + TAP + 1.5
         self.ptap_rungs, self.tail_rungs, self.vdd_rungs = [], [], []
-
-    def take(self, name):
-        if name in self.used:
-            raise ValueError(f"{name} is drawn twice")
-        if name not in self.devices:
-            raise ValueError(f"{name} is not in the netlist")
-        self.used.add(name)
-        return self.devices[name]
 
     def draw(self):
         band = self.kit_band(0.0)
@@ -86,9 +74,7 @@ class Comparator:
         band = self.mirror_row(band.top)
         self.vdd_rungs.append(band.top)
 
-        missing = set(self.devices) - self.used
-        if missing:
-            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.check_placed()
         self.finish()
         return self.canvas
 
@@ -248,13 +234,5 @@ def draw(devices):
     return Comparator(devices).draw()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=f"circuit/{CELL}.spice")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    arguments = parser.parse_args()
-    write_gds(draw(read_netlist(arguments.netlist, CELL)), arguments.out)
-
-
 if __name__ == "__main__":
-    main()
+    main(CELL, draw, __doc__)

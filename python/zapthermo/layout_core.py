@@ -1,10 +1,7 @@
 """Layout of zapthermo_core, drawn with gdstk from the sizes and nets of its netlist."""
 
-import argparse
-
 from zapthermo.layout_parts import (CUT, ENDCAP, GAP, HEAD, MARGIN, ROW_SPACE, SD, SPINE, TAP, WELL_GAP, Band, Canvas,
-                                    Wiring, columns_of, nfet, pack, pfet, read_netlist, snap, span, tap_ladder,
-                                    write_gds)
+                                    Placement, Wiring, columns_of, main, nfet, pack, pfet, snap, span, tap_ladder)
 
 CELL = "zapthermo_core"
 PORTS = ["vdd", "vss", "vn1", "vp3", "vbp", "vbpc", "ibias", "pd"]
@@ -49,15 +46,14 @@ PMOS_EXTRAS = ["xbias_diode", "xstart_pull", "xstart_enable", "xpd_mirror", "xpd
 BRANCHES = ["replica", "gate", "input", "unit", "vn1", "ibias"]
 
 
-class Core:
+class Core(Placement):
     """The placement. Lanes from packed_lanes() of a first drawing let nets share the lanes of a channel,
     and without them every net has its own."""
 
     def __init__(self, devices, lanes=None):
-        self.devices = devices
+        super().__init__(devices)
         self.lanes = lanes or {}
         self.channels = {}
-        self.used = set()
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
         self.ring_left = 0.6
@@ -65,14 +61,6 @@ class Core:
         self.left = self.ring_left + TAP + 1.5
         self.jumper_x = {}
         self.nmos_rungs, self.pmos_rungs, self.posts = [], [], []
-
-    def take(self, name):
-        if name in self.used:
-            raise ValueError(f"{name} is drawn twice")
-        if name not in self.devices:
-            raise ValueError(f"{name} is not in the netlist")
-        self.used.add(name)
-        return self.devices[name]
 
     @staticmethod
     def fingers(device, count):
@@ -108,9 +96,7 @@ class Core:
         self.strong_row()
         self.pmos_rows()
         self.bottom()
-        missing = set(self.devices) - self.used
-        if missing:
-            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.check_placed()
         self.finish()
         return self.canvas
 
@@ -361,13 +347,5 @@ def draw(devices):
     return Core(devices, first.packed_lanes()).draw()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=f"circuit/{CELL}.spice")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    arguments = parser.parse_args()
-    write_gds(draw(read_netlist(arguments.netlist, CELL)), arguments.out)
-
-
 if __name__ == "__main__":
-    main()
+    main(CELL, draw, __doc__)

@@ -1,9 +1,7 @@
 """Layout of zapthermo_mux, drawn with gdstk from the sizes and nets of its netlist."""
 
-import argparse
-
-from zapthermo.layout_parts import (GAP, HEAD, ROW_HEIGHT, SPINE, TAP, TAP_CELL, WIRE, Band, Canvas, Wiring, climb,
-                                    kit_cell_view, kit_row, nfet, read_netlist, snap, span, tap_ladder, write_gds)
+from zapthermo.layout_parts import (GAP, HEAD, ROW_HEIGHT, SPINE, TAP, TAP_CELL, WIRE, Band, Canvas, Placement, Wiring,
+                                    climb, kit_cell_view, kit_row, main, nfet, snap, span, tap_ladder)
 
 CELL = "zapthermo_mux"
 PORTS = ["vdd", "vss", "vn1", "vp3", "sel_gnd", "sel_vn1", "sel_vp3", "vin"]
@@ -28,10 +26,9 @@ ROW_GAP = 0.9
 SELECT_RISE = 0.7
 
 
-class Mux:
+class Mux(Placement):
     def __init__(self, devices):
-        self.devices = devices
-        self.used = set()
+        super().__init__(devices)
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
         self.ring_left = 0.6
@@ -39,20 +36,10 @@ class Mux:
         self.left = self.spine_x[SPINES[-1]] + 1.2
         self.labels = []
 
-    def take(self, name):
-        if name in self.used:
-            raise ValueError(f"{name} is drawn twice")
-        if name not in self.devices:
-            raise ValueError(f"{name} is not in the netlist")
-        self.used.add(name)
-        return self.devices[name]
-
     def draw(self):
         self.switches()
         self.drivers()
-        missing = set(self.devices) - self.used
-        if missing:
-            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.check_placed()
         self.finish()
         return self.canvas
 
@@ -179,13 +166,5 @@ def draw(devices):
     return Mux(devices).draw()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=f"circuit/{CELL}.spice")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    arguments = parser.parse_args()
-    write_gds(draw(read_netlist(arguments.netlist, CELL)), arguments.out)
-
-
 if __name__ == "__main__":
-    main()
+    main(CELL, draw, __doc__)

@@ -1,6 +1,7 @@
 """Parts shared by the layout scripts of the four analog blocks: reading a block's netlist, transistors,
 kit cells, taps and the met2 and met3 wiring. Each block's own script places them."""
 
+import argparse
 import dataclasses
 import functools
 import os
@@ -164,6 +165,38 @@ def _device(words, number):
 def columns_of(device, fingers):
     """The net of each source or drain column of a device drawn as fingers, source first."""
     return [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
+
+
+# Placement
+
+class Placement:
+    """Hands out a block's devices by name, each once, and finds any that was never placed."""
+
+    def __init__(self, devices):
+        self.devices = devices
+        self.used = set()
+
+    def take(self, name):
+        if name in self.used:
+            raise ValueError(f"{name} is drawn twice")
+        if name not in self.devices:
+            raise ValueError(f"{name} is not in the netlist")
+        self.used.add(name)
+        return self.devices[name]
+
+    def check_placed(self):
+        missing = set(self.devices) - self.used
+        if missing:
+            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+
+
+def main(cell, draw, description):
+    """Command line of a block's script: its netlist in, its GDS out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", default=f"circuit/{cell}.spice")
+    parser.add_argument("--out", default=f"build/gds/{cell}.gds")
+    arguments = parser.parse_args()
+    write_gds(draw(read_netlist(arguments.netlist, cell)), arguments.out)
 
 
 # Drawing

@@ -1,10 +1,7 @@
 """Layout of zapthermo_ramp, drawn with gdstk from the sizes and nets of its netlist."""
 
-import argparse
-
-from zapthermo.layout_parts import (GAP, HEAD, SPINE, TAP, WELL_GAP, Band, Canvas, Capacitor, Device,
-                                    KitCell, Wiring, climb, kit_row, nfet, pfet, read_netlist, snap, span, tap_ladder,
-                                    write_gds)
+from zapthermo.layout_parts import (GAP, HEAD, SPINE, TAP, WELL_GAP, Band, Canvas, Capacitor, Device, KitCell,
+                                    Placement, Wiring, climb, kit_row, main, nfet, pfet, snap, span, tap_ladder)
 
 CELL = "zapthermo_ramp"
 PORTS = ["vdd", "vss", "vbp", "vbpc", "fast", "fine", "reset", "ramp"]
@@ -60,10 +57,9 @@ LANDING_SPACE = 0.6
 LANDING = 2.0
 
 
-class Ramp:
+class Ramp(Placement):
     def __init__(self, devices):
-        self.devices = devices
-        self.used = set()
+        super().__init__(devices)
         self.canvas = Canvas(CELL)
         self.wiring = Wiring(self.canvas)
         self.ring_left = 0.6
@@ -71,14 +67,6 @@ class Ramp:
         self.nmos_rungs, self.pmos_rungs = [], []
         self.labels = []
         self.right = 0.0
-
-    def take(self, name):
-        if name in self.used:
-            raise ValueError(f"{name} is drawn twice")
-        if name not in self.devices:
-            raise ValueError(f"{name} is not in the netlist")
-        self.used.add(name)
-        return self.devices[name]
 
     def take_kind(self, name, kind):
         device = self.take(name)
@@ -91,9 +79,7 @@ class Ramp:
         self.switches()
         self.drivers()
         self.capacitor()
-        missing = set(self.devices) - self.used
-        if missing:
-            raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+        self.check_placed()
         self.finish()
         return self.canvas
 
@@ -360,13 +346,5 @@ def draw(devices):
     return Ramp(devices).draw()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=f"circuit/{CELL}.spice")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    arguments = parser.parse_args()
-    write_gds(draw(read_netlist(arguments.netlist, CELL)), arguments.out)
-
-
 if __name__ == "__main__":
-    main()
+    main(CELL, draw, __doc__)
