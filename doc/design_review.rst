@@ -300,12 +300,14 @@ curvature, trim, model and layout, added C1 to C7.
        shortest bench that catches it.
      - The bench times of the CI run, in the README. Open: every deck but one
        is under 15 processor-minutes at one corner, and current_fine took
-       1,507 s at tt (pending list). The CI run of commit 9930d74 took 2,519 s
-       on eight cores and about 8,400 processor-seconds, with the power-down
-       benches added. The channel benches drive clk without a kit buffer,
-       which cut their time by about 45 %, and current_fine starts the
-       sequencer idle from initial conditions instead of simulating its wake
-       count.
+       1,849 s at tt (pending list). The CI run of commit fe1e25a, the first
+       with the ramp, mux and comparator drawn and every bench on all four
+       extracted cells, took 2,271 s on eight cores and about 8,400
+       processor-seconds. The extraction made the benches 15 % to 36 %
+       slower; the lvt pair-unit fault moved from the 30 trim runs to the
+       core's two-point PTAT row, and the model's block runs start their
+       supplies at 50 mV. Before, the CI run of commit 9930d74 took 2,519 s
+       and about 8,400 processor-seconds with only the core drawn.
    * - B4
      - Fine mode, N = 16, ff at -20 C. Only noise that changes from reading to
        reading dithers the floor, about 0.19 count on Dn and Dp and 0.06 count
