@@ -150,7 +150,7 @@ fine-mode budget row (18 uA) is missed at 18.56 uA and on the pending list.
 A second CI run, on commit 91b45c7 after a refactor of the layout scripts that
 leaves every drawing the same polygon for polygon, gave the same figures in
 every configuration and took 2,515 s (spec check 2,305 s, current_fine
-2,056 s), about 9 % slower bench for bench on the same machine.
+2,056 s), its benches 6 % to 11 % slower on the same machine.
 
 ## CI time
 
