@@ -34,6 +34,14 @@ def copy_run(tmp_path):
     return folder
 
 
+def write_netlists(folder, suffix):
+    """Stand-ins for the netlists of the four blocks in a run folder, extracted or schematic by suffix."""
+    netlists = folder.parent / "netlists"
+    netlists.mkdir()
+    for cell in ("core", "ramp", "mux", "comparator"):
+        (netlists / f"zapthermo_{cell}.{suffix}").write_text("* stand-in\n")
+
+
 # Rows and figures
 
 def test_rows_with_their_figures(tmp_path):
@@ -55,10 +63,7 @@ def test_rows_with_their_figures(tmp_path):
 
 def test_deck_on_configured_netlists_is_not_a_model(tmp_path):
     folder = copy_run(tmp_path)
-    netlists = folder.parent / "netlists"
-    netlists.mkdir()
-    for cell in ("core", "ramp", "mux", "comparator"):
-        (netlists / f"zapthermo_{cell}.spice").write_text("* extracted\n")
+    write_netlists(folder, "spice")
     (folder / "values.csv").write_text("row,where,value,unit,netlist\nstartup,tt temp=-20,0.1152,%,configured\n"
                                        "trim_error,tt sample 1,0.4575,C,configured\n")
     _, _, readme = generate(tmp_path, folder / "values.csv")
@@ -102,10 +107,7 @@ def test_run_is_named(tmp_path):
 
 def test_schematic_run_is_not_called_extracted(tmp_path):
     folder = copy_run(tmp_path)
-    netlists = folder.parent / "netlists"
-    netlists.mkdir()
-    for cell in ("core", "ramp", "mux", "comparator"):
-        (netlists / f"zapthermo_{cell}.schematic.spice").write_text("* schematic\n")
+    write_netlists(folder, "schematic.spice")
     _, _, readme = generate(tmp_path, folder / "values.csv")
     assert lines_of(readme, "noise_fine")[0].endswith("| schematic | met |")
     assert "| model fed by schematic core, ramp, mux, comparator |" in lines_of(readme, "trim_error")[0]
