@@ -296,3 +296,88 @@ def test_conversion_period_and_counts():
     assert noise.reading_counts(1e-6, 20e-12, 0.1e-6) == pytest.approx(4.0)
     with pytest.raises(ValueError):
         noise.reading_counts(-1e-6, 20e-12, 0.1e-6)
+
+
+# Fine leg current noise through the estimator's own path
+
+LEVELS = {"vn1": 0.40, "vp3": 0.34}
+TRIP = 0.02
+LEG_AMPS = 128e-9
+RAMP_FARADS = 18e-12
+SLOPE = -6.2e-3
+
+
+def write_raw(path, vectors):
+    """vectors as an ngspice ASCII raw file, frequency first."""
+    names = list(vectors)
+    points = len(vectors["frequency"])
+    lines = ["Title: noise estimator case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.9e}")
+        lines += [f"\t{vectors[name][point]:.9e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bench_folder(folder, leg_density):
+    """A noise bench folder whose only sizeable noise is the fine leg's current."""
+    grid = np.logspace(-1, 9, 101)
+    ramp_late = 0.01 + LEG_AMPS * 6e-6 / RAMP_FARADS
+    (folder / "run.log").write_text(
+        f"vn1 = {LEVELS['vn1']}\nvp3 = {LEVELS['vp3']}\ntheta_slope = {SLOPE}\n"
+        f"ramp_current_na = {LEG_AMPS * 1e9}\nramp_early = 0.01\nramp_late = {ramp_late}\ntrip_ground = {TRIP}\n")
+    write_raw(folder / "noise.ramp", {"frequency": grid, "onoise_spectrum": leg_density(grid)})
+    quiet = np.full(grid.size, 1e-30)
+    for reading in noise.READINGS:
+        write_raw(folder / f"noise.{reading}", {
+            "frequency": grid,
+            "onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8": quiet,
+            "onoise.m.xcomparator.xm2.msky130_fd_pr__pfet_01v8_lvt": quiet,
+            "onoise_spectrum": 2 * quiet,
+            "inoise_spectrum": 2 * quiet / 100,
+        })
+    theta = LEVELS["vn1"] / LEVELS["vp3"]
+    for name, gain in (("core_vn1", 0.5), ("core_vp3", 0.5), ("theta", 0.5 - theta * 0.5)):
+        write_raw(folder / f"noise.{name}", {
+            "frequency": grid,
+            "onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8": quiet * gain**2,
+            "onoise_spectrum": quiet * gain**2,
+        })
+    return theta
+
+
+def windows():
+    """Ramp time of each reading, ground first."""
+    return {name: RAMP_FARADS * (level + TRIP) / LEG_AMPS for name, level in (("ground", 0.0), *LEVELS.items())}
+
+
+def reset_variance(theta, temperature=27.0):
+    return noise.BOLTZMANN * (temperature + 273.15) / RAMP_FARADS * (1 + theta**2 + (1 - theta) ** 2)
+
+
+def test_white_leg_noise_keeps_every_window(tmp_path):
+    # White current noise in disjoint windows is independent at every
+    # frequency, so each reading keeps S t / 2 of charge.
+    density = 2.5e-25
+    theta = bench_folder(tmp_path, lambda grid: np.full(grid.size, density))
+    _, shares, _, figures = noise.summarise(tmp_path, "run.log", 27.0)
+
+    time = windows()
+    charge = density / 2 * (time["vn1"] + theta**2 * time["vp3"] + (1 - theta) ** 2 * time["ground"])
+    variance = charge / RAMP_FARADS**2 + reset_variance(theta)
+    expected = math.sqrt(variance) / LEVELS["vp3"] / abs(SLOPE)
+    assert shares["ramp"] == pytest.approx(expected, rel=0.03)
+
+    # N conversions back to back are independent too.
+    assert figures["quiet_ramp_c"] == pytest.approx(expected / math.sqrt(noise.QUIET_COUNT), rel=0.03)
+
+
+def test_constant_relative_leg_noise_cancels(tmp_path):
+    # A leg current that drifts far slower than a conversion scales all three
+    # ramps alike, and Theta does not move: only the reset kT/C is left.
+    theta = bench_folder(tmp_path, lambda grid: 1e-21 * (grid / 0.1) ** -4)
+    _, shares, _, _ = noise.summarise(tmp_path, "run.log", 27.0)
+    alone = math.sqrt(reset_variance(theta)) / LEVELS["vp3"] / abs(SLOPE)
+    assert shares["ramp"] == pytest.approx(alone, rel=1e-3)
