@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import trapezoid
 
 from zapthermo import noise
 
@@ -27,12 +28,34 @@ def test_band_rejects_bad_spectra():
         noise.band(GRID, np.ones(GRID.size), 0.01, 10)
 
 
-def test_ramp_weight_of_white_current():
+def test_window_weight_of_white_current():
     # Integrating white current noise S for a time t gives a charge variance S t / 2.
     duration = 80e-6
-    density = np.full(GRID.size, 1e-28)
-    charge = noise.band(GRID, density * noise.ramp_weight(GRID, duration), 0.1, 1e9)
-    assert charge == pytest.approx(1e-28 * duration / 2, rel=0.02)
+    windows = [(0.0, duration)]
+    points = noise.window_grid(0.1, 1e9, windows)
+    charge = trapezoid(1e-28 * noise.window_weight(points, windows, [1.0]), points)
+    assert charge == pytest.approx(1e-28 * duration / 2, rel=0.01)
+
+
+def test_window_weight_of_three_ramps():
+    # Ramp times in the ratio of the levels: the weights of Vn1 - theta Vp3
+    # leave nothing at DC.
+    theta = 1.2
+    windows = noise.ramp_windows([3e-6, 63e-6, 54e-6], 6.35e-6)
+    assert windows[1][0] == pytest.approx(9.35e-6)
+    assert windows[2][0] == pytest.approx(78.7e-6)
+    weights = noise.reading_weights(theta)
+    lengths = [3e-6, 3e-6 + 60e-6, 3e-6 + 60e-6 / theta]
+    level = noise.window_weight(np.array([0.0, 1.0]), noise.ramp_windows(lengths, 6.35e-6), weights)
+    assert level[0] == pytest.approx(0.0, abs=1e-30)
+    assert level[1] < 1e-6 * (60e-6) ** 2
+    # Far above the inverse of the shortest ramp the windows add in power.
+    far = noise.window_weight(np.array([1e9]), windows, weights)
+    assert far[0] == pytest.approx(sum(w**2 for w in weights) / (2 * math.pi**2 * 1e18))
+    with pytest.raises(ValueError):
+        noise.window_weight(np.array([1.0]), windows, weights[:2])
+    with pytest.raises(ValueError):
+        noise.ramp_windows([3e-6, 0.0, 54e-6], 6.35e-6)
 
 
 def test_blocks_from_device_names():
@@ -215,7 +238,9 @@ def test_temperature_noise_with_the_core_referred_together():
         "vp3": {"core": 4e-9, "comparator": 4e-9},
     }
     core_theta = 9e-8
-    total, shares = noise.temperature_noise(readings, vn1, vp3, slope, core_theta)
+    apart = {name: {block: value for block, value in blocks.items() if block != "core"}
+             for name, blocks in readings.items()}
+    total, shares = noise.temperature_noise(apart, vn1, vp3, slope, {"core": core_theta})
     _, independent = noise.temperature_noise(readings, vn1, vp3, slope)
     assert shares["core"] == pytest.approx(3e-4 / vp3 / abs(slope))
     assert independent["core"] == pytest.approx(2 * math.sqrt(1e-8 / vn1**2 + 4e-9 / vp3**2) / abs(slope))
@@ -368,10 +393,16 @@ def test_white_leg_noise_keeps_every_window(tmp_path):
     charge = density / 2 * (time["vn1"] + theta**2 * time["vp3"] + (1 - theta) ** 2 * time["ground"])
     variance = charge / RAMP_FARADS**2 + reset_variance(theta)
     expected = math.sqrt(variance) / LEVELS["vp3"] / abs(SLOPE)
-    assert shares["ramp"] == pytest.approx(expected, rel=0.03)
+    assert shares["ramp"] == pytest.approx(expected, rel=0.01)
 
     # N conversions back to back are independent too.
-    assert figures["quiet_ramp_c"] == pytest.approx(expected / math.sqrt(noise.QUIET_COUNT), rel=0.03)
+    assert figures["quiet_ramp_c"] == pytest.approx(expected / math.sqrt(noise.QUIET_COUNT), rel=0.01)
+
+    # So is one reading from the next: each code keeps its whole window.
+    for name, length in time.items():
+        variance = density / 2 * length / RAMP_FARADS**2 + noise.BOLTZMANN * 300.15 / RAMP_FARADS
+        counts = math.sqrt(variance) * RAMP_FARADS / LEG_AMPS / noise.CLOCK_S
+        assert figures[f"reading_noise_{name}_counts"] == pytest.approx(counts, rel=0.01)
 
 
 def test_constant_relative_leg_noise_cancels(tmp_path):

@@ -351,13 +351,13 @@ QUIET_COUNT = 16
 DITHER_COUNTS = 0.5
 
 # Noise that changes from one conversion to the next, rms counts of a fine
-# reading (ground, Vn1, Vp3), above 1/Tc in the noise bench's own spectra:
-# reading_noise_*_counts of signoff sim noise_fine at each corner, extracted
-# core. The core's slow noise is common to the N conversions and dithers nothing.
+# reading (ground, Vn1, Vp3): reading_noise_*_counts of signoff sim noise_fine
+# at each corner, all four cells extracted. The core's slow noise is common to
+# the N conversions and dithers nothing.
 READING_NOISE_COUNTS = {
-    "tt": (0.0828, 0.1872, 0.2093),
-    "ss": (0.0941, 0.2109, 0.2557),
-    "ff": (0.0760, 0.1627, 0.1780),
+    "tt": (0.0605, 0.3203, 0.2935),
+    "ss": (0.0646, 0.4127, 0.3189),
+    "ff": (0.0580, 0.2457, 0.2726),
 }
 QUIET_SEED = 1
 

@@ -18,14 +18,17 @@ READINGS = ("ground", "vn1", "vp3")
 
 # Slow drift of the reference current moves Vn1 and Vp3 but not the ground
 # reading, so core noise is integrated down to the inverse of the observation
-# time. Only comparator, mux and ramp noise is cancelled by the D0 subtraction,
-# and only above the inverse of one conversion.
+# time. Comparator and mux noise is sampled at the three crossings, and the D0
+# subtraction cancels it below the inverse of one conversion. The fine leg's
+# current noise is integrated over each ramp instead, and only the three
+# ramps taken together cancel its slow part, so it goes through their joint
+# transfer from the observation time.
 OBSERVATION_S = 10.0
 CONVERSION_S = 170e-6
 UPPER_HZ = 1e9
 
-# Between the Vn1 and Vp3 crossings lie the synchronizer, the select gap and
-# the 64 settling cycles, then the Vp3 ramp itself.
+# Between a crossing and the next ramp's release lie the comparator's delay,
+# the synchronizer, the select gap and the 64 settling cycles.
 CLOCK_S = 50e-9
 CYCLES_BETWEEN_READINGS = 67
 
@@ -78,15 +81,46 @@ def band(frequency, density, low, high=UPPER_HZ):
     return float(trapezoid(values, points))
 
 
-def ramp_weight(frequency, duration):
-    """|H(f)|^2 of integrating a current for one ramp of given duration, per farad squared."""
+def ramp_windows(durations, gap):
+    """(release, length) of each ramp of a conversion, from its release to its crossing, one gap apart."""
+    windows = []
+    release = 0.0
+    for duration in durations:
+        if duration <= 0:
+            raise ValueError("a ramp needs a positive duration")
+        windows.append((release, duration))
+        release += duration + gap
+    return windows
+
+
+def window_weight(frequency, windows, weights):
+    """|H(f)|^2 of a weighted sum of a current's integrals over several windows, in s^2.
+
+    Above COMB_PERIODS over the shortest window the ripple is replaced by its
+    mean, each window's 1/(2 pi^2 f^2) times its weight squared.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    product = frequency * duration
-    # Above 1/duration the sine squared is replaced by its mean of 1/2 because
-    # a log grid can't follow its ripple.
-    inner = duration**2 * np.sinc(product) ** 2
-    outer = 1 / (2 * math.pi**2 * np.maximum(frequency, 1e-30) ** 2)
-    return np.where(product < 1, inner, outer)
+    if len(windows) != len(weights) or not windows:
+        raise ValueError("every window needs one weight")
+    transfer = np.zeros(frequency.shape, dtype=complex)
+    for (release, length), weight in zip(windows, weights):
+        middle = release + length / 2
+        transfer += weight * length * np.sinc(frequency * length) * np.exp(-2j * math.pi * frequency * middle)
+    mean = sum(weight**2 for weight in weights) / (2 * math.pi**2 * np.maximum(frequency, 1e-30) ** 2)
+    top = COMB_PERIODS / min(length for _, length in windows)
+    return np.where(frequency <= top, np.abs(transfer) ** 2, mean)
+
+
+def window_grid(low, high, windows, count=1, period=None):
+    """Frequencies that follow the windows' joint transfer, and that of N readings one period apart."""
+    span = max(release + length for release, length in windows)
+    points = [averaging_grid(low, high, count, period or span)]
+    top = min(high, COMB_PERIODS / min(length for _, length in windows))
+    if top > low:
+        points.append(np.arange(low, top, 1 / (COMB_POINTS * span)))
+        points.append([top])
+    grid = np.unique(np.concatenate(points))
+    return grid[(grid >= low) & (grid <= high)]
 
 
 def average_weight(frequency, count, period):
@@ -175,14 +209,25 @@ def reading_variance(vectors, gain, count=1, period=None, low=None):
     return variance
 
 
-def ramp_variance(vectors, capacitance, duration, count=1, period=None, low=1 / CONVERSION_S):
-    """Variance of the ramp voltage at the crossing from the leg current noise, plus reset kT/C."""
-    frequency = vectors["frequency"]
-    density = vectors["onoise_spectrum"]
-    weighted = density * ramp_weight(frequency, duration)
-    if count == 1:
-        return band(frequency, weighted, low, frequency[-1]) / capacitance**2
-    return averaged_band(frequency, weighted, low, count, period, frequency[-1]) / capacitance**2
+def leg_variance(vectors, capacitance, windows, weights, count=1, period=None, low=1 / OBSERVATION_S):
+    """Variance of a weighted sum of ramp voltages at their crossings, from the leg's current noise.
+
+    Each ramp integrates the leg current over its own window. With count and
+    period, the sum is averaged over that many conversions one period apart.
+    """
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    density = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    if np.any(density <= 0):
+        raise ValueError("the leg current noise must be positive at every frequency")
+    high = frequency[-1]
+    if low < frequency[0] * (1 - 1e-9) or low >= high:
+        raise ValueError(f"band from {low:g} Hz is outside the spectrum")
+    points = window_grid(low, high, windows, count, period)
+    spectrum = np.exp(np.interp(np.log(points), np.log(frequency), np.log(density)))
+    weight = window_weight(points, windows, weights)
+    if count > 1:
+        weight = weight * averaged_weight(points, count, period)
+    return float(trapezoid(spectrum * weight, points)) / capacitance**2
 
 
 def core_correlation(node_vn1, node_vp3, probe, theta):
@@ -254,32 +299,33 @@ def core_theta_variance(frequency, vn1, vp3, correlation, theta, delay, low=1 / 
     return float(trapezoid(density * averaged_weight(points, count, period), points))
 
 
-def temperature_noise(readings, vn1, vp3, slope, core_theta=None):
+def reading_weights(theta):
+    """Weight of the ground, Vn1 and Vp3 readings in Vn1 - theta Vp3."""
+    return -(1 - theta), 1.0, -theta
+
+
+def temperature_noise(readings, vn1, vp3, slope, joint=None):
     """Temperature noise by block, in C rms.
 
     readings maps each reading (ground, vn1, vp3) to input-referred variances by block.
     Every block but the core adds independent noise to all three readings, and the
-    ground reading enters both differences. core_theta is the core's variance of
-    Vn1 - theta Vp3 with its noise on the two nodes referred together; without it
-    the two are added as if independent, which is kept for comparison.
+    ground reading enters both differences. joint maps a block to a variance of
+    Vn1 - theta Vp3 that its readings do not hold, such as noise whose effect on
+    the readings is referred together, and adds to that block's share. The
+    shares are added in power.
     """
     theta = vn1 / vp3
     if slope == 0 or vn1 <= 0 or vp3 <= 0:
         raise ValueError("Vn1, Vp3 and dTheta/dT must be non-zero")
-    blocks = set().union(*(set(readings[name]) for name in READINGS))
-    if core_theta is not None:
-        blocks.add("core")
+    joint = joint or {}
+    blocks = set(joint).union(*(set(readings[name]) for name in READINGS))
     shares = {}
     for block in sorted(blocks):
         ground, high, low = (readings[name].get(block, 0.0) for name in READINGS)
-        if block == "core" and core_theta is not None:
-            shares[block] = math.sqrt(core_theta) / vp3 / abs(slope)
-            continue
         if block == "core":
-            relative = high / vn1**2 + low / vp3**2
-        else:
-            relative = high / vn1**2 + low / vp3**2 + ground * (1 / vn1 - 1 / vp3) ** 2
-        shares[block] = theta * math.sqrt(relative) / abs(slope)
+            ground = 0.0
+        variance = sum(weight**2 * value for weight, value in zip(reading_weights(theta), (ground, high, low)))
+        shares[block] = math.sqrt(variance + joint.get(block, 0.0)) / vp3 / abs(slope)
     total = math.sqrt(sum(value**2 for value in shares.values()))
     return total, shares
 
@@ -320,20 +366,14 @@ def summarise(folder, log_name, temperature):
             core[name] = (frequency, groups["core"] / gain**2)
         durations[name] = capacitance * (level + found["trip_ground"]) / current
     period = conversion_period(durations.values())
+    windows = ramp_windows([durations[name] for name in READINGS], CYCLES_BETWEEN_READINGS * CLOCK_S + FINE_DELAY_S)
+    theta = found["vn1"] / found["vp3"]
+    reset = BOLTZMANN * (temperature + 273.15) / capacitance
 
     def averaged(count=1, low=None):
-        readings = {}
-        for name in READINGS:
-            vectors, gain = spectra[name]
-            variance = reading_variance(vectors, gain, count, period, low)
-            variance["ramp"] = variance.get("ramp", 0.0) + ramp_variance(
-                ramp, capacitance, durations[name], count, period, low or 1 / CONVERSION_S)
-            variance["ramp"] += BOLTZMANN * (temperature + 273.15) / capacitance / count
-            readings[name] = variance
-        return readings
+        return {name: reading_variance(*spectra[name], count, period, low) for name in READINGS}
 
     # core noise on Vn1 and Vp3 referred together
-    theta = found["vn1"] / found["vp3"]
     frequency, correlation = core_correlation(read_raw(folder / "noise.core_vn1"),
                                               read_raw(folder / "noise.core_vp3"),
                                               read_raw(folder / "noise.theta"), theta)
@@ -343,12 +383,22 @@ def summarise(folder, log_name, temperature):
         axis = core[name][0]
         if axis.shape != frequency.shape or not np.allclose(axis, frequency):
             raise ValueError(f"the {name} reading and the core runs have other frequency axes")
-    delay = durations["vp3"] + CYCLES_BETWEEN_READINGS * CLOCK_S
+    crossings = [release + length for release, length in windows]
+    delay = crossings[2] - crossings[1]
 
+    # The leg's current noise goes through the three ramps' joint transfer, and
+    # the reset kT/C is a reading's own.
     def referred(count=1):
+        readings = averaged(count)
+        for name in READINGS:
+            readings[name].pop("core", None)
         core_theta = core_theta_variance(frequency, core["vn1"][1], core["vp3"][1], correlation, theta, delay,
                                          count=count, period=period)
-        return temperature_noise(averaged(count), found["vn1"], found["vp3"], found["theta_slope"], core_theta)
+        weights = reading_weights(theta)
+        leg = leg_variance(ramp, capacitance, windows, weights, count, period)
+        leg += reset * sum(weight**2 for weight in weights) / count
+        return temperature_noise(readings, found["vn1"], found["vp3"], found["theta_slope"],
+                                 {"core": core_theta, "ramp": leg})
 
     total, shares = referred()
     _, independent = temperature_noise(averaged(), found["vn1"], found["vp3"], found["theta_slope"])
@@ -371,10 +421,15 @@ def summarise(folder, log_name, temperature):
         else:
             figures[f"quiet{count}_temperature_rms_c"] = quiet_total
 
-    # Reading-to-reading noise of each code, which is all that dithers the sums
+    # Reading-to-reading noise of each code, which is all that dithers the sums.
+    # The leg's share is half that of the difference of one ramp and the same
+    # ramp a conversion later.
     changing = averaged(low=1 / period)
-    for name in READINGS:
-        figures[f"reading_noise_{name}_counts"] = reading_counts(sum(changing[name].values()), capacitance, current)
+    for name, (_, length) in zip(READINGS, windows):
+        pair = [(0.0, length), (period, length)]
+        leg = leg_variance(ramp, capacitance, pair, (math.sqrt(0.5), -math.sqrt(0.5)))
+        variance = sum(changing[name].values()) + leg + reset
+        figures[f"reading_noise_{name}_counts"] = reading_counts(variance, capacitance, current)
     return total, shares, capacitance, figures
 
 
