@@ -6,7 +6,8 @@ were given only the requirements and the plan. They worked concrete cases
 through it by hand and reported only faults they could show. The table keeps
 each fault, its severity, the fix that went into the design, and the test or
 run that covers it with its state in this version. A second review added N1,
-and a review of the work beyond the specification added B1 to B5.
+and a review of the work beyond the specification added B1 to B5. A later
+check of the noise estimate added B6.
 
 State words: *met* means the named run gives a figure inside its limit at the
 corners it was run at; *open* means the run exists and misses or has not been
@@ -341,3 +342,10 @@ curvature, trim, model and layout, added C1 to C7.
        sequencer (CI run of commit 9930d74, extracted core, sequencer as
        synthesised kit cells), and the row is on the pending list. The flow's
        slack is 0.399 ns slow and 0.107 ns fast with no violation.
+   * - B6
+     - Fine-leg current noise integrated from 1/170 us drops about 60 % of
+       each ramp's white noise.
+     - moderate
+     - Joint transfer of the three ramps, from 0.1 Hz.
+     - White-noise test through summarise. ``noise_fine`` met, 0.075 C to
+       0.083 C; stretch row open.

@@ -143,29 +143,26 @@ least fine-mode Dp - D0 of 739 at the nominal sample, above the 700 that quantiz
 
 The fine reading's noise is the noise bench's estimate from .noise (`signoff sim CONFIG noise_fine
 --corner tt -j 1`). The ramp share is the noise of the fine leg's current, which carries the core's current
-noise through vbp as well as the leg's own, plus kT/C.
+noise through vbp as well as the leg's own, plus kT/C. Each ramp integrates the leg's current over its own
+window, so white current noise is independent from one reading to the next and each reading keeps all of it.
+Only drift slower than a conversion cancels, because the three ramp times are in the ratio of the levels.
 
-| Run at tt | ramp | core | comparator | one reading | quiet, N = 16 |
-|---|---|---|---|---|---|
-| core before its resize (extracted), fine leg W 4.5 L 16 | 0.0509 C | 0.0417 C | 0.0113 C | 0.0667 C | 0.0326 C |
-| core before its resize (extracted), fine leg two W 10 L 16, cascode W 10 L 16 | 0.0502 C | 0.0415 C | 0.0113 C | 0.0661 C | 0.0324 C |
-| resized core (schematic), fine leg W 4.5 L 16 | 0.0513 C | 0.0311 C | 0.0115 C | 0.0611 C | 0.0230 C |
-| resized core (schematic), fine leg W 9 L 32 (this version) | 0.0471 C | 0.0312 C | 0.0115 C | 0.0577 C | 0.0226 C |
-
-The core's resize takes most of the core share away and with it the quiet reading's, which now meets its
-0.03 C stretch row at tt. The fine leg's area takes little from the ramp share. In the last run, 85 % of
-the leg's noise power in the conversion band is the core's current noise through vbp and 15 % the fine
-mirror's own, nearly all of it channel noise (split by device from the bench's .noise output with a scratch
-script). One reading therefore still misses the 0.05 C stretch row, and the attempts on the leg are in the
-design notes.
-
-| This version, resized core (schematic) | tt | ss | ff |
+| This version, all four cells extracted | tt | ss | ff |
 |---|---|---|---|
-| Ramp share (C) | 0.0471 | 0.0411 | 0.0543 |
-| Core share (C) | 0.0312 | 0.0324 | 0.0310 |
-| Comparator share (C) | 0.0115 | 0.0114 | 0.0150 |
-| One fine reading (C) | 0.0577 | 0.0536 | 0.0643 |
-| Quiet reading, N = 16 (C) | 0.0226 | 0.0226 | 0.0223 |
+| Ramp share (C) | 0.0755 | 0.0709 | 0.0794 |
+| Core share (C) | 0.0233 | 0.0247 | 0.0221 |
+| Comparator share (C) | 0.0044 | 0.0044 | 0.0058 |
+| One fine reading (C) | 0.0792 | 0.0752 | 0.0827 |
+| Quiet reading, N = 16 (C) | 0.0251 | 0.0247 | 0.0249 |
+
+The figures come from `signoff sim -j 3 signoff/zapthermo.toml noise_fine --corner tt,ss,ff` on commit
+364f16a, and the shares are added in power. The ramp share is most of one reading, which therefore misses
+the 0.05 C stretch row at every corner, while the quiet reading meets its 0.03 C stretch row. Split by block
+with the same joint weighting of the three ramps, 87 % of the leg's noise power at tt (89 % at ss, 85 % at ff)
+is the core's current noise mirrored through vbp, and the rest is the ramp cell's own. The split was taken
+from the bench's .noise output with a one-off calculation that is not part of the project. The attempts on the
+leg are in the design notes. Their figures came from the former estimate, which dropped the leg's noise below
+1/170 us, and were not rerun.
 
 ## Quiet mode on transistors
 

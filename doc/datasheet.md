@@ -170,8 +170,8 @@ from the edge that accepts start to the edge that raises done, and done rises
 once, after the last Vp3 reading. In the odd conversions of a run the ramp is
 released half a clock period (25 ns) late, so those readings come out about
 half a count higher and the sums resolve a crossing to half a count. The noise
-that changes from one reading to the next (about 0.2 count on Vn1 and Vp3 in
-fine mode) smooths what is left. The core's flicker noise is common to the N
+that changes from one reading to the next (about 0.3 count on Vn1 and Vp3 in
+fine mode at tt) smooths what is left. The core's flicker noise is common to the N
 conversions, so averaging does not remove it, and it sets the floor of the
 quiet reading's noise.
 
@@ -193,33 +193,35 @@ mismatch), so it takes out the bow that every part shares, and it is never
 trimmed per part. The specification's trim rows keep the plain two-point
 equation.
 
-Fine mode, from the CI run of commit 9930d74 (extracted core, other cells as
-schematics). Noise is the estimate from .noise with quantization excluded,
-through the transfer of N readings one conversion apart. Trim error is the
-worst over ten mismatch samples from the model fed by sweeps of the extracted
-core, with the sums quantized as the sequencer gives them.
+Fine mode on commit 364f16a, all four analog cells extracted. Noise is the
+estimate from .noise of `signoff sim signoff/zapthermo.toml noise_fine` at tt,
+ss and ff, with quantization excluded, through the transfer of N readings one
+conversion apart. Trim error is the worst over ten mismatch samples of
+`signoff sim signoff/zapthermo.toml trim` at each corner, from the model fed
+by sweeps of the extracted cells, with the sums quantized as the sequencer
+gives them.
 
 | Figure | N = 1 | N = 4 | N = 16 | N = 64 |
 |---|---|---|---|---|
-| Noise, tt / ss / ff (C rms) | 0.0576 / 0.0536 / 0.0645 | 0.0355 / 0.0340 / 0.0369 | 0.0226 / 0.0227 / 0.0224 | 0.0169 / 0.0172 / 0.0159 |
-| Error after trim, tt / ss / ff (C) | 0.598 / 0.596 / 0.668 | 0.318 / 0.367 / 0.365 | 0.256 / 0.284 / 0.210 | 0.201 / 0.221 / 0.171 |
-| Run time at tt | 131.6 us | 0.53 ms | 2.10 ms | 8.42 ms |
-| Energy per run at tt | 4.39 nJ | 17.6 nJ | 70.3 nJ | 281 nJ |
-| Figure of merit at tt (energy times noise squared) | 14.6 pJ K^2 | 22.1 pJ K^2 | 35.9 pJ K^2 | 80 pJ K^2 |
+| Noise, tt / ss / ff (C rms) | 0.0792 / 0.0752 / 0.0827 | 0.0421 / 0.0403 / 0.0432 | 0.0251 / 0.0247 / 0.0249 | 0.0177 / 0.0178 / 0.0168 |
+| Error after trim, tt / ss / ff (C) | 0.586 / 0.603 / 0.548 | 0.365 / 0.366 / 0.425 | 0.257 / 0.275 / 0.240 | 0.207 / 0.236 / 0.179 |
+| Run time at tt | 132.1 us | 0.53 ms | 2.11 ms | 8.46 ms |
+| Energy per run at tt | 4.41 nJ | 17.7 nJ | 70.6 nJ | 282.5 nJ |
+| Figure of merit at tt (energy times noise squared) | 27.7 pJ K^2 | 31.2 pJ K^2 | 44.6 pJ K^2 | 88.4 pJ K^2 |
 
 The N = 1 error uses the plain two-point equation, as the specification's
 trim row does. With the plain equation the quiet reading of N = 16 gives
-0.431 C, 0.462 C and 0.388 C, and without the half-period dither 0.291 C,
-0.290 C and 0.304 C. The run time is N times the fine conversion period of the
-noise bench at tt (131.6 us), and the energy is the supply current of the
-current_fine bench at tt (18.55 uA) times 1.8 V times the run time. One
-reading is a third of a conversion, 1.46 nJ at tt. The quiet rows of the
-results hold N = 16. Before the core's noise cut the quiet reading of N = 16
-was 0.0326 C at tt, with 0.0285 C of it from the core (CI run of commit
-3c786a9); it is now 0.0226 C with 0.0176 C from the core, so the 0.03 C
-stretch row is met. The figure of merit still grows with N because the core's
-flicker noise does not average, so a single fine conversion is the most
-efficient reading and the quiet mode is the one that reaches below 0.03 C.
+0.432 C, 0.441 C and 0.410 C, and without the half-period dither 0.262 C,
+0.287 C and 0.249 C. The run time is N times the fine conversion period of the
+noise bench at tt (132.1 us), and the energy is the supply current of the
+current_fine bench at tt (18.56 uA, CI run of commit fe1e25a) times 1.8 V
+times the run time. One reading is a third of a conversion, 1.47 nJ at tt.
+The quiet rows of the results hold N = 16. The quiet reading of N = 16 is
+0.0251 C at tt, with 0.0170 C of it from the core and 0.0185 C from the ramp,
+so the 0.03 C stretch row is met. The figure of merit grows with N because
+the core's flicker noise does not average, so a single fine conversion is the
+most efficient reading and the quiet mode is the one that reaches below
+0.03 C.
 
 ## Operating conditions
 
@@ -328,13 +330,20 @@ Layout of each cell, from the report.json of the same runs:
 The noise rows are estimates from .noise, referred to temperature through
 dTheta/dT in the same deck, with quantization excluded. Core noise is
 integrated from 0.1 Hz (10 s of observation), because the ground reading does
-not cancel slow drift of the reference current. Comparator, mux and ramp noise
-is integrated from 1/170 us, since the D0 subtraction removes anything slower.
-Most of the core's noise is noise of the reference current, which moves Vn1 and
-Vp3 the same way. The bench also runs .noise on vn1 - Theta vp3 to find the
-shared part, which cancels in Theta only below about the inverse of the time
-between the Vn1 and Vp3 decisions. The core and ramp shares are still added as
-if independent, although one reference current drives both.
+not cancel slow drift of the reference current. Comparator and mux noise is
+sampled at the three crossings and is integrated from 1/170 us, since the D0
+subtraction removes anything slower. The fine leg's current noise is
+integrated by each ramp over its own window instead. It goes through the joint
+transfer of the ground, Vn1 and Vp3 ramps, weighted -(1 - Theta), 1 and
+-Theta, from 0.1 Hz. That transfer is zero at DC, because the ramp times are in
+the ratio of the levels, but white current noise keeps its whole S t / 2 of
+charge in every window. Most of the core's noise is noise of the reference
+current, which moves Vn1 and Vp3 the same way. The bench also runs .noise on
+vn1 - Theta vp3 to find the shared part, which cancels in Theta only below
+about the inverse of the time between the Vn1 and Vp3 decisions. The core and
+ramp shares are added in power, although one reference current drives both.
+A higher reference current raises Vp3 and also speeds the ramp, which move
+the Vp3 code in opposite senses, so the total is an upper estimate.
 
 ## Supply current
 
@@ -419,7 +428,7 @@ Error after the two-point trim in fine mode for every mismatch sample (30 in all
 <!-- begin plot noise_shares -->
 ![Noise shares by block](plots/noise_shares.png)
 
-Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the CI run of commit fe1e25a (estimate from .noise, quantization excluded, the four analog cells extracted). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
+Fine-mode noise referred to temperature by block and in total, from the noise_fine bench at 3 corners in the `signoff sim -j 3 signoff/zapthermo.toml noise_fine --corner tt,ss,ff` run on commit 364f16a (estimate from .noise, quantization excluded, the four analog cells extracted). The total is the sum of the shares in power. Drawn by `make plots` (python/zapthermo/plots.py).
 <!-- end plot noise_shares -->
 
 ![zapthermo_core layout](zapthermo_core_layout.png)

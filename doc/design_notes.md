@@ -316,6 +316,39 @@ conversion took 167.1 us, so it would use nearly all of the 170 us budget (not
 simulated). None is adopted, since none reaches 0.05 C. The cascode's share was not tried, because the split gives it 0.2 %.
 The core's noise through vbp remains the largest part of the ramp share.
 
+**Fine leg's current noise cut below 1/170 us (0.052 C read, 0.079 C at tt).**
+The noise script weighted each reading's ramp by its own window and integrated
+it from the inverse of one conversion, on the ground that the D0 subtraction
+removes anything slower. That holds for a voltage sampled at the three
+crossings, but the leg's current is integrated by each ramp over a disjoint
+window of its own. White noise in disjoint windows is independent at every
+frequency, so each window keeps its whole S t / 2 of charge, and the cut
+dropped about 60 % of it for a 60 us ramp. The unit test of the window weight
+integrated from 0.1 Hz, and no test fed white noise through the script's own
+path. Only the three windows taken together, weighted 1, -Theta and
+-(1 - Theta), have a zero at DC, because the ramp times are in the ratio of the
+levels. Fix: the script takes the leg's noise through that joint transfer from
+0.1 Hz, and through the transfer of N conversions in quiet mode. Each code's
+reading-to-reading noise takes the leg as half the difference of one ramp and
+the same ramp a conversion later, and the model's constants follow. A test
+drives white and slow leg noise through summarise. The delay between the Vn1
+and Vp3 crossings now comes from the same windows and includes the comparator's
+designed 3 us.
+
+| Figure, tt / ss / ff | Former estimate | This estimate |
+|---|---|---|
+| Ramp share (C) | 0.0468 / 0.0414 / 0.0542 | 0.0755 / 0.0709 / 0.0794 |
+| One fine reading (C) | 0.0525 / 0.0484 / 0.0588 | 0.0792 / 0.0752 / 0.0827 |
+| Quiet reading, N = 16 (C) | 0.0219 / 0.0220 / 0.0215 | 0.0251 / 0.0247 / 0.0249 |
+| Reading noise of Vn1 (counts) | 0.147 / 0.168 / 0.134 | 0.320 / 0.413 / 0.246 |
+
+The former column is the script of commit 604471f and the other that of
+commit 364f16a, each on `signoff sim signoff/zapthermo.toml noise_fine` at tt,
+ss and ff (all four cells extracted), whose .noise output was the same in both
+runs. The 0.1 C row still holds, and the 0.05 C stretch row is now missed at
+every corner. The noise figures of the attempts above were taken with the
+former estimate and were not rerun with this one.
+
 **Swapped-mux fault patch no longer applies.** tests/faults/swapped_mux_inputs.patch
 carries the channel's xcore and xcomparator lines as context, and both lines
 gained pd, so `git apply --check` and `patch --dry-run` refuse it. The patch

@@ -189,23 +189,26 @@ the fixed seed 1. phase is the grid phase of the trim bench (trim notes).
 Only noise that changes from one conversion to the next dithers the codes.
 The core's flicker noise is correlated over milliseconds, so it moves all N
 readings of a run together and is left out of n. For each reading we take the
-noise bench's own spectra above 1/Tc (every block, the ramp leg weighted as in
-a single reading, and the reset kT/C), refer them to the crossing and divide
-by the fine ramp's slope. The noise bench prints them as
-reading_noise_READING_counts, and the model holds them as constants per
-process corner:
+noise bench's own spectra of the comparator, mux and core above 1/Tc, the
+fine leg's current noise as half the variance of the difference between one
+ramp and the same ramp a conversion later, and the reset kT/C. They are
+referred to the crossing and divided by the fine ramp's slope. The leg's white
+noise is independent from one ramp to the next, so each code keeps all of it.
+The noise bench prints the figures as reading_noise_READING_counts, and the
+model holds them as constants per process corner:
 
 | Corner | Ground | Vn1 | Vp3 | Tc |
 |---|---|---|---|---|
-| tt | 0.083 | 0.187 | 0.209 | 139.5 us |
-| ss | 0.094 | 0.211 | 0.256 | 165.1 us |
-| ff | 0.076 | 0.163 | 0.178 | 118.8 us |
+| tt | 0.061 | 0.320 | 0.294 | 132.1 us |
+| ss | 0.065 | 0.413 | 0.319 | 152.3 us |
+| ff | 0.058 | 0.246 | 0.273 | 115.6 us |
 
-The figures are rms counts from `signoff sim -j 1 signoff/zapthermo.toml
-noise_fine --corner CORNER` on the extracted core (an estimate from .noise),
-each at its corner's temperature. The model uses them over the whole range.
-The ground reading's ramp is only about 40 mV long, so it sees less than half
-the noise of the others, and it is the code least smoothed by the noise.
+The figures are rms counts from `signoff sim -j 3 signoff/zapthermo.toml
+noise_fine --corner tt,ss,ff` on commit 364f16a, with all four analog cells
+extracted (an estimate from .noise), each at its corner's temperature. The
+model uses them over the whole range. The ground reading's ramp is only about
+20 mV long, so it sees about a fifth of the noise of the others, and it is the
+code least smoothed by the noise.
 
 The quiet reading is trimmed like a single one, with its sums at the trim
 points, and the host adds one fixed curvature term:

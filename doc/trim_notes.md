@@ -151,36 +151,37 @@ Sixteen conversions do little against noise here. Their job is the
 staircase: one conversion quantizes Dn and Dp to a count, about 0.14 C and
 0.24 C at tt, and the sums with the dither and the noise of each reading
 resolve the crossing to a few hundredths of a count, so the quiet error is
-mostly the bow that is left after c. Without the dither the 0.2 count of noise
-on Dn and Dp still smooths most of it, and D0, with under 0.1 count, stays a
-staircase. The quiet row allows 0.5 C with ten samples at tt, ss and ff.
+mostly the bow that is left after c. Without the dither the 0.25 to 0.41 count
+of noise on Dn and Dp still smooths most of it, and D0, with under 0.1 count,
+stays a staircase. The quiet row allows 0.5 C with ten samples at tt, ss and ff.
 
 ### Quiet results
 
-The figures are the worst over the ten samples of `signoff sim -j 1
-signoff/zapthermo.toml trim --corner CORNER` (extracted core, ramp, mux and
-comparator as schematics, model), with the sample in brackets. The fine
-error_c of the same runs is unchanged by the quiet figures.
+The figures are the worst over the ten samples of `signoff sim
+signoff/zapthermo.toml trim` at each corner on commit 364f16a (the four
+analog cells extracted, model), with the sample in brackets. The fine error_c
+of the same runs is unchanged by the quiet figures.
 
 | Corner | quiet_error_c | undithered | plain equation | N = 4 | N = 64 | error_c, one conversion | curvature_c |
 |---|---|---|---|---|---|---|---|
-| tt | 0.455 C (8) | 0.446 C (8) | 0.633 C (8) | 0.543 C (5) | 0.409 C (8) | 0.764 C (8) | 0.561 C (8) |
-| ss | 0.486 C (8) | 0.496 C (8) | 0.664 C (8) | 0.547 C (8) | 0.460 C (8) | 0.773 C (8) | 0.612 C (8) |
-| ff | 0.431 C (5) | 0.546 C (5) | 0.492 C (8) | 0.580 C (4) | 0.429 C (5) | 0.673 C (8) | 0.461 C (8) |
+| tt | 0.257 C (2) | 0.262 C (5) | 0.432 C (2) | 0.365 C (9) | 0.207 C (5) | 0.586 C (2) | 0.356 C (5) |
+| ss | 0.275 C (5) | 0.287 C (5) | 0.441 C (2) | 0.366 C (5) | 0.236 C (5) | 0.603 C (2) | 0.376 C (5) |
+| ff | 0.240 C (5) | 0.249 C (2) | 0.410 C (5) | 0.425 C (7) | 0.179 C (5) | 0.548 C (2) | 0.311 C (5) |
 
-The row is met at every corner, with little margin at ss. What is left is
-mostly the part's own bow: sample 8 at ss has 0.612 C of curvature before
-quantization, and the fixed term takes only the nominal part of it out. The
-dither matters most at ff, where the noise of a reading is smallest (0.16 to
-0.18 count on Dn and Dp). At tt the noise alone dithers about as well, and
-the undithered figure is 0.01 C lower in the worst sample. N = 4 is worse than
-16 because the trim points themselves are read with four times the noise
-variance, which tilts the line of every part. Without mismatch, `make trim`
-gives a quiet error of 0.117 C, 0.142 C and 0.272 C at tt, ss and ff
-(schematic core, full model) against 0.392 C, 0.386 C and 0.390 C for one
-conversion.
+The row is met at every corner, with about 0.22 C of margin at ss. What is
+left is mostly the part's own bow: sample 5 at ss has 0.376 C of curvature
+before quantization, and the fixed term takes only the nominal part of it
+out. The noise of a reading alone dithers nearly as well as the half-period
+step, and the undithered figures are 0.005 C to 0.012 C higher in the worst
+sample. N = 4 is worse than 16 because the trim points themselves are read
+with four times the noise variance, which tilts the line of every part.
+Without mismatch, `make trim` gave a quiet error of 0.117 C, 0.142 C and
+0.272 C at tt, ss and ff (schematic core, full model, with the smaller
+reading noise of the former noise estimate) against 0.392 C, 0.386 C and
+0.390 C for one conversion.
 
-Two fits of c were tried on the sweeps of these runs. The first took the c
+Two fits of c were tried on the sweeps of an earlier run of the trim bench
+(extracted core, the other cells as schematics). The first took the c
 that gives the least largest error over the three nominal sweeps
 (6.268e-5 per degree C). It leaves 0.155 C on them, but ff's shallow nominal
 bow holds it down, and over the samples it gave 0.545 C at tt and 0.576 C at
