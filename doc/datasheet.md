@@ -345,6 +345,11 @@ ramp shares are added in power, although one reference current drives both.
 A higher reference current raises Vp3 and also speeds the ramp, which move
 the Vp3 code in opposite senses, so the total is an upper estimate.
 
+The supply_sensitivity row is the spread, as temperature, of Theta = Vn1/Vp3
+of the core with its loads, from the settled node voltages at five supply
+levels and at each corner's own temperature (tt 27 C, ss -20 C, ff 85 C). The
+converter's own supply dependence is not in it.
+
 ## Supply current
 
 The supply_current_fine row is the whole channel with the synthesised
