@@ -373,7 +373,7 @@ def bench_folder(folder, leg_density):
     return theta
 
 
-def windows():
+def ramp_times():
     """Ramp time of each reading, ground first."""
     return {name: RAMP_FARADS * (level + TRIP) / LEG_AMPS for name, level in (("ground", 0.0), *LEVELS.items())}
 
@@ -389,7 +389,7 @@ def test_white_leg_noise_keeps_every_window(tmp_path):
     theta = bench_folder(tmp_path, lambda grid: np.full(grid.size, density))
     _, shares, _, figures = noise.summarise(tmp_path, "run.log", 27.0)
 
-    time = windows()
+    time = ramp_times()
     charge = density / 2 * (time["vn1"] + theta**2 * time["vp3"] + (1 - theta) ** 2 * time["ground"])
     variance = charge / RAMP_FARADS**2 + reset_variance(theta)
     expected = math.sqrt(variance) / LEVELS["vp3"] / abs(SLOPE)
@@ -408,7 +408,12 @@ def test_white_leg_noise_keeps_every_window(tmp_path):
 def test_constant_relative_leg_noise_cancels(tmp_path):
     # A leg current that drifts far slower than a conversion scales all three
     # ramps alike, and Theta does not move: only the reset kT/C is left.
-    theta = bench_folder(tmp_path, lambda grid: 1e-21 * (grid / 0.1) ** -4)
+    theta = bench_folder(tmp_path, lambda grid: 1e-19 * (grid / 0.1) ** -4)
     _, shares, _, _ = noise.summarise(tmp_path, "run.log", 27.0)
     alone = math.sqrt(reset_variance(theta)) / LEVELS["vp3"] / abs(SLOPE)
     assert shares["ramp"] == pytest.approx(alone, rel=1e-3)
+
+    # The Vn1 ramp by itself sees ten times more of this drift than the reset noise.
+    drift = noise.read_raw(tmp_path / "noise.ramp")
+    single = noise.leg_variance(drift, RAMP_FARADS, [(0.0, ramp_times()["vn1"])], [1.0])
+    assert single > 10 * reset_variance(theta)
