@@ -80,8 +80,8 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 | trim_error_stretch (stretch) | at most 1 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | met (stretch) |
 | conversion_typical | at most 3 % | 0.6537 % (tt) | 0.6537 % | 0.6537 % (tt) | extracted | met |
 | conversion | at most 3 % | 0.6537 % (tt) | 0.6537 % | 1.03 % (ff) | extracted | met |
-| noise_fine | at most 0.1 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | met |
-| noise_fine_stretch (stretch) | at most 0.05 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | missed (stretch) |
+| noise_fine | at most 0.1 C | 0.07519 C (ss) | 0.07917 C | 0.08265 C (ff) | extracted | met |
+| noise_fine_stretch (stretch) | at most 0.05 C | 0.07519 C (ss) | 0.07917 C | 0.08265 C (ff) | extracted | missed (stretch) |
 | supply_sensitivity | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted | met |
 | supply_current_fine | at most 40 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | met |
 | startup | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | met |
@@ -99,9 +99,9 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 | comparator_offset_difference | at most 0.5 mV | 0.002327 mV (tt) | 0.002327 mV | 0.3483 mV (ff) | extracted | met |
 | comparator_pair_margin | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted | met |
 | comparator_release_mismatch | at least 5 mV | 38.35 mV (tt sample 8) | 39.94 mV (median of 10) | 43.28 mV (tt sample 6) | extracted | met |
-| quiet_noise | at most 0.05 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | met |
-| quiet_noise_stretch (stretch) | at most 0.03 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | met (stretch) |
-| quiet_trim_error | at most 0.5 C | 0.1197 C (ff sample 10) | 0.1559 C (median of 10) | 0.2631 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | met |
+| quiet_noise | at most 0.05 C | 0.02468 C (ss) | 0.02513 C | 0.02513 C (tt) | extracted | met |
+| quiet_noise_stretch (stretch) | at most 0.03 C | 0.02468 C (ss) | 0.02513 C | 0.02513 C (tt) | extracted | met (stretch) |
+| quiet_trim_error | at most 0.5 C | 0.1121 C (ss sample 3) | 0.1556 C (median of 10) | 0.2746 C (ss sample 5) | model fed by extracted core, ramp, mux, comparator | met |
 | wake_shift | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | met |
 | wake_reference | at most 0.05 % | 0.006506 % (ss) | 0.01552 % | 0.03106 % (ff) | extracted | met |
 | pd_current | at most 2 uA | 1.08 uA (ss) | 1.316 uA | 1.896 uA (ff) | extracted | met |
@@ -142,21 +142,22 @@ Layout of each cell, from the report.json of the same runs:
 | zapthermo_comparator | drawn | pass: no violation | pass: 38 devices and 7 ports match | 5,725 um2 | full sign-off run of `signoff run signoff/zapthermo_core.toml` |
 <!-- end results -->
 
-The tables come from `.ci/run` on a fresh clone of commit fe1e25a, which took
-2,271 s on eight cores, with all four analog cells simulated from their
+The tables come from `.ci/run` on a fresh clone of commit b078584, which took
+2,912 s on eight cores, with all four analog cells simulated from their
 layouts. The configurations of the core, ramp, mux and comparator ended in
 SIGNOFF PASS. The channel's ended in SIGNOFF OPEN, because the project's
 fine-mode budget row (18 uA) is missed at 18.56 uA and on the pending list.
-A second CI run, on commit 91b45c7 after a refactor of the layout scripts that
-leaves every drawing the same polygon for polygon, gave the same figures in
-every configuration and took 2,515 s (spec check 2,305 s, current_fine
-2,056 s), its benches 6 % to 11 % slower on the same machine.
+Every row but noise_fine, quiet_noise, their stretch rows and
+quiet_trim_error gave the same figure as the CI run of commit fe1e25a. Those
+follow the noise estimate, which now takes the fine leg's current noise
+through the joint transfer of the three ramps, and the reading noise that the
+model takes from it.
 
 ## CI time
 
 signoff runs the benches eight at a time, each ngspice run on one thread. In
-the CI run above the channel's spec check took 2,081 s and its fault check
-87 s, and the four block configurations about 90 s together. The table gives
+the CI run above the channel's spec check took 2,659 s and its fault check
+119 s, and the four block configurations about 110 s together. The table gives
 each bench's time in that run, taken from the run folders that signoff wrote
 (from a run's command file to its last output). Each run is single-threaded,
 so this is also its processor time, except for the sequencer flow, which uses
@@ -164,32 +165,32 @@ two cores.
 
 | Bench | Runs | tt (s) | ss (s) | ff (s) | Total (s) |
 |---|---|---|---|---|---|
-| current_fine | 1 | 1,849 | | | 1,849 |
-| trim | 30 | 535 | 479 | 531 | 1,545 |
-| pd_current | 3 | 286 | 250 | 308 | 843 |
-| restart | 3 | 272 | 266 | 275 | 814 |
-| quiet_convert | 3 | 222 | 204 | 243 | 668 |
-| model | 3 | 188 | 197 | 185 | 570 |
-| noise_fine | 3 | 178 | 174 | 171 | 523 |
-| convert_fast | 3 | 86 | 87 | 87 | 260 |
-| sequencer_flow | 1 | 239 | | | 239 |
-| comparator | 13 | 188 | 14 | 16 | 218 |
-| startup | 6 | 29 | 27 | 30 | 86 |
-| supply | 3 | 19 | 19 | 21 | 59 |
-| sequencer | 1 | 7 | | | 7 |
-| Rows | | | | | 7,682 |
-| Faults (conversion_typical, sequencer bench three times) | | | | | 102 |
-| Core configuration (startup, standby and ptat, three faults) | | | | | 126 |
-| Ramp, mux and comparator configurations (one row each, one fault) | | | | | 55 |
+| current_fine | 1 | 2,374 | | | 2,374 |
+| trim | 30 | 629 | 566 | 672 | 1,868 |
+| restart | 3 | 382 | 357 | 398 | 1,137 |
+| pd_current | 3 | 294 | 272 | 309 | 875 |
+| quiet_convert | 3 | 294 | 277 | 294 | 865 |
+| model | 3 | 280 | 264 | 286 | 829 |
+| noise_fine | 3 | 219 | 209 | 198 | 626 |
+| convert_fast | 3 | 136 | 132 | 148 | 417 |
+| sequencer_flow | 1 | 317 | | | 317 |
+| comparator | 13 | 218 | 19 | 15 | 252 |
+| startup | 6 | 51 | 30 | 52 | 133 |
+| supply | 3 | 26 | 25 | 31 | 82 |
+| sequencer | 1 | 11 | | | 11 |
+| Rows | | | | | 9,785 |
+| Faults (conversion_typical, sequencer bench three times) | | | | | 143 |
+| Core configuration (startup, standby and ptat, three faults) | | | | | 185 |
+| Ramp, mux and comparator configurations (one row each, one fault) | | | | | 86 |
 
 With the build, pytest, the layout checks and the flow's second core that
-makes about 8,400 processor-seconds. Against the last run with only the core
-drawn (commit 9930d74, 6,419 s of rows), the extracted ramp, mux and
-comparator cost 15 % to 36 % more a bench, and current_fine 23 % more. Two
-changes kept CI inside its budget: the lvt pair-unit fault now fails the
-core's two-point PTAT row instead of 30 trim runs (740 s less), and the
-model's block runs start their supplies at 50 mV, which took them from 332 s
-back to 183 s at tt (design notes, Layout). Every deck stays under 15
+makes about 10,700 processor-seconds, over the 10,000 that CI may use, and it
+is on the pending list. The benches are those of the CI run of commit
+fe1e25a (7,682 s of rows, about 8,400 processor-seconds in all), apart from
+the noise bench's post-processing, which takes about 4 s a corner, yet every
+bench ran 4 % to 60 % longer. convert_fast at tt, run alone on the idle
+machine after CI, took 104 s of processor time against 86 s in that run, so
+the machine itself runs slower than it did. Every deck stays under 15
 processor-minutes at one corner except current_fine, whose gate-level
 sequencer costs about 13 s a clock period. It is on the pending list.
 

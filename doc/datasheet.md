@@ -265,8 +265,8 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 | trim_error_stretch (stretch) | Error after two-point trim, stretch | at most 1 C | 0.3803 C (ff sample 9) | 0.4614 C (median of 10) | 0.6033 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | trim | met (stretch) |
 | conversion_typical | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, typical corner | at most 3 % | 0.6537 % (tt) | 0.6537 % | 0.6537 % (tt) | extracted | convert_fast | met |
 | conversion | Fast-mode conversion completes, theta within 3% of Vn1/Vp3, every corner | at most 3 % | 0.6537 % (tt) | 0.6537 % | 1.03 % (ff) | extracted | convert_fast | met |
-| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | noise_fine | met |
-| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.04836 C (ss) | 0.05246 C | 0.05879 C (ff) | extracted | noise_fine | missed (stretch) |
+| noise_fine | Fine-mode noise referred to temperature, quantization excluded (estimate from .noise) | at most 0.1 C | 0.07519 C (ss) | 0.07917 C | 0.08265 C (ff) | extracted | noise_fine | met |
+| noise_fine_stretch (stretch) | Fine-mode noise, stretch | at most 0.05 C | 0.07519 C (ss) | 0.07917 C | 0.08265 C (ff) | extracted | noise_fine | missed (stretch) |
 | supply_sensitivity | Reading shift over a 1.62 V to 1.98 V supply, as temperature | at most 0.5 C | 0.07611 C (tt) | 0.07611 C | 0.09392 C (ss) | extracted | supply | met |
 | supply_current_fine | Supply current in fine mode, from a transient | at most 40 uA | 18.56 uA (tt) | 18.56 uA | 18.56 uA (tt) | extracted | current_fine | met |
 | startup | Reference current 20 us after a 10 us supply ramp, against its final value | at most 2 % | 0.08667 % (ss temp=85) | 0.1047 % (median of 2) | 0.1219 % (ff temp=-20) | extracted | startup | met |
@@ -284,9 +284,9 @@ Rows of `signoff/zapthermo.toml`, from the full sign-off run of `signoff run sig
 | comparator_offset_difference | Trip offset at 0.5 V input less that at 0 V | at most 0.5 mV | 0.002327 mV (tt) | 0.002327 mV | 0.3483 mV (ff) | extracted | comparator | met |
 | comparator_pair_margin | Input pair VDS beyond VDSAT at 0 V input | at least 50 mV | 121.1 mV (ff) | 338.2 mV | 532.7 mV (ss) | extracted | comparator | met |
 | comparator_release_mismatch | Least trip offset over the 0 V, 0.3 V and 0.5 V readings, 0 if the output is high at a release | at least 5 mV | 38.35 mV (tt sample 8) | 39.94 mV (median of 10) | 43.28 mV (tt sample 6) | extracted | comparator | met |
-| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | noise_fine | met |
-| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.02145 C (ff) | 0.02189 C | 0.02199 C (ss) | extracted | noise_fine | met (stretch) |
-| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1197 C (ff sample 10) | 0.1559 C (median of 10) | 0.2631 C (ss sample 2) | model fed by extracted core, ramp, mux, comparator | trim | met |
+| quiet_noise | Noise of the quiet reading (N = 16 fine conversions), quantization excluded (estimate from .noise) | at most 0.05 C | 0.02468 C (ss) | 0.02513 C | 0.02513 C (tt) | extracted | noise_fine | met |
+| quiet_noise_stretch (stretch) | Noise of the quiet reading, stretch | at most 0.03 C | 0.02468 C (ss) | 0.02513 C | 0.02513 C (tt) | extracted | noise_fine | met (stretch) |
+| quiet_trim_error | Error after two-point trim of the quiet reading with its fixed curvature term, -20 to 85 C, with mismatch (model fed by extracted sweeps) | at most 0.5 C | 0.1121 C (ss sample 3) | 0.1556 C (median of 10) | 0.2746 C (ss sample 5) | model fed by extracted core, ramp, mux, comparator | trim | met |
 | wake_shift | Theta of a fast conversion at the first start after a power-down, against a settled one | at most 1 % | 0 % (tt) | 0 % | 0 % (tt) | extracted | restart | met |
 | wake_reference | Reference current at the first ramp release after a wake count (power-up or power-down), against its settled value | at most 0.05 % | 0.006506 % (ss) | 0.01552 % | 0.03106 % (ff) | extracted | restart | met |
 | pd_current | Supply current with pd high, the gate-level sequencer and its clock buffer included, clock running | at most 2 uA | 1.08 uA (ss) | 1.316 uA | 1.896 uA (ff) | extracted | pd_current | met |
