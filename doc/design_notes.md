@@ -316,7 +316,7 @@ conversion took 167.1 us, so it would use nearly all of the 170 us budget (not
 simulated). None is adopted, since none reaches 0.05 C. The cascode's share was not tried, because the split gives it 0.2 %.
 The core's noise through vbp remains the largest part of the ramp share.
 
-**Fine leg's current noise cut below 1/170 us (0.052 C read, 0.079 C at tt).**
+**Fine leg's current noise cut below 1/170 us (0.052 C reported at tt, 0.079 C after the fix).**
 The noise script weighted each reading's ramp by its own window and integrated
 it from the inverse of one conversion, on the ground that the D0 subtraction
 removes anything slower. That holds for a voltage sampled at the three
