@@ -64,9 +64,10 @@ part that covers it comes later.
      - serious
      - Budget set at ss -20 C; Vp3 at least 0.25 V at -20 C; comparator at
        most 60 uV rms per decision.
-     - ``noise_fine`` bench, with each block's share. Met at every corner: 0.063 C at tt, 0.059 C at ss,
-       0.068 C at ff, with the core's noise on Vn1 and Vp3 referred together (0.068 C, 0.063 C and 0.074 C
-       with the two taken as independent; schematic estimate, ``signoff sim ... noise_fine``).
+     - ``noise_fine`` bench, with each block's share. Met at every corner:
+       0.0792 C at tt, 0.0752 C at ss and 0.0827 C at ff, with the core's noise
+       on Vn1 and Vp3 referred together and the comparator at 0.0044 C to
+       0.0058 C (CI run of commit b078584, all four cells extracted, estimate from .noise).
    * - R6
      - ss, 1.62 V, -20 C. With nfet_01v8 the divider gate needs 1.05 V to
        1.22 V, leaving 0.10 V of headroom, or Vp3 drops to 0.20 V.
@@ -146,10 +147,11 @@ part that covers it comes later.
        D0 subtraction does not cancel it; taking 6 kHz as the lower limit
        would report 0.08 C where the true figure is about 0.12 C.
      - serious
-     - Core noise is integrated from 0.1 Hz (an observation time of 10 s);
-       only comparator, mux and ramp noise get the D0 subtraction, from the
-       inverse of one conversion (170 us).
-     - ``noise_fine`` bench and the unit test of its band limits. Fixed: the bench integrates core noise from 0.1 Hz and applies the D0 subtraction only to the other blocks, from 1/170 us; a unit test holds the band limits. Core flicker noise then took about 60 % of the core share, and the gate and triode devices of the core were enlarged four times in area for it (design notes).
+     - Core noise is integrated from 0.1 Hz (an observation time of 10 s).
+       Comparator and mux noise get the D0 subtraction, from the inverse of
+       one conversion (170 us), and the ramp leg's current noise goes through
+       the three ramps' joint transfer from 0.1 Hz (B6).
+     - ``noise_fine`` bench and the unit tests of its band limits and of white leg noise through the estimator. Fixed: the bench integrates core noise from 0.1 Hz and applies the D0 subtraction to comparator and mux noise from 1/170 us. Core flicker noise then took about 60 % of the core share, and the gate and triode devices of the core were enlarged four times in area for it (design notes).
 
 A review of the first cut of the whole channel, and of the revised plan for
 curvature, trim, model and layout, added C1 to C7.
@@ -211,8 +213,10 @@ curvature, trim, model and layout, added C1 to C7.
      - moderate
      - One .noise run whose output, vn1 minus Theta times vp3, follows the
        change of Theta, so the core's devices are referred together.
-     - ``noise_fine`` bench. Met: 0.067 C at tt, 0.062 C at ss and 0.072 C at ff (last full ``signoff run``, core extracted, other blocks schematic). The former figure is kept in the design
-       notes.
+     - ``noise_fine`` bench. Met: 0.0792 C at tt, 0.0752 C at ss and
+       0.0827 C at ff, with a core share of 0.0233 C at tt against 0.0290 C
+       with Vn1 and Vp3 taken as independent (CI run of commit b078584, all four cells extracted, estimate from .noise). The former figure is
+       kept in the design notes.
    * - C5
      - Gate, triode and divider devices in three bins of the nfet_01v8_lvt
        model card, so the Oguey ratio drifts with temperature and Vp3/V4
@@ -285,10 +289,10 @@ curvature, trim, model and layout, added C1 to C7.
        0.0256 C (CI run of commit 3c786a9). The mirror unit and the
        strong-inversion unit now have four times their gate area at the same
        W/L (W 16 L 8 and W 5.6 L 40), and the ramp legs follow. Met for both
-       rows: 0.0226 C, 0.0227 C and 0.0224 C, of which the core is 0.0176 C,
-       0.0183 C and 0.0162 C (CI run of commit 9930d74, extracted core,
-       estimate from .noise). The fine-mode stretch row of one reading
-       (0.05 C) is still missed at 0.0576 C at tt and is on the pending list.
+       rows: 0.0251 C, 0.0247 C and 0.0249 C, of which the core is 0.0170 C,
+       0.0176 C and 0.0154 C (CI run of commit b078584, all four cells extracted, estimate from .noise). The fine-mode stretch row of one
+       reading (0.05 C) is missed at 0.0792 C at tt and is on the pending
+       list.
    * - B3
      - CI on 8 cores and on 2. The signed-off version took 2,480 s to
        5,868 s and about 10,200 processor-seconds, with current_fine at
@@ -316,14 +320,16 @@ curvature, trim, model and layout, added C1 to C7.
        the true error.
      - serious
      - The model dithers each code only with its own reading-to-reading noise
-       (taken from the noise bench's spectra above 1/Tc, D0 apart), and the
+       (from the noise bench: the other blocks above 1/Tc, the ramp leg as
+       half the difference of one ramp and the next, D0 apart), and the
        sequencer releases the ramp half a clock period late in odd
        conversions.
      - ``trim`` bench, quiet_trim_error, with the undithered figure beside it.
-       Met: 0.455 C at tt, 0.486 C at ss and 0.431 C at ff over ten samples
-       (undithered 0.446 C, 0.496 C and 0.546 C; plain two-point equation
-       0.633 C, 0.664 C and 0.492 C), model fed by sweeps of the extracted
-       core, CI run of commit 3c786a9.
+       Met: 0.257 C at tt, 0.275 C at ss and 0.240 C at ff over ten samples
+       (undithered 0.262 C, 0.287 C and 0.249 C; plain two-point equation
+       0.432 C, 0.441 C and 0.410 C), model fed by sweeps of the four
+       extracted cells, ``signoff sim ... trim`` at each corner on commit
+       364f16a.
    * - B5
      - Fine mode at tt. The sequencer drew 16.6 uA for 64 flops on the free
        clock, and gating only the sums and settings would still leave about
@@ -348,4 +354,4 @@ curvature, trim, model and layout, added C1 to C7.
      - moderate
      - Joint transfer of the three ramps, from 0.1 Hz.
      - White-noise test through summarise. ``noise_fine`` met, 0.075 C to
-       0.083 C; stretch row open.
+       0.083 C (CI run b078584, extracted); stretch row open.

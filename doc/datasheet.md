@@ -171,7 +171,8 @@ once, after the last Vp3 reading. In the odd conversions of a run the ramp is
 released half a clock period (25 ns) late, so those readings come out about
 half a count higher and the sums resolve a crossing to half a count. The noise
 that changes from one reading to the next (about 0.3 count on Vn1 and Vp3 in
-fine mode at tt) smooths what is left. The core's flicker noise is common to the N
+fine mode at tt, from the noise bench on the extracted cells, model notes)
+smooths what is left. The core's flicker noise is common to the N
 conversions, so averaging does not remove it, and it sets the floor of the
 quiet reading's noise.
 

@@ -579,6 +579,15 @@ netlists folder and the cells that the bench's deck instantiates, and prints
 signoff's status without the words "on the schematic". The comparator bench
 counts as extracted too, because its core bias is the extracted core.
 
+**CI over its processor budget with unchanged benches.** The CI run of commit
+b078584 used about 10,700 processor-seconds against 10,000 (2,912 s on eight
+cores), where the same decks took about 8,400 in the CI run of commit
+fe1e25a. Every bench ran 4 % to 60 % longer. Cause: the machine is slower than
+it was. convert_fast at tt, alone on the idle machine after that run, took
+104 s of processor time against 86 s in the earlier CI run. Not fixed. The
+budget is on the pending list, and current_fine (2,374 s) is the first place
+to cut.
+
 ## Trim
 
 **Vn1 apart by 0.12 mV between two sweeps of one point.** In mismatch sample 6

@@ -152,8 +152,8 @@ staircase: one conversion quantizes Dn and Dp to a count, about 0.14 C and
 0.24 C at tt, and the sums with the dither and the noise of each reading
 resolve the crossing to a few hundredths of a count, so the quiet error is
 mostly the bow that is left after c. Without the dither the 0.25 to 0.41 count
-of noise on Dn and Dp still smooths most of it, and D0, with under 0.1 count,
-stays a staircase. The quiet row allows 0.5 C with ten samples at tt, ss and ff.
+of noise on Dn and Dp (noise bench on the extracted cells, model notes) still
+smooths most of it, and D0, with under 0.1 count, stays a staircase. The quiet row allows 0.5 C with ten samples at tt, ss and ff.
 
 ### Quiet results
 
