@@ -39,6 +39,7 @@ QUIET_COUNTS = (4, 16, 64)
 # The comparator's delay at the fine slope is not known to the bench, so the
 # conversion period takes the designed 3 us a reading.
 FINE_DELAY_S = 3.0e-6
+GAP_S = CYCLES_BETWEEN_READINGS * CLOCK_S + FINE_DELAY_S
 
 # The transfer of N readings is followed point by point up to this many
 # multiples of 1/Tc, with this many points in each of its ripples; above it
@@ -93,6 +94,11 @@ def ramp_windows(durations, gap):
     return windows
 
 
+def window_top(windows):
+    """Frequency above which a window transfer's ripple is replaced by its mean."""
+    return COMB_PERIODS / min(length for _, length in windows)
+
+
 def window_weight(frequency, windows, weights):
     """|H(f)|^2 of a weighted sum of a current's integrals over several windows, in s^2.
 
@@ -107,15 +113,14 @@ def window_weight(frequency, windows, weights):
         middle = release + length / 2
         transfer += weight * length * np.sinc(frequency * length) * np.exp(-2j * math.pi * frequency * middle)
     mean = sum(weight**2 for weight in weights) / (2 * math.pi**2 * np.maximum(frequency, 1e-30) ** 2)
-    top = COMB_PERIODS / min(length for _, length in windows)
-    return np.where(frequency <= top, np.abs(transfer) ** 2, mean)
+    return np.where(frequency <= window_top(windows), np.abs(transfer) ** 2, mean)
 
 
 def window_grid(low, high, windows, count=1, period=None):
     """Frequencies that follow the windows' joint transfer, and that of N readings one period apart."""
     span = max(release + length for release, length in windows)
     points = [averaging_grid(low, high, count, period or span)]
-    top = min(high, COMB_PERIODS / min(length for _, length in windows))
+    top = min(high, window_top(windows))
     if top > low:
         points.append(np.arange(low, top, 1 / (COMB_POINTS * span)))
         points.append([top])
@@ -366,7 +371,7 @@ def summarise(folder, log_name, temperature):
             core[name] = (frequency, groups["core"] / gain**2)
         durations[name] = capacitance * (level + found["trip_ground"]) / current
     period = conversion_period(durations.values())
-    windows = ramp_windows([durations[name] for name in READINGS], CYCLES_BETWEEN_READINGS * CLOCK_S + FINE_DELAY_S)
+    windows = ramp_windows([durations[name] for name in READINGS], GAP_S)
     theta = found["vn1"] / found["vp3"]
     reset = BOLTZMANN * (temperature + 273.15) / capacitance
 
@@ -438,7 +443,7 @@ def conversion_period(durations):
     durations = list(durations)
     if len(durations) != 3 or min(durations) <= 0:
         raise ValueError("a conversion needs three positive ramp times")
-    return sum(durations) + 3 * (CYCLES_BETWEEN_READINGS * CLOCK_S + FINE_DELAY_S)
+    return sum(durations) + 3 * GAP_S
 
 
 def reading_counts(variance, capacitance, current):
